@@ -1,0 +1,77 @@
+"""Loop gain and phase margin by Tian's double injection, the loop left closed.
+
+At the break point a series voltage source VINJ (its + node on the loop's input side r, its - node on
+the driven side f) and a shunt current source into f are placed; two AC runs are written:
+  voltage run (VINJ ac 1, current 0):  Tv = -v(f) / v(r)
+  current run (VINJ ac 0, current ac 1 into f): Ti = I / i_r - 1, with i_r = -i(vinj) the current
+                                                  that leaves f towards r through VINJ
+and the loop gain, free of the loading at the break (Middlebrook, Tian), is
+
+    1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti)   =>   T = (Tv*Ti - 1) / (Tv + Ti + 2).
+
+The phase margin is 180 deg plus the unwrapped phase of T at the first frequency where |T| falls
+through 1. A loop whose gain never crosses 1 inside the sweep, or a cut-short raw file, is an error.
+
+Usage: python3 benches/pm.py VRUN.raw IRUN.raw [--f v(f)] [--r v(r)] [--vinj i(vinj)] [--tag 1]
+Prints pm_deg, and ugf_hz_TAG, dc_gain_db_TAG, pm_deg_TAG.
+"""
+import argparse
+import sys
+
+import numpy as np
+
+sys.path.insert(0, __import__("os").path.dirname(__file__))
+import rawfile  # noqa: E402
+
+
+def loop_gain(vf, vr, ivinj, i_inj=1.0):
+    """T from the voltage run's v(f), v(r) and the current run's i(vinj) (injected current i_inj)."""
+    tv = -vf / vr
+    ti = i_inj / (-ivinj) - 1.0
+    return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def margin(freq, t):
+    """(phase margin in degrees, unity-gain frequency, DC gain in dB) of loop gain t."""
+    mag = np.abs(t)
+    below = np.nonzero((mag[:-1] >= 1.0) & (mag[1:] < 1.0))[0]
+    if mag[0] < 1.0 or below.size == 0:
+        raise rawfile.RawError("the loop gain does not cross 1 inside the sweep")
+    i = below[0]
+    lf = np.log10(freq[i:i + 2])
+    lm = np.log10(mag[i:i + 2])
+    x = (0.0 - lm[0]) / (lm[1] - lm[0])
+    fu = 10 ** (lf[0] + x * (lf[1] - lf[0]))
+    ph = np.degrees(np.unwrap(np.angle(t)))
+    ph -= 360.0 * np.round(ph[0] / 360.0)   # T is positive at low frequency (negative feedback)
+    phu = ph[i] + x * (ph[i + 1] - ph[i])
+    return float(180.0 + phu), float(fu), float(20 * np.log10(mag[0]))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("vrun")
+    ap.add_argument("irun")
+    ap.add_argument("--f", default="v(f)")
+    ap.add_argument("--r", default="v(r)")
+    ap.add_argument("--vinj", default="i(vinj)")
+    ap.add_argument("--tag", default="1")
+    a = ap.parse_args(argv)
+    pv, pi = rawfile.read(a.vrun)[-1], rawfile.read(a.irun)[-1]
+    freq = np.real(rawfile.vector(pv, "frequency"))
+    if not np.array_equal(freq, np.real(rawfile.vector(pi, "frequency"))):
+        raise rawfile.RawError("the two runs have different frequency points")
+    t = loop_gain(rawfile.vector(pv, a.f), rawfile.vector(pv, a.r), rawfile.vector(pi, a.vinj))
+    pm, fu, a0 = margin(freq, t)
+    print(f"ugf_hz_{a.tag} = {fu:.6g}")
+    print(f"dc_gain_db_{a.tag} = {a0:.6g}")
+    print(f"pm_deg_{a.tag} = {pm:.6g}")
+    print(f"pm_deg = {pm:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (rawfile.RawError, OSError, ValueError) as e:
+        print(f"pm: {e}", file=sys.stderr)
+        sys.exit(1)

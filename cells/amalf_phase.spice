@@ -1,0 +1,80 @@
+* amalf_phase: non-overlapping sample/hold phases and the switch drives of the sampler, 3.3 V CMOS
+* of sg13_hv devices. Inputs come from amalf_lsup (full swing, so no gate draws static current).
+*   S = sample, H = hold, never high together: S = NOR(SMPB, Hd), H = NOR(SMP, Sd), Sd and Hd being
+*   S and H through a slow delay line, so each phase starts only after the other has ended
+*   (break before make: S3, S6, S7 open before S1, S2, S4, S5 close, and the other way round).
+*   P2 = S or (H and REGD): S2, S5 tie A, B to VREF in sample, and in hold with REG_DIS
+*   P6 = H and not REGD: S6, S7 connect the EAs in hold with regulation
+*   WS_k = CAL_k or REGD: well W_k to VDD (trim of EA k, or the conventional circuit)
+* The controller changes REGD and CAL only while SMP is high, so P2, P6 and WS never switch in hold.
+
+* minimum logic gates (sizes: PMOS 0.6/0.4 against NMOS 0.3/0.45 for a near-mid-rail threshold;
+* they drive only minimum switch gates, a few fF)
+.subckt amalf_phase_inv VDD VSS A Y
+xp Y A VDD VDD sg13_hv_pmos w=0.6u l=0.4u
+xn Y A VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+.ends amalf_phase_inv
+.subckt amalf_phase_nor2 VDD VSS A B Y
+xpa M A VDD VDD sg13_hv_pmos w=1.2u l=0.4u
+xpb Y B M VDD sg13_hv_pmos w=1.2u l=0.4u
+xna Y A VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+xnb Y B VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+.ends amalf_phase_nor2
+.subckt amalf_phase_nand2 VDD VSS A B Y
+xpa Y A VDD VDD sg13_hv_pmos w=0.6u l=0.4u
+xpb Y B VDD VDD sg13_hv_pmos w=0.6u l=0.4u
+xna Y A M VSS sg13_hv_nmos w=0.6u l=0.45u
+xnb M B VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+.ends amalf_phase_nand2
+* slow inverter for the non-overlap delay: long channels (L = 10 um) starve the current so that four
+* stages give the break-before-make gap (about 60 ns at every corner, benches/blocks/phase_tran.sp) with no
+* capacitor; gaps of that size cost nothing against a 1 ms sample
+.subckt amalf_phase_dly VDD VSS A Y
+xp Y A VDD VDD sg13_hv_pmos w=0.3u l=10u
+xn Y A VSS VSS sg13_hv_nmos w=0.3u l=10u
+.ends amalf_phase_dly
+
+.subckt amalf_phase VDD VSS SMP_H REGD_H CAL1_H CAL2_H
++ P1 P1B P2 P2B P3 P3B P6 P6B WS1 WS1B WS2 WS2B CAL1 CAL1B CAL2 CAL2B
+xismp  VDD VSS SMP_H SMPB amalf_phase_inv
+xiismp VDD VSS SMPB SMPI amalf_phase_inv
+* non-overlap: S waits for the delayed H to fall, H for the delayed S
+xns VDD VSS SMPB HD S amalf_phase_nor2
+xnh VDD VSS SMPI SD H amalf_phase_nor2
+xds1 VDD VSS S  sd1 amalf_phase_dly
+xds2 VDD VSS sd1 sd2 amalf_phase_dly
+xds3 VDD VSS sd2 sd3 amalf_phase_dly
+xds4 VDD VSS sd3 SD amalf_phase_dly
+xdh1 VDD VSS H  hd1 amalf_phase_dly
+xdh2 VDD VSS hd1 hd2 amalf_phase_dly
+xdh3 VDD VSS hd2 hd3 amalf_phase_dly
+xdh4 VDD VSS hd3 HD amalf_phase_dly
+* sample switches S1, S4 (and S2, S5 through P2)
+xsb  VDD VSS S SB amalf_phase_inv
+xp1  VDD VSS SB P1 amalf_phase_inv
+xp1b VDD VSS P1 P1B amalf_phase_inv
+* hold switch S3
+xhb  VDD VSS H HB amalf_phase_inv
+xp3  VDD VSS HB P3 amalf_phase_inv
+xp3b VDD VSS P3 P3B amalf_phase_inv
+* REG_DIS
+xrb  VDD VSS REGD_H REGDB amalf_phase_inv
+xri  VDD VSS REGDB REGD amalf_phase_inv
+* P2 = S or (H and REGD) = NAND(SB, NAND(H, REGD))
+xhr  VDD VSS H REGD HRN amalf_phase_nand2
+xp2  VDD VSS SB HRN P2 amalf_phase_nand2
+xp2b VDD VSS P2 P2B amalf_phase_inv
+* P6 = H and not REGD = NOR(HB, REGD)
+xp6  VDD VSS HB REGD P6 amalf_phase_nor2
+xp6b VDD VSS P6 P6B amalf_phase_inv
+* CAL and its complement for the EA and the selectors
+xc1b VDD VSS CAL1_H CAL1B amalf_phase_inv
+xc1  VDD VSS CAL1B CAL1 amalf_phase_inv
+xc2b VDD VSS CAL2_H CAL2B amalf_phase_inv
+xc2  VDD VSS CAL2B CAL2 amalf_phase_inv
+* well selects WS_k = CAL_k or REGD
+xw1b VDD VSS CAL1 REGD WS1B amalf_phase_nor2
+xw1  VDD VSS WS1B WS1 amalf_phase_inv
+xw2b VDD VSS CAL2 REGD WS2B amalf_phase_nor2
+xw2  VDD VSS WS2B WS2 amalf_phase_inv
+.ends amalf_phase

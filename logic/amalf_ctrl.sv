@@ -1,0 +1,240 @@
+// AMALF trim controller: successive-approximation offset trim of EA1 then EA2,
+// trim-code load, and gating of the sample phase. sg13g2_stdcell, VDDD 1.2 V.
+//
+// clk is 32.768 kHz and is stopped by the system in hold, so nothing that must
+// hold or follow a phase may need a clock: smp is the OR of the az input and the
+// trim_busy register. Every other output is a register output (no decoded state
+// reaches the analog side, so no glitch can open or close a switch).
+//
+// Trim (trim_start rising, as sampled on clk, while no trim runs):
+//   edge S      trim_busy rises (smp high whatever az does), trim_done falls
+//   edge S+1    cal1 rises, d1 = 10000 (MSB trial)
+//   per bit     trial bit set at edge T; the comparator is sampled into the
+//               synchroniser at T+CYCLES_PER_BIT (CYCLES_PER_BIT clock cycles of
+//               EA settling); at T+CYCLES_PER_BIT+1 the bit is kept (cmp = 0) or
+//               cleared (cmp = 1: the code is too high) and the next trial bit is
+//               set. A bit lasts CYCLES_PER_BIT+1 cycles.
+//   EA1 LSB     cal1 falls at its decision edge; one cycle with no cal high
+//   EA2         cal2 rises with d2 = 10000, same SAR on cmp2
+//   EA2 LSB     reg_dis_q forced high at the decision edge, cal2 falls one cycle
+//               later (the wells go to VDD before cal2 releases W2: make before break)
+//   tail        trim_busy stays high SETTLE_CYCLES cycles after cal2 falls (EA2
+//               settles from a rail as a follower before any hold can start);
+//               reg_dis_q stays forced high for the first SETTLE_CYCLES/2 of them
+//   end         trim_busy falls, trim_done rises and stays until the next trim.
+// With the defaults a trim takes 3 + 10*17 + 40 = 213 cycles, 6.5 ms.
+//
+// code_load (rising, as sampled on clk) loads d1 = code_in[4:0], d2 = code_in[9:5]
+// at an edge where smp is high and no trim runs; otherwise the code is kept and
+// loaded at the first such edge (a load in hold waits for the next sample phase,
+// a load during a trim waits for its end). A trim_start cancels a pending load.
+// reg_dis_q takes reg_dis only at edges where smp is high, so no mode change lands
+// on a held charge. az, reg_dis, trim_start, code_load and code_in are synchronous
+// to clk (the SoC's register bank); cmp1 and cmp2 come from the analog read-back
+// and pass one synchroniser flop (a full 30 us period to resolve) before use.
+//
+// Reset (rst_n low, asynchronous): d1 = d2 = 16 (mid-scale), cal1 = cal2 = 0,
+// trim_busy = 0, trim_done = 0, reg_dis_q = 0.
+
+`timescale 1ns / 1ps
+
+module amalf_ctrl #(
+    parameter int CYCLES_PER_BIT = 16,  // EA decision time a bit: 0.49 ms at 32.768 kHz
+    parameter int SETTLE_CYCLES  = 40   // tail after EA2's trim: >= 33 (1 ms at 32.768 kHz)
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       az,
+    input  logic       reg_dis,
+    input  logic       trim_start,
+    input  logic       code_load,
+    input  logic [9:0] code_in,
+    input  logic       cmp1,
+    input  logic       cmp2,
+    output logic       smp,
+    output logic       reg_dis_q,
+    output logic       cal1,
+    output logic       cal2,
+    output logic [4:0] d1,
+    output logic [4:0] d2,
+    output logic       trim_done,
+    output logic [9:0] code_out
+);
+
+  localparam int CMAX = (CYCLES_PER_BIT > SETTLE_CYCLES) ? CYCLES_PER_BIT : SETTLE_CYCLES;
+  localparam int CW = $clog2(CMAX + 1);
+  localparam logic [CW-1:0] BIT_END = CW'(CYCLES_PER_BIT);
+  localparam logic [CW-1:0] TAIL_END = CW'(SETTLE_CYCLES - 1);
+  localparam logic [CW-1:0] FORCE_END = CW'(SETTLE_CYCLES / 2);
+  localparam logic [4:0] MID = 5'b10000;
+
+  typedef enum logic [2:0] {
+    S_IDLE,  // no trim: code load, reg_dis follows while az is high
+    S_PRE,   // one cycle of smp before cal1
+    S_SAR1,  // EA1 under trim (cal1 high)
+    S_GAP,   // one cycle with neither cal high
+    S_SAR2,  // EA2 under trim (cal2 high)
+    S_LAST,  // cal2 high one more cycle with the final d2, wells already forced
+    S_TAIL   // SETTLE_CYCLES of smp after cal2 falls
+  } state_t;
+
+  state_t state, state_nx;
+  logic [CW-1:0] cnt, cnt_nx;  // cycles since the trial bit (SAR) or since cal2 fell (tail)
+  logic [4:0] mask, mask_nx;  // one-hot trial bit
+  logic trim_busy, busy_nx;
+  logic cal1_nx, cal2_nx, done_nx, force_nx;
+  logic [4:0] d1_nx, d2_nx;
+  logic pend, pend_nx;  // a load waits for smp and the end of a trim
+  logic [9:0] pend_code, pend_code_nx;
+  logic ts_q, ld_q;  // trim_start, code_load at the previous edge
+  logic cmp1_q, cmp2_q;  // comparator synchroniser
+
+  wire start = trim_start & ~ts_q;
+  wire load = code_load & ~ld_q;
+  wire [9:0] ld_code = load ? code_in : pend_code;  // newest requested code
+  wire [4:0] ld_d1 = ld_code[4:0];
+  wire [4:0] ld_d2 = ld_code[9:5];
+  wire last_bit = mask[0];
+
+  assign smp = az | trim_busy;
+  assign code_out = {d2, d1};
+
+  always_comb begin
+    state_nx = state;
+    cnt_nx = cnt;
+    mask_nx = mask;
+    busy_nx = trim_busy;
+    cal1_nx = cal1;
+    cal2_nx = cal2;
+    done_nx = trim_done;
+    d1_nx = d1;
+    d2_nx = d2;
+    pend_nx = pend | load;
+    pend_code_nx = ld_code;
+
+    case (state)
+      S_IDLE: begin
+        if (start) begin
+          state_nx = S_PRE;
+          busy_nx = 1'b1;
+          done_nx = 1'b0;
+          pend_nx = 1'b0;
+        end else if (az && pend_nx) begin
+          d1_nx = ld_d1;
+          d2_nx = ld_d2;
+          pend_nx = 1'b0;
+        end
+      end
+      S_PRE: begin
+        state_nx = S_SAR1;
+        cal1_nx = 1'b1;
+        d1_nx = MID;
+        mask_nx = MID;
+        cnt_nx = '0;
+      end
+      S_SAR1: begin
+        if (cnt == BIT_END) begin
+          cnt_nx = '0;
+          d1_nx = cmp1_q ? (d1 & ~mask) : d1;
+          if (last_bit) begin
+            cal1_nx = 1'b0;
+            state_nx = S_GAP;
+          end else begin
+            mask_nx = mask >> 1;
+            d1_nx = d1_nx | mask_nx;
+          end
+        end else begin
+          cnt_nx = cnt + 1'b1;
+        end
+      end
+      S_GAP: begin
+        state_nx = S_SAR2;
+        cal2_nx = 1'b1;
+        d2_nx = MID;
+        mask_nx = MID;
+        cnt_nx = '0;
+      end
+      S_SAR2: begin
+        if (cnt == BIT_END) begin
+          cnt_nx = '0;
+          d2_nx = cmp2_q ? (d2 & ~mask) : d2;
+          if (last_bit) begin
+            state_nx = S_LAST;
+          end else begin
+            mask_nx = mask >> 1;
+            d2_nx = d2_nx | mask_nx;
+          end
+        end else begin
+          cnt_nx = cnt + 1'b1;
+        end
+      end
+      S_LAST: begin
+        state_nx = S_TAIL;
+        cal2_nx = 1'b0;
+        cnt_nx = '0;
+      end
+      S_TAIL: begin
+        if (cnt == TAIL_END) begin
+          state_nx = S_IDLE;
+          busy_nx = 1'b0;
+          done_nx = 1'b1;
+          cnt_nx = '0;
+        end else begin
+          cnt_nx = cnt + 1'b1;
+        end
+      end
+      default: begin
+        state_nx = S_IDLE;
+        busy_nx = 1'b0;
+        cal1_nx = 1'b0;
+        cal2_nx = 1'b0;
+      end
+    endcase
+
+    // wells at VDD from EA2's last decision to half the tail
+    force_nx = (state_nx == S_LAST) || ((state_nx == S_TAIL) && (cnt_nx < FORCE_END));
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= S_IDLE;
+      cnt <= '0;
+      mask <= '0;
+      trim_busy <= 1'b0;
+      cal1 <= 1'b0;
+      cal2 <= 1'b0;
+      trim_done <= 1'b0;
+      d1 <= MID;
+      d2 <= MID;
+      pend <= 1'b0;
+      pend_code <= '0;
+      ts_q <= 1'b0;
+      ld_q <= 1'b0;
+      cmp1_q <= 1'b0;
+      cmp2_q <= 1'b0;
+    end else begin
+      state <= state_nx;
+      cnt <= cnt_nx;
+      mask <= mask_nx;
+      trim_busy <= busy_nx;
+      cal1 <= cal1_nx;
+      cal2 <= cal2_nx;
+      trim_done <= done_nx;
+      d1 <= d1_nx;
+      d2 <= d2_nx;
+      pend <= pend_nx;
+      pend_code <= pend_code_nx;
+      ts_q <= trim_start;
+      ld_q <= code_load;
+      cmp1_q <= cmp1;
+      cmp2_q <= cmp2;
+    end
+  end
+
+  // reg_dis_q moves only at edges inside a sample phase
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reg_dis_q <= 1'b0;
+    else if (smp) reg_dis_q <= reg_dis | force_nx;
+  end
+
+endmodule

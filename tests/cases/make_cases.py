@@ -1,0 +1,58 @@
+"""Writes the synthetic raw files in tests/cases/ that the script tests read (generated files: run
+`python3 tests/cases/make_cases.py` to make them again; they are committed with this generator).
+
+- ramp_up.raw, ramp_down.raw: SMP falls at 0.1 s, then v(out) is a straight line of known slope,
+  +2.5 mV/s and -4 mV/s, from 1.5 V; ASCII.
+- truncated.raw: a binary transient whose data stop short of its header's point count.
+- leak_en.raw, leak_dis.raw, leak_en_lo.raw, leak_dis_lo.raw: operating points with known i(vpx).
+"""
+import os
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+
+
+def header(names, npts, plot, flags="real"):
+    lines = ["Title: synthetic case of the AMALF script tests", "Date: none",
+             f"Plotname: {plot}", f"Flags: {flags}", f"No. Variables: {len(names)}",
+             f"No. Points: {npts}", "Variables:"]
+    lines += [f"\t{i}\t{n}\t{'time' if n == 'time' else 'voltage'}" for i, n in enumerate(names)]
+    return "\n".join(lines) + "\n"
+
+
+def write_ascii(path, names, cols, plot="Transient Analysis"):
+    npts = len(cols[0])
+    with open(path, "w") as f:
+        f.write(header(names, npts, plot) + "Values:\n")
+        for p in range(npts):
+            f.write(f" {p}\t{cols[0][p]:.15e}\n")
+            for c in cols[1:]:
+                f.write(f"\t{c[p]:.15e}\n")
+
+
+def write_binary(path, names, cols, keep=None):
+    data = np.column_stack(cols).astype("<f8").ravel()
+    if keep is not None:
+        data = data[:keep]
+    with open(path, "wb") as f:
+        f.write((header(names, len(cols[0]), "Transient Analysis") + "Binary:\n").encode())
+        f.write(data.tobytes())
+
+
+def ramp(slope):
+    t = np.concatenate((np.linspace(0, 0.1, 11), 0.1 + np.logspace(-6, np.log10(1.2), 200)))
+    smp = np.where(t < 0.1, 1.2, 0.0)
+    smp[10] = 0.6  # the edge: crosses 0.6 V at exactly 0.1 s
+    out = 1.5 + slope * np.clip(t - 0.1, 0, None)
+    return ["time", "v(smp)", "v(out)"], [t, smp, out]
+
+
+if __name__ == "__main__":
+    write_ascii(os.path.join(HERE, "ramp_up.raw"), *ramp(+2.5e-3))
+    write_ascii(os.path.join(HERE, "ramp_down.raw"), *ramp(-4e-3))
+    names, cols = ramp(+2.5e-3)
+    write_binary(os.path.join(HERE, "truncated.raw"), names, cols, keep=len(cols[0]) * 3 - 100)
+    for name, i in (("en", 2.0e-15), ("dis", 150e-15), ("en_lo", 1.9e-15), ("dis_lo", 150e-15)):
+        write_ascii(os.path.join(HERE, f"leak_{name}.raw"), ["v(x)", "i(vpx)"],
+                    [np.array([1.5]), np.array([i])], plot="Operating Point")

@@ -1,0 +1,108 @@
+"""Tests of the bench scripts that read ngspice raw files: drift, leakage and phase margin."""
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import drift  # noqa: E402
+import leakage  # noqa: E402
+import pm  # noqa: E402
+import rawfile  # noqa: E402
+
+
+def run(script, *args):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", script), *args],
+                          capture_output=True, text=True)
+
+
+def figures(stdout):
+    out = {}
+    for line in stdout.splitlines():
+        k, _, v = line.partition(" = ")
+        out[k.strip()] = float(v)
+    return out
+
+
+@pytest.mark.parametrize("case, slope", [("ramp_up.raw", 2.5e-3), ("ramp_down.raw", -4e-3)])
+def test_drift_ramp_of_known_slope(case, slope):
+    r = run("drift.py", os.path.join(CASES, case))
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    # from 10 ms to 1 s of hold the line moves by slope * 0.99 s, a magnitude whatever its sign
+    assert f["drift_mv"] == pytest.approx(abs(slope) * 0.99 * 1e3, rel=1e-6)
+    assert f["drift_slope_mv_s"] == pytest.approx(slope * 1e3, rel=1e-6)
+
+
+def test_drift_truncated_raw_fails():
+    r = run("drift.py", os.path.join(CASES, "truncated.raw"))
+    assert r.returncode != 0
+    assert "cut short" in r.stderr
+    assert "drift_mv" not in r.stdout
+
+
+def test_drift_run_shorter_than_window_fails():
+    t = np.linspace(0, 0.5, 50)
+    with pytest.raises(rawfile.RawError):
+        drift.drift(t, np.zeros_like(t), 0.1)
+
+
+def test_drift_no_hold_fails():
+    t = np.linspace(0, 2, 50)
+    with pytest.raises(rawfile.RawError):
+        drift.hold_start(t, np.full_like(t, 1.2))
+
+
+def test_leakage_reduction_is_a_lower_bound():
+    r = run("leakage.py", *[os.path.join(CASES, f"leak_{k}.raw") for k in ("en", "dis", "en_lo", "dis_lo")])
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    floor = abs(2.0 - 1.9) + 1e-16 * 1.5 * 1e15
+    assert f["floor_fa"] == pytest.approx(floor)
+    assert f["reduction"] == pytest.approx(150 / (2.0 + floor))
+    assert f["reduction"] < 150 / 2.0
+
+
+def test_leakage_signs_are_kept():
+    # p+ leakage into X and n+ leakage out of it partly cancel: the disabled net is their difference
+    red, _ = leakage.reduction(-2e-15, 6e-15 - 2e-15, -2e-15, 1.5, 0.0)
+    assert red == pytest.approx(2.0)
+
+
+def test_leakage_truncated_raw_fails():
+    r = run("leakage.py", *[os.path.join(CASES, "truncated.raw")] * 4)
+    assert r.returncode != 0
+    assert "reduction" not in r.stdout
+
+
+def test_pm_matches_analytic_loop(tmp_path):
+    env = dict(os.environ, HOME=str(tmp_path))
+    subprocess.run(["ngspice", "-b", os.path.join(CASES, "pm_loop.sp")], cwd=tmp_path, env=env,
+                   check=True, capture_output=True)
+    r = run("pm.py", str(tmp_path / "vrun.raw"), str(tmp_path / "irun.raw"))
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    freq = np.logspace(0, 8, 20001)
+    s = 2j * np.pi * freq
+    zi = 1 / (1 / 100e3 + s * 1e-9)
+    t = 1000 / (1 + s / (2 * np.pi * 10)) * zi / (zi + 10e3)
+    pm_ref, fu_ref, _ = pm.margin(freq, t)
+    assert f["pm_deg"] == pytest.approx(pm_ref, abs=0.5)
+    assert f["ugf_hz_1"] == pytest.approx(fu_ref, rel=0.02)
+
+
+def test_pm_truncated_raw_fails():
+    r = run("pm.py", os.path.join(CASES, "truncated.raw"), os.path.join(CASES, "truncated.raw"))
+    assert r.returncode != 0
+    assert "pm_deg" not in r.stdout
+
+
+def test_pm_no_crossing_fails():
+    freq = np.logspace(0, 6, 100)
+    with pytest.raises(rawfile.RawError):
+        pm.margin(freq, 0.5 / (1 + 1j * freq / 10))
