@@ -12,7 +12,12 @@ and the loop gain, free of the loading at the break (Middlebrook, Tian), is
 The phase margin is 180 deg plus the unwrapped phase of T at the first frequency where |T| falls
 through 1. A loop whose gain never crosses 1 inside the sweep, or a cut-short raw file, is an error.
 
+With --op RAW --ref v(vref) --near NODE ..., the run fails unless every NODE of the operating point
+sits within --within volts (1 mV) of the reference; with --log FILE it fails if the simulator fell
+back to a transient operating point (R8: a margin measured off the EA's input range is no margin).
+
 Usage: python3 benches/pm.py VRUN.raw IRUN.raw [--f v(f)] [--r v(r)] [--vinj i(vinj)] [--tag 1]
+       [--op OP.raw --ref v(vref) --near v(x) v(a) ... --within 1e-3] [--log run.log]
 Prints pm_deg, and ugf_hz_TAG, dc_gain_db_TAG, pm_deg_TAG.
 """
 import argparse
@@ -48,6 +53,21 @@ def margin(freq, t):
     return float(180.0 + phu), float(fu), float(20 * np.log10(mag[0]))
 
 
+def check_op(path, ref, nodes, within):
+    plot = rawfile.read(path)[-1]
+    vref = float(np.real(rawfile.vector(plot, ref)[0]))
+    for n in nodes:
+        v = float(np.real(rawfile.vector(plot, n)[0]))
+        if abs(v - vref) > within:
+            raise rawfile.RawError(f"{n} = {v:.6f} V is {1e3 * (v - vref):.3f} mV from {ref}")
+
+
+def check_log(path):
+    with open(path, errors="replace") as f:
+        if "transient op" in f.read().lower():
+            raise rawfile.RawError(f"{path}: the operating point fell back to a transient one")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("vrun")
@@ -56,7 +76,16 @@ def main(argv=None):
     ap.add_argument("--r", default="v(r)")
     ap.add_argument("--vinj", default="i(vinj)")
     ap.add_argument("--tag", default="1")
+    ap.add_argument("--op")
+    ap.add_argument("--ref", default="v(vref)")
+    ap.add_argument("--near", nargs="*", default=[])
+    ap.add_argument("--within", type=float, default=1e-3)
+    ap.add_argument("--log")
     a = ap.parse_args(argv)
+    if a.log:
+        check_log(a.log)
+    if a.op:
+        check_op(a.op, a.ref, a.near, a.within)
     pv, pi = rawfile.read(a.vrun)[-1], rawfile.read(a.irun)[-1]
     freq = np.real(rawfile.vector(pv, "frequency"))
     if not np.array_equal(freq, np.real(rawfile.vector(pi, "frequency"))):

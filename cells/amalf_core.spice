@@ -3,11 +3,14 @@
 * and drives W2 and, through S7, B. Y goes out to the buffer; EO1 and EO2 go out to the read-back
 * level shifters. Bias currents come in sunk by amalf_bias (IB1, IB2 for the EAs, IREF1, IREF2 for
 * the DACs); phases and codes come in as 3.3 V logic from amalf_phase and amalf_lsup.
-.subckt amalf_core VDD VSS VIN VREF Y EO1 EO2 IB1 IB2 IREF1 IREF2
+* Loop-break pins: EO1 is EA1's output pin and EO1R the sampler's side of the same net (S6, the well
+* selector, the follower selector); the level above joins them, and the loop bench puts its Tian
+* injection sources between them (likewise EO2, EO2R), so the loop is measured on this very netlist.
+.subckt amalf_core VDD VSS VIN VREF Y EO1 EO1R EO2 EO2R IB1 IB2 IREF1 IREF2
 + P1 P1B P2 P2B P3 P3B P6 P6B WS1 WS1B WS2 WS2B CAL1 CAL1B CAL2 CAL2B
 + D1_0 D1_1 D1_2 D1_3 D1_4 D1B_0 D1B_1 D1B_2 D1B_3 D1B_4
 + D2_0 D2_1 D2_2 D2_3 D2_4 D2B_0 D2B_1 D2B_2 D2B_3 D2B_4
-xsmp VDD VSS VIN VREF X Y A B EO1 EO2 EN1 EN2 W1 W2
+xsmp VDD VSS VIN VREF X Y A B EO1R EO2R EN1 EN2 W1 W2
 + P1 P1B P2 P2B P3 P3B P6 P6B WS1 WS1B WS2 WS2B CAL1 CAL1B CAL2 CAL2B amalf_sampler
 xea1 VDD VSS X EN1 EO1 IB1 TP1 TN1 CAL1 CAL1B amalf_ea
 xea2 VDD VSS Y EN2 EO2 IB2 TP2 TN2 CAL2 CAL2B amalf_ea

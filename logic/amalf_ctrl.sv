@@ -14,15 +14,18 @@
 //               EA settling); at T+CYCLES_PER_BIT+1 the bit is kept (cmp = 0) or
 //               cleared (cmp = 1: the code is too high) and the next trial bit is
 //               set. A bit lasts CYCLES_PER_BIT+1 cycles.
-//   EA1 LSB     cal1 falls at its decision edge; one cycle with no cal high
+//   EA1 LSB     cal1 falls at its decision edge, reg_dis_q forced high from that edge
+//               (W1 stays at VDD while EA1 settles from a rail); one cycle with no cal high
 //   EA2         cal2 rises with d2 = 10000, same SAR on cmp2
-//   EA2 LSB     reg_dis_q forced high at the decision edge, cal2 falls one cycle
-//               later (the wells go to VDD before cal2 releases W2: make before break)
+//   EA2 LSB     reg_dis_q still forced at the decision edge, cal2 falls one cycle
+//               later (the wells are at VDD before cal2 releases W2: make before break)
 //   tail        trim_busy stays high SETTLE_CYCLES cycles after cal2 falls (EA2
 //               settles from a rail as a follower before any hold can start);
 //               reg_dis_q stays forced high for the first SETTLE_CYCLES/2 of them
 //   end         trim_busy falls, trim_done rises and stays until the next trim.
-// With the defaults a trim takes 3 + 10*17 + 40 = 213 cycles, 6.5 ms.
+// With the defaults a trim takes 3 + 10*17 + 40 = 213 cycles, 6.5 ms. A trim_start
+// held high trims once; one during a trim is ignored. Should clk stop during a
+// trim, trim_busy (so smp) stays high: no hold starts on a half-trimmed EA.
 //
 // code_load (rising, as sampled on clk) loads d1 = code_in[4:0], d2 = code_in[9:5]
 // at an edge where smp is high and no trim runs; otherwise the code is kept and
@@ -191,8 +194,10 @@ module amalf_ctrl #(
       end
     endcase
 
-    // wells at VDD from EA2's last decision to half the tail
-    force_nx = (state_nx == S_LAST) || ((state_nx == S_TAIL) && (cnt_nx < FORCE_END));
+    // wells at VDD from the edge at which cal1 falls to half the tail: each EA leaves its trim
+    // at a rail, and its well must not follow it there (R2) until it has settled as a follower
+    force_nx = (state_nx == S_GAP) || (state_nx == S_SAR2) || (state_nx == S_LAST)
+               || ((state_nx == S_TAIL) && (cnt_nx < FORCE_END));
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

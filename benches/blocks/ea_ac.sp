@@ -1,10 +1,10 @@
 * amalf_ea: follower loop gain, A0, GBW, phase margin at 50 fF and 500 fF on OUT; supply current.
 * cells: amalf_ea
 * Normal mode (CAL low). INP at 1.5 V; OUT returns to INN through a 30 kOhm switch. The loop is broken
-* at the INN gate: DC through 1 TH, AC injected through 1 F, the INN gate load (about 0.1 pF) kept as a
+* at the INN gate: DC through 1 TH, AC injected through 1 F, the INN gate load (0.18 pF, measured as the AC current into INN) kept as a
 * replica on the feedback side. T = -V(fb)/V(inn).
 * I_B follows the bias law I_B(T) = 0.5u*(T/300.15)/R(T), R(T) of rhigh (R(300.15) = 1).
-* TRP and TRN each get the DAC's mid-code current 15.5*I_DREF/32 from a separate supply, so that
+* TRP and TRN each get the DAC's mid-code current 15.5*I_DREF/42 from a separate supply, so that
 * VDD's current is the EA's own (with its IB branch).
 vdd  vdd  0 {vdd}
 vdac vdac 0 {vdd}
@@ -14,11 +14,11 @@ vcalb calb 0 {vdd}
 * EA 1: 50 fF
 x1   vdd 0 inp inn1 out1 ib1 trp1 trn1 cal calb amalf_ea
 bib1 ib1 0 i = 0.5u*(temper+273.15)/300.15/(1 - 2300e-6*(temper-27) + 2.1e-6*(temper-27)*(temper-27))
-btp1 vdac trp1 i = 15.5*120n/32/(1 - 2300e-6*(temper-27) + 2.1e-6*(temper-27)*(temper-27))
-btn1 vdac trn1 i = 15.5*120n/32/(1 - 2300e-6*(temper-27) + 2.1e-6*(temper-27)*(temper-27))
+btp1 vdac trp1 i = 15.5*120n/42/(1 - 2300e-6*(temper-27) + 2.1e-6*(temper-27)*(temper-27))
+btn1 vdac trn1 i = 15.5*120n/42/(1 - 2300e-6*(temper-27) + 2.1e-6*(temper-27)*(temper-27))
 cl1  out1 0 50f
 rsw1 out1 fb1 30k
-cg1  fb1 0 100f
+cg1  fb1 0 180f
 lb1  fb1 inn1 1T
 cb1  inn1 ac1 1
 vac1 ac1 0 dc 0 ac 1
@@ -26,11 +26,11 @@ vac1 ac1 0 dc 0 ac 1
 x2   vdd2 0 inp inn2 out2 ib2 trp2 trn2 cal calb amalf_ea
 vdd2 vdd2 0 {vdd}
 bib2 ib2 0 i = 0.5u*(temper+273.15)/300.15/(1 - 2300e-6*(temper-27) + 2.1e-6*(temper-27)*(temper-27))
-btp2 vdac trp2 i = 15.5*120n/32/(1 - 2300e-6*(temper-27) + 2.1e-6*(temper-27)*(temper-27))
-btn2 vdac trn2 i = 15.5*120n/32/(1 - 2300e-6*(temper-27) + 2.1e-6*(temper-27)*(temper-27))
+btp2 vdac trp2 i = 15.5*120n/42/(1 - 2300e-6*(temper-27) + 2.1e-6*(temper-27)*(temper-27))
+btn2 vdac trn2 i = 15.5*120n/42/(1 - 2300e-6*(temper-27) + 2.1e-6*(temper-27)*(temper-27))
 cl2  out2 0 500f
 rsw2 out2 fb2 30k
-cg2  fb2 0 100f
+cg2  fb2 0 180f
 lb2  fb2 inn2 1T
 cb2  inn2 ac2 1
 vac2 ac2 0 dc 0 ac 1
@@ -65,12 +65,17 @@ meas ac ph2 find t2ph at=gbw2
 let pm1 = 180 + ph1
 let pm2 = 180 + ph2
 * gain margin: |T| where the phase reaches -180
+meas ac f180_1 when t1ph=-180
+meas ac gm_1 find t1db at=f180_1
 meas ac f180_2 when t2ph=-180
 meas ac gm_2 find t2db at=f180_2
+let gmarg1 = -gm_1
+let gmarg2 = -gm_2
 echo "ea_ac.a0_db = $&a0_db"
 echo "ea_ac.gbw_50f_hz = $&gbw1"
 echo "ea_ac.pm_50f_deg = $&pm1"
 echo "ea_ac.gbw_500f_hz = $&gbw2"
 echo "ea_ac.pm_500f_deg = $&pm2"
+echo "ea_ac.gain_margin_db = $&gmarg1 (50 fF) $&gmarg2 (500 fF)"
 .endc
 .end

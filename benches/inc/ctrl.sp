@@ -1,0 +1,48 @@
+* AMALF top level wired to the trim controller through d_cosim (Verilator build of
+* logic/amalf_ctrl_cosim.v, make -C logic cosim_so: it starts afresh at every analysis, so a deck can
+* trim in one analysis and hold in the next). The common part of the transient benches.
+* Stimulus, VDDD logic: CLK 32.768 kHz through 500 Ohm with 5 ns edges, ncyc cycles then stopped;
+* rst_n low for two cycles; AZ high until t_az through 500 Ohm; trim_start pulsed at cycle 4 when
+* trim = 1; code_load pulsed at cycle 4 when load = 1 with code_in = {code2, code1}. Inputs change
+* at falling clock edges (multiples of tclk), as the controller expects. VREF: 1.5 V through 10 kOhm.
+.param tclk=30.517578125u trim=1 load=0 code1=16 code2=16 regdis=0 vin=1.5
+.param t_az={240*tclk} ncyc=242
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+vrefs vrefs 0 1.5
+rref vrefs vref 10k
+vvin vin 0 {vin}
+vclk clkraw 0 pulse(0 {vddd} {tclk/2} 5n 5n {tclk/2-5n} {tclk} {ncyc})
+rclk clkraw clk 500
+vrst rst_n 0 pwl(0 0 {2*tclk} 0 {2*tclk+5n} {vddd})
+vaz azraw 0 pwl(0 {vddd} {t_az} {vddd} {t_az+5n} 0)
+raz azraw az 500
+vregq reg_dis_req 0 {regdis*vddd}
+vts trim_start 0 pwl(0 0 {4*tclk} 0 {4*tclk+5n} {trim*vddd} {7*tclk} {trim*vddd} {7*tclk+5n} 0)
+vcl code_load 0 pwl(0 0 {4*tclk} 0 {4*tclk+5n} {load*vddd} {7*tclk} {load*vddd} {7*tclk+5n} 0)
+vci0 ci0 0 {vddd*(floor(code1/1)-2*floor(code1/2))}
+vci1 ci1 0 {vddd*(floor(code1/2)-2*floor(code1/4))}
+vci2 ci2 0 {vddd*(floor(code1/4)-2*floor(code1/8))}
+vci3 ci3 0 {vddd*(floor(code1/8)-2*floor(code1/16))}
+vci4 ci4 0 {vddd*(floor(code1/16)-2*floor(code1/32))}
+vci5 ci5 0 {vddd*(floor(code2/1)-2*floor(code2/2))}
+vci6 ci6 0 {vddd*(floor(code2/2)-2*floor(code2/4))}
+vci7 ci7 0 {vddd*(floor(code2/4)-2*floor(code2/8))}
+vci8 ci8 0 {vddd*(floor(code2/8)-2*floor(code2/16))}
+vci9 ci9 0 {vddd*(floor(code2/16)-2*floor(code2/32))}
+.model ctrl_a2d adc_bridge(in_low={vddd/2} in_high={vddd/2})
+.model ctrl_d2a dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2})
+.model ctrl_so d_cosim simulation="$ROOT/build/logic/amalf_ctrl_cosim.so"
+actrl_in [clk rst_n az reg_dis_req trim_start code_load ci9 ci8 ci7 ci6 ci5 ci4 ci3 ci2 ci1 ci0 cmp1 cmp2]
++  [clk_q rst_n_q az_q reg_dis_req_q trim_start_q code_load_q ci9_q ci8_q ci7_q ci6_q ci5_q
++   ci4_q ci3_q ci2_q ci1_q ci0_q cmp1_q cmp2_q] ctrl_a2d
+actrl [clk_q rst_n_q az_q reg_dis_req_q trim_start_q code_load_q ci9_q ci8_q ci7_q ci6_q ci5_q
++   ci4_q ci3_q ci2_q ci1_q ci0_q cmp1_q cmp2_q]
++  [smp_q regd_q cal1_q cal2_q d1_4_q d1_3_q d1_2_q d1_1_q d1_0_q d2_4_q d2_3_q d2_2_q d2_1_q d2_0_q
++   trim_done_q co9_q co8_q co7_q co6_q co5_q co4_q co3_q co2_q co1_q co0_q] ctrl_so
+actrl_out [smp_q regd_q cal1_q cal2_q d1_4_q d1_3_q d1_2_q d1_1_q d1_0_q d2_4_q d2_3_q d2_2_q d2_1_q
++   d2_0_q trim_done_q]
++  [smp regd cal1 cal2 d1_4 d1_3 d1_2 d1_1 d1_0 d2_4 d2_3 d2_2 d2_1 d2_0 trim_done] ctrl_d2a
+xana vdd vddd 0 vin vref out smp regd cal1 cal2 d1_0 d1_1 d1_2 d1_3 d1_4 d2_0 d2_1 d2_2 d2_3 d2_4
++ cmp1 cmp2 amalf_ana
+cadc out 0 2p

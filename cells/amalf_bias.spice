@@ -1,0 +1,110 @@
+* amalf_bias: weak-inversion beta multiplier with start-up, mirrored sink outputs,
+* and a gate-input V-to-I converter for the trim DAC references.
+*   I_B    = n*VT*ln(K)/R_B (K = 8, R_B rhigh): IB_EA1, IB_EA2 = I_B, IB_BUF = 2*I_B
+*   I_DREF = VREF/R_D (R_D = 37 segments of R_B's rhigh unit, beside it): IDAC1, IDAC2
+* Every output pin SINKS its current (NMOS drain); the consumer takes it in a diode PMOS.
+* The core runs at I_B/2 a branch; the outputs mirror it x2 and x4.
+* VREF is on two gates only (the converter's input pair): no DC current.
+.subckt amalf_bias VDD VSS VREF IB_EA1 IB_EA2 IB_BUF IDAC1 IDAC2
+
+* ---- beta multiplier core (PMOS degenerated pair, each n-well on its own source) ----
+* PMOS unit 100u/1u (ten 10u fingers): weak inversion at 0.25 uA (IC about 0.05); L = 1u keeps DIBL
+* does not move ln(K); n-well on source so I_B carries the same n as the EA's PMOS pair.
+xm1p  pg  pg VDD VDD sg13_hv_pmos w=100u l=1u ng=10  ; 1x diode of the pair
+xm2p1 ng  pg sb  sb  sg13_hv_pmos w=100u l=1u ng=10  ; K = 8 units, each its own instance,
+xm2p2 ng  pg sb  sb  sg13_hv_pmos w=100u l=1u ng=10  ;   one shared n-well on sb
+xm2p3 ng  pg sb  sb  sg13_hv_pmos w=100u l=1u ng=10
+xm2p4 ng  pg sb  sb  sg13_hv_pmos w=100u l=1u ng=10
+xm2p5 ng  pg sb  sb  sg13_hv_pmos w=100u l=1u ng=10
+xm2p6 ng  pg sb  sb  sg13_hv_pmos w=100u l=1u ng=10
+xm2p7 ng  pg sb  sb  sg13_hv_pmos w=100u l=1u ng=10
+xm2p8 ng  pg sb  sb  sg13_hv_pmos w=100u l=1u ng=10
+* R_B: one rhigh unit, about 341 kOhm at typ 27 C (sets I_B = 0.5 uA with the x2 mirror)
+xrb   VDD sb VSS rhigh w=0.5u l=105u
+* NMOS mirror unit 1u/20u: strong inversion (Vov about 0.3 V) for matching, long for
+* output resistance; the same unit makes every I_B output.
+xm3n  ng  ng VSS VSS sg13_hv_nmos w=1u l=20u      ; diode, carries the K-side branch
+xm4n  pg  ng VSS VSS sg13_hv_nmos w=1u l=20u      ; 1:1, forces equal branch currents
+
+* ---- start-up: SU high only while the core is off ----
+* bleed: three long PMOS diodes from VDD, 4 to 18 nA over the corners with SU low
+xs1   s1  s1 VDD VDD sg13_hv_pmos w=0.3u l=100u
+xs2   s2  s2 s1  s1  sg13_hv_pmos w=0.3u l=100u
+xs3   su  su s2  s2  sg13_hv_pmos w=0.3u l=100u
+* detector: a core unit; sinks up to I_B/2 once the core runs, so SU sits near VSS
+xsu3  su  ng VSS VSS sg13_hv_nmos w=1u l=20u
+* kick: pulls the PMOS gates down while SU is high; off (VGS near 0) once started
+xsu1  pg  su VSS VSS sg13_hv_nmos w=1u l=1u
+
+* ---- I_B outputs (sinks), two or four core units each ----
+xob1a IB_EA1 ng VSS VSS sg13_hv_nmos w=1u l=20u
+xob1b IB_EA1 ng VSS VSS sg13_hv_nmos w=1u l=20u
+xob2a IB_EA2 ng VSS VSS sg13_hv_nmos w=1u l=20u
+xob2b IB_EA2 ng VSS VSS sg13_hv_nmos w=1u l=20u
+xobba IB_BUF ng VSS VSS sg13_hv_nmos w=1u l=20u
+xobbb IB_BUF ng VSS VSS sg13_hv_nmos w=1u l=20u
+xobbc IB_BUF ng VSS VSS sg13_hv_nmos w=1u l=20u
+xobbd IB_BUF ng VSS VSS sg13_hv_nmos w=1u l=20u
+
+* ---- V-to-I converter: forces VREF across R_D, VREF on gates only ----
+* OTA tail: 1/6 of a core unit (L x6), about 40 nA
+xct   tl  ng VSS VSS sg13_hv_nmos w=1u l=120u
+* NMOS input pair 1u/40u: moderate inversion at 20 nA, so gm is low (about 0.23 uS)
+* and the loop crosses at 25 to 50 kHz with a 1 pF Cc; A on the diode side (non-inverting)
+xca1  d1  a    tl VSS sg13_hv_nmos w=1u l=40u
+xca2  og  VREF tl VSS sg13_hv_nmos w=1u l=40u
+* PMOS load 2u/8u: long for output resistance (OTA gain about 400)
+xca3  d1  d1 VDD VDD sg13_hv_pmos w=2u l=8u
+xca4  og  d1 VDD VDD sg13_hv_pmos w=2u l=8u
+* Cc 1 pF, Miller across the pass device (pole splitting: node A, R_D = 12.7 MOhm
+* with its own capacitance, moves out to about 300 kHz); phase margin 70 to 75 deg
+xcc   og  a  cap_cmim w=26u l=26u
+* pass device and mirror: PMOS unit 1u/10u (moderate-strong inversion at 60 nA)
+xcpa  a   og VDD VDD sg13_hv_pmos w=1u l=10u      ; 2 units: I_R = VREF/R_D = 120 nA
+xcpb  a   og VDD VDD sg13_hv_pmos w=1u l=10u
+xcpm  nd  og VDD VDD sg13_hv_pmos w=1u l=10u      ; 1 unit: 60 nA to the NMOS diode
+* R_D: 37 segments identical to R_B (about 341 kOhm each at typ 27 C), interleaved with it
+xrd1  a   r1  VSS rhigh w=0.5u l=105u
+xrd2  r1  r2  VSS rhigh w=0.5u l=105u
+xrd3  r2  r3  VSS rhigh w=0.5u l=105u
+xrd4  r3  r4  VSS rhigh w=0.5u l=105u
+xrd5  r4  r5  VSS rhigh w=0.5u l=105u
+xrd6  r5  r6  VSS rhigh w=0.5u l=105u
+xrd7  r6  r7  VSS rhigh w=0.5u l=105u
+xrd8  r7  r8  VSS rhigh w=0.5u l=105u
+xrd9  r8  r9  VSS rhigh w=0.5u l=105u
+xrd10 r9  r10 VSS rhigh w=0.5u l=105u
+xrd11 r10 r11 VSS rhigh w=0.5u l=105u
+xrd12 r11 r12 VSS rhigh w=0.5u l=105u
+xrd13 r12 r13 VSS rhigh w=0.5u l=105u
+xrd14 r13 r14 VSS rhigh w=0.5u l=105u
+xrd15 r14 r15 VSS rhigh w=0.5u l=105u
+xrd16 r15 r16 VSS rhigh w=0.5u l=105u
+xrd17 r16 r17 VSS rhigh w=0.5u l=105u
+xrd18 r17 r18 VSS rhigh w=0.5u l=105u
+xrd19 r18 r19 VSS rhigh w=0.5u l=105u
+xrd20 r19 r20 VSS rhigh w=0.5u l=105u
+xrd21 r20 r21 VSS rhigh w=0.5u l=105u
+xrd22 r21 r22 VSS rhigh w=0.5u l=105u
+xrd23 r22 r23 VSS rhigh w=0.5u l=105u
+xrd24 r23 r24 VSS rhigh w=0.5u l=105u
+xrd25 r24 r25 VSS rhigh w=0.5u l=105u
+xrd26 r25 r26 VSS rhigh w=0.5u l=105u
+xrd27 r26 r27 VSS rhigh w=0.5u l=105u
+xrd28 r27 r28 VSS rhigh w=0.5u l=105u
+xrd29 r28 r29 VSS rhigh w=0.5u l=105u
+xrd30 r29 r30 VSS rhigh w=0.5u l=105u
+xrd31 r30 r31 VSS rhigh w=0.5u l=105u
+xrd32 r31 r32 VSS rhigh w=0.5u l=105u
+xrd33 r32 r33 VSS rhigh w=0.5u l=105u
+xrd34 r33 r34 VSS rhigh w=0.5u l=105u
+xrd35 r34 r35 VSS rhigh w=0.5u l=105u
+xrd36 r35 r36 VSS rhigh w=0.5u l=105u
+xrd37 r36 VSS VSS rhigh w=0.5u l=105u
+* NMOS diode and I_DREF outputs, unit 1u/40u (Vov about 0.3 V at 60 nA)
+xcnd  nd  nd VSS VSS sg13_hv_nmos w=1u l=40u
+xod1a IDAC1 nd VSS VSS sg13_hv_nmos w=1u l=40u
+xod1b IDAC1 nd VSS VSS sg13_hv_nmos w=1u l=40u
+xod2a IDAC2 nd VSS VSS sg13_hv_nmos w=1u l=40u
+xod2b IDAC2 nd VSS VSS sg13_hv_nmos w=1u l=40u
+.ends amalf_bias

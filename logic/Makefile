@@ -1,0 +1,61 @@
+# AMALF trim controller: RTL checks, cocotb tests, the d_cosim model and its demo.
+# Run from the project root as make -C logic TARGET. Output goes to build/logic/.
+ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+OUT  := $(ROOT)/build/logic
+RTL  := $(ROOT)/logic/amalf_ctrl.sv
+CYCLES_PER_BIT ?= 16
+SETTLE_CYCLES  ?= 40
+
+.PHONY: all test cosim cosim_so cosim_demo lint
+all: test cosim
+
+# cocotb tests; prints failures = N
+test:
+	$(ROOT)/logic/ctrl_sim
+
+# the .vvp loaded by d_cosim (simulation="ivlng" sim_args=["<path>/amalf_ctrl_cosim.vvp"])
+cosim: $(OUT)/amalf_ctrl_cosim.vvp
+
+$(OUT)/amalf_ctrl_cosim.vvp: $(ROOT)/logic/amalf_ctrl_cosim.v $(RTL) $(ROOT)/logic/Makefile
+	mkdir -p $(OUT)
+	iverilog -g2012 -s amalf_ctrl_cosim \
+	  -Pamalf_ctrl_cosim.CYCLES_PER_BIT=$(CYCLES_PER_BIT) \
+	  -Pamalf_ctrl_cosim.SETTLE_CYCLES=$(SETTLE_CYCLES) \
+	  -o $@ $(ROOT)/logic/amalf_ctrl_cosim.v $(RTL)
+
+# the same wrapper built by Verilator through ngspice's vlnggen script, for d_cosim with
+# simulation="<path>/amalf_ctrl_cosim.so": unlike libvvp it starts afresh at every
+# analysis, so a deck can run a second tran (e.g. the hold after code_load) in one parse
+cosim_so: $(OUT)/amalf_ctrl_cosim.so
+
+$(OUT)/amalf_ctrl_cosim.so: $(ROOT)/logic/amalf_ctrl_cosim.v $(RTL) $(ROOT)/logic/Makefile
+	mkdir -p $(OUT)
+	rm -rf $(OUT)/amalf_ctrl_cosim_obj_dir $@
+	cd $(OUT) && ngspice vlnggen -- --top-module amalf_ctrl_cosim \
+	  -GCYCLES_PER_BIT=$(CYCLES_PER_BIT) -GSETTLE_CYCLES=$(SETTLE_CYCLES) \
+	  $(ROOT)/logic/amalf_ctrl_cosim.v $(RTL) > vlnggen.log 2>&1
+	test -f $@ || { tail -20 $(OUT)/vlnggen.log; exit 1; }
+
+# a whole trim in ngspice through d_cosim; prints d1_code = N, d2_code = N.
+# CORNER sets only the logic supply (the deck has no kit device): tt 1.2, ss_cold 1.08,
+# ff_hot 1.32 V. One run folder a corner: build/logic/cosim_demo.CORNER/
+CORNER ?= tt
+VDDD_tt := 1.2
+VDDD_ss_cold := 1.08
+VDDD_ff_hot := 1.32
+DEMO := $(OUT)/cosim_demo.$(CORNER)
+cosim_demo: $(OUT)/amalf_ctrl_cosim.vvp
+	@test -n "$(VDDD_$(CORNER))" || { echo "unknown CORNER $(CORNER)"; exit 2; }
+	rm -rf $(DEMO)
+	mkdir -p $(DEMO)
+	cp $(OUT)/amalf_ctrl_cosim.vvp $(DEMO)/
+	printf 'set num_threads=1\n' > $(DEMO)/.spiceinit
+	sed 's/^\.param vddd = .*/.param vddd = $(VDDD_$(CORNER))/' $(ROOT)/logic/cosim_demo.sp > $(DEMO)/run.sp
+	cd $(DEMO) && ngspice -b run.sp > run.log 2>&1; rc=$$?; \
+	  sed -n '/^d1_code/,/^cal_without/p' run.log; exit $$rc
+
+# lint with Verilator and a generic synthesis with Yosys (a check, not the flow)
+lint:
+	verilator --lint-only -Wall $(RTL)
+	verilator --lint-only -Wall -Wno-DECLFILENAME $(ROOT)/logic/amalf_ctrl_cosim.v $(RTL) --top-module amalf_ctrl_cosim
+	yosys -q -p "read_verilog -sv $(RTL); synth -top amalf_ctrl; check -assert"
