@@ -8,8 +8,9 @@
 .subckt amalf_bias VDD VSS VREF IB_EA1 IB_EA2 IB_BUF IDAC1 IDAC2
 
 * ---- beta multiplier core (PMOS degenerated pair, each n-well on its own source) ----
-* PMOS unit 100u/1u (ten 10u fingers): weak inversion at 0.25 uA (IC about 0.05); L = 1u keeps DIBL
-* does not move ln(K); n-well on source so I_B carries the same n as the EA's PMOS pair.
+* PMOS unit 100u/1u (ten 10u fingers): deep enough in weak inversion at 0.25 uA that the
+* moderate-inversion excess of I*R_B stays near 6% and drifts little with T (wider gained
+* nothing, see bias.md); n-well on source so I_B carries the same n as the EA's PMOS pair.
 xm1p  pg  pg VDD VDD sg13_hv_pmos w=100u l=1u ng=10  ; 1x diode of the pair
 xm2p1 ng  pg sb  sb  sg13_hv_pmos w=100u l=1u ng=10  ; K = 8 units, each its own instance,
 xm2p2 ng  pg sb  sb  sg13_hv_pmos w=100u l=1u ng=10  ;   one shared n-well on sb
@@ -56,7 +57,7 @@ xca2  og  VREF tl VSS sg13_hv_nmos w=1u l=40u
 * PMOS load 2u/8u: long for output resistance (OTA gain about 400)
 xca3  d1  d1 VDD VDD sg13_hv_pmos w=2u l=8u
 xca4  og  d1 VDD VDD sg13_hv_pmos w=2u l=8u
-* Cc 1 pF, Miller across the pass device (pole splitting: node A, R_D = 12.7 MOhm
+* Cc 1 pF, Miller across the pass device (pole splitting: node A, R_D = 12.6 MOhm
 * with its own capacitance, moves out to about 300 kHz); phase margin 70 to 75 deg
 xcc   og  a  cap_cmim w=26u l=26u
 * pass device and mirror: PMOS unit 1u/10u (moderate-strong inversion at 60 nA)

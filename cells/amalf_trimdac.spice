@@ -8,12 +8,17 @@
 * Why 42 and not 32: the kit's hv PMOS pair reaches gm1/I_B = 23/V at tt (slope factor n about 1.45,
 * and not quite weak inversion), not the 30/V that 2*(I_DREF/32)/gm1 = 0.5 mV assumes; with 32 the
 * step is 0.65 mV. 42 units bring the step to 0.50 mV at tt 27 C (benches/blocks/ea_trim.sp).
-* D, DB: 3.3 V logic (0 or VDD). Every n-well is on VDD. VSS is not used (all devices are PMOS).
+* D, DB: 3.3 V logic (0 or VDD). Every n-well is on VDD; all devices are PMOS.
 * Unit size 2u/10u: L = 10 um is the kit model's longest; at 2.9 nA the unit is in weak inversion
 * (gm/Id about 23/V, VSG 0.6 V), where the current sigma is sigma(Vt)/(n*VT) and falls with area: kit
 * mismatch gives about 2.2 % per unit (0.3u/10u, still moderate inversion: 3.6 %; 4u/10u: 1.6 %). The
 * worst step (code 15 to 16) then has a sigma of sqrt(31)*2.2 % = 0.12 LSB.
-.subckt amalf_trimdac VDD VSS IREF D0 D1 D2 D3 D4 D0B D1B D2B D3B D4B IOP ION
+* CAL, CALB (3.3 V logic, the EA's trim mode): a half unit goes to ION only under CAL, so the EA read
+* as a comparator trips half a step lower than the follower's zero; the SAR, which keeps the highest
+* code whose comparator reads low, then ends on the code nearest zero error, within +-0.25 mV
+* (+-half a step) instead of up to one whole step below zero (a finding of the controller's tests).
+* Outside trim the half unit is dumped to VSS, so the follower sees only the code.
+.subckt amalf_trimdac VDD VSS IREF D0 D1 D2 D3 D4 D0B D1B D2B D3B D4B IOP ION CAL CALB
 * reference: 42 unit instances, diode-connected (their mismatch averages over 42: a gain error only)
 xr0  IREF IREF VDD VDD sg13_hv_pmos w=2u l=10u $ reference unit, same size as the output units so that I_unit = I_DREF/42
 xr1  IREF IREF VDD VDD sg13_hv_pmos w=2u l=10u $ reference unit
@@ -105,4 +110,10 @@ xsp3 IOP D3B NB3 VDD sg13_hv_pmos w=0.5u l=0.4u $ to IOP when D3 is high; minimu
 xsn3 ION D3  NB3 VDD sg13_hv_pmos w=0.5u l=0.4u $ to ION when D3 is low; matched to xsp3
 xsp4 IOP D4B NB4 VDD sg13_hv_pmos w=0.5u l=0.4u $ to IOP when D4 is high; minimum L, small W: little junction and gate charge on the EA nodes
 xsn4 ION D4  NB4 VDD sg13_hv_pmos w=0.5u l=0.4u $ to ION when D4 is low; matched to xsp4
+* half unit for the trim-mode shift: two output units stacked (both gates on IREF) conduct half a
+* unit in weak inversion; steered to ION under CAL, else to VSS (VSS is its only use in this block)
+xh_a NHM IREF VDD VDD sg13_hv_pmos w=2u l=10u $ half unit, upper device
+xh_b NH  IREF NHM VDD sg13_hv_pmos w=2u l=10u $ half unit, lower device: the stack halves the current
+xhsn ION CALB NH  VDD sg13_hv_pmos w=0.5u l=0.4u $ to ION under CAL (gate CALB low)
+xhsd VSS CAL  NH  VDD sg13_hv_pmos w=0.5u l=0.4u $ to VSS outside trim
 .ends amalf_trimdac

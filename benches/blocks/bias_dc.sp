@@ -1,8 +1,9 @@
 * amalf_bias DC figures: output currents, temperature law, supply current, VREF current
 * cells: amalf_bias
 * Each output is loaded as its consumer loads it: a diode-connected hv PMOS from VDD,
-* through a 0 V probe. IB_EA2's load is a PMOS like one device of the EA's input pair
-* (weak inversion at I_B, n-well on its source): its gm is the EA's gm1, so
+* through a 0 V probe. IB_EA2's load is a copy of one device of the EA's input pair
+* (80u/2u, 8 fingers, as xm1 in cells/amalf_ea.spice; weak inversion at I_B, n-well on
+* its source): its gm is the EA's gm1, so
 * step = I_DREF/gm (normalised to 27 C) is the trim step's own temperature law, and
 * n_pair = I_B/(gm*VT) is its slope factor.
 .option gmin=1e-16 abstol=1e-16
@@ -16,7 +17,7 @@ vpbb pbb ibb 0
 vpd1 pd1 id1 0
 vpd2 pd2 id2 0
 xlb1 pb1 pb1 vdd vdd sg13_hv_pmos w=2u l=4u
-xlb2 pb2 pb2 vdd vdd sg13_hv_pmos w=100u l=2u ng=4
+xlb2 pb2 pb2 vdd vdd sg13_hv_pmos w=80u l=2u ng=8
 xlbb pbb pbb vdd vdd sg13_hv_pmos w=4u l=4u
 xld1 pd1 pd1 vdd vdd sg13_hv_pmos w=1u l=20u
 xld2 pd2 pd2 vdd vdd sg13_hv_pmos w=1u l=20u

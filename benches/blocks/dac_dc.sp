@@ -19,7 +19,9 @@ bd1b d1b 0 v = {vdd} - v(d1)
 bd2b d2b 0 v = {vdd} - v(d2)
 bd3b d3b 0 v = {vdd} - v(d3)
 bd4b d4b 0 v = {vdd} - v(d4)
-x1   vdd 0 iref d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b iop ion amalf_trimdac
+vcal cal 0 0
+vcalb calb 0 {vdd}
+x1   vdd 0 iref d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b iop ion cal calb amalf_trimdac
 viop iop 0 0.83
 vion ion 0 0.72
 .control

@@ -27,7 +27,7 @@ bd2b d2b 0 v = {vdd} - v(d2)
 bd3b d3b 0 v = {vdd} - v(d3)
 bd4b d4b 0 v = {vdd} - v(d4)
 xea  vdd  0 inp inn out ib trp trn cal calb amalf_ea
-xdac vdda 0 iref d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b trp trn amalf_trimdac
+xdac vdda 0 iref d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b trp trn cal calb amalf_trimdac
 rsw  out inn 30k
 cl   out 0 500f
 .control

@@ -42,7 +42,24 @@ actrl [clk_q rst_n_q az_q reg_dis_req_q trim_start_q code_load_q ci9_q ci8_q ci7
 +   trim_done_q co9_q co8_q co7_q co6_q co5_q co4_q co3_q co2_q co1_q co0_q] ctrl_so
 actrl_out [smp_q regd_q cal1_q cal2_q d1_4_q d1_3_q d1_2_q d1_1_q d1_0_q d2_4_q d2_3_q d2_2_q d2_1_q
 +   d2_0_q trim_done_q]
-+  [smp regd cal1 cal2 d1_4 d1_3 d1_2 d1_1 d1_0 d2_4 d2_3 d2_2 d2_1 d2_0 trim_done] ctrl_d2a
-xana vdd vddd 0 vin vref out smp regd cal1 cal2 d1_0 d1_1 d1_2 d1_3 d1_4 d2_0 d2_1 d2_2 d2_3 d2_4
++  [smp_c regd_c cal1_c cal2_c d1_4 d1_3 d1_2 d1_1 d1_0 d2_4 d2_3 d2_2 d2_1 d2_0 trim_done] ctrl_d2a
+* Manual override for operating-point sweeps after a trim (man = 1): SMP, REG_DIS, CAL and the codes
+* of amalf_ana then come from parameters (man_smp, man_regd, mcode1, mcode2) instead of the controller.
+.param man=0 man_smp=1 man_regd=0 mcode1=16 mcode2=16
+bsmp smp 0 v={man*man_smp*vddd} + {1-man}*v(smp_c)
+bregd regd 0 v={man*man_regd*vddd} + {1-man}*v(regd_c)
+bcal1 cal1 0 v={1-man}*v(cal1_c)
+bcal2 cal2 0 v={1-man}*v(cal2_c)
+bm10 m1_0 0 v={man*vddd*(floor(mcode1/1)-2*floor(mcode1/2))} + {1-man}*v(d1_0)
+bm11 m1_1 0 v={man*vddd*(floor(mcode1/2)-2*floor(mcode1/4))} + {1-man}*v(d1_1)
+bm12 m1_2 0 v={man*vddd*(floor(mcode1/4)-2*floor(mcode1/8))} + {1-man}*v(d1_2)
+bm13 m1_3 0 v={man*vddd*(floor(mcode1/8)-2*floor(mcode1/16))} + {1-man}*v(d1_3)
+bm14 m1_4 0 v={man*vddd*(floor(mcode1/16)-2*floor(mcode1/32))} + {1-man}*v(d1_4)
+bm20 m2_0 0 v={man*vddd*(floor(mcode2/1)-2*floor(mcode2/2))} + {1-man}*v(d2_0)
+bm21 m2_1 0 v={man*vddd*(floor(mcode2/2)-2*floor(mcode2/4))} + {1-man}*v(d2_1)
+bm22 m2_2 0 v={man*vddd*(floor(mcode2/4)-2*floor(mcode2/8))} + {1-man}*v(d2_2)
+bm23 m2_3 0 v={man*vddd*(floor(mcode2/8)-2*floor(mcode2/16))} + {1-man}*v(d2_3)
+bm24 m2_4 0 v={man*vddd*(floor(mcode2/16)-2*floor(mcode2/32))} + {1-man}*v(d2_4)
+xana vdd vddd 0 vin vref out smp regd cal1 cal2 m1_0 m1_1 m1_2 m1_3 m1_4 m2_0 m2_1 m2_2 m2_3 m2_4
 + cmp1 cmp2 amalf_ana
 cadc out 0 2p

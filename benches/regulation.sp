@@ -1,0 +1,42 @@
+* AMALF regulation: residual switch-terminal voltage after trim, on one mismatch draw (a sample).
+* 1. Transient at the bench temperature: trim (both SARs through the controller), 1 ms sample, 5 ms
+*    hold; the voltages across the off hold-side switches, A - X (S1) and B - Y (S4), at 4 ms of hold.
+* 2. Operating points in the sample phase with the codes set by hand (the bench's manual override):
+*    each EA's follower error EO - sensed node at every code 0..31, for the ideal code (the code that
+*    minimises the follower's error; R1: the found code must be within one code of it) and the
+*    pre-trim offset (the error with no trim, midway between codes 15 and 16).
+* benches/regulation.py reads the 'sweep', 'found' and 'hold' lines and prints the figures.
+.include cells/amalf_core.spice
+.include cells/amalf_ana.spice
+.include benches/inc/ctrl.sp
+.param t_az={252*tclk} ncyc=254
+.option gmin=1e-15 reltol=1e-4
+.control
+set filetype=binary
+tran 1u 12.7m 0 20u
+let n = length(time) - 1
+let c1 = (v(d1_0)[n] > 0.6) + 2*(v(d1_1)[n] > 0.6) + 4*(v(d1_2)[n] > 0.6) + 8*(v(d1_3)[n] > 0.6) + 16*(v(d1_4)[n] > 0.6)
+let c2 = (v(d2_0)[n] > 0.6) + 2*(v(d2_1)[n] > 0.6) + 4*(v(d2_2)[n] > 0.6) + 8*(v(d2_3)[n] > 0.6) + 16*(v(d2_4)[n] > 0.6)
+meas tran ax find v(xana.xcore.a) at=11.69m
+meas tran xx find v(xana.xcore.x) at=11.69m
+meas tran bb find v(xana.xcore.b) at=11.69m
+meas tran yy find v(xana.y) at=11.69m
+let s1 = (ax - xx)*1e3
+let s4 = (bb - yy)*1e3
+echo "found $&c1 $&c2"
+echo "hold $&s1 $&s4"
+write regulation.raw v(smp) v(xana.xcore.x) v(xana.xcore.a) v(xana.xcore.en1) v(xana.xcore.w1) v(xana.y) v(xana.xcore.b) v(xana.xcore.en2) v(xana.xcore.w2)
+alterparam man=1
+let k = 0
+while k < 32
+  alterparam mcode1=$&k
+  alterparam mcode2=$&k
+  reset
+  op
+  let e1 = (v(xana.eo1) - v(xana.xcore.x))*1e3
+  let e2 = (v(xana.eo2) - v(xana.y))*1e3
+  echo "sweep $&k $&e1 $&e2"
+  let k = k + 1
+end
+.endc
+.end

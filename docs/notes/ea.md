@@ -108,9 +108,15 @@ I_DREF come from ideal sinks that follow the bias's laws. The code is swept from
 ## Still open
 
 - **Step law under the real bias.** The drift is +2.37 % at 70 C under the ideal law of the brief,
-  0.6 % inside the limit. The real beta multiplier gives I_B proportional to n_bias(T)*T/R(T). If its
-  devices are of the pair's kind, this cancels part of the pair's n(T) drift; otherwise it can add to
-  it. ea_trim should be rerun with amalf_bias in place of the ideal sinks.
+  0.6 % inside the limit. The real beta multiplier gives I_B proportional to n_bias(T)*T/R(T), and
+  amalf_bias's core is a weak-inversion hv PMOS pair with its wells on the sources, like this pair.
+  - I ran a scratch copy of ea_trim with the amalf_bias then in the working tree (not mine; it has changed since) in place
+    of the ideal sinks. VREF was 1.5 V through 10 kOhm.
+  - Results, at 0 / 27 / 70 C:
+    - tt: step 0.4936 / 0.4957 / 0.4994 mV (-0.43 % / +0.75 %);
+    - ss process: 0.4894 / 0.4909 / 0.4935 mV;
+    - ff process: 0.5025 / 0.5055 / 0.5108 mV.
+  - So n(T) cancels as planned. The lead's own bench should confirm this with the final bias.
 - **Phase margin in the real loop.** The lowest margin is at ff_hot with 500 fF: 65.9 deg, and
   56 deg with 1 pF. The mirror pole (about 3.5 MHz, from the 80u pair's drain and the 2u/10u mirror
   gates) and the output pole limit it. The loop bench must confirm it with the real well and switch

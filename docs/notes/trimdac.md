@@ -90,8 +90,9 @@ With the EA (benches/blocks/ea_trim.sp; see docs/notes/ea.md):
   should carry these loads.
 - **IREF compliance at ff_hot.** IREF sits 0.49 V below VDD at ff_hot, just under the contract's
   0.5 V. The bias's sink gets more headroom from it, not less.
+- **Real bias.** With the working-tree amalf_bias as I_B and I_DREF source (a scratch run, see
+  ea.md), the step at tt is 0.4936 / 0.4957 / 0.4994 mV at 0 / 27 / 70 C.
 - **Not run:**
-  - the DAC with the real amalf_bias;
   - the transient glitch when a code changes (it is static during hold; codes change only inside a
     sample phase);
   - layout: common-centroid units with dummies (the plan's step 2).
