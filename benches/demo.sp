@@ -6,11 +6,12 @@
 .include cells/amalf_core.spice
 .include cells/amalf_ana.spice
 .include benches/inc/ctrl.sp
+.model ctrl_so d_cosim simulation="$ROOT/build/logic/amalf_ctrl_cosim.so"
 .param vin=1.6 t_az={252*tclk} ncyc=254
 .option gmin=1e-16 abstol=1e-16 reltol=1e-4 vntol=1e-7 chgtol=1e-17 method=gear
 .control
 set filetype=binary
-tran 1u 1.0282 0 5m
+tran 1u 1.0282 0 5m uic
 meas tran vout find v(out) at=8.69m
 meas tran vref find v(vref) at=8.69m
 let residual_mv = abs(vout - vref)*1e3

@@ -7,6 +7,7 @@
 .include cells/amalf_core.spice
 .include cells/amalf_ana.spice
 .include benches/inc/ctrl.sp
+.model ctrl_so d_cosim simulation="$ROOT/build/logic/amalf_ctrl_cosim.so"
 * the null hold: C from VIN to XN, charged to 1.5 V while SMP is high, then an ideal open switch
 xcn xn vin cap_cmim w=57.74u l=57.74u
 vnull xnref 0 1.5
@@ -21,7 +22,7 @@ op
 let tbench = v(tbench)
 * 1. production trim at 27 C; the found codes are read off the controller's outputs at the end
 option temp=27
-tran 1u 6.9m 0 20u
+tran 1u 6.9m 0 20u uic
 let n = length(time) - 1
 let code1 = (v(d1_0)[n] > 0.6) + 2*(v(d1_1)[n] > 0.6) + 4*(v(d1_2)[n] > 0.6) + 8*(v(d1_3)[n] > 0.6) + 16*(v(d1_4)[n] > 0.6)
 let code2 = (v(d2_0)[n] > 0.6) + 2*(v(d2_1)[n] > 0.6) + 4*(v(d2_2)[n] > 0.6) + 8*(v(d2_3)[n] > 0.6) + 16*(v(d2_4)[n] > 0.6)
@@ -39,7 +40,7 @@ alterparam t_az=1.220703125e-3
 alterparam ncyc=42
 reset
 option temp=$&tbench
-tran 1u 1.0222 0 5m
+tran 1u 1.0222 0 5m uic
 write hold.raw v(smp) v(out) v(xn) v(xana.xcore.x) v(xana.xcore.a) v(xana.xcore.en1) v(xana.xcore.w1) v(xana.y) v(xana.xcore.b) v(xana.xcore.en2) v(xana.xcore.w2)
 .endc
 .end

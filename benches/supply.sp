@@ -9,7 +9,7 @@
 .param smp=1 smp2=0 tsmp=100u
 .option gmin=1e-15
 .control
-tran 0.2u 400u
+tran 0.2u 400u 0 1u uic
 meas tran idd avg i(vdd) from=300u to=400u
 meas tran iddd avg i(vddd) from=300u to=400u
 meas tran veo1 find v(xana.eo1) at=400u

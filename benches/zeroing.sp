@@ -6,12 +6,13 @@
 .include cells/amalf_core.spice
 .include cells/amalf_ana.spice
 .include benches/inc/ctrl.sp
+.model ctrl_so d_cosim simulation="$ROOT/build/logic/amalf_ctrl_cosim.so"
 .param vos=0.1
 .param vin={1.5+vos} t_az={252*tclk} ncyc=254
 .option gmin=1e-15 reltol=1e-4
 .control
 set filetype=binary
-tran 1u 9.8m 0 20u
+tran 1u 9.8m 0 20u uic
 meas tran vout avg v(out) from=8.69m to=9.69m
 meas tran vref avg v(vref) from=8.69m to=9.69m
 let residual_mv = abs(vout - vref)*1e3

@@ -59,10 +59,11 @@ def test_drift_no_hold_fails():
 
 
 def test_leakage_reduction_is_a_lower_bound():
-    r = run("leakage.py", *[os.path.join(CASES, f"leak_{k}.raw") for k in ("en", "dis", "en_lo", "dis_lo")])
+    r = run("leakage.py", *[os.path.join(CASES, f"leak_{k}.raw")
+                             for k in ("en", "dis", "en_lo", "dis_lo", "en_alt")])
     assert r.returncode == 0, r.stderr
     f = figures(r.stdout)
-    floor = abs(2.0 - 1.9) + 1e-16 * 1.5 * 1e15
+    floor = max(abs(2.0 - 1.9), abs(2.0 - 2.3)) + 1e-16 * 1.5 * 1e15
     assert f["floor_fa"] == pytest.approx(floor)
     assert f["reduction"] == pytest.approx(150 / (2.0 + floor))
     assert f["reduction"] < 150 / 2.0
@@ -75,7 +76,7 @@ def test_leakage_signs_are_kept():
 
 
 def test_leakage_truncated_raw_fails():
-    r = run("leakage.py", *[os.path.join(CASES, "truncated.raw")] * 4)
+    r = run("leakage.py", *[os.path.join(CASES, "truncated.raw")] * 5)
     assert r.returncode != 0
     assert "reduction" not in r.stdout
 

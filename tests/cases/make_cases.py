@@ -4,7 +4,8 @@
 - ramp_up.raw, ramp_down.raw: SMP falls at 0.1 s, then v(out) is a straight line of known slope,
   +2.5 mV/s and -4 mV/s, from 1.5 V; ASCII.
 - truncated.raw: a binary transient whose data stop short of its header's point count.
-- leak_en.raw, leak_dis.raw, leak_en_lo.raw, leak_dis_lo.raw: operating points with known i(vpx).
+- leak_en.raw, leak_dis.raw, leak_en_lo.raw, leak_dis_lo.raw, leak_en_alt.raw: operating points with
+  known i(vpx).
 """
 import os
 
@@ -53,6 +54,7 @@ if __name__ == "__main__":
     write_ascii(os.path.join(HERE, "ramp_down.raw"), *ramp(-4e-3))
     names, cols = ramp(+2.5e-3)
     write_binary(os.path.join(HERE, "truncated.raw"), names, cols, keep=len(cols[0]) * 3 - 100)
-    for name, i in (("en", 2.0e-15), ("dis", 150e-15), ("en_lo", 1.9e-15), ("dis_lo", 150e-15)):
+    for name, i in (("en", 2.0e-15), ("dis", 150e-15), ("en_lo", 1.9e-15), ("dis_lo", 150e-15),
+                    ("en_alt", 2.3e-15)):
         write_ascii(os.path.join(HERE, f"leak_{name}.raw"), ["v(x)", "i(vpx)"],
                     [np.array([1.5]), np.array([i])], plot="Operating Point")

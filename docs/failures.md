@@ -1,0 +1,76 @@
+# Design failures
+
+Each failure met while building AMALF, with its cause and its fix. Block-level entries were found by
+the block decks under `benches/blocks/` (named with each); system entries by the benches under
+`benches/`. Newest last within each block.
+
+## Error amplifier (amalf_ea) and trim DAC (amalf_trimdac)
+- Trim step 0.70 mV, then 0.65 mV, not 0.5 mV (`ea_trim.sp`): the kit's hv PMOS pair reaches
+  gm1/I_B = 23/V (slope factor about 1.45, not deep in weak inversion), not the 30/V that
+  I_unit = I_DREF/32 assumes. Fix: the DAC's reference is 42 unit devices (I_unit = I_DREF/42).
+- Step +2.8 % at 70 C with a 40u/2u pair in moderate inversion (`ea_trim.sp`). Fix: 80u/2u pair,
+  +2.4 % (with the real bias: +0.75 %).
+- Phase margin oversized (73 to 103 deg) with Cc 1.5 pF (`ea_ac.sp`). Fix: Cc 1.0 pF with an 85 kOhm
+  nulling resistor, 66 to 107 deg on a third less area.
+- DAC unit current sigma 3.6 % at 0.3u/10u, still in moderate inversion at L = 10 um, the model's
+  longest (`dac_dc.sp`, 20 seeds). Fix: 2u/10u units in weak inversion, about 2 %.
+- Decision-time deck left the offset at 0: `alter ... = $&vtrip` after a new plot read a lost vector.
+  Fix: alter straight after the measure, reset the offset before each sweep.
+- A PWL source's dc value, not its t = 0 value, set the operating point. Fix: dc value given.
+- A SAR with a comparator that trips at zero follower error ends on the highest code whose error is
+  at most zero: the residual is anywhere in (-0.5, 0] mV, one-sided, not the +-0.25 mV the budget
+  carries (found by the controller's cocotb model). Fix: a half unit of DAC current steered to ION
+  only under CAL (`amalf_trimdac`, ports CAL and CALB added), so the comparator trips half a step
+  lower and the SAR ends on the code nearest zero error.
+
+## Bias (amalf_bias) and buffer (amalf_buf)
+- Start-up bleed as one long PMOS with its gate on VSS drew 1.1 uA at 0.3u/50u, and a nonsensical
+  20 uA at 0.3u/200u (`bias_dc.sp`). Fix: three long PMOS diodes in series, 4 to 17 nA.
+- r(T) = I_DREF*T/I_B fell 2.1 % at 70 C with 25u/2u core units in moderate inversion. Fix: 100u/1u
+  units, same gate area: -1.8 %.
+- V-to-I converter phase margin 21 deg with Cc to VDD and a 4u/4u pair (crossover misjudged a
+  thousandfold). Fix: a 1 pF Miller capacitor and a 1u/40u pair: 70 to 75 deg.
+- I_DREF 9 % low with 40 R_D segments: one rhigh segment simulates at 344 kOhm, not 313. Fix: 37.
+- Vectors made with `let` are lost at the next `op`, so a temperature loop silently ran at one
+  setting. Fix: values kept in `set` variables.
+- Buffer noise 17 uV rms (1 Hz to 1 kHz); a larger pair and load brought it to 8.7 uV but the phase
+  margin to 37 to 49 deg. Fix: Cc 1.7 pF, Rz 52 kOhm: 63 to 72 deg.
+- Buffer drew 7.95 uA with a 5 uA output stage. Fix: 4 uA, 6.82 uA in all.
+
+## Controller (logic/amalf_ctrl.sv)
+- Icarus refused constant part-selects inside `always_comb`. Fix: continuous assigns.
+- A cocotb timeline test stopped recording in the step of the last edge (a test bug). Fix: wait
+  1 us before stopping the watchers.
+- `ctrl_sim` printed a stale log when a tool was missing. Fix: the run folder is cleared first.
+- The Icarus d_cosim model runs only once in an ngspice session ("This VVP simulation has already
+  run"), so a deck could not trim at 27 C and hold at another temperature. Fix: the benches use
+  the Verilator build of the same wrapper (`make -C logic cosim_so`), which restarts at every
+  analysis.
+- EA1's well returned to EA1's output when cal1 fell, while EA1 could still sit at a rail (R2 in
+  the sample phase). Fix: reg_dis_q is forced high from the edge at which cal1 falls through EA2's
+  trim and half the tail.
+
+## Sampler, phase logic and the top level
+- Break-before-make gap only 11 ns with L = 4 um delay inverters (`phase_tran.sp`). Fix: L = 10 um,
+  62 ns at every corner.
+- The sampler deck with ideal unbounded followers for the EAs found no operating point (the Newton
+  iterates drove the wells far past the rails). Fix: followers bounded to the rails.
+- The operating point of the whole top level (amalf_ana) fails in ngspice: gmin stepping, source
+  stepping and the transient operating point all stop ('timestep too small'), while the same core,
+  bias and buffer with the switch drives given as DC levels solve at every corner. Not a circuit
+  fault (a power-up transient of the same netlist settles to the expected state). Fix: the
+  operating-point benches (leakage, loop) use the core with DC switch-drive levels
+  (`benches/inc/core_dc.sp`), which are what amalf_phase outputs in a static state.
+- The leakage probe read 2.3 nA into the held node at ff_hot with ngspice's default Sparse solver,
+  against -2.8 fA with an ideal 5 pF capacitor in place of cap_cmim: round-off of the kit MIM
+  model's 55 mOhm series branch (the model has no leakage). Fix: the leakage deck solves with KLU
+  and reads the enabled mode once more with Sparse and full pivoting; the spread of the readings
+  is part of the numerical floor added to the enabled figure.
+- Power-up transients of amalf_ana stop with 'timestep too small' at VDD of about 0.4 to 2 V,
+  whatever the ramp (0.2 to 100 us), the integration method or the tolerances; every block alone
+  powers up. Smaller steps through the first microseconds pass. Fix: a pacing source (4 ns pulses
+  for the first 5 us, driving only its own resistor) in the transient benches.
+- B-source multiplexers in the bench with braced parameters (`{1-man}*v(x)`) gave a constant 1 V.
+  Fix: parameters written plainly in the B-source expressions.
+- The d_cosim model path with `$ROOT` in an included file was not substituted (signoff puts the root
+  in for the deck's own text only). Fix: each deck gives the `ctrl_so` model line itself.

@@ -1,0 +1,53 @@
+# Hold-node leakage: every junction and gate on X and Y
+
+The held node is X (the top plate of the 5 pF MIM) joined to Y (the buffer's input) through S3 in
+hold. The budget is 13.5 fA at ff, 3.6 V, 70 C (3 mV over 0.99 s on 4.5 pF, the MIM at its bcs value).
+Currents are counted positive INTO the held node. Per-junction figures are from
+`benches/blocks/junction_leak.sp` (one minimum junction of each kind, ff_hot, gmin = abstol = 1e-18);
+totals are from the leakage bench (`benches/leakage.sp`, ff_hot, KLU, gmin = abstol = 1e-16).
+
+In hold with regulation on, EA1 holds W1 (and A) at V(X) plus its residual offset, EA2 holds W2 (and
+B) at V(Y) plus its residual; at mid-scale code with no mismatch that residual is +0.13 to +0.15 mV
+(loop bench operating point, tt; leakage bench, ff_hot). With REG_DIS the wells are at VDD and A, B
+are tied to VREF, which is where X sits after zeroing.
+
+| node | device and terminal | junction or path | bias, regulation on | current, regulation on | bias, REG_DIS | current, REG_DIS |
+|---|---|---|---|---|---|---|
+| X | C (cap_cmim, top plate) | MIM dielectric | V(VIN) - V(X), any | not modelled by the kit: 1 fA allotted (model parameter) | same | same |
+| X | S1 (PMOS, W1), X side | p+ to n-well W1 | well 0.13 mV above | about +0.01 fA | well at VDD, 2.1 V reverse | about +117 fA |
+| X | S1 channel, X to A | off channel (gate at VDD) | V(A) - V(X) = 0.13 mV | below 0.01 fA | A at VREF = V(X) | below 0.01 fA |
+| X | S3 PMOS half (W1), X side | p+ to n-well W1 (S3 on) | as S1 | about +0.01 fA | as S1 | about +117 fA |
+| X | S3 NMOS half, X side | n+ to substrate (minimum diffusion) | 1.5 V reverse | -1.4 fA | 1.5 V reverse | -1.4 fA |
+| X | trim selector 1 (PMOS, W1), X side | p+ to n-well W1 | as S1 | about +0.01 fA | as S1 | about +117 fA |
+| X | trim selector 1 channel, X to EN1 | off channel | EN1 = EO1, 0.13 mV | below 0.01 fA | EN1 = EO1 (EA1 still follows X) | below 0.01 fA |
+| X | EA1 non-inverting input | PMOS gate | thick oxide | no gate current in the kit's model: with the buffer's and EA2's, 1 fA allotted | same | same |
+| Y | S3 PMOS half (W1), Y side | p+ to n-well W1 | as S1 | about +0.01 fA | as S1 | about +117 fA |
+| Y | S3 NMOS half, Y side | n+ to substrate | 1.5 V reverse | -1.4 fA | 1.5 V reverse | -1.4 fA |
+| Y | S4 (PMOS, W2), Y side | p+ to n-well W2 | well 0.13 mV above | about +0.01 fA | well at VDD | about +117 fA |
+| Y | S4 channel, Y to B | off channel | 0.13 mV | below 0.01 fA | B at VREF | below 0.01 fA |
+| Y | trim selector 2 (PMOS, W2), Y side | p+ to n-well W2 | as S4 | about +0.01 fA | as S4 | about +117 fA |
+| Y | trim selector 2 channel, Y to EN2 | off channel | 0.13 mV | below 0.01 fA | EN2 = EO2 | below 0.01 fA |
+| Y | EA2 non-inverting input, buffer input | gates | thick oxide | in the 1 fA above | same | same |
+
+Sum of the estimates: regulation on, 2 x (-1.4) + 6 x 0.01 = -2.7 fA (S3's n+ junctions, as the
+plan said); REG_DIS, about 6 x 117 - 2.8 = +700 fA.
+
+What the leakage bench measured on the whole network (ff_hot, one run):
+
+| figure | value |
+|---|---|
+| regulation on, net into X and Y (KLU, 1e-16) | -5.05 fA |
+| the same at gmin = abstol = 1e-17 | -2.85 fA |
+| the same with the Sparse solver, full pivoting | -11.1 fA |
+| REG_DIS, net | +497.5 fA |
+| numerical floor (spread of the enabled readings plus one gmin) | 6.2 fA |
+| reduction with the floor added to the enabled magnitude (a lower bound) | 44 |
+
+The enabled figure and its floor together, 11.2 fA, stay inside 13.5 fA. The spread between solvers
+is round-off on the MIM model's 55 mOhm series branch (docs/failures.md): with an ideal 5 pF
+capacitor in its place the enabled figure is -2.75 fA with either solver, the sum above.
+
+Budget against 13.5 fA (architecture, Budgets): S1 and S4 1 fA each, S3 3 fA, the trim selectors
+2 fA, gate leakage 1 fA and MIM leakage 1 fA (both unmodelled, carried as labelled parameters of the
+model, which is not built yet), margin 4.5 fA. S3's n+ junctions take 2.8 of their 3 fA; every p+
+junction and channel is below 0.1 fA in regulation.
