@@ -64,8 +64,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (rawfile.RawError, OSError, ValueError) as e:
-        print(f"drift: {e}", file=sys.stderr)
-        sys.exit(1)
+    rawfile.cli(main, "drift")

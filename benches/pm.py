@@ -99,8 +99,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (rawfile.RawError, OSError, ValueError) as e:
-        print(f"pm: {e}", file=sys.stderr)
-        sys.exit(1)
+    rawfile.cli(main, "pm")

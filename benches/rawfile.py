@@ -3,6 +3,8 @@
 A raw file that is cut short, names no variables, or holds fewer points than its header says is an
 error (RawError), never a shorter result: the benches' figures must not come from half a run.
 """
+import sys
+
 import numpy as np
 
 
@@ -90,3 +92,12 @@ def vector(plot, name):
         if key in plot:
             return plot[key]
     raise RawError(f"no vector {name} in plot {plot['_plot']!r}")
+
+
+def cli(main, name):
+    """Run a script's main; a bad or missing raw file is an error message and exit status 1."""
+    try:
+        main()
+    except (RawError, OSError, ValueError) as e:
+        print(f"{name}: {e}", file=sys.stderr)
+        sys.exit(1)

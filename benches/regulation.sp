@@ -18,8 +18,8 @@
 set filetype=binary
 tran 1u 12.7m 0 20u uic
 let n = length(time) - 1
-let c1 = (v(d1_0)[n] > 0.6) + 2*(v(d1_1)[n] > 0.6) + 4*(v(d1_2)[n] > 0.6) + 8*(v(d1_3)[n] > 0.6) + 16*(v(d1_4)[n] > 0.6)
-let c2 = (v(d2_0)[n] > 0.6) + 2*(v(d2_1)[n] > 0.6) + 4*(v(d2_2)[n] > 0.6) + 8*(v(d2_3)[n] > 0.6) + 16*(v(d2_4)[n] > 0.6)
+let c1 = (v(d1_0)[n] gt 0.6) + 2*(v(d1_1)[n] gt 0.6) + 4*(v(d1_2)[n] gt 0.6) + 8*(v(d1_3)[n] gt 0.6) + 16*(v(d1_4)[n] gt 0.6)
+let c2 = (v(d2_0)[n] gt 0.6) + 2*(v(d2_1)[n] gt 0.6) + 4*(v(d2_2)[n] gt 0.6) + 8*(v(d2_3)[n] gt 0.6) + 16*(v(d2_4)[n] gt 0.6)
 meas tran ax find v(xana.xcore.a) at=11.69m
 meas tran xx find v(xana.xcore.x) at=11.69m
 meas tran bb find v(xana.xcore.b) at=11.69m

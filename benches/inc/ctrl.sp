@@ -53,29 +53,32 @@ actrl [clk_q rst_n_q az_q reg_dis_req_q trim_start_q code_load_q ci9_q ci8_q ci7
 actrl_out [smp_q regd_q cal1_q cal2_q d1_4_q d1_3_q d1_2_q d1_1_q d1_0_q d2_4_q d2_3_q d2_2_q d2_1_q
 +   d2_0_q trim_done_q]
 +  [smp_c regd_c cal1_c cal2_c d1_4 d1_3 d1_2 d1_1 d1_0 d2_4 d2_3 d2_2 d2_1 d2_0 trim_done] ctrl_d2a
-* Manual override for a code sweep after a trim (man = 1): SMP is high, REG_DIS and CAL low, and the
-* codes of amalf_ana step through 0..31 as a binary counter of PULSE sources, code k from
-* tsw0 + k*tsw to tsw0 + (k+1)*tsw (5 ns edges; the sums below are linear, so no step is abrupt).
-.param man=0 tsw0=1m tsw=100u
-bsmp smp 0 v=man*vddd + (1-man)*v(smp_c)
-bregd regd 0 v=(1-man)*v(regd_c)
-bcal1 cal1 0 v=(1-man)*v(cal1_c)
-bcal2 cal2 0 v=(1-man)*v(cal2_c)
+* Overrides of the controller's outputs (both 0 by default: the controller drives amalf_ana):
+* man = 1, a code sweep after a trim: SMP high, REG_DIS and CAL low, and the codes step through
+*   0..31 as a binary counter of PULSE sources, code k from tsw0 + k*tsw to tsw0 + (k+1)*tsw;
+* hand = 1, a hold with a given code and no clock: SMP follows AZ, REG_DIS is regdis, CAL low, and
+*   the codes are mcode1, mcode2 (the hold bench's second analysis, with the 27 C code).
+* The sums are linear, so no override makes an abrupt step.
+.param man=0 hand=0 tsw0=1m tsw=100u mcode1=16 mcode2=16
+bsmp smp 0 v=man*vddd + hand*v(az) + (1-man-hand)*v(smp_c)
+bregd regd 0 v=hand*regdis*vddd + (1-man-hand)*v(regd_c)
+bcal1 cal1 0 v=(1-man-hand)*v(cal1_c)
+bcal2 cal2 0 v=(1-man-hand)*v(cal2_c)
 vk0 k0 0 pulse(0 {vddd} {tsw0+1*tsw} 5n 5n {1*tsw-5n} {2*tsw})
 vk1 k1 0 pulse(0 {vddd} {tsw0+2*tsw} 5n 5n {2*tsw-5n} {4*tsw})
 vk2 k2 0 pulse(0 {vddd} {tsw0+4*tsw} 5n 5n {4*tsw-5n} {8*tsw})
 vk3 k3 0 pulse(0 {vddd} {tsw0+8*tsw} 5n 5n {8*tsw-5n} {16*tsw})
 vk4 k4 0 pulse(0 {vddd} {tsw0+16*tsw} 5n 5n {16*tsw-5n} {32*tsw})
-bm10 m1_0 0 v=man*v(k0) + (1-man)*v(d1_0)
-bm11 m1_1 0 v=man*v(k1) + (1-man)*v(d1_1)
-bm12 m1_2 0 v=man*v(k2) + (1-man)*v(d1_2)
-bm13 m1_3 0 v=man*v(k3) + (1-man)*v(d1_3)
-bm14 m1_4 0 v=man*v(k4) + (1-man)*v(d1_4)
-bm20 m2_0 0 v=man*v(k0) + (1-man)*v(d2_0)
-bm21 m2_1 0 v=man*v(k1) + (1-man)*v(d2_1)
-bm22 m2_2 0 v=man*v(k2) + (1-man)*v(d2_2)
-bm23 m2_3 0 v=man*v(k3) + (1-man)*v(d2_3)
-bm24 m2_4 0 v=man*v(k4) + (1-man)*v(d2_4)
+bm10 m1_0 0 v=man*v(k0) + hand*vddd*(floor(mcode1/1)-2*floor(mcode1/2)) + (1-man-hand)*v(d1_0)
+bm11 m1_1 0 v=man*v(k1) + hand*vddd*(floor(mcode1/2)-2*floor(mcode1/4)) + (1-man-hand)*v(d1_1)
+bm12 m1_2 0 v=man*v(k2) + hand*vddd*(floor(mcode1/4)-2*floor(mcode1/8)) + (1-man-hand)*v(d1_2)
+bm13 m1_3 0 v=man*v(k3) + hand*vddd*(floor(mcode1/8)-2*floor(mcode1/16)) + (1-man-hand)*v(d1_3)
+bm14 m1_4 0 v=man*v(k4) + hand*vddd*(floor(mcode1/16)-2*floor(mcode1/32)) + (1-man-hand)*v(d1_4)
+bm20 m2_0 0 v=man*v(k0) + hand*vddd*(floor(mcode2/1)-2*floor(mcode2/2)) + (1-man-hand)*v(d2_0)
+bm21 m2_1 0 v=man*v(k1) + hand*vddd*(floor(mcode2/2)-2*floor(mcode2/4)) + (1-man-hand)*v(d2_1)
+bm22 m2_2 0 v=man*v(k2) + hand*vddd*(floor(mcode2/4)-2*floor(mcode2/8)) + (1-man-hand)*v(d2_2)
+bm23 m2_3 0 v=man*v(k3) + hand*vddd*(floor(mcode2/8)-2*floor(mcode2/16)) + (1-man-hand)*v(d2_3)
+bm24 m2_4 0 v=man*v(k4) + hand*vddd*(floor(mcode2/16)-2*floor(mcode2/32)) + (1-man-hand)*v(d2_4)
 xana vdd vddd 0 vin vref out smp regd cal1 cal2 m1_0 m1_1 m1_2 m1_3 m1_4 m2_0 m2_1 m2_2 m2_3 m2_4
 + cmp1 cmp2 amalf_ana
 cadc out 0 2p
