@@ -1,14 +1,16 @@
 * AMALF demo: the whole circuit at the typical corner (3.3 V, 27 C). The controller trims both EAs,
 * the electrode sits 100 mV above VREF (VIN = 1.6 V) through a 1 ms sample, then AMALF holds for 1 s
 * with the clock stopped. Prints the residual |OUT - VREF| at 1 ms of hold; benches/demo plots OUT
-* and prints the drift from 10 ms to 1 s (benches/drift.py).
+* and prints the drift from 10 ms to 1 s (benches/drift.py). The demo runs at ngspice's usual
+* tolerances (gmin 1e-15), so its drift is a demonstration, not the specification's figure: that
+* is the hold bench's, at gmin = abstol = 1e-16.
 * cells: amalf_sampler amalf_phase amalf_ea amalf_trimdac amalf_buf amalf_bias amalf_lsup amalf_lsdn
 .include cells/amalf_core.spice
 .include cells/amalf_ana.spice
 .include benches/inc/ctrl.sp
 .model ctrl_so d_cosim simulation="$ROOT/build/logic/amalf_ctrl_cosim.so"
 .param vin=1.6 t_az={252*tclk} ncyc=254
-.option gmin=1e-16 abstol=1e-16 reltol=1e-4 vntol=1e-7 chgtol=1e-17 method=gear
+.option gmin=1e-15 reltol=1e-4 method=gear
 .control
 set filetype=binary
 tran 1u 1.0282 0 5m uic

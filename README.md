@@ -27,25 +27,26 @@ current DAC by successive approximation. Supply 3.0 to 3.6 V (sg13_hv devices), 
 ## Results
 
 First cut, whole circuit as schematic transistors. Each figure names the run that printed it: a
-bench of `signoff/amalf.toml` run with `signoff sim signoff/amalf.toml BENCH --corner C` (the
-figures in docs/runs.md), or a block deck run with `benches/blocks/run DECK CORNER`. Nothing here
+bench of `signoff/amalf.toml` in the `signoff run` of `make check` on a clean clone (docs/runs.md),
+or a block deck run with `benches/blocks/run DECK CORNER`. Nothing here
 is signed off: see "Sign-off" below and `signoff/pending`.
 
 | figure (specification row) | limit | value | corner | run |
 |---|---|---|---|---|
-| residual error after zeroing, vos -100 and +100 mV | at most 1 mV | 0.17 mV, 0.17 mV | tt | zeroing |
+| residual error after zeroing, vos -100 and +100 mV | at most 1 mV | 0.169, 0.115, 0.24 mV (both signs alike) | tt, ss_cold, ff_hot | zeroing |
 | leakage reduction, regulation disabled over enabled (lower bound) | at least 3 (stretch 10) | 44 | ff_hot | leakage |
 | hold-node leakage, regulation on, plus its numerical floor | budget 13.5 fA | 5.0 + 6.2 fA | ff_hot | leakage |
-| regulation-loop phase margin, EA1 and EA2 | at least 55 deg | 95.8, 95.4 deg | tt | loop |
+| regulation-loop phase margin, EA1 and EA2 | at least 55 deg | 95.8/95.4, 101.6/101.2, 86.6/86.1 deg | tt, ss_cold, ff_hot | loop |
 | supply current in hold, VDD | at most 25 uA | 15.0 uA | tt | supply |
 | read-back shifters' current (VDDD, R3) | budget 0.2 uA | 0.25 nA | tt | supply |
-| largest p+-to-well forward voltage after power-up (R2) | below 0.1 V | 0.088 V | tt | zeroing |
-| held baseline drift, 10 ms to 1 s | at most 3 mV (stretch 1) | see docs/runs.md | tt, 70 C | hold |
-| bias start-up error at 100 us | at most 5 % | see docs/runs.md | tt | startup |
+| largest p+-to-well forward voltage after power-up (R2) | below 0.1 V | 0.088, 0.084, 0.095 V | tt, ss_cold, ff_hot | zeroing |
+| held baseline drift, 10 ms to 1 s | at most 3 mV (stretch 1) | not measured: the hold run does not finish in its 15 minutes | every corner, 70 C | hold |
+| bias start-up error at 100 us | at most 5 % | 0 (within the solver's tolerance) | tt, ss_cold, ff_hot | startup |
 | trim step at 0 / 27 / 70 C, against 27 C (R4) | +-3 % | -1.25 / 0 / +2.37 % (ideal bias laws) | tt | benches/blocks/ea_trim.sp |
 | EA pre-trim offset sigma (20 seeds, block level) | at most 1.5 mV | 0.87 mV | tt | benches/blocks/ea_ofs.sp |
 | buffer phase margin with 2 pF | at least 55 deg | 68.8 / 72.4 / 62.8 deg | tt / ss_cold / ff_hot | benches/blocks/buf_ac.sp |
 | controller tests (cocotb on Icarus) | 0 failures | 0 of 21 | none | ctrl_sim |
+| residual switch-terminal voltage, A - X and B - Y, after trim (no mismatch) | at most 1 mV in 38 of 40 | -0.34 mV, -0.34 mV | tt | benches/regulation.sp by hand (not yet a sign-off bench) |
 
 ## Commands
 

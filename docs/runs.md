@@ -18,3 +18,24 @@ that made it. Runs of `signoff sim` at one corner were made while designing; the
 Over budget: zeroing (5 min against 2 min) and supply and startup with the pacing source (2.5 to
 3.3 min). The trim transient of amalf_ana is the cost: about 30 s of wall time for each millisecond
 of clocked simulation, with some 550 PSP transistors in the netlist.
+
+## The whole sign-off, `make check` on a clean clone (HOME empty, CI=true, `bash .ci/run`)
+
+Run once at the end of the session that built the first cut; 8 cores, signoff running the benches
+side by side. From clone to verdict: about 18 minutes, of which the spec check took 900 s (the hold
+bench's three runs hit their 15-minute limit). Verdict: SIGNOFF OPEN, exit 0; every failure stands in
+signoff/pending.
+
+| bench | corners (and at) | figures |
+|---|---|---|
+| zeroing | tt, ss_cold, ff_hot at vos -0.1 and +0.1 | residual_mv 0.169, 0.115, 0.24 (each the same at both signs where printed); fwd_max_v 0.088, 0.084, 0.095 |
+| loop | tt, ss_cold, ff_hot | pm_deg 95.8/95.4, 101.6/101.2, 86.6/86.1 |
+| leakage | ff_hot | reduction 44.2 |
+| startup | tt, ss_cold, ff_hot | error_pct 0 at each (I(100 us) equals I(1 ms) within the solver's tolerance) |
+| supply | tt | idd_ua 14.98 |
+| ctrl_sim | none | failures 0 |
+| hold | tt, ss_cold, ff_hot at 70 C | no figure: ngspice had not finished after 15 minutes |
+
+Where the cost lies: the power-up pacing source alone makes some 22,000 time points in the first
+5 us of every transient bench (an ngspice deck with the source and nothing else: 22,296 points in
+20 ms, 219 without it), and each point of the whole netlist costs milliseconds.
