@@ -13,7 +13,7 @@
 xcn xn vin cap_cmim w=57.74u l=57.74u
 vnull xnref 0 1.5
 snull xn xnref smp 0 swnull
-.model swnull sw(vt=0.6 vh=0.01 ron=1k roff=1e30)
+.model swnull sw(vt=0.6 vh=0.01 ron=1k roff=1e18)
 .option gmin=1e-16 abstol=1e-16 reltol=1e-4 vntol=1e-7
 * the bench temperature, read back before the trim moves it to 27 C
 btemp tbench 0 v=temper

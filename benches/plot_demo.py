@@ -16,7 +16,7 @@ ax.plot(t, np.real(rawfile.vector(plot, "v(vin)")), label="VIN (electrode, +100 
 ax.plot(t, np.real(rawfile.vector(plot, "v(out)")), label="OUT (to the ADC)")
 ax.plot(t, np.real(rawfile.vector(plot, "v(vref)")), "--", label="VREF")
 ax.set_xscale("symlog", linthresh=10e-3)
-ax.set_xlabel("time (s): trim, sample, then 1 s of hold")
+ax.set_xlabel("time (s): trim, sample, then 50 ms of hold")
 ax.set_ylabel("V")
 ax.set_ylim(1.45, 1.65)
 ax.legend(loc="upper right", fontsize=8)

@@ -71,6 +71,13 @@ module amalf_ctrl #(
   localparam logic [CW-1:0] FORCE_END = CW'(SETTLE_CYCLES / 2);
   localparam logic [4:0] MID = 5'b10000;
 
+  // one SAR decision: keep the trial bit if the comparator reads 0, clear it if it reads 1 (the
+  // code is too high), then set the next trial bit unless this was the last
+  function automatic logic [4:0] sar_next(input logic [4:0] code, input logic [4:0] trial,
+                                          input logic cmp, input logic last);
+    sar_next = (cmp ? (code & ~trial) : code) | (last ? 5'b0 : (trial >> 1));
+  endfunction
+
   typedef enum logic [2:0] {
     S_IDLE,  // no trim: code load, reg_dis follows while az is high
     S_PRE,   // one cycle of smp before cal1
@@ -138,13 +145,12 @@ module amalf_ctrl #(
       S_SAR1: begin
         if (cnt == BIT_END) begin
           cnt_nx = '0;
-          d1_nx = cmp1_q ? (d1 & ~mask) : d1;
+          d1_nx = sar_next(d1, mask, cmp1_q, last_bit);
           if (last_bit) begin
             cal1_nx = 1'b0;
             state_nx = S_GAP;
           end else begin
             mask_nx = mask >> 1;
-            d1_nx = d1_nx | mask_nx;
           end
         end else begin
           cnt_nx = cnt + 1'b1;
@@ -160,12 +166,11 @@ module amalf_ctrl #(
       S_SAR2: begin
         if (cnt == BIT_END) begin
           cnt_nx = '0;
-          d2_nx = cmp2_q ? (d2 & ~mask) : d2;
+          d2_nx = sar_next(d2, mask, cmp2_q, last_bit);
           if (last_bit) begin
             state_nx = S_LAST;
           end else begin
             mask_nx = mask >> 1;
-            d2_nx = d2_nx | mask_nx;
           end
         end else begin
           cnt_nx = cnt + 1'b1;

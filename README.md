@@ -51,8 +51,9 @@ is signed off: see "Sign-off" below and `signoff/pending`.
 ## Commands
 
 - `make demo` runs the whole circuit at the typical corner: the controller trims both amplifiers,
-  the electrode sits 100 mV above VREF for a 1 ms sample, AMALF holds for 1 s; it prints the
-  residual and the drift and writes `build/blocks/demo.tt/amalf_demo.png`.
+  the electrode sits 100 mV above VREF for a 1 ms sample, AMALF holds for 50 ms (a whole second
+  does not finish in reasonable time yet); it prints the residual and the drift from 10 to 50 ms
+  and writes `build/blocks/demo.tt/amalf_demo.png`.
 - `make check` runs every test (pytest on the bench scripts; the controller's cocotb tests run as
   the `ctrl_sim` bench) and then `signoff run signoff/amalf.toml`, and prints `signoff/pending`.
 
@@ -78,6 +79,12 @@ row, view and fault not yet met or not yet built, each with its reason.
   the loop bench puts its injection sources, so the loop is measured on the core's own netlist.
 - The controller forces REG_DIS (wells at VDD) from the edge at which cal1 falls through half the
   tail after EA2's trim, so no well follows an amplifier that is still leaving a rail.
+- The hold bench finds the production code at 27 C through the controller, but in its second
+  analysis (the hold at the bench temperature) the bench puts that code on amalf_ana's code pins
+  itself instead of the controller's code_load, so that no clock runs under the hold's tight
+  tolerances; code_load is tested in the controller's cocotb tests.
+- The transient benches carry a pacing source (4 ns pulses over the first 5 us) without which
+  ngspice stops during the power-up ramp (docs/failures.md).
 - The operating-point benches (leakage, loop) hold the switch drives at DC levels instead of
   instantiating `amalf_phase` and the level shifters, whose presence stops ngspice's operating point;
   the transient benches use `amalf_ana` whole, with the controller through d_cosim.

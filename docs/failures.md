@@ -74,3 +74,21 @@ the block decks under `benches/blocks/` (named with each); system entries by the
   Fix: parameters written plainly in the B-source expressions.
 - The d_cosim model path with `$ROOT` in an included file was not substituted (signoff puts the root
   in for the deck's own text only). Fix: each deck gives the `ctrl_so` model line itself.
+- `let c = (v(x)[n] > 0.6)` in an ngspice control section is an output redirection, not a
+  comparison: the found codes were written to a file named `0.6)`. Fix: `gt`.
+- The hold bench's trim, run at gmin = abstol = 1e-16 like its hold, had not finished 6.9 ms of
+  clocked simulation after 12 minutes. Fix: the trim runs at ngspice's usual tolerances, and the
+  reset before the hold brings back the deck's tight ones. With chgtol = 1e-17 (and 1e-16) the hold
+  analysis then stopped at 2.5 ns of power-up ('timestep too small' at the SMP override source).
+  Fix: no chgtol in the hold deck. The clocked 1.2 ms sample before the hold at the tight
+  tolerances was still too slow. Fix: the 27 C code goes onto the code pins by the bench's hand
+  override, with no clock in the hold analysis. Still open: that analysis ran over 10 minutes for
+  0.2 s of hold at tt, so the hold bench times out (see signoff/pending). The cause is not the
+  tolerances: at ngspice's usual ones 0.2 s of hold took 342 s too, because every step of the hold
+  stays at 51.2 ns (65,712 points for 0.2 s), where a held node should allow milliseconds. The
+  null node's ideal open switch (roff 1e30) made its node singular; roff is now 1e18, with the same
+  51.2 ns steps. Without the d_cosim instance the same deck stopped at the start of the hold, so
+  whether the co-simulated controller holds the step down is not settled yet.
+- The regulation bench's transient code sweep (codes stepped by PULSE sources every 100 us) stopped
+  at 1.3 ms at tt ('timestep too small', cause unrecorded), at the step from code 2 to 3. Open: the
+  bench is not wired into the sign-off.

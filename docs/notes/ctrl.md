@@ -18,9 +18,9 @@ Trim, in clock edges (trim_start's rising edge as sampled on clk, while no trim 
 | S | trim_busy rises (smp high whatever az does), trim_done falls, a pending load is dropped |
 | S+1 | cal1 rises, d1 = 10000 (MSB trial) |
 | each bit | trial bit set at T; cmp sampled into a synchroniser flop at T+CYCLES_PER_BIT (16 cycles of EA settling, 488 us); at T+CYCLES_PER_BIT+1 the bit is kept (cmp = 0) or cleared (cmp = 1, code too high) and the next trial bit set. A bit is 17 cycles, 0.52 ms |
-| S+1+85 | EA1's LSB decided, cal1 falls; one cycle with neither cal high |
+| S+1+85 | EA1's LSB decided, cal1 falls and reg_dis_q is forced high from this edge (wells at VDD while EA1 leaves its rail; a change the lead made after this report); one cycle with neither cal high |
 | S+2+85 | cal2 rises, d2 = 10000; same SAR on cmp2 |
-| S+2+170 | EA2's LSB decided; reg_dis_q forced high (wells to VDD before cal2 lets W2 go) |
+| S+2+170 | EA2's LSB decided; reg_dis_q still forced high (wells at VDD before cal2 lets W2 go) |
 | S+3+170 | cal2 falls; trim_busy stays high SETTLE_CYCLES = 40 more cycles (1.22 ms), reg_dis_q forced high for the first 20 of them, then back to reg_dis |
 | S+213 | trim_busy falls, trim_done rises and stays until the next trim_start |
 
@@ -80,7 +80,7 @@ together, no cal with smp low, smp = az | trim_busy, reg_dis_q changes only with
 | test_code_load_in_sample | load at the next edge with az high; a held code_load loads once |
 | test_code_load_deferred_in_hold | load in hold kept across 20 cycles and a 2 ms stopped clock, lands at the first sample edge |
 | test_code_load_and_trim | a pending load is cancelled by trim_start; a load during a trim waits for its end and az |
-| test_reg_dis | reg_dis_q frozen in hold; follows in sample; forced high from the last cal2 cycle through the first half of the tail, back to reg_dis in the second half, never forced during the SAR |
+| test_reg_dis | reg_dis_q frozen in hold; follows in sample; forced high from the edge at which cal1 falls through EA2's trim and the first half of the tail, back to reg_dis in the second half, not forced during EA1's SAR (updated by the lead with the RTL) |
 | test_trim_done_and_start | 213-cycle trim; held trim_start trims once; a trim_start during a trim is ignored; done/busy handshake |
 
 ## d_cosim instance lines for the benches

@@ -96,3 +96,9 @@ With the EA (benches/blocks/ea_trim.sp; see docs/notes/ea.md):
   - the transient glitch when a code changes (it is static during hold; codes change only inside a
     sample phase);
   - layout: common-centroid units with dummies (the plan's step 2).
+
+## Change by the lead after this report
+The DAC has two more ports, CAL and CALB (`.subckt amalf_trimdac VDD VSS IREF D0..D4 D0B..D4B IOP ION
+CAL CALB`): a half unit (two output units stacked) goes to ION only under CAL and to VSS otherwise,
+so the EA read as a comparator trips half a step below the follower's zero and the SAR ends within
+half a step of zero error (docs/failures.md). The figures above were made before that change.
