@@ -48,6 +48,13 @@ is signed off: see "Sign-off" below and `signoff/pending`.
 | controller tests (cocotb on Icarus) | 0 failures | 0 of 21 | none | ctrl_sim |
 | residual switch-terminal voltage, A - X and B - Y, after trim (no mismatch) | at most 1 mV in 38 of 40 | -0.34 mV, -0.34 mV | tt | benches/regulation.sp by hand (not yet a sign-off bench) |
 
+![demo](docs/amalf_demo.png)
+
+The figure is the demo run (`make demo`, benches/demo.sp at tt): VIN steps 100 mV above VREF, the
+controller trims both amplifiers, and after the sample OUT sits at VREF: residual 0.168 mV, drift
+0.033 mV from 10 to 50 ms of hold (-0.84 mV/s), at the demo's ngspice tolerances (gmin 1e-15), not
+the hold bench's.
+
 ## Commands
 
 - `make demo` runs the whole circuit at the typical corner: the controller trims both amplifiers,

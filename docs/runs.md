@@ -13,6 +13,7 @@ that made it. Runs of `signoff sim` at one corner were made while designing; the
 | loop | ss_cold | under 1 min | pm_deg 101.6, 101.2 | signoff sim ... loop --corner ss_cold |
 | loop | ff_hot | under 1 min | pm_deg 86.6, 86.1 (KLU; with Sparse the operating point fell back to a transient one and the run failed, as R8 asks) | signoff sim ... loop --corner ff_hot |
 | leakage | ff_hot | 65 s | reduction 44.2, leak_en_fa -5.05, floor_fa 6.2 | signoff sim signoff/amalf.toml leakage --corner ff_hot |
+| demo (make demo: trim, +100 mV sample, 50 ms hold) | tt | 7 min 9 s | residual_mv 0.168, drift_10_to_50ms_mv 0.033 (demo tolerances) | make demo |
 | startup | tt | 3 min 16 s | error_pct 0 (I(100 us) equals I(1 ms) within the solver's tolerance), ib_final_na 498 | signoff sim signoff/amalf.toml startup --corner tt |
 
 Over budget: zeroing (5 min against 2 min) and supply and startup with the pacing source (2.5 to
