@@ -1,6 +1,6 @@
 * AMALF demo: the whole circuit at the typical corner (3.3 V, 27 C). The controller trims both EAs,
 * the electrode sits 100 mV above VREF (VIN = 1.6 V) through a 1 ms sample, then AMALF holds for 50 ms
-* with the clock stopped (a 1 s hold does not finish in reasonable time yet: docs/failures.md). Prints the residual |OUT - VREF| at 1 ms of hold; benches/demo plots OUT
+* with the clock stopped (a 1 s hold does not finish in reasonable time yet: doc/failures.md). Prints the residual |OUT - VREF| at 1 ms of hold; benches/demo plots OUT
 * and prints the drift from 10 ms to 50 ms of hold (benches/drift.py). The demo runs at ngspice's usual
 * tolerances (gmin 1e-15), so its drift is a demonstration, not the specification's figure: that
 * is the hold bench's, at gmin = abstol = 1e-16.

@@ -6,7 +6,7 @@
 * through 10 kOhm; the buffer drives the ADC's 2 pF sampling capacitor.
 .param smp=0 smp2=0 tsmp=1 regdis=0 cal1=0 cal2=0 code1=16 code2=16 vin=1.5 vsup={vdd}
 * supplies, reference and input ramp up over the first 10 us: a transient that includes this file
-* starts with uic from all nodes at 0 V (a power-up), not an operating point (docs/failures.md)
+* starts with uic from all nodes at 0 V (a power-up), not an operating point (doc/failures.md)
 vdd vdd 0 pwl(0 0 10u {vsup})
 vddd vddd 0 pwl(0 0 10u {vddd})
 vrefs vrefs 0 pwl(0 0 10u 1.5)
@@ -14,7 +14,7 @@ rref vrefs vref 10k
 * power-up pacing: ngspice cannot take the first microseconds of the supply ramp, where every hv
 * device is below threshold, in the steps its error control picks (it stops with 'timestep too
 * small'); this source's 4 ns pulses, for the first 5 us only, force small steps there and drive
-* nothing but its own resistor (docs/failures.md)
+* nothing but its own resistor (doc/failures.md)
 vpace pace 0 pulse(0 1 0 1n 1n 1n 4n 1250)
 rpace pace 0 1k
 vvin vin 0 pwl(0 0 10u {vin})

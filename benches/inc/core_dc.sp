@@ -2,7 +2,7 @@
 * block, no level shifters, no controller): the common part of the operating-point benches (leakage,
 * loop). In a static state the phase block's outputs are these very levels; leaving it out keeps the
 * operating point solvable (with amalf_phase's gates in the netlist ngspice's gmin and source stepping
-* fail: docs/failures.md). Parameters: smp (1 sample, 0 hold), regdis, codes code1, code2 (0..31).
+* fail: doc/failures.md). Parameters: smp (1 sample, 0 hold), regdis, codes code1, code2 (0..31).
 .param smp=0 regdis=0 code1=16 code2=16
 vdd vdd 0 {vdd}
 vrefs vrefs 0 1.5

@@ -11,7 +11,7 @@
 .param tclk=30.517578125u trim=1 load=0 code1=16 code2=16 regdis=0 vin=1.5
 .param t_az={240*tclk} ncyc=242
 * supplies, reference and input ramp up over the first 10 us: the benches start from a power-up
-* transient (tran ... uic), not an operating point (docs/failures.md)
+* transient (tran ... uic), not an operating point (doc/failures.md)
 vdd vdd 0 pwl(0 0 10u {vdd})
 vddd vddd 0 pwl(0 0 10u {vddd})
 vrefs vrefs 0 pwl(0 0 10u 1.5)
@@ -19,7 +19,7 @@ rref vrefs vref 10k
 * power-up pacing: ngspice cannot take the first microseconds of the supply ramp, where every hv
 * device is below threshold, in the steps its error control picks (it stops with 'timestep too
 * small'); this source's 4 ns pulses, for the first 5 us only, force small steps there and drive
-* nothing but its own resistor (docs/failures.md)
+* nothing but its own resistor (doc/failures.md)
 vpace pace 0 pulse(0 1 0 1n 1n 1n 4n 1250)
 rpace pace 0 1k
 vvin vin 0 pwl(0 0 10u {vin})

@@ -27,7 +27,7 @@ current DAC by successive approximation. Supply 3.0 to 3.6 V (sg13_hv devices), 
 ## Results
 
 First cut, whole circuit as schematic transistors. Each figure names the run that printed it: a
-bench of `signoff/amalf.toml` in the `signoff run` of `make check` on a clean clone (docs/runs.md),
+bench of `signoff/amalf.toml` in the `signoff run` of `make check` on a clean clone (doc/runs.md),
 or a block deck run with `benches/blocks/run DECK CORNER`. Nothing here
 is signed off: see "Sign-off" below and `signoff/pending`.
 
@@ -48,7 +48,7 @@ is signed off: see "Sign-off" below and `signoff/pending`.
 | controller tests (cocotb on Icarus) | 0 failures | 0 of 21 | none | ctrl_sim |
 | residual switch-terminal voltage, A - X and B - Y, after trim (no mismatch) | at most 1 mV in 38 of 40 | -0.34 mV, -0.34 mV | tt | benches/regulation.sp by hand (not yet a sign-off bench) |
 
-![demo](docs/amalf_demo.png)
+![demo](doc/amalf_demo.png)
 
 The figure is the demo run (`make demo`, benches/demo.sp at tt): VIN steps 100 mV above VREF, the
 controller trims both amplifiers, and after the sample OUT sits at VREF: residual 0.168 mV, drift
@@ -79,7 +79,7 @@ row, view and fault not yet met or not yet built, each with its reason.
 ## Where this departs from the architecture, and why
 
 - `amalf_trimdac` has two more ports, CAL and CALB: a half unit of current goes to ION only under
-  trim, so that the SAR ends within half a step of zero error (docs/failures.md, controller).
+  trim, so that the SAR ends within half a step of zero error (doc/failures.md, controller).
 - Its reference is 42 unit devices, not 32 (I_unit = I_DREF/42): the kit's hv PMOS pair reaches
   gm1/I_B = 23/V, so 32 units would make a 0.65 mV step.
 - `amalf_core` has loop-break pins EO1R and EO2R beside EO1 and EO2 (joined in `amalf_ana`), where
@@ -91,7 +91,7 @@ row, view and fault not yet met or not yet built, each with its reason.
   itself instead of the controller's code_load, so that no clock runs under the hold's tight
   tolerances; code_load is tested in the controller's cocotb tests.
 - The transient benches carry a pacing source (4 ns pulses over the first 5 us) without which
-  ngspice stops during the power-up ramp (docs/failures.md).
+  ngspice stops during the power-up ramp (doc/failures.md).
 - The operating-point benches (leakage, loop) hold the switch drives at DC levels instead of
   instantiating `amalf_phase` and the level shifters, whose presence stops ngspice's operating point;
   the transient benches use `amalf_ana` whole, with the controller through d_cosim.
@@ -101,4 +101,4 @@ row, view and fault not yet met or not yet built, each with its reason.
 `cells/` one block a file (SPICE), `benches/` sign-off decks and their scripts (`benches/blocks/` the
 block decks and their runner), `logic/` the controller, its cocotb tests, `ctrl_sim` and the d_cosim
 wrapper, `signoff/` configuration, locked copy and pending list, `tests/` pytest (`tests/cases/` the
-project's own inputs), `docs/` failures, review table, leakage table, run log, block notes.
+project's own inputs), `doc/` failures, review table, leakage table, run log, block notes.

@@ -67,7 +67,7 @@ Deck: benches/blocks/dac_dc.sp. IREF sinks I_DREF(T) = 120n/R(T). IOP is held at
   0.65 / 0.38 % for D0..D4 at tt. That is near unit-sigma/sqrt(2^k).
 - The IREF node's load is 2.6 pF (73 gates of 2u/10u) and its conductance is 2.7 uS.
 
-With the EA (benches/blocks/ea_trim.sp; see docs/notes/ea.md):
+With the EA (benches/blocks/ea_trim.sp; see doc/notes/ea.md):
 
 - Follower error at tt 27 C: -7.78 / -0.34 / +0.15 / +7.60 mV at codes 0 / 15 / 16 / 31.
 - Step at tt: 0.4899 / 0.4961 / 0.5078 mV at 0 / 27 / 70 C, that is -1.25 % / +2.37 %, within
@@ -101,4 +101,4 @@ With the EA (benches/blocks/ea_trim.sp; see docs/notes/ea.md):
 The DAC has two more ports, CAL and CALB (`.subckt amalf_trimdac VDD VSS IREF D0..D4 D0B..D4B IOP ION
 CAL CALB`): a half unit (two output units stacked) goes to ION only under CAL and to VSS otherwise,
 so the EA read as a comparator trips half a step below the follower's zero and the SAR ends within
-half a step of zero error (docs/failures.md). The figures above were made before that change.
+half a step of zero error (doc/failures.md). The figures above were made before that change.

@@ -44,7 +44,7 @@ What the leakage bench measured on the whole network (ff_hot, one run):
 | reduction with the floor added to the enabled magnitude (a lower bound) | 44 |
 
 The enabled figure and its floor together, 11.2 fA, stay inside 13.5 fA. The spread between solvers
-is round-off on the MIM model's 55 mOhm series branch (docs/failures.md): with an ideal 5 pF
+is round-off on the MIM model's 55 mOhm series branch (doc/failures.md): with an ideal 5 pF
 capacitor in its place the enabled figure is -2.75 fA with either solver, the sum above.
 
 Budget against 13.5 fA (architecture, Budgets): S1 and S4 1 fA each, S3 3 fA, the trim selectors
