@@ -1,24 +1,28 @@
-"""Hold-node leakage, regulation enabled against disabled, from DC operating points.
+"""Hold-node leakage, regulation enabled against disabled, from the devices' own terminal currents.
 
-The leakage deck holds X at its hold value through a 0 V probe VPX (+ node on X), so i(vpx) is the net
-DC current that the devices put into X (and Y, joined to X through S3 in hold). It writes five raw
-files, each one operating point: regulation enabled and disabled, each at the bench's tolerances
-(gmin = abstol = G) and a decade lower, and the enabled mode once more with the other linear solver.
-The numerical floor is what the enabled figure still owes to the solver: the larger of its change
-with the tolerances and with the solver, plus one gmin conductance at X,
+The leakage deck holds X at its hold value through a 0 V probe (S3 joins Y to X in hold) and saves, at
+each operating point, the PSP model's own current into every terminal of every device that touches X
+or Y (`@n.<device>[ide]`, `[ise]`, `[ibe]`, `[ige]`). The model reports these from its equations at
+the solved node voltages, so they resolve far below a femtoampere, where the probe's KCL sum carries
+the solver's round-off. The PSP model gives a PMOS's terminal currents with the device type's sign,
+so the current into a terminal is
 
-    floor = max(|I_en(G) - I_en(G/10)|, |I_en - I_en,alt|) + G * |V(X)|,
+    i_into = +i (NMOS), -i (PMOS),
 
-and the reduction is reported as a lower bound, the floor added to the enabled magnitude:
+and the net leakage into the held node is I = -sum(i_into) over the saved terminals (a channel of S3,
+between X and Y, cancels in the sum). Net currents keep their signs: p+ junctions in wells at VDD put
+current into X, S3's n+ junctions take it out to the substrate.
 
-    reduction = |I_dis(G)| / (|I_en(G)| + floor).
+The deck writes four operating points: regulation enabled and disabled, each at the bench's tolerances
+(gmin = abstol = G) and a decade lower. R5 of the design review: each mode's figure may move at most
+10 % between the two settings, or the run fails. The numerical floor is the enabled figure's move,
+and the reduction is a lower bound, the floor added to the enabled magnitude:
 
-Net currents keep their signs: p+ junctions in wells at VDD put current into X, S3's n+ junctions
-take it out to the substrate, so the disabled figure is their difference, not their sum.
+    floor = |I_en(G) - I_en(G/10)|,   reduction = |I_dis(G)| / (|I_en(G)| + floor).
 
-Usage: python3 benches/leakage.py EN.raw DIS.raw EN_LO.raw DIS_LO.raw EN_ALT.raw [--gmin 1e-16]
-       [--probe i(vpx)] [--node v(x)]
-Prints leak_en_fa, leak_dis_fa, leak_en_lo_fa, leak_dis_lo_fa, leak_en_alt_fa, floor_fa, reduction.
+Usage: python3 benches/leakage.py EN.raw DIS.raw EN_LO.raw DIS_LO.raw [--probe i(vpx)] [--tol 0.1]
+Prints leak_en_fa, leak_dis_fa, leak_en_lo_fa, leak_dis_lo_fa, probe_en_fa, probe_dis_fa, floor_fa,
+reduction.
 """
 import argparse
 import sys
@@ -28,37 +32,55 @@ import numpy as np
 sys.path.insert(0, __import__("os").path.dirname(__file__))
 import rawfile  # noqa: E402
 
+TERMINALS = ("[ide]", "[ise]", "[ibe]", "[ige]")
 
-def op_value(path, name):
-    plot = rawfile.read(path)[-1]
+
+def op_value(plot, name, path=""):
     v = rawfile.vector(plot, name)
     if v.size != 1:
         raise rawfile.RawError(f"{path}: {name} has {v.size} points, an operating point has one")
     return float(np.real(v[0]))
 
 
-def reduction(i_en, i_dis, i_en_lo, v_x, gmin, i_en_alt=None):
-    floor = max(abs(i_en - i_en_lo), abs(i_en - (i_en if i_en_alt is None else i_en_alt)))
-    floor += gmin * abs(v_x)
+def held_node_current(plot, path=""):
+    """Net current into the held node from every saved device terminal of the plot."""
+    names = [n for n in plot if n.startswith("@") and n.endswith(TERMINALS)]
+    if not names:
+        raise rawfile.RawError(f"{path}: no device terminal currents saved")
+    total = 0.0
+    for n in names:
+        sign = -1.0 if "pmos" in n.lower() else 1.0
+        total += sign * op_value(plot, n, path)
+    return -total
+
+
+def reduction(i_en, i_dis, i_en_lo):
+    floor = abs(i_en - i_en_lo)
     return abs(i_dis) / (abs(i_en) + floor), floor
+
+
+def check_tolerance(name, i, i_lo, tol):
+    if abs(i - i_lo) > tol * abs(i):
+        raise rawfile.RawError(f"{name}: {i * 1e15:.4g} fA moves to {i_lo * 1e15:.4g} fA a decade "
+                               f"lower, more than {tol:.0%} (R5)")
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("en")
-    ap.add_argument("dis")
-    ap.add_argument("en_lo")
-    ap.add_argument("dis_lo")
-    ap.add_argument("en_alt")
-    ap.add_argument("--gmin", type=float, default=1e-16)
+    for k in ("en", "dis", "en_lo", "dis_lo"):
+        ap.add_argument(k)
     ap.add_argument("--probe", default="i(vpx)")
-    ap.add_argument("--node", default="v(x)")
+    ap.add_argument("--tol", type=float, default=0.1)
     a = ap.parse_args(argv)
-    i = {k: op_value(getattr(a, k), a.probe) for k in ("en", "dis", "en_lo", "dis_lo", "en_alt")}
-    v_x = op_value(a.en, a.node)
-    red, floor = reduction(i["en"], i["dis"], i["en_lo"], v_x, a.gmin, i["en_alt"])
+    plots = {k: rawfile.read(getattr(a, k))[-1] for k in ("en", "dis", "en_lo", "dis_lo")}
+    i = {k: held_node_current(p, getattr(a, k)) for k, p in plots.items()}
+    check_tolerance("regulation enabled", i["en"], i["en_lo"], a.tol)
+    check_tolerance("regulation disabled", i["dis"], i["dis_lo"], a.tol)
+    red, floor = reduction(i["en"], i["dis"], i["en_lo"])
     for k, val in i.items():
         print(f"leak_{k}_fa = {val * 1e15:.6g}")
+    for k in ("en", "dis"):
+        print(f"probe_{k}_fa = {op_value(plots[k], a.probe, getattr(a, k)) * 1e15:.6g}")
     print(f"floor_fa = {floor * 1e15:.6g}")
     print(f"reduction = {red:.6g}")
 

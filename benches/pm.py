@@ -9,8 +9,9 @@ and the loop gain, free of the loading at the break (Middlebrook, Tian), is
 
     1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti)   =>   T = (Tv*Ti - 1) / (Tv + Ti + 2).
 
-The phase margin is 180 deg plus the unwrapped phase of T at the first frequency where |T| falls
-through 1. A loop whose gain never crosses 1 inside the sweep, or a cut-short raw file, is an error.
+The phase margin is 180 deg plus the unwrapped phase of T where |T| crosses 1, the worst over every
+crossing. T must be real and positive well below crossover (negative feedback); a loop whose sign is
+flipped, whose gain never falls through 1 inside the sweep, or a cut-short raw file, is an error.
 
 With --op RAW --ref v(vref) --near NODE ..., the run fails unless every NODE of the operating point
 sits within --within volts (1 mV) of the reference; with --log FILE it fails if the simulator fell
@@ -37,20 +38,32 @@ def loop_gain(vf, vr, ivinj, i_inj=1.0):
 
 
 def margin(freq, t):
-    """(phase margin in degrees, unity-gain frequency, DC gain in dB) of loop gain t."""
+    """(phase margin in degrees, unity-gain frequency, DC gain in dB) of loop gain t.
+
+    T must be positive well below crossover (negative feedback): at the lowest frequency its real part
+    is positive (phase within 90 deg of zero), or the loop is an error. Every frequency where |T| crosses 1 is
+    judged, and the worst margin is returned with its frequency."""
     mag = np.abs(t)
-    below = np.nonzero((mag[:-1] >= 1.0) & (mag[1:] < 1.0))[0]
-    if mag[0] < 1.0 or below.size == 0:
-        raise rawfile.RawError("the loop gain does not cross 1 inside the sweep")
-    i = below[0]
-    lf = np.log10(freq[i:i + 2])
-    lm = np.log10(mag[i:i + 2])
-    x = (0.0 - lm[0]) / (lm[1] - lm[0])
-    fu = 10 ** (lf[0] + x * (lf[1] - lf[0]))
+    if mag[0] < 1.0:
+        raise rawfile.RawError("the loop gain is below 1 at the lowest frequency")
     ph = np.degrees(np.unwrap(np.angle(t)))
-    ph -= 360.0 * np.round(ph[0] / 360.0)   # T is positive at low frequency (negative feedback)
-    phu = ph[i] + x * (ph[i + 1] - ph[i])
-    return float(180.0 + phu), float(fu), float(20 * np.log10(mag[0]))
+    ph -= 360.0 * np.round(ph[0] / 360.0)
+    if abs(ph[0]) >= 90.0:
+        raise rawfile.RawError(f"the loop gain is not positive below crossover (phase {ph[0]:.1f} deg "
+                               "at the lowest frequency): positive feedback or a wrong sign")
+    cross = np.nonzero((mag[:-1] >= 1.0) != (mag[1:] >= 1.0))[0]
+    if cross.size == 0 or mag[-1] >= 1.0:
+        raise rawfile.RawError("the loop gain does not fall through 1 inside the sweep")
+    worst = None
+    for i in cross:
+        lf = np.log10(freq[i:i + 2])
+        lm = np.log10(mag[i:i + 2])
+        x = (0.0 - lm[0]) / (lm[1] - lm[0])
+        fu = 10 ** (lf[0] + x * (lf[1] - lf[0]))
+        pm = 180.0 + ph[i] + x * (ph[i + 1] - ph[i])
+        if worst is None or pm < worst[0]:
+            worst = (float(pm), float(fu))
+    return worst[0], worst[1], float(20 * np.log10(mag[0]))
 
 
 def check_op(path, ref, nodes, within):

@@ -3,7 +3,9 @@
 *   S = sample, H = hold, never high together: S = NOR(SMPB, Hd), H = NOR(SMP, Sd), Sd and Hd being
 *   S and H through a slow delay line, so each phase starts only after the other has ended
 *   (break before make: S3, S6, S7 open before S1, S2, S4, S5 close, and the other way round).
-*   P2 = S or (H and REGD): S2, S5 tie A, B to VREF in sample, and in hold with REG_DIS
+*   P2 = S or (H and REGD) or not HD: S2, S5 tie A, B to VREF in sample, in hold with REG_DIS, and
+*     through the sample-to-hold gap until the delayed H is up, so A and B are never left floating
+*     while S1, S4 open and S6, S7 close (make before break on A, B; design review F10)
 *   P6 = H and not REGD: S6, S7 connect the EAs in hold with regulation
 *   WS_k = CAL_k or REGD: well W_k to VDD (trim of EA k, or the conventional circuit)
 * The controller changes REGD and CAL only while SMP is high, so P2, P6 and WS never switch in hold.
@@ -20,6 +22,14 @@ xpb Y B M VDD sg13_hv_pmos w=1.2u l=0.4u
 xna Y A VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 xnb Y B VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 .ends amalf_phase_nor2
+.subckt amalf_phase_nand3 VDD VSS A B C Y
+xpa Y A VDD VDD sg13_hv_pmos w=0.6u l=0.4u
+xpb Y B VDD VDD sg13_hv_pmos w=0.6u l=0.4u
+xpc Y C VDD VDD sg13_hv_pmos w=0.6u l=0.4u
+xna Y A M1 VSS sg13_hv_nmos w=0.9u l=0.45u
+xnb M1 B M2 VSS sg13_hv_nmos w=0.9u l=0.45u
+xnc M2 C VSS VSS sg13_hv_nmos w=0.9u l=0.45u
+.ends amalf_phase_nand3
 .subckt amalf_phase_nand2 VDD VSS A B Y
 xpa Y A VDD VDD sg13_hv_pmos w=0.6u l=0.4u
 xpb Y B VDD VDD sg13_hv_pmos w=0.6u l=0.4u
@@ -60,9 +70,9 @@ xp3b VDD VSS P3 P3B amalf_phase_inv
 * REG_DIS
 xrb  VDD VSS REGD_H REGDB amalf_phase_inv
 xri  VDD VSS REGDB REGD amalf_phase_inv
-* P2 = S or (H and REGD) = NAND(SB, NAND(H, REGD))
+* P2 = S or (H and REGD) or not HD = NAND3(SB, NAND(H, REGD), HD); HD rises about 60 ns after H
 xhr  VDD VSS H REGD HRN amalf_phase_nand2
-xp2  VDD VSS SB HRN P2 amalf_phase_nand2
+xp2  VDD VSS SB HRN HD P2 amalf_phase_nand3
 xp2b VDD VSS P2 P2B amalf_phase_inv
 * P6 = H and not REGD = NOR(HB, REGD)
 xp6  VDD VSS HB REGD P6 amalf_phase_nor2

@@ -58,25 +58,44 @@ def test_drift_no_hold_fails():
         drift.hold_start(t, np.full_like(t, 1.2))
 
 
+def leak_cases(*names):
+    return [os.path.join(CASES, f"leak_{k}.raw") for k in names]
+
+
 def test_leakage_reduction_is_a_lower_bound():
-    r = run("leakage.py", *[os.path.join(CASES, f"leak_{k}.raw")
-                             for k in ("en", "dis", "en_lo", "dis_lo", "en_alt")])
+    r = run("leakage.py", *leak_cases("en", "dis", "en_lo", "dis_lo"))
     assert r.returncode == 0, r.stderr
     f = figures(r.stdout)
-    floor = max(abs(2.0 - 1.9), abs(2.0 - 2.3)) + 1e-16 * 1.5 * 1e15
-    assert f["floor_fa"] == pytest.approx(floor)
-    assert f["reduction"] == pytest.approx(150 / (2.0 + floor))
-    assert f["reduction"] < 150 / 2.0
+    # NMOS n+ junction 2 fA out of the node; PMOS p+ junction 152 fA in (reported as +152 with the
+    # PMOS type sign, so -152 into its terminal): disabled net +150 fA, enabled -2 fA
+    assert f["leak_en_fa"] == pytest.approx(-2.0)
+    assert f["leak_dis_fa"] == pytest.approx(150.0)
+    assert f["floor_fa"] == pytest.approx(0.1)
+    assert f["reduction"] == pytest.approx(150 / 2.1)
+    assert f["probe_en_fa"] == pytest.approx(-1.7)
 
 
 def test_leakage_signs_are_kept():
     # p+ leakage into X and n+ leakage out of it partly cancel: the disabled net is their difference
-    red, _ = leakage.reduction(-2e-15, 6e-15 - 2e-15, -2e-15, 1.5, 0.0)
+    red, _ = leakage.reduction(-2e-15, 6e-15 - 2e-15, -2e-15)
     assert red == pytest.approx(2.0)
 
 
+def test_leakage_moving_with_tolerance_fails():
+    r = run("leakage.py", *leak_cases("en", "dis", "en_far", "dis_lo"))
+    assert r.returncode != 0
+    assert "R5" in r.stderr
+    assert "reduction" not in r.stdout
+
+
+def test_leakage_without_terminal_currents_fails():
+    r = run("leakage.py", *[os.path.join(CASES, "ramp_up.raw")] * 4)
+    assert r.returncode != 0
+    assert "reduction" not in r.stdout
+
+
 def test_leakage_truncated_raw_fails():
-    r = run("leakage.py", *[os.path.join(CASES, "truncated.raw")] * 5)
+    r = run("leakage.py", *[os.path.join(CASES, "truncated.raw")] * 4)
     assert r.returncode != 0
     assert "reduction" not in r.stdout
 
@@ -107,3 +126,27 @@ def test_pm_no_crossing_fails():
     freq = np.logspace(0, 6, 100)
     with pytest.raises(rawfile.RawError):
         pm.margin(freq, 0.5 / (1 + 1j * freq / 10))
+
+
+def test_pm_sign_flipped_fails():
+    # the same two-pole loop with its sign flipped is positive feedback: no margin, an error
+    freq = np.logspace(0, 8, 2001)
+    s = 2j * np.pi * freq
+    t = 1000 / (1 + s / (2 * np.pi * 10)) / (1 + s / (2 * np.pi * 1e5))
+    assert pm.margin(freq, t)[0] > 0
+    with pytest.raises(rawfile.RawError, match="not positive"):
+        pm.margin(freq, -t)
+
+
+def test_pm_two_crossings_judges_the_worst():
+    # T starts at -20 deg, |T| falls through 1 at 1 kHz with -90 deg, comes back above 1 from 10 to
+    # 20 kHz with -170 deg, and falls again: the margin is the worse one, 10 deg, not the first's 90
+    freq = np.logspace(0, 7, 7001)
+    mag = 1e3 / freq
+    bump = (freq > 1e4) & (freq < 2e4)
+    mag[bump] = 2.0
+    phase = np.where(freq < 100, -20.0, np.where(freq < 5e3, -90.0, -170.0))
+    t = mag * np.exp(1j * np.radians(phase))
+    pm_deg, fu, _ = pm.margin(freq, t)
+    assert pm_deg == pytest.approx(10.0)
+    assert 1e4 <= fu <= 2e4

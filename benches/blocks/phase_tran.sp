@@ -1,4 +1,4 @@
-* amalf_phase: break-before-make gaps and static current
+* amalf_phase: break-before-make gaps, A and B held through the sample-to-hold gap, static current
 * cells: amalf_phase
 vdd vdd 0 {vdd}
 vsmp smp 0 pwl(0 0 2u 0 2.005u {vdd} 6u {vdd} 6.005u 0)
@@ -13,6 +13,11 @@ meas tran t_h_off when v(p3)=1.65 fall=1
 meas tran t_s_on when v(p1)=1.65 rise=1
 meas tran t_s_off when v(p1)=1.65 fall=1
 meas tran t_h_on when v(p3)=1.65 rise=1 from=5u
+meas tran t_p6_on when v(p6)=1.65 rise=1 from=5u
+meas tran t_p2_off when v(p2)=1.65 fall=1 from=5u
+* F10: S2, S5 open only after S6, S7 have closed (A and B never float at the sample-to-hold edge)
+let p2_after_p6_ns = (t_p2_off - t_p6_on)*1e9
+print p2_after_p6_ns
 let gap_sample_ns = (t_s_on - t_h_off)*1e9
 let gap_hold_ns = (t_h_on - t_s_off)*1e9
 print gap_sample_ns gap_hold_ns

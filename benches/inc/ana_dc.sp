@@ -2,12 +2,12 @@
 * short transient benches without the controller (supply, start-up). Parameters: smp (1 sample, 0 hold; smp2 after tsmp),
 * regdis, cal1, cal2
 * (0 or 1), the codes code1, code2 (0..31, default mid-scale 16) and vsup, the level VDD ramps to
-* (the corner's vdd unless a bench sets it). VREF comes from a 1.5 V source
+* (the corner's vdd unless a bench sets it); vdd0 is VDD at t = 0 (0: a power-up ramp). VREF comes from a 1.5 V source
 * through 10 kOhm; the buffer drives the ADC's 2 pF sampling capacitor.
-.param smp=0 smp2=0 tsmp=1 regdis=0 cal1=0 cal2=0 code1=16 code2=16 vin=1.5 vsup={vdd}
+.param smp=0 smp2=0 tsmp=1 regdis=0 cal1=0 cal2=0 code1=16 code2=16 vin=1.5 vsup={vdd} vdd0=0
 * supplies, reference and input ramp up over the first 10 us: a transient that includes this file
 * starts with uic from all nodes at 0 V (a power-up), not an operating point (doc/failures.md)
-vdd vdd 0 pwl(0 0 10u {vsup})
+vdd vdd 0 pwl(0 {vdd0} 10u {vsup})
 vddd vddd 0 pwl(0 0 10u {vddd})
 vrefs vrefs 0 pwl(0 0 10u 1.5)
 rref vrefs vref 10k

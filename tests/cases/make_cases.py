@@ -4,8 +4,9 @@
 - ramp_up.raw, ramp_down.raw: SMP falls at 0.1 s, then v(out) is a straight line of known slope,
   +2.5 mV/s and -4 mV/s, from 1.5 V; ASCII.
 - truncated.raw: a binary transient whose data stop short of its header's point count.
-- leak_en.raw, leak_dis.raw, leak_en_lo.raw, leak_dis_lo.raw, leak_en_alt.raw: operating points with
-  known i(vpx).
+- leak_en.raw, leak_dis.raw, leak_en_lo.raw, leak_dis_lo.raw, leak_en_far.raw: operating points with
+  known device terminal currents (an NMOS n+ junction and a PMOS p+ junction on the held node, the
+  PMOS's with the model's type sign), and a probe reading i(vpx); leak_en_far.raw has moved 25 %.
 """
 import os
 
@@ -54,7 +55,10 @@ if __name__ == "__main__":
     write_ascii(os.path.join(HERE, "ramp_down.raw"), *ramp(-4e-3))
     names, cols = ramp(+2.5e-3)
     write_binary(os.path.join(HERE, "truncated.raw"), names, cols, keep=len(cols[0]) * 3 - 100)
-    for name, i in (("en", 2.0e-15), ("dis", 150e-15), ("en_lo", 1.9e-15), ("dis_lo", 150e-15),
-                    ("en_alt", 2.3e-15)):
-        write_ascii(os.path.join(HERE, f"leak_{name}.raw"), ["v(x)", "i(vpx)"],
-                    [np.array([1.5]), np.array([i])], plot="Operating Point")
+    # (NMOS [ide], PMOS [ise] as the model reports it): net into the node = -(n - p)
+    for name, n, p in (("en", 2.0e-15, 0.0), ("dis", 2.0e-15, 152e-15), ("en_lo", 1.9e-15, 0.0),
+                       ("dis_lo", 2.0e-15, 152e-15), ("en_far", 2.5e-15, 0.0)):
+        write_ascii(os.path.join(HERE, f"leak_{name}.raw"),
+                    ["v(x)", "i(vpx)", "@n.xa.nsg13_hv_nmos[ide]", "@n.xb.nsg13_hv_pmos[ise]"],
+                    [np.array([1.5]), np.array([p - n + 0.3e-15]), np.array([n]), np.array([p])],
+                    plot="Operating Point")
