@@ -15,12 +15,14 @@ current into X, S3's n+ junctions take it out to the substrate.
 
 The deck writes four operating points: regulation enabled and disabled, each at the bench's tolerances
 (gmin = abstol = G) and a decade lower. R5 of the design review: each mode's figure may move at most
-10 % between the two settings, or the run fails. The numerical floor is the enabled figure's move,
+10 % between the two settings, or the run fails; so does a log whose operating point fell back to a
+transient one (its state need not be the hold's). The numerical floor is the enabled figure's move,
 and the reduction is a lower bound, the floor added to the enabled magnitude:
 
     floor = |I_en(G) - I_en(G/10)|,   reduction = |I_dis(G)| / (|I_en(G)| + floor).
 
 Usage: python3 benches/leakage.py EN.raw DIS.raw EN_LO.raw DIS_LO.raw [--probe i(vpx)] [--tol 0.1]
+       [--log run.log]
 Prints leak_en_fa, leak_dis_fa, leak_en_lo_fa, leak_dis_lo_fa, probe_en_fa, probe_dis_fa, floor_fa,
 reduction.
 """
@@ -71,7 +73,10 @@ def main(argv=None):
         ap.add_argument(k)
     ap.add_argument("--probe", default="i(vpx)")
     ap.add_argument("--tol", type=float, default=0.1)
+    ap.add_argument("--log", help="the deck's log: a transient operating point is an error")
     a = ap.parse_args(argv)
+    if a.log:
+        rawfile.check_log(a.log)
     plots = {k: rawfile.read(getattr(a, k))[-1] for k in ("en", "dis", "en_lo", "dis_lo")}
     i = {k: held_node_current(p, getattr(a, k)) for k, p in plots.items()}
     check_tolerance("regulation enabled", i["en"], i["en_lo"], a.tol)

@@ -12,7 +12,7 @@ vj2 eo2r eo2 0
 * the held node, forced to its hold value through the probe
 vhold xh 0 1.5
 vpx xcore.x xh 0
-.option gmin=1e-16 abstol=1e-16 reltol=1e-6 klu
+.option gmin=1e-16 abstol=1e-16 reltol=1e-6 klu itl1=500 gminfactor=3
 .control
 set filetype=binary
 * every terminal on X or Y: S1, S3 (both halves), S4, the trim selectors, the EA and buffer inputs
@@ -22,7 +22,7 @@ set terms = ( v(xcore.x) v(y) i(vpx) @n.xcore.xsmp.xs1.nsg13_hv_pmos[ise]
 + @n.xcore.xsmp.xs4.nsg13_hv_pmos[ise]
 + @n.xcore.xsmp.xt1.nsg13_hv_pmos[ise] @n.xcore.xsmp.xt2.nsg13_hv_pmos[ise]
 + @n.xcore.xea1.xm1.nsg13_hv_pmos[ige] @n.xcore.xea2.xm1.nsg13_hv_pmos[ige]
-+ @n.xbuf.xm1.nsg13_hv_nmos[ige] )
++ @n.xbuf.xm1.nsg13_hv_pmos[ige] )
 alterparam regdis=0
 reset
 op

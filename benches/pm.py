@@ -19,7 +19,8 @@ back to a transient operating point (R8: a margin measured off the EA's input ra
 
 Usage: python3 benches/pm.py VRUN.raw IRUN.raw [--f v(f)] [--r v(r)] [--vinj i(vinj)] [--tag 1]
        [--op OP.raw --ref v(vref) --near v(x) v(a) ... --within 1e-3] [--log run.log]
-Prints pm_deg, and ugf_hz_TAG, dc_gain_db_TAG, pm_deg_TAG.
+       [--figure NAME]
+Prints pm_deg (or --figure NAME), and ugf_hz_TAG, dc_gain_db_TAG, pm_deg_TAG.
 """
 import argparse
 import sys
@@ -75,12 +76,6 @@ def check_op(path, ref, nodes, within):
             raise rawfile.RawError(f"{n} = {v:.6f} V is {1e3 * (v - vref):.3f} mV from {ref}")
 
 
-def check_log(path):
-    with open(path, errors="replace") as f:
-        if "transient op" in f.read().lower():
-            raise rawfile.RawError(f"{path}: the operating point fell back to a transient one")
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("vrun")
@@ -94,9 +89,10 @@ def main(argv=None):
     ap.add_argument("--near", nargs="*", default=[])
     ap.add_argument("--within", type=float, default=1e-3)
     ap.add_argument("--log")
+    ap.add_argument("--figure", default="pm_deg", help="name under which the margin is printed")
     a = ap.parse_args(argv)
     if a.log:
-        check_log(a.log)
+        rawfile.check_log(a.log)
     if a.op:
         check_op(a.op, a.ref, a.near, a.within)
     pv, pi = rawfile.read(a.vrun)[-1], rawfile.read(a.irun)[-1]
@@ -108,7 +104,7 @@ def main(argv=None):
     print(f"ugf_hz_{a.tag} = {fu:.6g}")
     print(f"dc_gain_db_{a.tag} = {a0:.6g}")
     print(f"pm_deg_{a.tag} = {pm:.6g}")
-    print(f"pm_deg = {pm:.6g}")
+    print(f"{a.figure} = {pm:.6g}")
 
 
 if __name__ == "__main__":

@@ -94,6 +94,13 @@ def vector(plot, name):
     raise RawError(f"no vector {name} in plot {plot['_plot']!r}")
 
 
+def check_log(path):
+    """An ngspice log whose operating point fell back to a transient one is an error."""
+    with open(path, errors="replace") as f:
+        if "transient op" in f.read().lower():
+            raise RawError(f"{path}: the operating point fell back to a transient one")
+
+
 def cli(main, name):
     """Run a script's main; a bad or missing raw file is an error message and exit status 1."""
     try:

@@ -52,7 +52,9 @@ xobbd IB_BUF ng VSS VSS sg13_hv_nmos w=1u l=20u
 xct   tl  ng VSS VSS sg13_hv_nmos w=1u l=120u
 * NMOS input pair 1u/40u: moderate inversion at 20 nA, so gm is low (about 0.23 uS)
 * and the loop crosses at 25 to 50 kHz with a 1 pF Cc; A on the diode side (non-inverting)
-xca1  d1  a    tl VSS sg13_hv_nmos w=1u l=40u
+xca1  d1  afb  tl VSS sg13_hv_nmos w=1u l=40u
+* loop probe of the converter (Tian's injection in the loop bench); a wire in layout
+vtian a   afb  0
 xca2  og  VREF tl VSS sg13_hv_nmos w=1u l=40u
 * PMOS load 2u/8u: long for output resistance (OTA gain about 400)
 xca3  d1  d1 VDD VDD sg13_hv_pmos w=2u l=8u

@@ -1,44 +1,45 @@
-* amalf_buf: two-stage Miller unity-gain buffer, NMOS input pair, nulling resistor.
-* OUT is fed back to the inverting input inside the block, through vtian (a 0 V probe
-* that benches/blocks/buf_ac.sp drives for Tian's double injection; a wire in layout).
-* INP is the hold node: it reaches only the gate of xm1 (no junction, no DC path).
-* IB: 1 uA sunk by amalf_bias, taken by the diode xmba/xmbb.
-* Currents at tt (I_B nominal): IB 1 uA, NMOS reference 0.5 uA, tail 1 uA, output 4 uA.
-* Systematic offset near zero by construction: every PMOS unit (8u/4u) and every NMOS
-* sink unit (2u/4u) runs at 0.5 uA, so the second stage's gate sits at the diode xm3's
-* VSG when the inputs are equal. The 2 pF ADC sampling capacitor is in the bench.
+* amalf_buf: two-stage Miller unity-gain buffer into the ADC's 2 pF, PMOS input pair, degenerated mirror.
+* OUT is fed back to the inverting input inside the block through vtian (a 0 V probe that the loop
+* bench drives for Tian's double injection; a wire in layout). INP is the hold node Y: it reaches only
+* the gate of xm1, whose well sits on the tail, so the gate's depletion charge is bootstrapped and the
+* hold node sees no fixed capacitance from it. IB: 1 uA sunk by amalf_bias, taken by a PMOS diode.
+* Offset (design review F3): the buffer's offset is outside the zeroing, so the pair and the mirror are
+* sized for it: 0.26 mV sigma over 16 mismatch seeds at tt (the first cut, NMOS pair 40u/4u and PMOS
+* mirror 8u/4u: 1.07 mV), systematic -0.06 mV. Currents at tt: IB 1 uA, tail 1 uA, output 4 uA.
 .subckt amalf_buf VDD VSS INP OUT IB
 
-* ---- bias: IB diode and NMOS reference ----
-xmba  IB  IB  VDD VDD sg13_hv_pmos w=8u l=4u   ; IB diode, 2 PMOS units (1 uA)
+* ---- bias: IB diode, two PMOS units 8u/4u (0.5 uA each) ----
+xmba  IB  IB  VDD VDD sg13_hv_pmos w=8u l=4u
 xmbb  IB  IB  VDD VDD sg13_hv_pmos w=8u l=4u
-xmbc  nb  IB  VDD VDD sg13_hv_pmos w=8u l=4u   ; 1 unit: 0.5 uA to the NMOS reference
-xmnb  nb  nb  VSS VSS sg13_hv_nmos w=2u l=4u   ; NMOS reference diode, 1 sink unit (Vov ~0.3 V)
 
-* ---- first stage: NMOS pair, PMOS mirror load ----
-* tail: 2 sink units, 1 uA; VDS about 0.7 V at INP = 1.4 V
-xm5a  tl  nb  VSS VSS sg13_hv_nmos w=2u l=4u
-xm5b  tl  nb  VSS VSS sg13_hv_nmos w=2u l=4u
-* input pair 40u/4u: near weak inversion at 0.5 uA (gm about 12 uS); 160 um2 each
-* against flicker noise. INP on xm1 (output side), OUT fed back to xm2 (diode side).
-xm1   o1  INP tl  VSS sg13_hv_nmos w=40u l=4u
-xm2   d2  fb  tl  VSS sg13_hv_nmos w=40u l=4u
-* mirror load: PMOS units at 0.5 uA, L = 4u for low flicker gain into the input
-xm3   d2  d2  VDD VDD sg13_hv_pmos w=8u l=4u
-xm4   o1  d2  VDD VDD sg13_hv_pmos w=8u l=4u
+* ---- first stage: PMOS pair, resistor-degenerated NMOS mirror ----
+* tail: two PMOS units, 1 uA; VSD 0.8 V at INP 1.5 V and VDD 3.0 V
+xm5a  tl  IB  VDD VDD sg13_hv_pmos w=8u l=4u
+xm5b  tl  IB  VDD VDD sg13_hv_pmos w=8u l=4u
+* pair 160u/10u, 16 fingers: 1600 um2 each for 0.16 mV of pair sigma; weak inversion at 0.5 uA
+* (gm1 about 13 uS); each n-well on the tail (no body effect, bootstrapped gate charge)
+xm1   o1  INP tl  tl  sg13_hv_pmos w=160u l=10u ng=16
+xm2   d2  fb  tl  tl  sg13_hv_pmos w=160u l=10u ng=16
+* mirror 8u/4u over 1 MOhm rhigh (0.5 V at 0.5 uA): gm*R about 11, so the mirror's effective gm is
+* 0.07 of gm1 and its threshold mismatch enters at 0.14 mV; resistor mismatch at 0.05 mV
+xm3   d2  d2  s3  VSS sg13_hv_nmos w=8u l=4u
+xm4   o1  d2  s4  VSS sg13_hv_nmos w=8u l=4u
+xr3   s3  VSS VSS rhigh w=0.5u l=310u
+xr4   s4  VSS VSS rhigh w=0.5u l=310u
 
-* ---- second stage: PMOS common source, NMOS sink ----
-* 8 PMOS units in one device (4 uA at the diode's VSG); gm about 45 uS against 2 pF
-xm6   OUT o1  VDD VDD sg13_hv_pmos w=64u l=4u ng=8
-* 8 sink units (4 uA)
-xm7   OUT nb  VSS VSS sg13_hv_nmos w=16u l=4u ng=2
+* ---- second stage: NMOS common source, PMOS load ----
+* 4u/10u at 4 uA: its gate at about 1.05 V, near the mirror diode's 1.26 V (first-stage gain 3,000,
+* so the systematic offset is -0.06 mV); gm about 17 uS against 2 pF
+xm6   OUT o1  VSS VSS sg13_hv_nmos w=4u l=10u
+* load: eight PMOS units, 4 uA
+xm7   OUT IB  VDD VDD sg13_hv_pmos w=8u l=4u m=8
 
 * ---- compensation: Cc with nulling resistor, first-stage output to OUT ----
-* Cc 1.7 pF: unity-gain frequency gm1/(2 pi Cc) about 1.2 MHz, below the output pole
-xcc   o1  cz  cap_cmim w=34u l=34u
-* Rz rppd, about 52 kOhm: above 1/gm6, puts the Miller zero in the left half plane near
-* the output pole (phase margin 63 to 72 deg over the corners)
-xrz   cz  OUT VSS rppd w=0.5u l=100u
+* Cc 4.5 pF (MIM 55u x 55u): unity gain at 0.29 / 0.44 / 0.81 MHz (ss_cold / tt / ff_hot), below
+* the output pole; phase margin with 2 pF 90 / 91 / 89 deg (ss_cold / tt / ff_hot, loop bench)
+xcc   o1  cz  cap_cmim w=55u l=55u
+* Rz rppd, about 156 kOhm: above 1/gm6 (60 kOhm), a left-half-plane zero near the output pole
+xrz   cz  OUT VSS rppd w=0.5u l=300u
 
 * ---- feedback: OUT to the inverting input ----
 vtian OUT fb 0

@@ -17,7 +17,10 @@ rref vrefs vref 10k
 * nothing but its own resistor (doc/failures.md)
 vpace pace 0 pulse(0 1 0 1n 1n 1n 4n 1250)
 rpace pace 0 1k
-vvin vin 0 pwl(0 0 10u {vin})
+* electrode: the DC level under test behind the IEC 60601-2-27 electrode-imbalance network
+vvin vinsrc 0 pwl(0 0 10u {vin})
+relec vinsrc vin 51k
+celec vinsrc vin 47n
 * SMP: smp until tsmp, then smp2 (a transient bench starts in sample and goes to hold)
 vsmp smp 0 pwl(0 0 10u {smp*vddd} {tsmp} {smp*vddd} {tsmp+5n} {smp2*vddd})
 vregd regdis 0 pwl(0 0 10u {regdis*vddd})

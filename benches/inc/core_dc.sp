@@ -7,7 +7,10 @@
 vdd vdd 0 {vdd}
 vrefs vrefs 0 1.5
 rref vrefs vref 10k
-vvin vin 0 1.5
+* electrode: the DC level behind the IEC 60601-2-27 electrode-imbalance network
+vvin vinsrc 0 1.5
+relec vinsrc vin 51k
+celec vinsrc vin 47n
 * phases as amalf_phase makes them in a static state: P1 = S, P2 = S or (H and REGD), P3 = H,
 * P6 = H and not REGD, WS = CAL or REGD (no CAL here)
 vp1  p1  0 {vdd*smp}
@@ -49,4 +52,17 @@ xcore vdd 0 vin vref y eo1 eo1r eo2 eo2r ib1 ib2 iref1 iref2
 + c2_0 c2_1 c2_2 c2_3 c2_4 c2b_0 c2b_1 c2b_2 c2b_3 c2b_4 amalf_core
 xbias vdd 0 vref ib1 ib2 ibb iref1 iref2 amalf_bias
 xbuf vdd 0 y out ibb amalf_buf
+* every poly resistor's thermal node (the kit's r3_cmc model, self-heating off) starts at zero:
+* without this, gmin stepping fails at ff_hot ('singular matrix' at the R_D chain) and the operating
+* point falls back to a transient one
+.nodeset v(xbuf.xr3.dt)=0 v(xbuf.xr4.dt)=0 v(xbuf.xrz.dt)=0 v(xcore.xea1.xrz.dt)=0 v(xcore.xea2.xrz.dt)=0
+.nodeset v(xbias.xrb.dt)=0 v(xbias.xrd1.dt)=0 v(xbias.xrd2.dt)=0 v(xbias.xrd3.dt)=0
++ v(xbias.xrd4.dt)=0 v(xbias.xrd5.dt)=0 v(xbias.xrd6.dt)=0 v(xbias.xrd7.dt)=0 v(xbias.xrd8.dt)=0
++ v(xbias.xrd9.dt)=0 v(xbias.xrd10.dt)=0 v(xbias.xrd11.dt)=0 v(xbias.xrd12.dt)=0 v(xbias.xrd13.dt)=0
++ v(xbias.xrd14.dt)=0 v(xbias.xrd15.dt)=0 v(xbias.xrd16.dt)=0 v(xbias.xrd17.dt)=0
++ v(xbias.xrd18.dt)=0 v(xbias.xrd19.dt)=0 v(xbias.xrd20.dt)=0 v(xbias.xrd21.dt)=0
++ v(xbias.xrd22.dt)=0 v(xbias.xrd23.dt)=0 v(xbias.xrd24.dt)=0 v(xbias.xrd25.dt)=0
++ v(xbias.xrd26.dt)=0 v(xbias.xrd27.dt)=0 v(xbias.xrd28.dt)=0 v(xbias.xrd29.dt)=0
++ v(xbias.xrd30.dt)=0 v(xbias.xrd31.dt)=0 v(xbias.xrd32.dt)=0 v(xbias.xrd33.dt)=0
++ v(xbias.xrd34.dt)=0 v(xbias.xrd35.dt)=0 v(xbias.xrd36.dt)=0 v(xbias.xrd37.dt)=0
 cadc out 0 2p

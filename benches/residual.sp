@@ -1,0 +1,22 @@
+* AMALF residual over mismatch: |OUT - VREF| after zeroing, one mismatch draw a run (design review F3)
+* The buffer's own offset is outside the zeroing, so this is the figure that mismatch moves most. A
+* short transient without the controller: power-up in the sample phase (codes at mid-scale), the
+* electrode at VREF + 100 mV through its network, SMP falls at 0.5 ms, and the residual is OUT - VREF
+* averaged over 0.6 to 0.8 ms of the run. X is set by S1 and S2 in the sample phase, so the untrimmed
+* EA offsets enter only through the wells' and far terminals' levels.
+.include cells/amalf_core.spice
+.include cells/amalf_ana.spice
+.include benches/inc/ana_dc.sp
+.param smp=1 smp2=0 tsmp=0.5m vin=1.6
+.option gmin=1e-15
+.control
+save v(out) v(vref)
+tran 1u 0.8m 0 5u uic
+meas tran vout avg v(out) from=0.6m to=0.8m
+meas tran vref avg v(vref) from=0.6m to=0.8m
+let out_minus_vref_mv = (vout - vref)*1e3
+let residual_mv = abs(out_minus_vref_mv)
+echo "out_minus_vref_mv = $&out_minus_vref_mv"
+echo "residual_mv = $&residual_mv"
+.endc
+.end
