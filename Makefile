@@ -30,3 +30,28 @@ check: test
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
+
+# --- The drawn core (layout/): KLayout on the kit's PCells, one thread.
+#   make layout        build/gds/amalf_core.gds (never committed) and the LVS source netlist
+#   make layout-drc    the kit's KLayout DRC deck on it (build/drc/)
+#   make layout-rules  the project's own rules script (latch-up ties, wide-metal spacing) on it
+#   make layout-png    doc/amalf_core_layout.png
+KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
+CORE_GDS  := build/gds/amalf_core.gds
+CORE_SRC  := layout/amalf_core.py layout/place.py layout/geom.py layout/spice.py \
+             cells/amalf_core.spice cells/amalf_sampler.spice cells/amalf_ea.spice cells/amalf_trimdac.spice
+.PHONY: layout layout-drc layout-rules layout-png
+layout: $(CORE_GDS) layout/amalf_core_lvs.spice
+$(CORE_GDS): $(CORE_SRC)
+	$(KLAYOUT) -r layout/amalf_core.py -rd out=$@
+layout/amalf_core_lvs.spice: layout/lvs_netlist.py cells/amalf_core.spice cells/amalf_sampler.spice cells/amalf_ea.spice cells/amalf_trimdac.spice
+	python3 layout/lvs_netlist.py $@
+layout-drc: $(CORE_GDS)
+	rm -rf build/drc && mkdir -p build/drc
+	python3 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=$(CORE_GDS) \
+	  --topcell=amalf_core --run_dir=build/drc --mp=1 --density_thr=1 --no_density > build/drc/run.log 2>&1; \
+	  rc=$$?; tail -n 3 build/drc/run.log; grep -q 'No DRC violations' build/drc/run.log && exit $$rc || exit 1
+layout-rules: $(CORE_GDS)
+	$${PYTHON_EXE:?PYTHON_EXE: a python with the klayout module} layout/rules.py $(CORE_GDS)
+layout-png: $(CORE_GDS)
+	$(KLAYOUT) -r layout/plot.py -rd gds=$(CORE_GDS) -rd png=doc/amalf_core_layout.png
