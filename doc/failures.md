@@ -92,3 +92,17 @@ the block decks under `benches/blocks/` (named with each); system entries by the
 - The regulation bench's transient code sweep (codes stepped by PULSE sources every 100 us) stopped
   at 1.3 ms at tt ('timestep too small', cause unrecorded), at the step from code 2 to 3. Open: the
   bench is not wired into the sign-off.
+
+## Drawn core (layout/amalf_core.py)
+- LVS: two PMOS more in the layout than in the schematic, gate on IREF, the rest on VDD (`signoff
+  extract`). The array's dummy units had drain and source on VDD but their gates on the row's IREF
+  line, and LVS drops only dummies whose every terminal is shorted. Fix: each dummy's gate is cut
+  from the row's gate line, contacted outside the array and tied to the source bus (VDD).
+- The corridor's spines of the lower blocks (DACs) ran into those of the upper blocks at the same x
+  (found by the script's own check that no two Metal3 spines of different nets meet). Fix: each
+  lower block slides right until its spine zone misses the upper blocks' zones.
+- Port P1 reaches no device (the sampler's S1 and S4 are PMOS, gated by P1B), so the script found no
+  block for it. Fix: P1 is drawn as a labelled stub on the corridor; the level above still drives it.
+- `signoff run` on the core alone refused a configuration whose only row was the area ("no binding
+  row is measured by a bench"). Fix: a DC bench on the extracted core (`layout/core_op.sp`, both EAs'
+  follower error at code 16), with the area row beside it.
