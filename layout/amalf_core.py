@@ -217,6 +217,16 @@ def build():
         y = ly_of(n)
         cv.hwire("Metal4", lo - 3.0, hi, y)
         cv.label("Metal4", n, lo - 2.8, y, port=n in ports)
+    # inner nets of the core (X, A, B, W1, ...) labelled too, as text, for probes of the extracted core
+    inner = sorted({n for n in use if "/" not in n and n not in ports and n not in line_of})
+    for n in inner:
+        for k, bl in made.items():
+            at = bl.anchor(n)
+            if at:
+                cv.label(at[0], n, pos[k][0] + at[1], pos[k][1] + at[2], port=False)
+                break
+        else:
+            raise RuntimeError("inner net %s has no metal to label" % n)
     # no two spines of different nets may meet
     segs.sort()
     for i, a in enumerate(segs):

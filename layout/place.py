@@ -355,3 +355,12 @@ class Block:
                 cv.vwire("Metal3", self.spines[net], lo, hi)
         self.width = x0 + PITCH * len(nets) + 1.0
         return self.spines
+
+    def anchor(self, net):
+        """A point on the net's metal for its label: its spine (Metal3), else its first track."""
+        if net in self.spines:
+            return "Metal3", self.spines[net], self.span[net][0]
+        for t in self.tracks:
+            if t[0] == net:
+                return "Metal2", t[2], t[1]
+        return None

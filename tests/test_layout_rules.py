@@ -70,6 +70,22 @@ def test_core_passes():
     assert rc == 0 and figs["rules_violations"] == 0, figs
 
 
+def test_core_pairs_in_common_centroid():
+    """Both EAs' input pairs, traced on the GDS from their gates to their labelled nets."""
+    r = subprocess.run(["make", "-s", "layout"], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    r = subprocess.run([klayout_python(), os.path.join(ROOT, "layout", "centroid.py"),
+                        os.path.join(ROOT, "build", "gds", "amalf_core.gds")], capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    figs = dict(line.split(" = ") for line in r.stdout.splitlines() if " = " in line)
+    assert float(figs["ea1_pair_centroid_um"]) < 0.01 and float(figs["ea2_pair_centroid_um"]) < 0.01
+    sys.path.insert(0, os.path.join(ROOT, "layout"))
+    import spice
+    ea = {e.name: e for e in spice.read(os.path.join(ROOT, "cells", "amalf_ea.spice"))["amalf_ea"].elements}
+    area = sum(spice.value(ea[n].params["w"]) * spice.value(ea[n].params["l"]) * 1e12 for n in ("xm1", "xm2"))
+    assert abs(float(figs["ea1_pair_gate_um2"]) - area) < 0.01
+
+
 def test_lvs_netlist_is_current(tmp_path):
     """The committed LVS source equals what its generator writes from cells/ now."""
     out = tmp_path / "lvs.spice"
