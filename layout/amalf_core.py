@@ -250,6 +250,15 @@ def build():
         for k, bl in made.items():
             f.write("block %s at (%.2f, %.2f) size %.2f x %.2f, %d placed\n" % (k, pos[k][0], pos[k][1], bl.width, bl.y, len(bl.placed)))
         f.write("not drawn (ideal wire-load estimates): %s\n" % " ".join("%s/%s" % (b, e.name) for b, e in ideal))
+        for k in lower:
+            bl = made[k]
+            key = {}
+            f.write("%s unit array (rows top to bottom; . dummy):\n" % k)
+            for r in reversed(range(len(bl.order) // DAC_COLS)):
+                cells = bl.order[r * DAC_COLS:(r + 1) * DAC_COLS]
+                f.write("  " + " ".join(key.setdefault(u.nets["d"], chr(ord("a") + len(key))) if u else "."
+                                        for u in cells) + "\n")
+            f.write("  key: %s\n" % ", ".join("%s %s" % (v, n) for n, v in key.items()))
     print("wrote %s: %.1f x %.1f um" % (OUT, bb.width(), bb.height()))
 
 
