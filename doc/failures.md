@@ -106,3 +106,9 @@ the block decks under `benches/blocks/` (named with each); system entries by the
 - `signoff run` on the core alone refused a configuration whose only row was the area ("no binding
   row is measured by a bench"). Fix: a DC bench on the extracted core (`layout/core_op.sp`, both EAs'
   follower error at code 16), with the area row beside it.
+- Open: with the extracted core in place of the schematic blocks (a scratch configuration), the
+  leakage bench's regulation-disabled operating point at ff_hot fails (gmin stepping, source
+  stepping and the transient op; the schematic converges in 65 s), and the loop bench at ss_cold
+  falls back to a transient operating point. Removing the array's shorted dummies from the
+  extracted netlist changes nothing. Not fixed yet: a bench matter (nodesets from the enabled-mode
+  point, for instance) for whoever wires the drawn core in.

@@ -62,3 +62,20 @@ is not drawn yet. They are no devices of the layout: the LVS source leaves them 
 
 Planted faults (`tests/faults/`): `track_pitch.patch` (tracks at 0.5 um, caught by the DRC) and
 `pair_side_by_side.patch` (pairs AAAABBBB, DRC and LVS clean, caught by `make layout-centroid`).
+
+## The drawn core in the AMALF benches (a trial, not wired in)
+
+A scratch copy of `signoff/amalf.toml` with `amalf_core` listed in place of its three blocks
+(layout `build/gds/amalf_core.gds`, schematic `layout/amalf_core_lvs.spice`), run with `signoff sim
+... --corner C` (not committed; the lead wires the drawn core in):
+
+| bench | corner | drawn core | schematic (doc/runs.md) | wall time |
+|---|---|---|---|---|
+| loop, pm_deg EA1 / EA2 | tt | 77.4 / 77.4 deg | 95.8 / 95.4 | 19 s |
+| loop, pm_deg EA1 / EA2 | ff_hot | 68.1 / 67.9 deg | 86.6 / 86.1 | under 5 min (machine shared) |
+| loop | ss_cold | no figure: the operating point fell back to a transient one, and pm.py refuses it (R8) | 101.6 / 101.2 | under 5 min |
+| leakage | ff_hot | no figure: the regulation-disabled operating point fails (gmin and source stepping, then the transient op) | reduction 44.2, 65 s | stopped by hand after 20 min |
+
+The wiring costs the loops about 18 degrees (still above 55 at tt and ff_hot). The operating-point
+failures are open: the enabled-mode leakage point converges on the extracted core, the disabled
+one does not, with or without the array's shorted dummies in the netlist (tried on a copy).
