@@ -72,7 +72,8 @@ def centroid_order(groups, rows, cols):
     """Slots of a rows x cols array in row-major order, filled so that every group is made of
     point-symmetric pairs about the array's centre (its centroid is the centre), the pairs dealt
     from the centre outwards in proportion to each group's size; a group of odd size leaves one
-    unit, and those singles share the innermost pairs. Slots left over (outermost) are dummies."""
+    unit, and those singles share the innermost pairs (an odd one out takes the outermost pair,
+    at a row's end, beside a dummy). Slots left over (outermost) are dummies."""
     cr, cc = (rows - 1) / 2, (cols - 1) / 2
     pairs = []
     for r in range(rows):
@@ -85,11 +86,15 @@ def centroid_order(groups, rows, cols):
     rest = [list(g[:len(g) - len(g) % 2]) for g in groups]
     slot = {}
     k = 0
+    last = len(pairs)
+    if len(singles) % 2:    # a lone single takes the outermost pair, its partner a dummy (row ends)
+        last -= 1
+        slot[pairs[last][0]], slot[pairs[last][1]] = singles.pop(), None
     while singles:
-        a = singles.pop(0)
-        bb = singles.pop(0) if singles else None
-        slot[pairs[k][0]], slot[pairs[k][1]] = a, bb
+        slot[pairs[k][0]], slot[pairs[k][1]] = singles.pop(0), singles.pop(0)
         k += 1
+    if k + sum(len(g) // 2 for g in rest) > last:
+        raise ValueError("%d units do not fit a %d x %d array" % (sum(map(len, groups)), rows, cols))
     npairs = sum(len(g) // 2 for g in rest)
     share = [len(g) / 2 / npairs for g in rest]
     given = [0] * len(rest)
