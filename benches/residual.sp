@@ -4,6 +4,7 @@
 * electrode at VREF + 100 mV through its network, SMP falls at 0.5 ms, and the residual is OUT - VREF
 * averaged over 0.6 to 0.8 ms of the run. X is set by S1 and S2 in the sample phase, so the untrimmed
 * EA offsets enter only through the wells' and far terminals' levels.
+* cells: amalf_sampler amalf_phase amalf_ea amalf_trimdac amalf_buf amalf_bias amalf_lsup amalf_lsdn
 .include cells/amalf_core.spice
 .include cells/amalf_ana.spice
 .include benches/inc/ana_dc.sp

@@ -1,27 +1,212 @@
-# Review table
+AMALF review table
+==================
 
-Each finding of the AMALF plan design review (R1 to R8), and each case of the second review of the
-plan, with the test or run that guards it and its state. "Guarded by" names what is run by
-`make check` (the pytest tests, `logic/ctrl_sim` and `signoff run signoff/amalf.toml`) unless it says
-a block deck, which is run by hand (`benches/blocks/run DECK CORNER`).
+Each finding of the plan's design review (R1 to R8), each case of the second review of the plan, and
+each finding of the review of the first cut (F1 to F11), with its failing case, its severity, the
+fix in the design and the test or run that guards it. "make check" runs the pytest tests, the
+controller's cocotb tests (bench ``ctrl_sim``) and ``signoff run`` on both configurations; a block
+deck is run by hand with ``benches/blocks/run DECK CORNER``. Severity: *high* where a row of the
+specification fails or is judged on a wrong figure, *medium* where a row passes only by chance or
+a guard is missing, *low* where only a figure's margin or a report is at stake.
 
-## Design review of the plan
+Design review of the plan
+-------------------------
 
-| finding | fix in the design | guarded by | state |
-|---|---|---|---|
-| R1 trim comparator cannot decide one bit per clock cycle | CYCLES_PER_BIT = 16 (a bit is 17 cycles, 0.52 ms); Cc switched out under CAL; EA crossing time for 0.1 mV 7 to 12 us against a 50 us budget (`benches/blocks/ea_cmp.sp`) | regulation bench prints the found code against the ideal code (`code_err1`, `code_err2`); cocotb `test_wait_count_slow_ea` and `test_wait_count_control` | cocotb guards pass; the regulation bench is not wired into the sign-off yet, and its by-hand run at tt stopped in its code sweep (doc/failures.md), so found against ideal is not measured yet (signoff/pending). The hold bench's 27 C trim at tt found codes 15 and 15, the ideal code for a +0.15 mV systematic offset |
-| R2 comparator output drove its own well | W_k at VDD whenever CAL_k or REG_DIS (amalf_phase WS_k); the controller also forces REG_DIS from cal1's fall through EA2's trim and half the tail, so no well follows an EA still at a rail | every transient bench prints `fwd_max_v`, the largest p+-to-well forward voltage after power-up (benches/fwd.py); own row `typical_pwell_forward` (at most 0.1 V, tt); cocotb `test_reg_dis` | met at tt, 0.088 V; printed 0.084 V at ss_cold and 0.095 V at ff_hot (zeroing); the largest comes at the sample-to-hold edge (A against W1) |
-| R3 read-back shifter at mid-rail | amalf_lsdn is an hv-input inverter on VDDD: its PMOS is off for any input at or above VDDD | supply bench: EA outputs at their hold level, VDDD current (only the shifters use VDDD) printed apart as `idd_vddd_ua`; `benches/blocks/lsup_tran.sp` prints the VDDD current at a 1.5 V input | met at tt: 0.25 nA (supply bench) |
-| R4 27 C code wrong at 0 and 70 C | pair in weak inversion on the beta multiplier (gm1 = ln(K)/R_B); DAC reference VREF/R_D with R_D of R_B's type; pre-trim sigma 0.87 mV | `benches/blocks/ea_trim.sp` prints the step at 0, 27 and 70 C (ideal bias laws); `benches/blocks/bias_dc.sp` prints step(T) with the real bias; the hold bench trims at 27 C and holds at the bench temperature on the same draw | step -1.3 / +2.4 % (ideal laws), -0.4 / +0.75 % (real bias, helper run), inside +-3 % |
-| R5 leakage row on the numerical floor | leakage from DC currents into X held through a 0 V probe, both modes, loops closed; S3's NMOS half at minimum diffusion | leakage bench prints both modes at gmin = abstol = 1e-16 and 1e-17 and the enabled mode with a second solver; the reduction has the floor added (a lower bound; benches/leakage.py, tested); the hold bench runs a null node (ideal open switches) in the same transient and prints `null_drift_mv` | met at ff_hot: reduction at least 44 (floor 6.2 fA); the null drift is not measured yet, as the hold bench does not finish |
-| R6 free-running clock made hold runs too slow | SMP = AZ or trim-busy with no clock needed in hold; benches stop CLK after the trim (a PULSE with a pulse count) | run times of every bench in doc/runs.md | logged; over budget: zeroing about 5 min, and the hold run does not finish in 15 min |
-| R7 leakage allocation did not add up | budget restated against 13.5 fA | doc/leakage.md lists every junction and gate on X and Y with its bias and sign in both modes, with the leakage bench's figures | table written |
-| R8 phase-margin bench had no DC path on the hold node | X (and Y through S3) fed from VREF through a 1 GH inductor in the loop deck only | benches/pm.py fails the run unless X, A, W1 (and Y, B, W2) sit within 1 mV of VREF and the log has no transient operating point | guard runs |
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 26 26 14
 
-## Second review of the plan (cases)
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - guarded by
+     - state
+   * - R1
+     - one SAR bit a 32.768 kHz cycle: the Miller EA, read as a comparator, decides the small bits
+       on a stale output and the code ends 1 to 2 mV off
+     - high
+     - CYCLES_PER_BIT = 16 (a bit is 17 cycles, 0.52 ms); Cc switched out under CAL; crossing time
+       for 0.1 mV 7 to 12 us against a 50 us budget (``benches/blocks/ea_cmp.sp``)
+     - regulation bench: found code against the nearest code, own row ``typical_trim_code``;
+       cocotb ``test_wait_count_slow_ea``, ``test_wait_count_control``
+     - see F2
+   * - R2
+     - the comparator under trim drove its own well: a low output forward-biases every p+ junction
+       held at VREF
+     - high
+     - W_k at VDD whenever CAL_k or REG_DIS (amalf_phase WS_k); the controller forces REG_DIS from
+       cal1's fall through half the tail
+     - own row ``pwell_forward`` (at most 0.1 V at every corner, zeroing run, ``benches/fwd.py``);
+       cocotb ``test_reg_dis``
+     - met; see F10
+   * - R3
+     - the read-back shifter sat at mid-rail in sample and hold: tens of uA
+     - medium
+     - amalf_lsdn is an hv-input inverter on VDDD, off for any input at or above VDDD
+     - supply bench: EA outputs at their hold level, ``idd_vddd_ua`` printed apart
+     - met at tt: 0.25 nA
+   * - R4
+     - a code found at 27 C is wrong at 0 and 70 C when the step follows nkT/q
+     - high
+     - pair in weak inversion on the beta multiplier, DAC reference VREF/R_D with R_D of R_B's type
+     - ``benches/blocks/ea_trim.sp`` and ``bias_dc.sp`` (step at 0, 27, 70 C); the regulation bench
+       trims at 27 C and reads the hold at the corner's temperature on the same draw (F6)
+     - step within -0.4 / +0.75 % with the real bias
+   * - R5
+     - the leakage row sat on the solver's floor
+     - high
+     - leakage from the devices' own terminal currents (F5), both modes, loops closed, at two
+       tolerance settings; the reduction with the floor added (a lower bound)
+     - leakage bench: ``benches/leakage.py`` fails when a figure moves more than 10 % a decade
+       lower (tested); hold bench prints the drift at both settings and the null node's drift
+     - met at ff_hot, reduction at least 180
+   * - R6
+     - a free-running clock made every hold run far too slow
+     - high
+     - no clock needed in hold; the benches stop CLK after the load
+     - run times in the run log (``doc/runs.md``)
+     - see F1
+   * - R7
+     - the leakage allocation did not add up
+     - low
+     - budget restated against 13.5 fA
+     - the leakage table (``doc/leakage.md``)
+     - table written
+   * - R8
+     - the phase-margin bench had no DC path on the hold node
+     - high
+     - in the loop deck only, X fed from VREF through a DC-only element (1e15 H)
+     - ``benches/pm.py`` fails unless X, A, W1 (and Y, B, W2) sit within 1 mV of VREF and the log
+       shows no transient operating point
+     - guard runs at every corner
 
-| case | state | guarded by |
-|---|---|---|
-| 1. A trim that ends with AZ low starts a hold while EA2 is still at a rail | fixed: trim_busy (and so SMP) stays high SETTLE_CYCLES = 40 cycles (1.22 ms) after cal2 falls, and the wells are held at VDD (REG_DIS forced) from cal1's fall through half that tail | cocotb `test_smp_gating` (AZ low and toggling: SMP high through the trim and at least 1 ms after cal2 falls), `test_reg_dis`, `test_trim_timeline` |
-| 2. Drift and start-up error not defined as magnitudes | fixed: drift_mv = max abs change from the 10 ms value to 1 s (benches/drift.py); error_pct = 100 abs(I(100 us)/I(1 ms) - 1) | tests/test_scripts.py: ramps of both signs give the same magnitude; a truncated raw file fails |
-| 3. The leakage-reduction formula adds opposing currents | fixed: the leakage bench measures net currents with their signs (disabled = p+ in minus S3's n+ out). The case's premise of equal leakage per junction does not hold on this kit at ff, 3.6 V, 70 C: one minimum p+ junction with its well at VDD leaks 117 fA into the node, one S3 n+ junction 1.4 fA out (P/N = 85 a junction, above the 4 and 11 asked) | `benches/blocks/junction_leak.sp` (per junction); leakage bench (whole network) |
+Second review of the plan (cases)
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 26 24 8
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - guarded by
+     - state
+   * - 1
+     - a trim that ends with AZ low starts a hold while EA2 is still at a rail
+     - high
+     - trim_busy (so SMP) stays high 40 cycles after cal2 falls; wells at VDD from cal1's fall
+       through half that tail
+     - cocotb ``test_smp_gating``, ``test_reg_dis``, ``test_trim_timeline``
+     - fixed
+   * - 2
+     - drift and start-up error not defined as magnitudes
+     - medium
+     - drift_mv = largest absolute change from the 10 ms value to 1 s; error_pct = 100 abs(I(100 us)
+       / I(1 ms) - 1)
+     - ``tests/test_scripts.py``: ramps of both signs, a truncated raw file
+     - fixed
+   * - 3
+     - the leakage-reduction formula added opposing currents
+     - medium
+     - net currents with their signs; the case's premise (equal leakage a junction) does not hold
+       on this kit: a p+ junction in a VDD well leaks 117 fA, an S3 n+ junction 1.4 fA at ff_hot
+     - ``tests/test_scripts.py`` (signs kept); ``benches/blocks/junction_leak.sp``
+     - fixed
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 26 24 14
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - guarded by
+     - state
+   * - F1
+     - the hold run never finished: the regulation sweep's PULSE sources in the shared include set
+       the time step of every bench; a second limiter in the sample phase
+     - high
+     - HOLD_F1_FIX
+     - the hold bench at every corner within its run-time budget; points and wall time in the run log
+     - HOLD_F1_STATE
+   * - F2
+     - the DAC's "half unit" under CAL shifted the comparator by a quarter step, so the SAR kept 15
+       where 16 was nearest
+     - high
+     - REG_F2_FIX
+     - regulation bench, own row ``typical_trim_code`` (found equals nearest at tt, no mismatch)
+     - REG_F2_STATE
+   * - F3
+     - the buffer's random offset (1.07 mV sigma) sat outside the zeroing
+     - high
+     - buffer redesigned for offset (the designer's choice, recorded in the buffer's cell and in the
+       failures log): PMOS pair 160u/10u in its own well, NMOS mirror over 1 MOhm, 4.5 pF Cc;
+       0.26 mV sigma over 16 seeds at tt, systematic -0.06 mV
+     - bench ``residual_mc`` (40 mismatch draws at tt), own reported row ``residual_mismatch``
+       (mean plus 3 sigma)
+     - RES_F3_STATE
+   * - F4
+     - the phase-margin script passed a loop with positive feedback and read only the first unity
+       crossing
+     - high
+     - ``benches/pm.py`` fails unless T has a positive real part at the lowest frequency, and
+       judges every unity crossing (the worst margin)
+     - ``tests/test_scripts.py``: sign flipped, two crossings
+     - fixed
+   * - F5
+     - the enabled leakage was a reading of the solver, and the "lower bound" was none
+     - high
+     - the figure is the sum of the PSP model's own terminal currents on X and Y (resolves far below
+       1 fA); R5's 10 % criterion enforced by the script
+     - leakage bench; ``tests/test_scripts.py`` (lower bound, signs, a 25 % move fails)
+     - fixed: -2.77 fA enabled, +500 fA disabled, reduction 180.8 at ff_hot
+   * - F6
+     - no bench applied the 27 C code at 0 or 70 C on a mismatch draw
+     - high
+     - the regulation bench trims at 27 C and reads A - X and B - Y at the corner's temperature on
+       the same draw
+     - the yield row ``switch_voltage_yield`` itself
+     - REG_F6_STATE
+   * - F7
+     - ideal elements between the controller, the electrode and the analog blocks
+     - medium
+     - VIN through the electrode network (51 kOhm in parallel with 47 nF) in every bench; each
+       controller output through a standard cell's drive, no multiplexer; the real amalf_phase
+       and level shifters in the operating-point benches
+     - the benches as read at the next review
+     - F7_STATE
+   * - F8
+     - the hold bench lost its temperature setting ('option: too many args')
+     - medium
+     - HOLD_F8_FIX
+     - the hold bench prints the temperature its hold ran at, and fails on that message
+     - HOLD_F8_STATE
+   * - F9
+     - the start-up row never exercised the start-up circuit
+     - high
+     - the start-up bench also starts from the zero-current state (bench switches hold the core
+       there for 1 us, then release it) and prints the worse of the two errors
+     - planted fault ``tests/faults/no_startup_kick.patch`` (the kick device removed) fails the
+       start-up row
+     - fixed: 0 % at tt both ways; the fault gives 86 %
+   * - F10
+     - A rose 0.095 V above W1 at the sample-to-hold edge at ff_hot (A floated in the gap)
+     - medium
+     - S2 and S5 stay on through the sample-to-hold gap until the delayed hold phase is up (P2 =
+       S or H.REGD or not HD), so A and B are always driven (``benches/blocks/phase_tran.sp``:
+       S2 opens 52 to 55 ns after S6 closes)
+     - own row ``pwell_forward`` at every corner
+     - 0.060 V at ff_hot (was 0.095 V)
+   * - F11
+     - the regulation script accepted a log whose measures failed
+     - medium
+     - REG_F11_FIX
+     - ``tests/test_regulation.py``
+     - REG_F11_STATE

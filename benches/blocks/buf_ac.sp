@@ -21,7 +21,7 @@ iinj 0 out dc 0 ac 0
 .control
 op
 echo "buf_ac.op: out $&v(out) o1 $&v(xbuf.o1) tail $&v(xbuf.tl)"
-echo "buf_ac.gm: gm1 $&@n.xbuf.xm1.nsg13_hv_nmos[gm] gm6 $&@n.xbuf.xm6.nsg13_hv_pmos[gm] ib $&@n.xbias.xobba.nsg13_hv_nmos[ids]"
+echo "buf_ac.gm: gm1 $&@n.xbuf.xm1.nsg13_hv_pmos[gm] gm6 $&@n.xbuf.xm6.nsg13_hv_nmos[gm] ib $&@n.xbias.xobba.nsg13_hv_nmos[ids]"
 alter @v.xbuf.vtian[acmag] = 1
 alter iinj acmag = 0
 ac dec 20 0.1 100meg

@@ -36,6 +36,16 @@ the block decks under `benches/blocks/` (named with each); system entries by the
 - Buffer noise 17 uV rms (1 Hz to 1 kHz); a larger pair and load brought it to 8.7 uV but the phase
   margin to 37 to 49 deg. Fix: Cc 1.7 pF, Rz 52 kOhm: 63 to 72 deg.
 - Buffer drew 7.95 uA with a 5 uA output stage. Fix: 4 uA, 6.82 uA in all.
+- Buffer offset 1.07 mV sigma (design review F3): the NMOS pair 40u/4u gave 0.89 mV and the PMOS
+  mirror 8u/4u 0.49 mV (16 seeds each with the other made ideal). Its offset is outside the zeroing,
+  so the residual's mean plus 3 sigma over 40 draws would pass 1 mV. Choice: size the buffer for
+  offset rather than change the phase plan (bringing the buffer inside the zeroing needs S3 closed
+  in sample and a third amplifier to drive X). Fix: PMOS pair 160u/10u in its own well (an NMOS pair
+  of that area would hang about 1.5 pF of fixed depletion charge on Y), NMOS mirror 8u/4u over
+  1 MOhm rhigh (effective gm 0.07 of gm1), second stage NMOS 4u/10u, Cc 4.5 pF with 156 kOhm: 0.26 mV
+  sigma over 16 seeds, 0.29 mV over 37 draws of the whole circuit (bench residual_mc).
+- The redesigned buffer at Cc 3 pF with a 52 kOhm nulling resistor: 20 deg phase margin; 3.75 pF:
+  53 deg at ff_hot. Fix: 4.5 pF and 156 kOhm (89 to 91 deg in the loop bench).
 
 ## Controller (logic/amalf_ctrl.sv)
 - Icarus refused constant part-selects inside `always_comb`. Fix: continuous assigns.
@@ -92,6 +102,21 @@ the block decks under `benches/blocks/` (named with each); system entries by the
 - The regulation bench's transient code sweep (codes stepped by PULSE sources every 100 us) stopped
   at 1.3 ms at tt ('timestep too small', cause unrecorded), at the step from code 2 to 3. Open: the
   bench is not wired into the sign-off.
+- Start-up row never met the start-up circuit (design review F9): .ic on the bias core under uic is
+  not kept by the kit's devices (the first point is solved with the nodes moved: PMOS gates at
+  1.09 V, not 3.0 V), and without uic the whole top level's operating point does not solve. Fix:
+  bench switches hold the core in its zero-current state for the first microsecond at full supply,
+  then release it; without the kick device the core stays there (86 % error), with it 0 %.
+- The phase-margin script's new sign check failed every loop at 1 Hz: the loop bench's 1 GH feed of
+  X resonates with the 5 pF at 2.25 Hz, inside the sweep, and puts a glitch in T's phase there.
+  Fix: 1e15 H (the resonance at 2 mHz).
+- Operating points of the loop and leakage benches fell back to transient ones (ff_hot) once the
+  bias got its loop probe, and again with the redesigned buffer; starting guesses for the bias then
+  made it worse, not better (gmin stepping is sensitive to the start). Fix: smaller gmin steps
+  (gminfactor 3, 500 iterations) and every poly resistor's thermal node seeded at zero; the leakage
+  and loop scripts fail on a transient operating point.
+- The residual bench over mismatch: 3 of 40 draws stopped with 'timestep too small' at 5.2 us, just
+  after the power-up pacing source ends (node vref). Open: see the run log.
 
 ## Drawn core (layout/amalf_core.py)
 - LVS: two PMOS more in the layout than in the schematic, gate on IREF, the rest on VDD (`signoff

@@ -40,3 +40,20 @@ signoff/pending.
 Where the cost lies: the power-up pacing source alone makes some 22,000 time points in the first
 5 us of every transient bench (an ngspice deck with the source and nothing else: 22,296 points in
 20 ms, 219 without it), and each point of the whole netlist costs milliseconds.
+
+## Crossings, outside the sign-off
+
+Each block's shortest deck once at three crossing corners (`benches/blocks/run DECK CORNER`, one
+thread each, three at a time): ff_3v0 (ff devices, 70 C, VDD 3.0 V, bcs passives), ff_wcs (ff, 3.6 V,
+70 C, wcs passives), ss_bcs (ss, 3.0 V, 0 C, bcs passives); ss at 3.0 V and 0 C is the sign-off's
+ss_cold. Every block works at each; nothing had to be mended.
+
+| deck | figure | ff_3v0 | ff_wcs | ss_bcs |
+|---|---|---|---|---|
+| bias_startup | start-up error at 100 us, 10 us ramp / from the zero state (%) | 0.013 / 0.001 | 0.0003 / 0.0004 | 0.0005 / 0.07 |
+| buf_ac | buffer phase margin with 2 pF (deg), unity gain (kHz) | 75.7, 795 | 89.2, 411 | 77.9, 562 |
+| ea_ac | EA phase margin with 500 fF (deg), gain margin (dB) | 66.1, 39.5 | 91.4, 30.4 | 68.4, 42.5 |
+| dac_dc | unit current (nA), largest DNL (steps) | 3.17, 0.0007 | 3.17, 0.0004 | 2.69, 0.0006 |
+| phase_tran | sample / hold break-before-make gap (ns); S2 opens after S6 closes by (ns) | 79 / 77; 63 | 64 / 62; 52 | 70 / 67; 55 |
+| lsup_tran | switching threshold (V); VDD and VDDD current when static | 0.57; 22 pA, 0.57 nA | 0.68; 30 pA, 0.67 nA | 0.67; 0.01 pA, 2.4 pA |
+| sampler_tran | charge injection onto the held node (mV); largest X-over-W1 forward voltage (mV) | 0.211; 5.0 | 0.248; 10.7 | 0.187; 8.5 |
