@@ -116,7 +116,8 @@ the block decks under `benches/blocks/` (named with each); system entries by the
   (gminfactor 3, 500 iterations) and every poly resistor's thermal node seeded at zero; the leakage
   and loop scripts fail on a transient operating point.
 - The residual bench over mismatch: 3 of 40 draws stopped with 'timestep too small' at 5.2 us, just
-  after the power-up pacing source ends (node vref). Open: see the run log.
+  after the power-up pacing source ends (node vref), in the middle of the 10 us ramp. Fix: that
+  bench's ramp (not specified for it) ends at 4 us, inside the pacing; the three draws then ran.
 
 ## Drawn core (layout/amalf_core.py)
 - LVS: two PMOS more in the layout than in the schematic, gate on IREF, the rest on VDD (`signoff
