@@ -1,6 +1,6 @@
 # AMALF: auto-zeroing DC-offset canceller for an ECG electrode input, IHP SG13G2.
 #   make demo    the whole circuit at the typical corner: trim, zero +100 mV, hold 1 s (a PNG)
-#   make check   every test, then signoff run signoff/amalf.toml, then the pending list
+#   make check   every test, the drawn core, signoff run on the core and on AMALF, then the pending list
 # Both install what they use: a virtual environment under build/venv (numpy, scipy, matplotlib,
 # pytest, cocotb) and the controller's d_cosim model (Verilator, through ngspice's vlnggen).
 PY      := build/venv/bin/python
@@ -24,8 +24,10 @@ demo: $(VENV_OK) $(COSIM)
 test: $(VENV_OK) $(COSIM)
 	$(PY) -m pytest -q tests
 
-check: test
-	signoff run signoff/amalf.toml; rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
+check: test layout
+	signoff run signoff/amalf_core.toml; core=$$?; \
+	signoff run signoff/amalf.toml; rc=$$?; \
+	$(MAKE) --no-print-directory pending; [ $$core -eq 0 ] && exit $$rc || exit $$core
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
