@@ -1,52 +1,125 @@
-"""Figures of the regulation bench from its log (benches/regulation.sp).
+"""Figures of the regulation bench from its ngspice log (benches/regulation.sp).
 
-Reads the lines 'found C1 C2' (the codes the trim found), 'hold S1 S4' (A - X and B - Y in hold, mV)
-and 'sweep K E1 E2' (each EA's follower error in mV at code K, K = 0..31) and prints:
-  within_1mv = 1 if both switch-terminal voltages are at most 1 mV, else 0
-  switch_mv = |A - X| and |B - Y| (two lines)
+Reads the deck's lines
+  sar K W CMP EO KEEP HI one SAR decision of EA K (trial weight W, read-back CMP, output EO, kept 0/1,
+                         HI the rail the op started from)
+  found C1 C2            the codes the SAR found
+  follow T1 E1 T2 E2     follower errors EOk - sensed node (mV) of EA1 at code T1 and EA2 at T2, 27 C
+  hold T S1 S4           A - X and B - Y (mV) in hold with the found codes, at T C
+and prints the figures that the sign-off rows name:
+  within_1mv = 1 if |A - X| and |B - Y| at the bench temperature are both at most 1 mV, else 0
   pretrim_mv = each EA's error with no trim, (E(15) + E(16)) / 2, signed (two lines)
-  ideal_code1, ideal_code2: the code that minimises |E|; code_err1, code_err2 = found - ideal (R1)
-  step_mv1, step_mv2: the mean code step, (E(31) - E(0)) / 31
-A log without all 32 sweep points, or without its found and hold lines, is an error.
+  code_error = |found - nearest| for each EA (two lines), the nearest code being the measured code of
+               least |E|; it must have measured neighbours on both sides (or be at 0 or 31)
+Details go to stderr. The log is rejected (exit 1) if it holds a failed or aborted step, a
+transient operating point or an ngspice error (a failed op becomes a transient one, and a failed
+measure reprints its last good value: design review F11), if a line is missing, if the SAR lines
+do not add up to the found codes, or if an analysis ran at another temperature than planned
+(27 C for the trim and follower steps and the first hold, --temp for the last one).
 
-Usage: python3 benches/regulation.py RUN.LOG
+Usage: python3 benches/regulation.py RUN.LOG [--temp T]
 """
+import argparse
+import re
 import sys
 
-import numpy as np
+BAD = re.compile(r"failed|aborted|transient op|error|timestep too small", re.IGNORECASE)
+WEIGHTS = [16, 8, 4, 2, 1]
 
 
-def parse(path):
-    found = hold = None
-    sweep = {}
-    with open(path, errors="replace") as f:
-        for line in f:
-            w = line.split()
-            if len(w) == 3 and w[0] == "found":
-                found = (int(round(float(w[1]))), int(round(float(w[2]))))
-            elif len(w) == 3 and w[0] == "hold":
-                hold = (float(w[1]), float(w[2]))
-            elif len(w) == 4 and w[0] == "sweep":
-                sweep[int(round(float(w[1])))] = (float(w[2]), float(w[3]))
-    if found is None or hold is None or sorted(sweep) != list(range(32)):
-        raise ValueError(f"{path}: found {found}, hold {hold}, {len(sweep)} of 32 sweep points")
-    return found, hold, np.array([sweep[k] for k in range(32)])
+def parse(text):
+    """The deck's lines and the temperatures of its analyses, in order."""
+    bad = [ln for ln in text.splitlines() if BAD.search(ln)]
+    if bad:
+        raise ValueError(f"log rejected: {bad[0].strip()!r}")
+    sar, found, follow, hold, temps = [], None, [], [], []
+    for ln in text.splitlines():
+        w = ln.split()
+        if ln.startswith("Doing analysis at TEMP"):
+            temps.append(float(w[5]))
+        elif w[:1] == ["sar"] and len(w) == 7:
+            sar.append((int(w[1]), int(w[2]), float(w[3]), float(w[4]), int(w[5]), int(w[6])))
+        elif w[:1] == ["found"] and len(w) == 3:
+            found = (int(w[1]), int(w[2]))
+        elif w[:1] == ["follow"] and len(w) == 5:
+            follow.append((int(w[1]), float(w[2]), int(w[3]), float(w[4])))
+        elif w[:1] == ["hold"] and len(w) == 4:
+            hold.append((float(w[1]), float(w[2]), float(w[3])))
+        elif w[:1] and w[0] in ("sar", "found", "follow", "hold"):
+            raise ValueError(f"incomplete line: {ln.strip()!r}")
+    return sar, found, follow, hold, temps
 
 
-def figures(found, hold, e):
-    out = [("within_1mv", int(max(abs(hold[0]), abs(hold[1])) <= 1.0))]
-    out += [("switch_mv", abs(h)) for h in hold]
-    for j in (0, 1):
-        ideal = int(np.argmin(np.abs(e[:, j])))
-        out += [("pretrim_mv", (e[15, j] + e[16, j]) / 2), (f"ideal_code{j + 1}", ideal),
-                (f"code_err{j + 1}", found[j] - ideal), (f"step_mv{j + 1}", (e[31, j] - e[0, j]) / 31)]
-    return out
+def check(sar, found, follow, hold, temps, temp):
+    if found is None:
+        raise ValueError("no 'found' line")
+    for k in (1, 2):
+        steps = [s for s in sar if s[0] == k]
+        if [s[1] for s in steps] != WEIGHTS:
+            raise ValueError(f"EA{k}: {len(steps)} SAR decisions, not the five of 16..1")
+        if sum(s[1] for s in steps if s[4]) != found[k - 1]:
+            raise ValueError(f"EA{k}: the SAR decisions do not add up to code {found[k - 1]}")
+    if len(follow) < 3 or follow[0][0::2] != (15, 15) or follow[1][0::2] != (16, 16):
+        raise ValueError("the follower errors at codes 15 and 16 are missing")
+    if len(hold) != 2:
+        raise ValueError(f"{len(hold)} hold lines, not 2")
+    if len(temps) != len(sar) + len(follow) + len(hold):
+        raise ValueError(f"{len(temps)} analyses for {len(sar) + len(follow) + len(hold)} results")
+    plan = [27.0] * (len(temps) - 1) + [hold[1][0]]
+    if temp is not None and abs(hold[1][0] - temp) > 1e-6:
+        raise ValueError(f"hold at {hold[1][0]} C, bench at {temp} C")
+    if any(abs(a - b) > 1e-6 for a, b in zip(temps, plan)) or abs(hold[0][0] - 27) > 1e-6:
+        raise ValueError(f"analysis temperatures {temps}, planned {plan}")
+
+
+def nearest(follow, k, code):
+    """The measured code of least |error| for EA k, with both neighbours measured."""
+    err = {}
+    for f in follow:
+        err.setdefault(f[2 * k - 2], f[2 * k - 1])
+    best = min(err, key=lambda c: abs(err[c]))
+    for c in (best - 1, best + 1, code - 1, code + 1):
+        if 0 <= c <= 31 and c not in err:
+            raise ValueError(f"EA{k}: no follower error at code {c}, next to {best} or {code}")
+    return best, err
+
+
+def figures(text, temp=None):
+    sar, found, follow, hold, temps = parse(text)
+    check(sar, found, follow, hold, temps, temp)
+    s1, s4 = hold[1][1], hold[1][2]
+    out = [("within_1mv", int(abs(s1) <= 1.0 and abs(s4) <= 1.0))]
+    notes = [f"hold at {hold[0][0]:g} C: {hold[0][1]:.4f} {hold[0][2]:.4f} mV; "
+             f"at {hold[1][0]:g} C: {s1:.4f} {s4:.4f} mV"]
+    for k in (1, 2):
+        out.append(("pretrim_mv", (follow[0][2 * k - 1] + follow[1][2 * k - 1]) / 2))
+    guess = sum(1 for x in sar if x[5] == x[4])
+    notes.append(f"{guess} of {len(sar)} trim ops started at the rail they did not end at")
+    for k in (1, 2):
+        best, err = nearest(follow, k, found[k - 1])
+        out.append(("code_error", abs(found[k - 1] - best)))
+        notes.append(f"EA{k}: found {found[k - 1]} (error {err[found[k - 1]]:.4f} mV), nearest {best} "
+                     f"({err[best]:.4f} mV), found - nearest {found[k - 1] - best}")
+    return out, notes
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("log")
+    ap.add_argument("--temp", type=float, default=None, help="the bench temperature (C)")
+    a = ap.parse_args(argv)
+    try:
+        with open(a.log, errors="replace") as f:
+            out, notes = figures(f.read(), a.temp)
+    except (OSError, ValueError) as err:
+        print(f"regulation: {err}", file=sys.stderr)
+        return 1
+    for n in notes:
+        print(f"regulation: {n}", file=sys.stderr)
+    for name, value in out:
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":
-    try:
-        for name, value in figures(*parse(sys.argv[1])):
-            print(f"{name} = {value:.6g}")
-    except (OSError, ValueError, IndexError) as err:
-        print(f"regulation: {err}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())

@@ -1,48 +1,279 @@
-* AMALF regulation: residual switch-terminal voltage after trim, on one mismatch draw (a sample).
-* 1. Transient at the bench temperature: trim (both SARs through the controller), 1 ms sample, 5 ms
-*    hold; the voltages across the off hold-side switches, A - X (S1) and B - Y (S4), at 4 ms of hold.
-* 2. A second transient in the sample phase with the codes stepped by hand (the bench's manual
-*    override, 100 us a code after 1 ms of power-up): each EA's follower error EO - sensed node at
-*    every code 0..31, for the ideal code (the code that
-*    minimises the follower's error; R1: the found code must be within one code of it) and the
-*    pre-trim offset (the error with no trim, midway between codes 15 and 16).
-* benches/regulation.py reads the 'sweep', 'found' and 'hold' lines and prints the figures.
+* AMALF regulation: residual switch-terminal voltage after a 27 C trim, on one mismatch draw (a sample).
+* The whole top level (amalf_ana, benches/inc/ana_op.sp) solved as successive operating points; each
+* state is set by alterparam and reset (the draw stays), so that the include's nodesets follow it.
+* 1. Trim at 27 C in the sample phase (SMP high): EA1 under CAL1 (a comparator, both inputs on X at
+*    VREF), then EA2 under CAL2 (both inputs on Y); a SAR MSB first: set the trial bit, op, read
+*    CMPk, keep the bit if it reads low, else clear it. REG_DIS is high through both trims (both wells
+*    at VDD). The controller forces it through EA2's trim only; during EA1's trim it leaves W2 on EO2.
+*    W2 is on the Y side and bears on no node that EA1 senses, and with W2 on EO2 the comparator
+*    state with EO1 high does not solve (doc/failures.md). The trim states are solved at reltol 1e-3
+*    (at the deck's 1e-4 the state with EO1 high does not solve either): a decision needs only the
+*    side of the read-back threshold, and CMPk sits at a rail but within 0.1 step of the trip point.
+* 2. At 27 C, CAL low (both EAs followers in the sample phase): the follower error EOk - sensed node
+*    at codes 15 and 16 (pre-trim offset: their mean), at the found code and its two neighbours, then
+*    a walk on from the better neighbour while |error| falls (at most 30 steps): the nearest code.
+* 3. Hold with regulation (SMP, CAL, REG_DIS low) and the found codes, at 27 C and at the bench's
+*    temperature: A - X (across S1) and B - Y (across S4). X floats in hold: here it is fed from VREF
+*    (design review R8, see rfx below); Y follows it through S3.
+* Log lines, no figures (benches/regulation.py reads them): 'sar K WEIGHT CMP EO KEEP', 'found C1 C2',
+* 'follow CODE1 E1 CODE2 E2' (mV), 'hold T S1 S4' (mV). Every op must solve outright: the script
+* rejects a log with a failed or aborted step or a transient operating point.
 * cells: amalf_sampler amalf_phase amalf_ea amalf_trimdac amalf_buf amalf_bias amalf_lsup amalf_lsdn
 .include cells/amalf_core.spice
 .include cells/amalf_ana.spice
-.include benches/inc/ctrl.sp
-.model ctrl_so d_cosim simulation="$ROOT/build/logic/amalf_ctrl_cosim.so"
-.param t_az={252*tclk} ncyc=254
-.option gmin=1e-15 reltol=1e-4
+.include benches/inc/ana_op.sp
+* DC feed of the hold node (R8): in an operating point the loop bench's 1 GH inductor is a 0 V branch,
+* and a branch element on X stops the trim states' operating point (doc/failures.md); so the feed is a
+* resistor, 1 Ohm in the hold states (feed = 1: X at VREF within 1 Ohm times fA, as through the
+* inductor) and 1e15 Ohm (open) in the sample-phase states, where S1 and S2 tie X to VREF already
+.param feed=0
+rfx vrefs xana.xcore.x {1/(1e-15 + feed)}
+.option klu nodedamping gminfactor=3
 .control
-set filetype=binary
-tran 1u 12.7m 0 20u uic
-let n = length(time) - 1
-let c1 = (v(d1_0)[n] gt 0.6) + 2*(v(d1_1)[n] gt 0.6) + 4*(v(d1_2)[n] gt 0.6) + 8*(v(d1_3)[n] gt 0.6) + 16*(v(d1_4)[n] gt 0.6)
-let c2 = (v(d2_0)[n] gt 0.6) + 2*(v(d2_1)[n] gt 0.6) + 4*(v(d2_2)[n] gt 0.6) + 8*(v(d2_3)[n] gt 0.6) + 16*(v(d2_4)[n] gt 0.6)
-meas tran ax find v(xana.xcore.a) at=11.69m
-meas tran xx find v(xana.xcore.x) at=11.69m
-meas tran bb find v(xana.xcore.b) at=11.69m
-meas tran yy find v(xana.y) at=11.69m
-let s1 = (ax - xx)*1e3
-let s4 = (bb - yy)*1e3
-echo "found $&c1 $&c2"
-echo "hold $&s1 $&s4"
-write regulation.raw v(smp) v(xana.xcore.x) v(xana.xcore.a) v(xana.xcore.en1) v(xana.xcore.w1) v(xana.y) v(xana.xcore.b) v(xana.xcore.en2) v(xana.xcore.w2)
-alterparam man=1
-reset
-tran 1u 4.3m 0 20u uic
-let k = 0
-while k < 32
-  let tk = 1m + (k + 0.9)*100u
-  meas tran eo1k find v(xana.eo1) at=$&tk
-  meas tran xk find v(xana.xcore.x) at=$&tk
-  meas tran eo2k find v(xana.eo2) at=$&tk
-  meas tran yk find v(xana.y) at=$&tk
-  let e1 = (eo1k - xk)*1e3
-  let e2 = (eo2k - yk)*1e3
-  echo "sweep $&k $&e1 $&e2"
-  let k = k + 1
+* the bench's temperature (the corner's .temp) and the logic high level, kept in set variables
+set tbench = $temp
+set vh = $&@vddd[dc]
+echo "trim at 27 C, hold at $tbench C"
+* ---- 0. pre-trim follower errors at 27 C, codes 15 and 16 on both EAs: the offset (their mean)
+* and the step sK = E(16) - E(15), from which each trial's comparator side is predicted ----
+foreach t 15 16
+  alterparam code1 = $t
+  alterparam code2 = $t
+  reset
+  option temp = 27
+  op
+  let e1 = (v(xana.eo1) - v(xana.xcore.x))*1e3
+  let e2 = (v(xana.eo2) - v(xana.y))*1e3
+  echo "follow $t $&e1 $t $&e2"
+  set e1_$t = "$&e1"
+  set e2_$t = "$&e2"
+end
+let u = $e1_16 - $e1_15
+set s1 = "$&u"
+let u = $e2_16 - $e2_15
+set s2 = "$&u"
+* ---- 1. SAR trim of EA1: CAL1 and REG_DIS high, EA2 a follower at mid code. Each trial's op starts
+* from nodesets on EA1's output and first-stage node at the predicted rail (hi1); they only start
+* Newton's iteration (the comparator has one DC solution), and a wrong guess shows as CMP against hi ----
+alterparam cal1 = 1
+alterparam regdis = 1
+alterparam code2 = 16
+set c1 = 0
+foreach w 16 8 4 2 1
+  let t = $c1 + $w
+  set t = "$&t"
+  * predicted comparator side from the follower line through codes 15 and 16, shifted half a step;
+  * within half a step of the trip point, from a follower op at the trial code itself
+  let pr = $e1_15 + ($t - 15)*$s1 - 0.5*$s1
+  if abs(pr) lt 0.5*$s1
+    alterparam cal1 = 0
+    alterparam regdis = 0
+    alterparam code1 = $t
+    reset
+    option temp = 27
+    op
+    let e1 = (v(xana.eo1) - v(xana.xcore.x))*1e3
+    let e2 = (v(xana.eo2) - v(xana.y))*1e3
+    echo "follow $t $&e1 16 $&e2"
+    let pr = e1 - 0.5*$s1
+    alterparam cal1 = 1
+    alterparam regdis = 1
+  end
+  let hi = pr gt 0
+  set hi = "$&hi"
+  alterparam hi1 = $hi
+  alterparam code1 = $t
+  reset
+  option temp = 27
+  op
+  let cmpv = v(cmp1)
+  let eov = v(xana.eo1)
+  set keep = 0
+  if cmpv lt 0.5*$vh
+    set c1 = $t
+    set keep = 1
+  end
+  echo "sar 1 $w $&cmpv $&eov $keep $hi"
+end
+* ---- EA2: CAL1 low, CAL2 and REG_DIS high, code1 as found ----
+alterparam cal1 = 0
+alterparam hi1 = 0
+alterparam cal2 = 1
+alterparam code1 = $c1
+set c2 = 0
+foreach w 16 8 4 2 1
+  let t = $c2 + $w
+  set t = "$&t"
+  * predicted comparator side from the follower line through codes 15 and 16, shifted half a step;
+  * within half a step of the trip point, from a follower op at the trial code itself
+  let pr = $e2_15 + ($t - 15)*$s2 - 0.5*$s2
+  if abs(pr) lt 0.5*$s2
+    alterparam cal2 = 0
+    alterparam regdis = 0
+    alterparam code2 = $t
+    reset
+    option temp = 27
+    op
+    let e1 = (v(xana.eo1) - v(xana.xcore.x))*1e3
+    let e2 = (v(xana.eo2) - v(xana.y))*1e3
+    echo "follow $c1 $&e1 $t $&e2"
+    let pr = e2 - 0.5*$s2
+    alterparam cal2 = 1
+    alterparam regdis = 1
+  end
+  let hi = pr gt 0
+  set hi = "$&hi"
+  alterparam hi2 = $hi
+  alterparam code2 = $t
+  reset
+  option temp = 27
+  op
+  let cmpv = v(cmp2)
+  let eov = v(xana.eo2)
+  set keep = 0
+  if cmpv lt 0.5*$vh
+    set c2 = $t
+    set keep = 1
+  end
+  echo "sar 2 $w $&cmpv $&eov $keep $hi"
+end
+alterparam hi2 = 0
+echo "found $c1 $c2"
+* ---- 2. follower errors at 27 C: CAL and REG_DIS low ----
+alterparam cal2 = 0
+alterparam regdis = 0
+* the found codes and their neighbours: index 0, 1, 2 below is code c, c - 1, c + 1 (clipped to
+* 0..31; a clipped neighbour gets 1e9 mV)
+foreach t 0 1 2
+  if $t lt 3
+    let u = $c1 + ($t eq 1)*(-1*($c1 gt 0)) + ($t eq 2)*($c1 lt 31)
+    set t1 = "$&u"
+    let u = $c2 + ($t eq 1)*(-1*($c2 gt 0)) + ($t eq 2)*($c2 lt 31)
+    set t2 = "$&u"
+  else
+    set t1 = $t
+    set t2 = $t
+  end
+  alterparam code1 = $t1
+  alterparam code2 = $t2
+  reset
+  option temp = 27
+  op
+  let e1 = (v(xana.eo1) - v(xana.xcore.x))*1e3
+  let e2 = (v(xana.eo2) - v(xana.y))*1e3
+  echo "follow $t1 $&e1 $t2 $&e2"
+  set e1_$t = "$&e1"
+  set e2_$t = "$&e2"
+  if ($t eq 1) and ($t1 eq $c1)
+    set e1_1 = 1e9
+  end
+  if ($t eq 2) and ($t1 eq $c1)
+    set e1_2 = 1e9
+  end
+  if ($t eq 1) and ($t2 eq $c2)
+    set e2_1 = 1e9
+  end
+  if ($t eq 2) and ($t2 eq $c2)
+    set e2_2 = 1e9
+  end
+end
+* best of the three for each EA (nk, enk), and the direction dk of a further walk (gok = 1)
+set n1 = $c1
+set en1 = $e1_0
+set go1 = 0
+if (abs($e1_1) lt abs($e1_0)) and (abs($e1_1) le abs($e1_2))
+  let u = $c1 - 1
+  set n1 = "$&u"
+  set en1 = $e1_1
+  set d1 = -1
+  set go1 = 1
+end
+if (abs($e1_2) lt abs($e1_0)) and (abs($e1_2) lt abs($e1_1))
+  let u = $c1 + 1
+  set n1 = "$&u"
+  set en1 = $e1_2
+  set d1 = 1
+  set go1 = 1
+end
+set n2 = $c2
+set en2 = $e2_0
+set go2 = 0
+if (abs($e2_1) lt abs($e2_0)) and (abs($e2_1) le abs($e2_2))
+  let u = $c2 - 1
+  set n2 = "$&u"
+  set en2 = $e2_1
+  set d2 = -1
+  set go2 = 1
+end
+if (abs($e2_2) lt abs($e2_0)) and (abs($e2_2) lt abs($e2_1))
+  let u = $c2 + 1
+  set n2 = "$&u"
+  set en2 = $e2_2
+  set d2 = 1
+  set go2 = 1
+end
+* walk on while |error| falls, one code at a time, at most 30 steps
+repeat 30
+  if $go1 eq 1
+    let t = $n1 + $d1
+    if (t lt 0) or (t gt 31)
+      set go1 = 0
+    end
+  end
+  set t1 = $n1
+  if $go1 eq 1
+    set t1 = "$&t"
+  end
+  if $go2 eq 1
+    let t = $n2 + $d2
+    if (t lt 0) or (t gt 31)
+      set go2 = 0
+    end
+  end
+  set t2 = $n2
+  if $go2 eq 1
+    set t2 = "$&t"
+  end
+  if ($go1 eq 0) and ($go2 eq 0)
+    break
+  end
+  alterparam code1 = $t1
+  alterparam code2 = $t2
+  reset
+  option temp = 27
+  op
+  let e1 = (v(xana.eo1) - v(xana.xcore.x))*1e3
+  let e2 = (v(xana.eo2) - v(xana.y))*1e3
+  echo "follow $t1 $&e1 $t2 $&e2"
+  if $go1 eq 1
+    if abs(e1) lt abs($en1)
+      set n1 = $t1
+      set en1 = "$&e1"
+    else
+      set go1 = 0
+    end
+  end
+  if $go2 eq 1
+    if abs(e2) lt abs($en2)
+      set n2 = $t2
+      set en2 = "$&e2"
+    else
+      set go2 = 0
+    end
+  end
+end
+* ---- 3. hold with regulation, found codes, at 27 C and at the bench's temperature ----
+alterparam smp = 0
+alterparam feed = 1
+alterparam code1 = $c1
+alterparam code2 = $c2
+foreach t 27 $tbench
+  reset
+  option temp = $t
+  op
+  let s1 = (v(xana.xcore.a) - v(xana.xcore.x))*1e3
+  let s4 = (v(xana.xcore.b) - v(xana.y))*1e3
+  echo "hold $t $&s1 $&s4"
 end
 .endc
 .end

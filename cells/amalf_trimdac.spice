@@ -13,11 +13,13 @@
 * (gm/Id about 23/V, VSG 0.6 V), where the current sigma is sigma(Vt)/(n*VT) and falls with area: kit
 * mismatch gives about 2.2 % per unit (0.3u/10u, still moderate inversion: 3.6 %; 4u/10u: 1.6 %). The
 * worst step (code 15 to 16) then has a sigma of sqrt(31)*2.2 % = 0.12 LSB.
-* CAL, CALB (3.3 V logic, the EA's trim mode): a half unit goes to ION only under CAL, so the EA read
-* as a comparator trips half a step lower than the follower's zero; the SAR, which keeps the highest
-* code whose comparator reads low, then ends on the code nearest zero error, within +-0.25 mV
-* (+-half a step) instead of up to one whole step below zero (a finding of the controller's tests).
-* Outside trim the half unit is dumped to VSS, so the follower sees only the code.
+* CAL, CALB (3.3 V logic, the EA's trim mode): one extra unit goes to ION only under CAL. A code step
+* moves one unit from ION to IOP, 2*I_unit differentially; one unit added to ION alone is I_unit, half
+* a step, so the EA read as a comparator trips half a step below the follower's zero. The SAR, which
+* keeps the highest code whose comparator reads low, then ends on the code nearest zero error, within
+* +-0.25 mV (+-half a step). (The first cut added half a unit, a quarter step, and kept code 15 where
+* 16 was nearest: design review F2.) Outside trim the extra unit is dumped to VSS, so the follower
+* sees only the code.
 .subckt amalf_trimdac VDD VSS IREF D0 D1 D2 D3 D4 D0B D1B D2B D3B D4B IOP ION CAL CALB
 * reference: 42 unit instances, diode-connected (their mismatch averages over 42: a gain error only)
 xr0  IREF IREF VDD VDD sg13_hv_pmos w=2u l=10u $ reference unit, same size as the output units so that I_unit = I_DREF/42
@@ -110,10 +112,9 @@ xsp3 IOP D3B NB3 VDD sg13_hv_pmos w=0.5u l=0.4u $ to IOP when D3 is high; minimu
 xsn3 ION D3  NB3 VDD sg13_hv_pmos w=0.5u l=0.4u $ to ION when D3 is low; matched to xsp3
 xsp4 IOP D4B NB4 VDD sg13_hv_pmos w=0.5u l=0.4u $ to IOP when D4 is high; minimum L, small W: little junction and gate charge on the EA nodes
 xsn4 ION D4  NB4 VDD sg13_hv_pmos w=0.5u l=0.4u $ to ION when D4 is low; matched to xsp4
-* half unit for the trim-mode shift: two output units stacked (both gates on IREF) conduct half a
-* unit in weak inversion; steered to ION under CAL, else to VSS (VSS is its only use in this block)
-xh_a NHM IREF VDD VDD sg13_hv_pmos w=2u l=10u $ half unit, upper device
-xh_b NH  IREF NHM VDD sg13_hv_pmos w=2u l=10u $ half unit, lower device: the stack halves the current
-xhsn ION CALB NH  VDD sg13_hv_pmos w=0.5u l=0.4u $ to ION under CAL (gate CALB low)
-xhsd VSS CAL  NH  VDD sg13_hv_pmos w=0.5u l=0.4u $ to VSS outside trim
+* trim-mode shift: one whole unit, the same 2u/10u device as the output units (same current, its own
+* mismatch draw: its 2.2 % sigma is 1 % of a step); steered to ION under CAL, else to VSS (VSS is its only use here)
+xh   NH  IREF VDD VDD sg13_hv_pmos w=2u l=10u $ shift unit: I_unit to ION under CAL = half a code step at the comparator
+xhsn ION CALB NH  VDD sg13_hv_pmos w=0.5u l=0.4u $ to ION under CAL (gate CALB low); matched to the steering switches
+xhsd VSS CAL  NH  VDD sg13_hv_pmos w=0.5u l=0.4u $ to VSS outside trim: the unit keeps flowing, so IREF's load does not change with CAL
 .ends amalf_trimdac
