@@ -1,0 +1,74 @@
+"""Writes the regulation-bench logs in tests/cases/ that tests/test_regulation.py reads (generated
+files: run `python3 tests/cases/make_regulation_cases.py` to make them again; they are committed
+with this generator). Each imitates the log of benches/regulation.sp: an ngspice 'Doing analysis'
+line before each result line of the deck but 'found'.
+
+- regulation_good.log: a whole search, trim at 27 C, hold at 70 C; EA1 ends on 16 (nearest 16),
+  EA2 on 15 (nearest 15), residuals -0.26 and +0.21 mV, pre-trim -0.449 and +0.495 mV.
+- regulation_failed_measure.log: the same with a failed measure (ngspice reprints its last value).
+- regulation_failed_op.log: the same with one trim op failed, fallen back to a transient op.
+- regulation_cut.log: the same cut short after the found codes (no follower walk, no hold).
+- regulation_over.log: the same with A - X of 1.2 mV at 70 C (within_1mv = 0).
+"""
+import os
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+
+RESULTS = [
+    "follow 15 -0.664735 15 0.237188",
+    "follow 16 -0.234185 16 0.75301",
+    "sar 1 16 5.77887E-08 0.00916614 1 0",
+    "sar 1 8 1.2 3.3 0 1",
+    "sar 1 4 1.2 3.3 0 1",
+    "sar 1 2 1.2 3.29999 0 1",
+    "sar 1 1 1.2 3.00945 0 1",
+    "sar 2 16 1.2 3.29998 0 1",
+    "sar 2 8 3.70287E-08 0.00482343 1 0",
+    "sar 2 4 3.70285E-08 0.00492569 1 0",
+    "sar 2 2 3.70196E-08 0.00865705 1 0",
+    "sar 2 1 3.65368E-08 0.109584 1 0",
+    "found 16 15",
+    "follow 16 -0.234185 15 0.237188",
+    "follow 15 -0.664735 14 -0.263546",
+    "follow 17 0.277865 16 0.75301",
+    "hold 27 -0.234185 0.237188",
+    "hold 70 -0.261270 0.210552",
+]
+
+
+def log(results, extra=None, cut=None):
+    out = ["", "Note: No compatibility mode selected!", "", "Circuit: * run at ff_hot, 3.6 V, 70 C", "",
+           "trim at 27 C, hold at 70 C"]
+    for i, r in enumerate(results[:cut]):
+        t = 70.0 if r.startswith("hold 70") else 27.0
+        if not r.startswith("found"):
+            out += [f"Doing analysis at TEMP = {t:.6f} and TNOM = 27.000000", "",
+                    "Using KLU as Direct Linear Solver", "Note: Starting dynamic gmin stepping",
+                    "Note: Dynamic gmin stepping completed", "No. of Data Rows : 1"]
+        if extra and i in extra:
+            out += extra[i]
+        out.append(r)
+    if cut is None:
+        out.append("Note: Simulation executed from .control section ")
+    return "\n".join(out) + "\n"
+
+
+def write(name, text):
+    with open(os.path.join(HERE, name), "w") as f:
+        f.write(text)
+
+
+if __name__ == "__main__":
+    write("regulation_good.log", log(RESULTS))
+    write("regulation_failed_measure.log",
+          log(RESULTS, extra={16: ["Error: measure  s1 failed:", "	measure 's1'  failed"]}))
+    failed_op = ["Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed",
+                 "Warning: source stepping failed", "Note: Transient op started",
+                 "Error: Transient op failed, timestep too small",
+                 "Error: The operating point could not be simulated successfully.",
+                 "op simulation(s) aborted"]
+    write("regulation_failed_op.log", log(RESULTS, extra={4: failed_op}))
+    write("regulation_cut.log", log(RESULTS, cut=13))
+    over = list(RESULTS)
+    over[-1] = "hold 70 -1.200000 0.210552"
+    write("regulation_over.log", log(over))

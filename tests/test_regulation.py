@@ -1,0 +1,87 @@
+"""Tests of benches/regulation.py, the regulation bench's log reader (design review F11)."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import regulation  # noqa: E402
+
+sys.path.insert(0, CASES)
+import make_regulation_cases as mk  # noqa: E402
+
+
+def run(case, *args):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "regulation.py"),
+                           os.path.join(CASES, case), *args], capture_output=True, text=True)
+
+
+def figures(stdout):
+    out = {}
+    for line in stdout.splitlines():
+        k, _, v = line.partition(" = ")
+        out.setdefault(k.strip(), []).append(float(v))
+    return out
+
+
+def read(case):
+    with open(os.path.join(CASES, case)) as f:
+        return f.read()
+
+
+def test_good_log():
+    r = run("regulation_good.log", "--temp", "70")
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    # only the figures that rows name
+    assert sorted(f) == ["code_error", "pretrim_mv", "within_1mv"]
+    assert f["within_1mv"] == [1]
+    assert f["pretrim_mv"] == pytest.approx([(-0.664735 - 0.234185) / 2, (0.237188 + 0.75301) / 2])
+    assert f["code_error"] == [0, 0]
+    assert "nearest 16" in r.stderr and "nearest 15" in r.stderr
+
+
+def test_residual_over_1mv():
+    r = run("regulation_over.log", "--temp", "70")
+    assert r.returncode == 0, r.stderr
+    assert figures(r.stdout)["within_1mv"] == [0]
+
+
+@pytest.mark.parametrize("case", ["regulation_failed_measure.log", "regulation_failed_op.log",
+                                  "regulation_cut.log"])
+def test_rejected_logs(case):
+    r = run(case, "--temp", "70")
+    assert r.returncode != 0
+    assert r.stdout == ""
+
+
+def test_wrong_bench_temperature():
+    r = run("regulation_good.log", "--temp", "0")
+    assert r.returncode != 0 and "bench at 0" in r.stderr
+
+
+def test_found_code_off_the_nearest():
+    # EA1's SAR keeps 15 where 16 is nearest (the first cut's fault F2): code_error 1 for EA1
+    res = list(mk.RESULTS)
+    res[2:7] = ["sar 1 16 1.2 3.3 0 1", "sar 1 8 5.7E-08 0.009 1 0", "sar 1 4 5.7E-08 0.009 1 0",
+                "sar 1 2 5.7E-08 0.009 1 0", "sar 1 1 5.7E-08 0.009 1 0"]
+    res[12:16] = ["found 15 15", "follow 15 -0.664735 15 0.237188", "follow 14 -1.1 14 -0.263546",
+                  "follow 16 -0.234185 16 0.75301", "follow 17 0.277865 16 0.75301"]
+    out, notes = regulation.figures(mk.log(res), 70)
+    assert [v for k, v in out if k == "code_error"] == [1, 0]
+    assert any("found 15" in n and "nearest 16" in n for n in notes)
+
+
+def test_sar_lines_must_add_up():
+    text = read("regulation_good.log").replace("found 16 15", "found 17 15")
+    with pytest.raises(ValueError, match="do not add up"):
+        regulation.figures(text, 70)
+
+
+def test_missing_neighbour_of_found_code():
+    text = read("regulation_good.log").replace("follow 17 0.277865 16 0.75301", "follow 18 0.8 16 0.75301")
+    with pytest.raises(ValueError, match="no follower error at code 17"):
+        regulation.figures(text, 70)
