@@ -4,68 +4,71 @@
 * to its inverting input) and the bias block's V-to-I converter (probe vtian inside amalf_bias, node A
 * to the OTA's input). Those probes have + on the driven side, so their voltage run injects 1 V at
 * 180 deg and the current through them is written negated (the orientation benches/pm.py reads).
-* The loops are broken electrically at the core's loop-break pins: VINJk between EA k's output pin
-* (EOk, the driven side f) and the sampler's side (EOkR, r); IINJk injects into EOk.
-* R8: X and Y float in hold, so here (only) X, and Y through S3, are fed from the reference through a 1e15 H inductor (its resonance with the 5 pF sits at 2 mHz, far below the sweep;
-* 1 GH put it at 2.25 Hz, inside it),
-* a DC-only element: the operating point has the EAs inside their input range. benches/pm.py fails
+* The whole top level (amalf_ana with its phase block and level shifters, benches/inc/ana_op.sp) in
+* hold. The regulation loops are broken electrically at amalf_ana's probes vloop1, vloop2 (0 V,
+* between EA k's output pin EOk, the driven side f, and the sampler's side EOkR, r); IINJk injects
+* into EOk.
+* R8: X and Y float in hold, so here (only) X, and Y through S3, are fed from the reference through
+* a 1e15 H inductor, a DC-only element (its resonance with the 5 pF sits at 2 mHz, far below the
+* sweep; 1 GH put it at 2.25 Hz, inside it): the operating point has the EAs inside their input range. benches/pm.py fails
 * the run unless X, A and W1 (and Y, B, W2) sit within 1 mV of VREF and the log shows no transient
 * operating point.
 .include cells/amalf_core.spice
-.include benches/inc/core_dc.sp
-* EA k's output pin EOk and the sampler's side EOkR are joined through VINJk (below)
-* DC-only feed of the hold node (R8)
-lx vrefs xcore.x 1e15
-* Tian injection, loop 1 and loop 2
-vinj1 eo1r eo1 dc 0 ac 0
-iinj1 0 eo1 dc 0 ac 0
-vinj2 eo2r eo2 dc 0 ac 0
-iinj2 0 eo2 dc 0 ac 0
+.include cells/amalf_ana.spice
+.include benches/inc/ana_op.sp
+* hold with regulation (SMP, CAL, REG_DIS low), codes at mid-scale
+.param smp=0
+lx vrefs xana.xcore.x 1e15
+* Tian injection: the voltage in each probe of amalf_ana (vloop1, vloop2, and vtian of the buffer and
+* the bias block), the current into its driven side
+iinj1 0 xana.eo1 dc 0 ac 0
+iinj2 0 xana.eo2 dc 0 ac 0
 iinjb 0 out dc 0 ac 0
-iinjc 0 xbias.a dc 0 ac 0
+iinjc 0 xana.xbias.a dc 0 ac 0
 .option gmin=1e-15 klu itl1=500 gminfactor=3
 .control
 set filetype=binary
 op
-write loop_op.raw v(vref) v(xcore.x) v(xcore.a) v(xcore.w1) v(y) v(xcore.b) v(xcore.w2)
-alter @vinj1[acmag]=1
+write loop_op.raw v(vref) v(xana.xcore.x) v(xana.xcore.a) v(xana.xcore.w1) v(xana.y) v(xana.xcore.b) v(xana.xcore.w2)
+* regulation loops: f = EOk (EA k's output pin), r = EOkR (the sampler's side)
+alter @v.xana.vloop1[acmag]=1
 ac dec 40 1 1g
-write loop1_v.raw v(eo1) v(eo1r) i(vinj1)
-alter @vinj1[acmag]=0
+write loop1_v.raw v(xana.eo1) v(xana.eo1r) i(v.xana.vloop1)
+alter @v.xana.vloop1[acmag]=0
 alter @iinj1[acmag]=1
 ac dec 40 1 1g
-write loop1_i.raw v(eo1) v(eo1r) i(vinj1)
+write loop1_i.raw v(xana.eo1) v(xana.eo1r) i(v.xana.vloop1)
 alter @iinj1[acmag]=0
-alter @vinj2[acmag]=1
+alter @v.xana.vloop2[acmag]=1
 ac dec 40 1 1g
-write loop2_v.raw v(eo2) v(eo2r) i(vinj2)
-alter @vinj2[acmag]=0
+write loop2_v.raw v(xana.eo2) v(xana.eo2r) i(v.xana.vloop2)
+alter @v.xana.vloop2[acmag]=0
 alter @iinj2[acmag]=1
 ac dec 40 1 1g
-write loop2_i.raw v(eo2) v(eo2r) i(vinj2)
+write loop2_i.raw v(xana.eo2) v(xana.eo2r) i(v.xana.vloop2)
 alter @iinj2[acmag]=0
-* buffer: f = OUT, r = its inverting input (xbuf.fb)
-alter @v.xbuf.vtian[acmag]=1
-alter @v.xbuf.vtian[acphase]=180
+* buffer: f = OUT, r = its inverting input
+alter @v.xana.xbuf.vtian[acmag]=1
+alter @v.xana.xbuf.vtian[acphase]=180
 ac dec 40 1 1g
-let ivinj = -i(v.xbuf.vtian)
-write loopb_v.raw v(out) v(xbuf.fb) ivinj
-alter @v.xbuf.vtian[acmag]=0
+let ivinj = -i(v.xana.xbuf.vtian)
+write loopb_v.raw v(out) v(xana.xbuf.fb) ivinj
+alter @v.xana.xbuf.vtian[acmag]=0
 alter @iinjb[acmag]=1
 ac dec 40 1 1g
-let ivinj = -i(v.xbuf.vtian)
-write loopb_i.raw v(out) v(xbuf.fb) ivinj
+let ivinj = -i(v.xana.xbuf.vtian)
+write loopb_i.raw v(out) v(xana.xbuf.fb) ivinj
 alter @iinjb[acmag]=0
-* converter: f = node A (pass device and R_D), r = the OTA's input (xbias.afb)
-alter @v.xbias.vtian[acmag]=1
-alter @v.xbias.vtian[acphase]=180
+* converter: f = node A (pass device and R_D), r = the OTA's input
+alter @v.xana.xbias.vtian[acmag]=1
+alter @v.xana.xbias.vtian[acphase]=180
 ac dec 40 1 1g
-let ivinj = -i(v.xbias.vtian)
-write loopc_v.raw v(xbias.a) v(xbias.afb) ivinj
-alter @v.xbias.vtian[acmag]=0
+let ivinj = -i(v.xana.xbias.vtian)
+write loopc_v.raw v(xana.xbias.a) v(xana.xbias.afb) ivinj
+alter @v.xana.xbias.vtian[acmag]=0
 alter @iinjc[acmag]=1
 ac dec 40 1 1g
-let ivinj = -i(v.xbias.vtian)
-write loopc_i.raw v(xbias.a) v(xbias.afb) ivinj
+let ivinj = -i(v.xana.xbias.vtian)
+write loopc_i.raw v(xana.xbias.a) v(xana.xbias.afb) ivinj
 .endc
 .end

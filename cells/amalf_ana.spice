@@ -21,7 +21,11 @@ xld23 VDD VDDD VSS D2_3 D2H_3 D2HB_3 amalf_lsup
 xld24 VDD VDDD VSS D2_4 D2H_4 D2HB_4 amalf_lsup
 xph VDD VSS SMP_H REGD_H CAL1_H CAL2_H
 + P1 P1B P2 P2B P3 P3B P6 P6B WS1 WS1B WS2 WS2B PC1 PC1B PC2 PC2B amalf_phase
-xcore VDD VSS VIN VREF Y EO1 EO1 EO2 EO2 IB1 IB2 IREF1 IREF2
+* regulation loops: each EA's output pin EOk and the sampler's side EOkR joined through a 0 V probe
+* (Tian's injection in the loop bench); a wire in layout
+vloop1 EO1R EO1 0
+vloop2 EO2R EO2 0
+xcore VDD VSS VIN VREF Y EO1 EO1R EO2 EO2R IB1 IB2 IREF1 IREF2
 + P1 P1B P2 P2B P3 P3B P6 P6B WS1 WS1B WS2 WS2B PC1 PC1B PC2 PC2B
 + D1H_0 D1H_1 D1H_2 D1H_3 D1H_4 D1HB_0 D1HB_1 D1HB_2 D1HB_3 D1HB_4
 + D2H_0 D2H_1 D2H_2 D2H_3 D2H_4 D2HB_0 D2HB_1 D2HB_2 D2HB_3 D2HB_4 amalf_core

@@ -48,7 +48,7 @@ rd2_4 d2_4s d2_4 3k
 xana vdd vddd 0 vin vref out smp regdis cal1 cal2 d1_0 d1_1 d1_2 d1_3 d1_4 d2_0 d2_1 d2_2 d2_3 d2_4
 + cmp1 cmp2 amalf_ana
 cadc out 0 2p
-* Starting guesses for the bias (the values of benches/inc/bias_nodeset.sp, here so that this file
+* Starting guesses for the bias (the values the first cut kept in a file of their own, so that this file
 * stands alone): the beta multiplier's gates, start-up node and V-to-I converter nodes.
 .nodeset v(xana.xbias.pg)={vdd-0.5} v(xana.xbias.sb)={vdd-0.09} v(xana.xbias.ng)=0.95
 + v(xana.xbias.su)=0.01 v(xana.xbias.og)={vdd-0.84} v(xana.xbias.d1)={vdd-0.68}
@@ -95,8 +95,8 @@ cadc out 0 2p
 + v(xana.xcore.w2)={1.5+(vdd-1.5)*(1-(1-cal2)*(1-regdis))}
 + v(xana.xcore.xea1.tail)={vdd-1.2} v(xana.xcore.xea2.tail)={vdd-1.2}
 + v(xana.xcore.tp1)=0.8 v(xana.xcore.tp2)=0.8
-+ v(xana.xbuf.o1)={vdd-0.77} v(xana.xbuf.d2)={vdd-0.76} v(xana.xbuf.tl)=0.75 v(xana.xbuf.nb)=0.71
-+ v(xana.xbuf.fb)=1.5 v(out)=1.5
++ v(xana.xbuf.o1)=1.08 v(xana.xbuf.d2)=1.27 v(xana.xbuf.tl)=2.12 v(xana.xbuf.s3)=0.54
++ v(xana.xbuf.s4)=0.54 v(xana.xbuf.fb)=1.5 v(out)=1.5
 + v(xana.eo1)={1.5*(1-cal1)+vdd*cal1*hi1} v(xana.xcore.tn1)={0.75*(1-cal1)+cal1*(0.3*hi1+(vdd-1.3)*(1-hi1))}
 + v(xana.eo2)={1.5*(1-cal2)+vdd*cal2*hi2} v(xana.xcore.tn2)={0.75*(1-cal2)+cal2*(0.3*hi2+(vdd-1.3)*(1-hi2))}
 * The trim DACs' reference and unit nodes (nA currents, so a poor guess swings them by kilovolts in
@@ -110,5 +110,5 @@ cadc out 0 2p
 + v(xana.xcore.xea1.xcc.1)={0.72*(1-cal1)}
 + v(xana.xcore.xea2.cca)={0.72*(1-cal2)} v(xana.xcore.xea2.ccb)={0.72*(1-cal2)}
 + v(xana.xcore.xea2.xcc.1)={0.72*(1-cal2)}
-+ v(xana.xbuf.cz)=1.5 v(xana.xbuf.xcc.1)={vdd-0.77} v(xana.xbias.xcc.1)={vdd-0.84}
++ v(xana.xbuf.cz)=1.5 v(xana.xbuf.xcc.1)=1.08 v(xana.xbias.xcc.1)={vdd-0.84}
 + v(xana.xcore.xsmp.xc.1)=1.5 v(xana.xlcmp1.n1)=0 v(xana.xlcmp2.n1)=0

@@ -76,6 +76,11 @@ the block decks under `benches/blocks/` (named with each); system entries by the
   model's 55 mOhm series branch (the model has no leakage). Fix: the leakage deck solves with KLU
   and reads the enabled mode once more with Sparse and full pivoting; the spread of the readings
   is part of the numerical floor added to the enabled figure.
+- The whole top level's operating point, with amalf_phase and the level shifters (design review F7),
+  solves once every latch, phase node, well and EA output gets a starting guess that follows the
+  state (benches/inc/ana_op.sp, from the regulation bench's work); the leakage and loop benches now
+  use it, and the core-with-DC-drives include is gone. The buffer's guesses had to follow its
+  redesign: with the first cut's values the leakage operating point fell back to a transient one.
 - Power-up transients of amalf_ana stop with 'timestep too small' at VDD of about 0.4 to 2 V,
   whatever the ramp (0.2 to 100 us), the integration method or the tolerances; every block alone
   powers up. Smaller steps through the first microseconds pass. Fix: a pacing source (4 ns pulses
