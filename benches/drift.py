@@ -9,9 +9,18 @@ a magnitude, so a baseline that falls fails its bound as one that rises does. Th
 least-squares line over the same window, printed with its sign. A run that ends before t_h + 1 s is
 an error, never a shorter window.
 
+The numerical floor (the design review, R5; the architecture, Budgets): the figure must move less
+than 10 % when the solver's tolerances change by a decade, and a null node (the same hold with every
+switch an ideal open) must drift less than a tenth of it. Each --compare TAG=RAW_TAG (the same hold
+at other tolerances) prints that run's drift as drift_TAG_mv, its slope and its change in per cent as
+TAG_change_pct; --null SIGNAL prints the drift of SIGNAL in RAW (the null node) as null_drift_mv and
+its ratio to the figure as null_ratio. A criterion missed is an error (exit status 1) after the
+figures are printed, as is a simulator log (--log) that shows a failed or aborted analysis or a
+rejected option ('too many args', the design review's F8).
+
 Usage: python3 benches/drift.py RAW [--signal v(out)] [--name drift_mv] [--slope-name N] [--start 10e-3]
-       [--stop 1.0]
-Prints 'NAME = value' (mV) and 'SLOPE_NAME = value' (mV/s, signed).
+       [--stop 1.0] [--compare TAG=RAW_TAG ...] [--null v(xn)] [--log run.log]
+Prints 'NAME = value' (mV) and 'SLOPE_NAME = value' (mV/s, signed), then the figures above.
 """
 import argparse
 import sys
@@ -45,6 +54,40 @@ def drift(t, v, t_h, start=10e-3, stop=1.0):
     return float(np.max(np.abs(vw - v0))), float(slope)
 
 
+TOL_CHANGE_MAX = 0.10  # relative change of the figure when a tolerance moves by a decade
+NULL_RATIO_MAX = 0.10  # null drift over the figure
+LOG_ERRORS = ("too many args", "aborted", "failed", "timestep too small")
+
+
+def check_log(path):
+    """Error if the simulator's log shows a failed step or analysis or a rejected option."""
+    with open(path, errors="replace") as f:
+        text = f.read().lower()
+    for msg in LOG_ERRORS:
+        if msg in text:
+            raise rawfile.RawError(f"{path}: the log shows '{msg}'")
+
+
+def run_drift(path, signal, smp, start, stop):
+    """(drift, slope) of signal in the last plot of a raw file."""
+    plot = rawfile.read(path)[-1]
+    t = np.real(rawfile.vector(plot, "time"))
+    t_h = hold_start(t, np.real(rawfile.vector(plot, smp)))
+    return drift(t, np.real(rawfile.vector(plot, signal)), t_h, start, stop)
+
+
+def floor_errors(d, others=(), d_null=None):
+    """The numerical-floor criteria missed, as messages: others are (tag, drift) of the same hold at
+    other tolerances, d_null the null node's drift."""
+    errs = []
+    for tag, d_o in others:
+        if abs(d_o - d) > TOL_CHANGE_MAX * d:
+            errs.append(f"the drift moves by {abs(d_o - d) / d:.1%} in the run {tag}")
+    if d_null is not None and d_null > NULL_RATIO_MAX * d:
+        errs.append(f"the null node drifts {d_null / d:.2f} of the figure")
+    return errs
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("raw")
@@ -54,13 +97,34 @@ def main(argv=None):
     ap.add_argument("--slope-name", default="drift_slope_mv_s")
     ap.add_argument("--start", type=float, default=10e-3)
     ap.add_argument("--stop", type=float, default=1.0)
+    ap.add_argument("--compare", action="append", default=[], metavar="TAG=RAW")
+    ap.add_argument("--null")
+    ap.add_argument("--log")
     a = ap.parse_args(argv)
-    plot = rawfile.read(a.raw)[-1]
-    t = np.real(rawfile.vector(plot, "time"))
-    t_h = hold_start(t, np.real(rawfile.vector(plot, a.smp)))
-    d, s = drift(t, np.real(rawfile.vector(plot, a.signal)), t_h, a.start, a.stop)
+    if a.log:
+        check_log(a.log)
+    d, s = run_drift(a.raw, a.signal, a.smp, a.start, a.stop)
     print(f"{a.name} = {d * 1e3:.6g}")
     print(f"{a.slope_name} = {s * 1e3:.6g}")
+    if (a.compare or a.null) and d <= 0:
+        raise rawfile.RawError("a drift of zero: no floor criterion can be judged against it")
+    others, d_null = [], None
+    for item in a.compare:
+        tag, eq, path = item.partition("=")
+        if not (tag and eq and path):
+            raise ValueError(f"--compare {item!r}: expected TAG=RAW")
+        d_o, s_o = run_drift(path, a.signal, a.smp, a.start, a.stop)
+        print(f"drift_{tag}_mv = {d_o * 1e3:.6g}")
+        print(f"drift_{tag}_slope_mv_s = {s_o * 1e3:.6g}")
+        print(f"{tag}_change_pct = {100 * abs(d_o - d) / d:.4g}")
+        others.append((tag, d_o))
+    if a.null:
+        d_null, _ = run_drift(a.raw, a.null, a.smp, a.start, a.stop)
+        print(f"null_drift_mv = {d_null * 1e3:.6g}")
+        print(f"null_ratio = {d_null / d:.4g}")
+    errs = floor_errors(d, others, d_null)
+    if errs:
+        raise rawfile.RawError("; ".join(errs) + ": the figure is not above the numerical floor")
 
 
 if __name__ == "__main__":

@@ -58,6 +58,39 @@ def test_drift_no_hold_fails():
         drift.hold_start(t, np.full_like(t, 1.2))
 
 
+def test_drift_floor_criteria_met():
+    r = run("drift.py", os.path.join(CASES, "hold_main.raw"), "--compare",
+            "lo=" + os.path.join(CASES, "hold_lo_ok.raw"), "--null", "v(xn)")
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert f["drift_mv"] == pytest.approx(0.3 * 0.99, rel=1e-6)
+    assert f["drift_lo_mv"] == pytest.approx(0.31 * 0.99, rel=1e-6)
+    assert f["lo_change_pct"] == pytest.approx(100 / 30, rel=1e-3)
+    assert f["null_drift_mv"] == pytest.approx(0.01 * 0.99, rel=1e-6)
+    assert f["null_ratio"] == pytest.approx(1 / 30, rel=1e-3)
+
+
+@pytest.mark.parametrize("lower, null, words", [("hold_lo_bad.raw", None, "in the run lo"),
+                                                ("hold_lo_ok.raw", "hold_null_bad.raw", "null node")])
+def test_drift_floor_criteria_missed_fail(lower, null, words):
+    main = os.path.join(CASES, null or "hold_main.raw")
+    r = run("drift.py", main, "--compare", "lo=" + os.path.join(CASES, lower), "--null", "v(xn)")
+    assert r.returncode != 0
+    assert words in r.stderr
+    # the figures are still printed, for the record, before the error
+    assert "drift_mv" in r.stdout
+
+
+@pytest.mark.parametrize("message", ["option: too many args.", "tran simulation(s) aborted",
+                                     "doAnalyses: TRAN:  Timestep too small; time = 1e-6"])
+def test_drift_log_with_errors_fails(tmp_path, message):
+    log = tmp_path / "run.log"
+    log.write_text(f"Circuit: * hold\n{message}\nNo. of Data Rows : 2000\n")
+    r = run("drift.py", os.path.join(CASES, "hold_main.raw"), "--log", str(log))
+    assert r.returncode != 0
+    assert "drift_mv" not in r.stdout
+
+
 def test_leakage_reduction_is_a_lower_bound():
     r = run("leakage.py", *[os.path.join(CASES, f"leak_{k}.raw")
                              for k in ("en", "dis", "en_lo", "dis_lo", "en_alt")])

@@ -3,6 +3,10 @@
 
 - ramp_up.raw, ramp_down.raw: SMP falls at 0.1 s, then v(out) is a straight line of known slope,
   +2.5 mV/s and -4 mV/s, from 1.5 V; ASCII.
+- hold_main.raw, hold_lo_ok.raw, hold_lo_bad.raw, hold_null_bad.raw: SMP falls at 0.1 s, then v(out)
+  and the null node v(xn) are straight lines: v(out) at -0.3 mV/s (main), -0.31 mV/s (a lower-
+  tolerance run 3.3 % off) and -0.4 mV/s (33 % off); v(xn) at +0.01 mV/s, and +0.06 mV/s (a null
+  node at 0.2 of the figure); ASCII.
 - truncated.raw: a binary transient whose data stop short of its header's point count.
 - leak_en.raw, leak_dis.raw, leak_en_lo.raw, leak_dis_lo.raw, leak_en_alt.raw: operating points with
   known i(vpx).
@@ -49,9 +53,18 @@ def ramp(slope):
     return ["time", "v(smp)", "v(out)"], [t, smp, out]
 
 
+def hold(out_slope, null_slope):
+    names, cols = ramp(out_slope)
+    t = cols[0]
+    return names + ["v(xn)"], cols + [1.5 + null_slope * np.clip(t - 0.1, 0, None)]
+
+
 if __name__ == "__main__":
     write_ascii(os.path.join(HERE, "ramp_up.raw"), *ramp(+2.5e-3))
     write_ascii(os.path.join(HERE, "ramp_down.raw"), *ramp(-4e-3))
+    for name, out_slope, null_slope in (("main", -0.3e-3, 0.01e-3), ("lo_ok", -0.31e-3, 0.01e-3),
+                                        ("lo_bad", -0.4e-3, 0.01e-3), ("null_bad", -0.3e-3, 0.06e-3)):
+        write_ascii(os.path.join(HERE, f"hold_{name}.raw"), *hold(out_slope, null_slope))
     names, cols = ramp(+2.5e-3)
     write_binary(os.path.join(HERE, "truncated.raw"), names, cols, keep=len(cols[0]) * 3 - 100)
     for name, i in (("en", 2.0e-15), ("dis", 150e-15), ("en_lo", 1.9e-15), ("dis_lo", 150e-15),

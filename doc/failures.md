@@ -88,7 +88,57 @@ the block decks under `benches/blocks/` (named with each); system entries by the
   stays at 51.2 ns (65,712 points for 0.2 s), where a held node should allow milliseconds. The
   null node's ideal open switch (roff 1e30) made its node singular; roff is now 1e18, with the same
   51.2 ns steps. Without the d_cosim instance the same deck stopped at the start of the hold, so
-  whether the co-simulated controller holds the step down is not settled yet.
+  whether the co-simulated controller holds the step down is not settled yet. (Settled below: the
+  51.2 ns steps were the code-sweep PULSE sources of the shared include, design review F1, and the
+  rest of the cost the convergence of source currents to abstol.)
 - The regulation bench's transient code sweep (codes stepped by PULSE sources every 100 us) stopped
   at 1.3 ms at tt ('timestep too small', cause unrecorded), at the step from code 2 to 3. Open: the
   bench is not wired into the sign-off.
+- The hold bench's second time-step limiter (design review F1), with the sweep sources gone: at
+  gmin = abstol = 1e-16 Newton's test holds the current of every voltage source to abstol, and a
+  source whose current is near zero but which drives a gate or a capacitor (the bench's ideal
+  sources, the dac_bridge voltage outputs, the old B-source multiplexers) meets 1e-16 A only near
+  machine precision. After every breakpoint (each clock edge) the steps stayed at 12.8 to 25.6 ns,
+  with 17 to 25 Newton iterations a step and a quarter of the steps rejected: the hold analysis
+  alone took 410 s for its first 5 ms at tt, 70 C (5,955 points, 217,472 iterations). The same deck
+  at abstol = 1e-12 ran at 3.5 iterations a step; without the controller but with its clock and
+  control sources it was as slow; with every source a Norton equivalent it was as fast as at
+  1e-12. Fix: every source of `benches/inc/ctrl.sp` is a current source across its source
+  resistance (the supplies and the electrode's DC level through 1 Ohm) and the controller's bridges
+  are dac_bridge current outputs across 3 kOhm, so no branch current is an unknown. The whole hold
+  analysis (power-up, 1.2 ms sample, 1.02 s of hold) now takes about 35 s and 1,700 to 1,900
+  points; the zeroing bench 1 min 51 s instead of 5 min 7 s; the pacing source is gone.
+- gmin and abstol both a decade lower (1e-17): the hold analysis did not pass 3 ms in 7 minutes,
+  with KLU or with 40 Newton iterations a step alike. ngspice named the node: the kit's r3_cmc
+  resistor model carries the current of its end resistances as unknowns (`flow(b_re1)`), and the
+  nulling resistors of both EAs and of the buffer, in series with their Miller capacitors, carry none
+  once settled. With those three as plain resistors (a copy of the cells) the run took 21 s; gmin
+  alone at 1e-17 costs nothing. Fix (bench): the second and third hold runs move gmin a decade down
+  and abstol a decade up (1e-15); abstol cannot go a decade down on this resistor model (reported
+  to the lead). The same unknowns slowed the clocked trim at abstol = 1e-16: at ff_hot it took 14
+  Newton iterations a step and had not finished in 15 minutes (1.5 ms of it: 198 s; 42 s at
+  abstol = 1e-14, 36 s at 1e-12). Fix: the trim, which yields codes and no leakage, runs at
+  abstol = 1e-14 (gmin still 1e-16); the holds stay at 1e-16.
+- The null node drifted 0.36 mV in the second at tt, 70 C, more than the figure (0.31 mV). The kit's
+  cap_cmim is a capacitor behind 55 mOhm; on a floating node that resistor's 18 S against the
+  capacitor's C/h of about 1e-9 S leaves round-off of some microvolts a step, which adds up. An
+  isolated null deck drifted 0.54 mV in 1 s with cap_cmim, 0.1 nV with a plain 5 pF, 0.50 mV with a
+  plain 5 pF behind 55 mOhm, 29 uV behind 1 Ohm and 67 nV behind 1 kOhm; KLU, pivrel = 1 and backward
+  Euler did no better, trapezoidal 60 to 240 uV. The hold capacitor is the same model, so the figure
+  carried the same error: OUT drifted 0.31 and 0.45 mV in two runs of nearly the same netlist, and
+  0.59 mV with a plain C element for the hold capacitor (a copy of the cells). Fix (bench, a
+  numerical aid): the hold bench and the demo set that series resistor to 10 Ohm (`alter`) on the
+  hold capacitor and the null one before each transient; the isolated null then drifts 2.6 uV, the
+  bench's null 0.2 to 1.6 uV against a figure of 0.59 to 0.61 mV.
+- Power-up with VDDD and VDD ramping together: the REG_DIS and CAL level shifters came up high and
+  flipped at VDD = 1.5 V (4.5 us), a burst of 0.2 ns steps that stopped one power-up of four in a
+  hold run ('timestep too small'). Fix: VDDD ramps in 2 us, VDD in 10 us, so the shifters'
+  pull-downs are on before VDD rises. With that and the Norton sources the benches that include
+  `benches/inc/ctrl.sp` power up without the pacing source (entry above) at tt, ss_cold and ff_hot.
+- Design review F8: `option temp=$&tbench` printed 'option: too many args' (after a tran the name is
+  the node's vector), and the operating point before it fell back to a transient one. Fix: no
+  operating point at all (every analysis is a transient from uic); the bench temperature is kept in
+  a set variable, read from ngspice's `temp` variable (the .temp line) before the trim; each
+  analysis prints the temperature it ran at from a B-source of `temper` (`hold_temp_c`); and
+  benches/drift.py --log fails the run on 'too many args', 'failed', 'aborted' or 'timestep too
+  small' in the log.
