@@ -13,17 +13,13 @@
 * test) through 51 kOhm in parallel with 47 nF (IEC 60601-2-27 electrode-imbalance network).
 * Controller to amalf_ana: each output of the d_cosim bridge is a standard cell's drive, 3 ns edges
 * and 3 kOhm into the pin's gate load; no multiplexer, nothing between them.
-* Every source is a Norton equivalent (a current source across its source resistance; the supplies
-* and the electrode's DC level through 1 Ohm), the bridges' outputs too (dac_bridge %i outputs across
-* 3 kOhm): no branch current is an unknown of the solution. A voltage source's current is, and Newton's
-* convergence test holds it to abstol (1e-16 A in the hold bench), which a source driving a gate or a
-* capacitor meets only at machine precision: with voltage sources the steps after each clock edge
-* stayed at 12.8 to 25.6 ns with 17 to 25 iterations a step (doc/failures.md).
-* Every transient that includes this file starts with uic from all nodes at 0 V: VDDD ramps up over
-* the first 2 us, VDD, the reference and the electrode over 10 us. The logic supply comes first, so
-* that the level shifters' pull-downs hold their outputs at the controller's levels while VDD rises;
-* with both ramps alike the shifters of REG_DIS and CAL came up high and flipped at VDD = 1.5 V, a
-* regenerative event that now and then stopped the power-up ('timestep too small' at 4.5 us).
+* Every source is a Norton equivalent, a current source across its source resistance (the supplies
+* and the electrode's DC level through 1 Ohm), and the bridges drive current across 3 kOhm: a voltage
+* source's current is an unknown that Newton's test holds to abstol (1e-16 A in the hold bench), and
+* with voltage sources every step after a clock edge stalled at 12.8 to 25.6 ns (doc/failures.md).
+* Every transient starts with uic from 0 V: VDDD ramps over 2 us, VDD, VREF and the electrode over
+* 10 us; the logic supply first, or the REG_DIS and CAL shifters come up high and flip at VDD = 1.5 V,
+* a regenerative event that now and then stopped the power-up.
 .param tclk=30.517578125u trim=1 load=0 code1=16 code2=16 regdis=0 vin=1.5
 .param t_az={240*tclk} ncyc=242
 .param rsoc=500 rdrv=3k

@@ -40,3 +40,31 @@ signoff/pending.
 Where the cost lies: the power-up pacing source alone makes some 22,000 time points in the first
 5 us of every transient bench (an ngspice deck with the source and nothing else: 22,296 points in
 20 ms, 219 without it), and each point of the whole netlist costs milliseconds.
+
+## Hold bench that finishes (branch hold)
+
+The shared include with Norton sources and current-output bridges, no sweep sources, logic supply
+first; the hold bench trims at 27 C (abstol 1e-14), loads the codes through code_load and holds for
+1.02 s three times (gmin = abstol = 1e-16; gmin 1e-17; abstol 1e-15), with the null node in each.
+Each `signoff sim` ran on this machine beside other helpers' simulations (load average 6 to 11), one
+hold corner at a time. Points are the accepted time points of each transient.
+
+| bench | corner | wall time | points (trim / hold / gmin 1e-17 / abstol 1e-15) | figures | command |
+|---|---|---|---|---|---|
+| hold | tt, 70 C | 3 min 22 s | 11,670 / 1,697 / 1,697 / 1,693 | drift_mv 0.595 (slope -0.601 mV/s); gmin_lo change 0 %; abstol_hi change 0.13 %; null_drift_mv 0.0016; codes 15, 15 at 27 C, loaded 15, 15; hold_temp_c 70; fwd_max_v 0.089 | signoff sim signoff/amalf.toml hold --corner tt |
+| hold | ss_cold, 70 C | 2 min 58 s | 11,631 / 1,702 / 1,702 / 1,695 | drift_mv 0.606 (slope -0.612 mV/s); gmin_lo 0 %; abstol_hi 0.008 %; null_drift_mv 0.0002; codes 15, 15; hold_temp_c 70; fwd_max_v 0.087 | signoff sim ... hold --corner ss_cold |
+| hold | ff_hot, 70 C | 3 min 32 s | 11,953 / 1,681 / 1,681 / 1,686 | drift_mv 0.610 (slope -0.616 mV/s); gmin_lo 0 %; abstol_hi 0.016 %; null_drift_mv 0.0012; codes 15, 15; hold_temp_c 70; fwd_max_v 0.095 | signoff sim ... hold --corner ff_hot |
+| zeroing | tt, vos -0.1 and +0.1 (two runs in parallel) | 1 min 51 s | 13,579 and 13,564 | residual_mv 0.17, 0.17; fwd_max_v 0.088 | signoff sim signoff/amalf.toml zeroing --corner tt |
+| demo (make demo) | tt | 2 min 2 s | | residual_mv 0.169; drift_10_to_50ms_mv 0.0040 (slope -0.10 mV/s at 27 C, demo tolerances) | make demo |
+
+The drift is nearly the same at the three corners because the row is judged at 70 C at each of
+them and the hold node's leakage is then mostly the n+ junctions of S3's NMOS half (about 3 fA on
+5 pF), whose model follows temperature rather than the process corner.
+
+Before the fixes, at tt and 70 C: the hold analysis alone took 410 s for its first 5 ms (5,955
+points, 217,472 Newton iterations; voltage sources), and the whole bench did not finish in 15
+minutes. With the trim at abstol = 1e-16 the bench took 4 min 38 s at tt (trim 12,402 points) and
+did not finish in 15 minutes at ff_hot; with the kit's 55 mOhm MIM resistor left on the hold
+capacitor the null node drifted 0.36 mV at tt, 1.18 times the figure (0.31 mV), and the run failed
+its floor check.
+
