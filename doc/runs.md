@@ -57,9 +57,10 @@ hold corner at a time. Points are the accepted time points of each transient.
 | zeroing | tt, vos -0.1 and +0.1 (two runs in parallel) | 1 min 51 s | 13,579 and 13,564 | residual_mv 0.17, 0.17; fwd_max_v 0.088 | signoff sim signoff/amalf.toml zeroing --corner tt |
 | demo (make demo) | tt | 2 min 2 s | | residual_mv 0.169; drift_10_to_50ms_mv 0.0040 (slope -0.10 mV/s at 27 C, demo tolerances) | make demo |
 
-The drift is nearly the same at the three corners because the row is judged at 70 C at each of
-them and the hold node's leakage is then mostly the n+ junctions of S3's NMOS half (about 3 fA on
-5 pF), whose model follows temperature rather than the process corner.
+The drift is nearly the same at the three corners. The row is judged at 70 C at each of them, and
+the likely cause (not checked device by device) is that the hold node's leakage is then mostly the
+n+ junctions of S3's NMOS half (about 3 fA on 5 pF), whose leakage follows temperature more than the
+process corner.
 
 Before the fixes, at tt and 70 C: the hold analysis alone took 410 s for its first 5 ms (5,955
 points, 217,472 Newton iterations; voltage sources), and the whole bench did not finish in 15
