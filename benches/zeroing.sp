@@ -12,7 +12,7 @@
 .option gmin=1e-15 reltol=1e-4
 .control
 set filetype=binary
-tran 1u 9.8m 0 20u uic
+tran 1u 9.8m 0 5u uic
 meas tran vout avg v(out) from=8.69m to=9.69m
 meas tran vref avg v(vref) from=8.69m to=9.69m
 let residual_mv = abs(vout - vref)*1e3
