@@ -28,7 +28,7 @@
 * inductor) and 1e15 Ohm (open) in the sample-phase states, where S1 and S2 tie X to VREF already
 .param feed=0
 rfx vrefs xana.xcore.x {1/(1e-15 + feed)}
-.option klu nodedamping gminfactor=3
+.option klu nodedamping gminfactor=5
 .control
 * the bench's temperature (the corner's .temp) and the logic high level, kept in set variables
 set tbench = $temp
