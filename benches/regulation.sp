@@ -1,23 +1,24 @@
 * AMALF regulation: residual switch-terminal voltage after a 27 C trim, on one mismatch draw (a sample).
 * The whole top level (amalf_ana, benches/inc/ana_op.sp) solved as successive operating points; each
 * state is set by alterparam and reset (the draw stays), so that the include's nodesets follow it.
-* 1. Trim at 27 C in the sample phase (SMP high): EA1 under CAL1 (a comparator, both inputs on X at
-*    VREF), then EA2 under CAL2 (both inputs on Y); a SAR MSB first: set the trial bit, op, read
-*    CMPk, keep the bit if it reads low, else clear it. REG_DIS is high through both trims (both wells
-*    at VDD). The controller forces it through EA2's trim only; during EA1's trim it leaves W2 on EO2.
-*    W2 is on the Y side and bears on no node that EA1 senses, and with W2 on EO2 the comparator
-*    state with EO1 high does not solve (doc/failures.md). The trim states are solved at reltol 1e-3
-*    (at the deck's 1e-4 the state with EO1 high does not solve either): a decision needs only the
-*    side of the read-back threshold, and CMPk sits at a rail but within 0.1 step of the trip point.
-* 2. At 27 C, CAL low (both EAs followers in the sample phase): the follower error EOk - sensed node
-*    at codes 15 and 16 (pre-trim offset: their mean), at the found code and its two neighbours, then
-*    a walk on from the better neighbour while |error| falls (at most 30 steps): the nearest code.
+* 0. At 27 C, SMP high, CAL low (both EAs followers in the sample phase): the follower errors
+*    EOk - sensed node at codes 15 and 16; their mean is the pre-trim offset.
+* 1. Trim at 27 C in the sample phase: EA1 under CAL1 (a comparator, both inputs on X at VREF), then
+*    EA2 under CAL2 (both inputs on Y); a SAR MSB first: set the trial bit, op, read CMPk, keep the
+*    bit if it reads low, else clear it. Each trim op starts from nodesets at the rail that the
+*    follower errors predict (ana_op.sp, hik; near the trip point a follower op at the trial code
+*    refines the guess): the comparator has one DC solution, but it solves only from the right rail.
+*    REG_DIS is high through both trims (both wells at VDD). The controller forces it through EA2's
+*    trim only and leaves W2 on EO2 during EA1's; W2 is on the Y side and bears on no node that EA1
+*    senses, and with W2 on EO2 the states with EO1 high do not solve (doc/failures.md).
+* 2. At 27 C, CAL low: the follower errors at the found codes and their two neighbours, then a walk
+*    on from the better neighbour while |error| falls (at most 30 steps): the nearest code.
 * 3. Hold with regulation (SMP, CAL, REG_DIS low) and the found codes, at 27 C and at the bench's
 *    temperature: A - X (across S1) and B - Y (across S4). X floats in hold: here it is fed from VREF
 *    (design review R8, see rfx below); Y follows it through S3.
-* Log lines, no figures (benches/regulation.py reads them): 'sar K WEIGHT CMP EO KEEP', 'found C1 C2',
-* 'follow CODE1 E1 CODE2 E2' (mV), 'hold T S1 S4' (mV). Every op must solve outright: the script
-* rejects a log with a failed or aborted step or a transient operating point.
+* Log lines, no figures (benches/regulation.py reads them): 'sar K WEIGHT CMP EO KEEP HI',
+* 'found C1 C2', 'follow CODE1 E1 CODE2 E2' (mV), 'hold T S1 S4' (mV). Every op must solve outright:
+* the script rejects a log with a failed or aborted step or a transient operating point.
 * cells: amalf_sampler amalf_phase amalf_ea amalf_trimdac amalf_buf amalf_bias amalf_lsup amalf_lsdn
 .include cells/amalf_core.spice
 .include cells/amalf_ana.spice
@@ -28,6 +29,8 @@
 * inductor) and 1e15 Ohm (open) in the sample-phase states, where S1 and S2 tie X to VREF already
 .param feed=0
 rfx vrefs xana.xcore.x {1/(1e-15 + feed)}
+* KLU; node damping, since PSP (through OSDI) has no step limiting and a first Newton step swings the
+* nA nodes by kilovolts; dynamic gmin stepping in factors of 5 (doc/failures.md)
 .option klu nodedamping gminfactor=5
 .control
 * the bench's temperature (the corner's .temp) and the logic high level, kept in set variables

@@ -3,9 +3,11 @@
 * through 3 kOhm, the output resistance of a small sg13g2_stdcell driver at VDDD. VREF: 1.5 V through
 * 10 kOhm. VIN: the electrode network (51 kOhm in parallel with 47 nF) in series with the DC offset
 * vos. OUT: the ADC's 2 pF. Parameters (the state): smp, regdis, cal1, cal2 (0 or 1), code1, code2
-* (0..31), vos (V); hi1, hi2 (0 or 1): under CALk, the rail that EAk's output is expected at. Change the state with alterparam and reset, not alter: the nodesets at the end
-* follow the parameters, and the operating point needs them (doc/failures.md). Solve with KLU.
-* In hold X and Y float: a bench that solves the hold state adds its own DC path (design review R8).
+* (0..31), vos (V); hi1, hi2 (0 or 1): under CALk, the rail that EAk's output is expected at.
+* Change the state with alterparam and reset, not alter: the nodesets below follow the parameters,
+* and the operating point needs them (doc/failures.md). Solve with `.option klu nodedamping`.
+* In hold X and Y float: a bench that solves the hold state adds its own DC path (design review R8),
+* a resistor, not an inductor or a 0 V source (a branch element on X stops the sample-phase ops).
 .param smp=1 regdis=0 cal1=0 cal2=0 code1=16 code2=16 vos=0 hi1=0 hi2=0
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}

@@ -22,6 +22,11 @@ the block decks under `benches/blocks/` (named with each); system entries by the
   carries (found by the controller's cocotb model). Fix: a half unit of DAC current steered to ION
   only under CAL (`amalf_trimdac`, ports CAL and CALB added), so the comparator trips half a step
   lower and the SAR ends on the code nearest zero error.
+- That half unit shifted the comparator by a quarter step only (design review F2): a code step moves
+  one unit from ION to IOP, 2 I_unit differentially, and the half unit added to ION alone is
+  0.5 I_unit. At tt the SAR kept 15 where 16 was nearest. Fix: one whole unit (the output units'
+  2u/10u device) to ION under CAL, half a step. The regulation bench at tt with no mismatch now finds
+  16 for both EAs, the nearest code (follower errors -0.341 / +0.153 mV at 15 / 16).
 
 ## Bias (amalf_bias) and buffer (amalf_buf)
 - Start-up bleed as one long PMOS with its gate on VSS drew 1.1 uA at 0.3u/50u, and a nonsensical
@@ -92,3 +97,32 @@ the block decks under `benches/blocks/` (named with each); system entries by the
 - The regulation bench's transient code sweep (codes stepped by PULSE sources every 100 us) stopped
   at 1.3 ms at tt ('timestep too small', cause unrecorded), at the step from code 2 to 3. Open: the
   bench is not wired into the sign-off.
+
+## Regulation bench (benches/regulation.sp, benches/inc/ana_op.sp)
+- The whole top level at DC logic levels solved in some states and not in others, changing with
+  unrelated edits (a device removed from the DAC): Newton from 0 V meets the 14 level shifters'
+  cross-coupled latches, and PSP (through OSDI) has no junction or step limiting. Fix: nodesets on
+  every level shifter's OUT, OUTB and INB and on the phase block's nodes, written as expressions of
+  the state parameters; the state is changed with alterparam and reset (which keeps the mismatch
+  draw), since alter leaves parse-time nodesets that contradict the new state.
+- Nodesets on the nodes between two rhigh segments of the bias's R_D string aborted every op with
+  'out of memory': under KLU those nodes have no diagonal element. Fix: no nodesets there.
+- The direct Newton iteration swung the trim DACs' reference and unit nodes and the bias
+  converter's nodes (nA currents) by kilovolts in its first steps. Fix: nodesets on them, and
+  `.option nodedamping`.
+- An EA under CAL is a comparator at a rail, and its state solved only from a start at that rail
+  (output and first-stage node); from 1.5 V or the other rail it failed. Fix: the bench predicts the
+  rail from the follower errors at codes 15 and 16 (and, within half a step of the trip point, from a
+  follower op at the trial code) and passes it as the nodeset parameter hik. The log records the
+  start of each trim op beside its result.
+- EA1's trim states with EO1 high did not solve while W2 followed EO2 (EA2 a follower); EA2's trim,
+  run with REG_DIS high, always did. Fix: REG_DIS high through EA1's trim as well (W2 is on the Y
+  side; EA1 senses only X).
+- A branch element on X (the loop bench's 1 GH inductor, which an op treats as a 0 V source, or a
+  0 V source itself) stopped the trim states' op at reltol 1e-4, even with a 1e15 Ohm in series.
+  Fix: X is fed by a resistor, 1e15 Ohm in the sample-phase states and 1 Ohm in hold (R8).
+- The nearest-code walk measured only the neighbour towards zero error, and the script, which asks
+  for both neighbours of the found code, rejected the log. Fix: the deck measures both.
+- Still open: about one op in 20 still fails at ss_cold 27 C (3.0 V), fewer at ff_hot, in trim and
+  follower states alike; the gmin-stepping factor decides which states fail (3, 5 and 10 each fail
+  other states of the same draws). The script rejects such a run, so those samples give no figure.
