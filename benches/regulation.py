@@ -8,7 +8,8 @@ Reads the deck's lines
   hold T S1 S4           A - X and B - Y (mV) in hold with the found codes, at T C
 and prints the figures that the sign-off rows name:
   within_1mv = 1 if |A - X| and |B - Y| at the bench temperature are both at most 1 mV, else 0
-  pretrim_mv = each EA's error with no trim, (E(15) + E(16)) / 2, signed (two lines)
+  pretrim_mv = EA1's error with no trim, (E(15) + E(16)) / 2, signed: one value a sample, as the
+               row's sigma asks (EA2's, from the same draw, goes to stderr)
   code_error = |found - nearest| for each EA (two lines), the nearest code being the measured code of
                least |E|; it must have measured neighbours on both sides (or be at 0 or 31)
 Details go to stderr. The log is rejected (exit 1) if it holds a failed or aborted step, a
@@ -91,8 +92,9 @@ def figures(text, temp=None):
     out = [("within_1mv", int(abs(s1) <= 1.0 and abs(s4) <= 1.0))]
     notes = [f"hold at {hold[0][0]:g} C: {hold[0][1]:.4f} {hold[0][2]:.4f} mV; "
              f"at {hold[1][0]:g} C: {s1:.4f} {s4:.4f} mV"]
-    for k in (1, 2):
-        out.append(("pretrim_mv", (follow[0][2 * k - 1] + follow[1][2 * k - 1]) / 2))
+    pre = [(follow[0][2 * k - 1] + follow[1][2 * k - 1]) / 2 for k in (1, 2)]
+    out.append(("pretrim_mv", pre[0]))
+    notes.append(f"pre-trim offset EA1 {pre[0]:.4f} mV, EA2 {pre[1]:.4f} mV")
     guess = sum(1 for x in sar if x[5] == x[4])
     notes.append(f"{guess} of {len(sar)} trim ops started at the rail they did not end at")
     for k in (1, 2):

@@ -39,7 +39,9 @@ def test_good_log():
     # only the figures that rows name
     assert sorted(f) == ["code_error", "pretrim_mv", "within_1mv"]
     assert f["within_1mv"] == [1]
-    assert f["pretrim_mv"] == pytest.approx([(-0.664735 - 0.234185) / 2, (0.237188 + 0.75301) / 2])
+    # one pre-trim value a sample (EA1's), as a sigma over samples needs
+    assert f["pretrim_mv"] == pytest.approx([(-0.664735 - 0.234185) / 2])
+    assert "EA2 0.4951" in r.stderr
     assert f["code_error"] == [0, 0]
     assert "nearest 16" in r.stderr and "nearest 15" in r.stderr
 

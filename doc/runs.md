@@ -40,3 +40,29 @@ signoff/pending.
 Where the cost lies: the power-up pacing source alone makes some 22,000 time points in the first
 5 us of every transient bench (an ngspice deck with the source and nothing else: 22,296 points in
 20 ms, 219 without it), and each point of the whole netlist costs milliseconds.
+
+## Regulation bench (benches/regulation.sp, operating-point trim search)
+
+Runs made while building the bench, on this machine shared with other sessions (load 4 to 12).
+`-j 3` keeps signoff at three simulations at once; without it signoff sim uses every core.
+
+| run | corner | wall time | figures | command |
+|---|---|---|---|---|
+| first wiring, 40 samples ran as well (no `--samples 0`, all cores, about 6 at once: a mistake) | tt | 7 min 13 s | 36 of 40 samples and the nominal run failed (ops aborted); deck of that hour, since rewritten | signoff sim signoff/amalf.toml regulation --corner tt |
+| nominal + 2 samples, prediction nodesets | tt | 24.5 s for the three | nominal: found 16 / 16, nearest 16 / 16, A - X = B - Y = +0.153 mV, code_error 0 / 0; samples: code_error 0, residuals 0.027 / 0.235 and -0.234 / 0.237 mV | signoff sim ... regulation --corner tt --samples 2 |
+| nominal + 5 samples, gmin factor 3 | ss_cold | 239 s | every run had an aborted op | signoff sim ... --corner ss_cold --samples 5 -j 3 |
+| nominal + 5 samples, gmin factor 3 | ff_hot | 80 s | 4 of 6 runs clean | signoff sim ... --corner ff_hot --samples 5 -j 3 |
+| nominal + 5 samples, gmin factor 5 | ss_cold | 224 s | 2 of 6 clean (samples 1, 2: residual at 0 C 0.005 / -0.164 and -0.186 / -0.166 mV) | as above |
+| nominal + 5 samples, gmin factor 5 | ff_hot | 96 s | 4 of 6 clean (samples 1, 3, 4, 5: largest residual at 70 C 0.31 mV; found = nearest in each) | as above |
+| nominal + 40 samples, gmin factor 5 | ss_cold | 1777 s (41 runs, 3 at once) | 9 of 40 samples clean, 31 rejected (84 aborted ops in about 800: 41 follower, 34 EA1 trim, 9 EA2 trim, no hold); the nominal run also rejected. Clean samples: all 9 within 1 mV, largest 0.22 mV; found = nearest in all; drift of the residual from 27 to 0 C at most 0.044 mV; pre-trim EA1 mean +0.91, sigma 0.73 mV, EA2 +0.22, 1.25 mV (9 samples, selected by convergence) | signoff sim signoff/amalf.toml regulation --corner ss_cold -j 3 |
+| nominal + 40 samples, gmin factor 5 | ff_hot | 558 s (41 runs, 3 at once) | 21 of 40 samples clean, 19 rejected (26 aborted ops in about 790, all trim states: 19 EA1, 7 EA2); the nominal run also rejected. Clean samples: all 21 within 1 mV, largest 0.32 mV, residual sigma 0.12 / 0.18 mV; drift from 27 to 70 C at most 0.10 mV; found = nearest in 41 of 42 trims, the other a tie (sample 23, EA2: -0.266 mV at 15 against +0.256 mV at 16, EO2 at 1.49 V in its linear region); pre-trim sigma EA1 0.78, EA2 0.86 mV | signoff sim signoff/amalf.toml regulation --corner ff_hot -j 3 |
+
+The locked rows switch_voltage_yield and pretrim_sigma are not measured: signoff counts a rejected
+sample as no value, and 31 (ss_cold) and 19 (ff_hot) of 40 samples were rejected for aborted
+operating points. pretrim_sigma also failed in these two runs because the script then printed two
+pre-trim values a sample; it now prints EA1's only (the figures above are from the logs, read again
+by the present script). Among the 30 clean samples every residual is within 1 mV (largest 0.32 mV).
+Their spread is that of the quantisation (a uniform +-0.25 mV has a sigma of 0.14 mV); the step's
+drift from the 27 C trim adds at most 0.10 mV at 70 C and 0.04 mV at 0 C; the comparator-to-follower
+shift showed only as one tie. The run time is set by the failing operating points (each falls
+through gmin and source stepping and a transient op): a clean sample takes about 20 to 40 s.
