@@ -49,6 +49,7 @@ Runs made while building the bench, on this machine shared with other sessions (
 | run | corner | wall time | figures | command |
 |---|---|---|---|---|
 | first wiring, 40 samples ran as well (no `--samples 0`, all cores, about 6 at once: a mistake) | tt | 7 min 13 s | 36 of 40 samples and the nominal run failed (ops aborted); deck of that hour, since rewritten | signoff sim signoff/amalf.toml regulation --corner tt |
+| nominal only, final deck (`--samples 0 -j 1`): typical_trim_code met, 0 | tt | 28.3 s | found 16 / 16 = nearest, residual +0.153 / +0.153 mV, pretrim_mv -0.094 | signoff sim ... regulation --corner tt --samples 0 -j 1 |
 | nominal + 2 samples, prediction nodesets | tt | 24.5 s for the three | nominal: found 16 / 16, nearest 16 / 16, A - X = B - Y = +0.153 mV, code_error 0 / 0; samples: code_error 0, residuals 0.027 / 0.235 and -0.234 / 0.237 mV | signoff sim ... regulation --corner tt --samples 2 |
 | nominal + 5 samples, gmin factor 3 | ss_cold | 239 s | every run had an aborted op | signoff sim ... --corner ss_cold --samples 5 -j 3 |
 | nominal + 5 samples, gmin factor 3 | ff_hot | 80 s | 4 of 6 runs clean | signoff sim ... --corner ff_hot --samples 5 -j 3 |
