@@ -30,7 +30,7 @@ Design review of the plan
        for 0.1 mV 7 to 12 us against a 50 us budget (``benches/blocks/ea_cmp.sp``)
      - regulation bench: found code against the nearest code, own row ``typical_trim_code``;
        cocotb ``test_wait_count_slow_ea``, ``test_wait_count_control``
-     - see F2
+     - met at tt; found = nearest in 41 of 42 trims of the draws that solved at ff_hot
    * - R2
      - the comparator under trim drove its own well: a low output forward-biases every p+ junction
        held at VREF
@@ -57,7 +57,8 @@ Design review of the plan
      - the leakage row sat on the solver's floor
      - high
      - leakage from the devices' own terminal currents (F5), both modes, loops closed, at two
-       tolerance settings; the reduction with the floor added (a lower bound)
+       tolerance settings; the hold bench moves gmin a decade lower but abstol a decade higher (the
+       kit's resistor model stops the hold at abstol 1e-17, pending); the reduction with the floor added (a lower bound)
      - leakage bench: ``benches/leakage.py`` fails when a figure moves more than 10 % a decade
        lower (tested); hold bench prints the drift at both settings and the null node's drift
      - met at ff_hot, reduction at least 180
@@ -66,7 +67,7 @@ Design review of the plan
      - high
      - no clock needed in hold; the benches stop CLK after the load
      - run times in the run log (``doc/runs.md``)
-     - see F1
+     - fixed with F1
    * - R7
      - the leakage allocation did not add up
      - low
@@ -133,16 +134,16 @@ Review of the first cut
      - the hold run never finished: the regulation sweep's PULSE sources in the shared include set
        the time step of every bench; a second limiter in the sample phase
      - high
-     - HOLD_F1_FIX
+     - the sweep sources and multiplexers gone from the shared include; every bench source a Norton equivalent and the controller's bridges current outputs across 3 kOhm, so no near-zero branch current is held to abstol (the second limiter); the hold loads its 27 C code through code_load with the clock stopped after 8 cycles; the pacing source gone
      - the hold bench at every corner within its run-time budget; points and wall time in the run log
-     - HOLD_F1_STATE
+     - fixed: a hold run takes 3 to 3.5 min; drift 0.60, 0.61, 0.61 mV at tt, ss_cold, ff_hot (70 C)
    * - F2
      - the DAC's "half unit" under CAL shifted the comparator by a quarter step, so the SAR kept 15
        where 16 was nearest
      - high
-     - REG_F2_FIX
+     - one whole unit (a 2u/10u unit of its own) to ION under CAL: half a code step
      - regulation bench, own row ``typical_trim_code`` (found equals nearest at tt, no mismatch)
-     - REG_F2_STATE
+     - fixed: found 16 = nearest 16 for both EAs at tt
    * - F3
      - the buffer's random offset (1.07 mV sigma) sat outside the zeroing
      - high
@@ -151,7 +152,7 @@ Review of the first cut
        0.26 mV sigma over 16 seeds at tt, systematic -0.06 mV
      - bench ``residual_mc`` (40 mismatch draws at tt), own reported row ``residual_mismatch``
        (mean plus 3 sigma)
-     - RES_F3_STATE
+     - mean plus 3 sigma 0.98 mV over 40 draws (37 from the bench, three re-run after the ramp fix), below 1 mV with little margin
    * - F4
      - the phase-margin script passed a loop with positive feedback and read only the first unity
        crossing
@@ -173,7 +174,7 @@ Review of the first cut
      - the regulation bench trims at 27 C and reads A - X and B - Y at the corner's temperature on
        the same draw
      - the yield row ``switch_voltage_yield`` itself
-     - REG_F6_STATE
+     - bench built; the row is not measured: too many draws have an operating point that does not solve (pending)
    * - F7
      - ideal elements between the controller, the electrode and the analog blocks
      - medium
@@ -181,13 +182,13 @@ Review of the first cut
        controller output through a standard cell's drive, no multiplexer; the real amalf_phase
        and level shifters in the operating-point benches
      - the benches as read at the next review
-     - F7_STATE
+     - done: the electrode network in every bench; Norton drives of 3 kOhm for the controller's outputs in the transient benches and DC sources through 3 kOhm in the operating-point benches; leakage, loop and regulation on the whole top level with its phase block and shifters (starting guesses in the shared operating-point include)
    * - F8
      - the hold bench lost its temperature setting ('option: too many args')
      - medium
-     - HOLD_F8_FIX
+     - the temperature kept in a set variable; no operating point before the hold; ``benches/drift.py`` fails a log with 'too many args', a failed or aborted analysis
      - the hold bench prints the temperature its hold ran at, and fails on that message
-     - HOLD_F8_STATE
+     - fixed: every hold run prints hold_temp_c = 70 and trim_temp_c = 27
    * - F9
      - the start-up row never exercised the start-up circuit
      - high
@@ -207,6 +208,6 @@ Review of the first cut
    * - F11
      - the regulation script accepted a log whose measures failed
      - medium
-     - REG_F11_FIX
+     - ``benches/regulation.py`` rejects a log with a failed, aborted or transient operating point, a missing line, SAR decisions that do not add up to the found code, or an analysis at the wrong temperature; it prints only the figures that rows name
      - ``tests/test_regulation.py``
-     - REG_F11_STATE
+     - fixed (tests: a good log, a failed measure, a failed operating point, a log cut short, a residual over 1 mV, an off-by-one code)

@@ -26,43 +26,51 @@ current DAC by successive approximation. Supply 3.0 to 3.6 V (sg13_hv devices), 
 
 ## Results
 
-First cut, whole circuit as schematic transistors. Each figure names the run that printed it: a
-bench of `signoff/amalf.toml` in the `signoff run` of `make check` on a clean clone (doc/runs.md),
-or a block deck run with `benches/blocks/run DECK CORNER`. Nothing here
-is signed off: see "Sign-off" below and `signoff/pending`.
+Whole circuit as schematic transistors (the drawn core is clean in DRC and LVS on its own, but the
+system benches do not simulate its extraction yet: see `signoff/pending`). Each figure names its run:
+a bench of `signoff/amalf.toml` in the `signoff run` of `make check` on a clean clone (the run log,
+`doc/runs.md`), a block deck (`benches/blocks/run DECK CORNER`), or `signoff run signoff/amalf_core.toml`.
+Nothing here is signed off: see "Sign-off" below.
 
 | figure (specification row) | limit | value | corner | run |
 |---|---|---|---|---|
-| residual error after zeroing, vos -100 and +100 mV | at most 1 mV | 0.169, 0.115, 0.24 mV (both signs alike) | tt, ss_cold, ff_hot | zeroing |
-| leakage reduction, regulation disabled over enabled (lower bound) | at least 3 (stretch 10) | 44 | ff_hot | leakage |
-| hold-node leakage, regulation on, plus its numerical floor | budget 13.5 fA | 5.0 + 6.2 fA | ff_hot | leakage |
-| regulation-loop phase margin, EA1 and EA2 | at least 55 deg | 95.8/95.4, 101.6/101.2, 86.6/86.1 deg | tt, ss_cold, ff_hot | loop |
-| supply current in hold, VDD | at most 25 uA | 15.0 uA | tt | supply |
-| read-back shifters' current (VDDD, R3) | budget 0.2 uA | 0.25 nA | tt | supply |
-| largest p+-to-well forward voltage after power-up (R2) | below 0.1 V | 0.088, 0.084, 0.095 V | tt, ss_cold, ff_hot | zeroing |
-| held baseline drift, 10 ms to 1 s | at most 3 mV (stretch 1) | not measured: the hold run does not finish in its 15 minutes | every corner, 70 C | hold |
-| bias start-up error at 100 us | at most 5 % | 0 (within the solver's tolerance) | tt, ss_cold, ff_hot | startup |
-| trim step at 0 / 27 / 70 C, against 27 C (R4) | +-3 % | -1.25 / 0 / +2.37 % (ideal bias laws) | tt | benches/blocks/ea_trim.sp |
-| EA pre-trim offset sigma (20 seeds, block level) | at most 1.5 mV | 0.87 mV | tt | benches/blocks/ea_ofs.sp |
-| buffer phase margin with 2 pF | at least 55 deg | 68.8 / 72.4 / 62.8 deg | tt / ss_cold / ff_hot | benches/blocks/buf_ac.sp |
-| controller tests (cocotb on Icarus) | 0 failures | 0 of 21 | none | ctrl_sim |
-| residual switch-terminal voltage, A - X and B - Y, after trim (no mismatch) | at most 1 mV in 38 of 40 | -0.34 mV, -0.34 mV | tt | benches/regulation.sp by hand (not yet a sign-off bench) |
+| held baseline drift, 10 ms to 1 s, 70 C | at most 3 mV (stretch 1) | 0.60, 0.61, 0.61 mV | tt, ss_cold, ff_hot | hold |
+| residual error after zeroing, vos -100 and +100 mV | at most 1 mV | 0.16, 0.10, 0.23 mV (both signs alike) | tt, ss_cold, ff_hot | zeroing |
+| residual over 40 mismatch draws, mean plus 3 sigma | reported (F3) | 0.98 mV | tt | residual_mc |
+| leakage reduction, regulation disabled over enabled (lower bound) | at least 3 (stretch 10) | 180.8 | ff_hot | leakage |
+| hold-node leakage, regulation on / disabled | budget 13.5 fA | -2.77 / +500 fA (floor 7e-10 fA) | ff_hot | leakage |
+| regulation-loop phase margin, EA1 and EA2 | at least 55 deg | 95.5, 101.3, 86.2 deg (worse loop) | tt, ss_cold, ff_hot | loop |
+| buffer phase margin with 2 pF | at least 55 deg (own row) | 90.8, 89.9, 89.2 deg | tt, ss_cold, ff_hot | loop |
+| DAC reference converter phase margin | at least 55 deg (own row) | 71.7, 73.8, 68.7 deg | tt, ss_cold, ff_hot | loop |
+| bias start-up error at 100 us, ramp and zero-current start | at most 5 % | 0 % both ways (the planted fault without the kick: 86 %) | tt | startup |
+| supply current in hold, VDD | at most 25 uA (plan 19 uA) | 14.2 uA | tt | supply |
+| largest p+-to-well forward voltage after power-up (R2, F10) | below 0.1 V (own row) | 0.056, 0.051, 0.060 V | tt, ss_cold, ff_hot | zeroing |
+| found trim code against the nearest code, no mismatch (F2) | equal (own row) | 16 = 16, both EAs | tt | regulation |
+| residual switch-terminal voltage, 38 of 40 draws | at most 1 mV | not measured: operating points fail on many draws; every draw that solved was within 1 mV | ss_cold, ff_hot | regulation |
+| controller tests (cocotb on Icarus) | 0 failures | 0 | none | ctrl_sim |
+| drawn core: DRC, LVS, area | clean | clean, 50,268 um2 | | signoff run signoff/amalf_core.toml |
 
 ![demo](doc/amalf_demo.png)
 
-The figure is the demo run (`make demo`, benches/demo.sp at tt): VIN steps 100 mV above VREF, the
-controller trims both amplifiers, and after the sample OUT sits at VREF: residual 0.168 mV, drift
-0.033 mV from 10 to 50 ms of hold (-0.84 mV/s), at the demo's ngspice tolerances (gmin 1e-15), not
-the hold bench's.
+![core layout](doc/amalf_core_layout.png)
+
+The drawn core (`make layout-png`): sampler with its 5 pF MIM, EA1, EA2 above, both trim DACs
+below.
+
+The figure is the demo run of the first cut (`make demo`, benches/demo.sp at tt): VIN steps 100 mV
+above VREF, the controller trims both amplifiers, and after the sample OUT sits at VREF.
 
 ## Commands
 
 - `make demo` runs the whole circuit at the typical corner: the controller trims both amplifiers,
-  the electrode sits 100 mV above VREF for a 1 ms sample, AMALF holds for 50 ms (a whole second
-  does not finish in reasonable time yet); it prints the residual and the drift from 10 to 50 ms
-  and writes `build/blocks/demo.tt/amalf_demo.png`.
-- `make check` runs every test (pytest on the bench scripts; the controller's cocotb tests run as
-  the `ctrl_sim` bench) and then `signoff run signoff/amalf.toml`, and prints `signoff/pending`.
+  the electrode sits 100 mV above VREF for a 1 ms sample, AMALF holds for 50 ms; it prints the
+  residual and the drift from 10 to 50 ms and writes `build/blocks/demo.tt/amalf_demo.png`.
+- `make check` runs every test (pytest on the bench, layout and rule scripts; the controller's
+  cocotb tests run as the `ctrl_sim` bench), draws the core (`make layout`), runs
+  `signoff run signoff/amalf_core.toml` and `signoff run signoff/amalf.toml`, and prints
+  `signoff/pending`. The run takes about TOTALMIN minutes on 8 cores.
+- `make layout`, `layout-drc`, `layout-rules`, `layout-centroid`, `layout-png`: the drawn core
+  (`layout/README.md`).
 
 Both do their own set-up on a fresh machine: a virtual environment under `build/venv` (numpy, scipy,
 matplotlib, pytest, cocotb) and the controller's d_cosim model, built by Verilator through ngspice's
@@ -72,33 +80,38 @@ matplotlib, pytest, cocotb) and the controller's d_cosim model, built by Verilat
 
 The project needs the `signoff` tool (on PATH; `signoff help`). It judges the locked specification
 table `signoff/amalf.limits.toml` (an equal copy of the specification owner's lock) through the
-configuration `signoff/amalf.toml`. Its last line is the verdict, and only **SIGNOFF PASS** is signed
+configuration `signoff/amalf.toml`, and the drawn core alone (DRC, LVS, extraction) through
+`signoff/amalf_core.toml`. Its last line is the verdict, and only **SIGNOFF PASS** is signed
 off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every
 row, view and fault not yet met or not yet built, each with its reason.
 
 ## Where this departs from the architecture, and why
 
-- `amalf_trimdac` has two more ports, CAL and CALB: a half unit of current goes to ION only under
-  trim, so that the SAR ends within half a step of zero error (doc/failures.md, controller).
+- `amalf_trimdac` has two more ports, CAL and CALB: one more unit of current goes to ION only under
+  trim, half a code step, so that the SAR ends on the code nearest zero error (design review F2).
 - Its reference is 42 unit devices, not 32 (I_unit = I_DREF/42): the kit's hv PMOS pair reaches
   gm1/I_B = 23/V, so 32 units would make a 0.65 mV step.
-- `amalf_core` has loop-break pins EO1R and EO2R beside EO1 and EO2 (joined in `amalf_ana`), where
-  the loop bench puts its injection sources, so the loop is measured on the core's own netlist.
+- `amalf_core` has loop-break pins EO1R and EO2R beside EO1 and EO2; `amalf_ana` joins them through
+  0 V probes (vloop1, vloop2), as `amalf_buf` and `amalf_bias` join their loops through vtian, where
+  the loop bench injects: wires in layout.
+- The buffer's offset stays outside the zeroing; the buffer is sized for it instead (PMOS pair
+  1600 um2 in its own well, degenerated mirror, design review F3), at 4.5 pF of Miller capacitance.
 - The controller forces REG_DIS (wells at VDD) from the edge at which cal1 falls through half the
   tail after EA2's trim, so no well follows an amplifier that is still leaving a rail.
-- The hold bench finds the production code at 27 C through the controller, but in its second
-  analysis (the hold at the bench temperature) the bench puts that code on amalf_ana's code pins
-  itself instead of the controller's code_load, so that no clock runs under the hold's tight
-  tolerances; code_load is tested in the controller's cocotb tests.
-- The transient benches carry a pacing source (4 ns pulses over the first 5 us) without which
-  ngspice stops during the power-up ramp (doc/failures.md).
-- The operating-point benches (leakage, loop) hold the switch drives at DC levels instead of
-  instantiating `amalf_phase` and the level shifters, whose presence stops ngspice's operating point;
-  the transient benches use `amalf_ana` whole, with the controller through d_cosim.
+- The transient benches drive the circuit from Norton sources (current sources across their source
+  resistance), so that no near-zero branch current must converge to the hold's abstol of 1e-16 A.
+  The hold bench raises the kit MIM model's 55 mOhm series resistor to 10 Ohm on the hold and null
+  capacitors (a numerical aid: on a floating node it left round-off that drifted the null node by
+  0.5 mV a second), and checks its figure with gmin a decade lower but abstol a decade higher
+  (pending). The short benches without the controller keep a pacing source over the first 5 us.
+- The operating-point benches (leakage, loop, regulation) solve the whole top level from starting
+  guesses that follow its state (`benches/inc/ana_op.sp`); the regulation bench holds REG_DIS high
+  through EA1's trim too and feeds X through a resistor, both so that its operating points solve.
 
 ## Repository
 
 `cells/` one block a file (SPICE), `benches/` sign-off decks and their scripts (`benches/blocks/` the
-block decks and their runner), `logic/` the controller, its cocotb tests, `ctrl_sim` and the d_cosim
+block decks and their runner), `layout/` the core's KLayout script and rule checks, `logic/` the controller, its cocotb tests, `ctrl_sim` and the d_cosim
 wrapper, `signoff/` configuration, locked copy and pending list, `tests/` pytest (`tests/cases/` the
-project's own inputs), `doc/` failures, review table, leakage table, run log, block notes.
+project's own inputs, `tests/faults/` planted faults), `doc/` failures, review table
+(`doc/design_review.rst`), leakage table, run log, block notes, the core's layout picture.

@@ -32,20 +32,21 @@ are tied to VREF, which is where X sits after zeroing.
 Sum of the estimates: regulation on, 2 x (-1.4) + 6 x 0.01 = -2.7 fA (S3's n+ junctions, as the
 plan said); REG_DIS, about 6 x 117 - 2.8 = +700 fA.
 
-What the leakage bench measured on the whole network (ff_hot, one run):
+What the leakage bench measured on the whole network (ff_hot, `signoff sim signoff/amalf.toml leakage
+--corner ff_hot`, the whole top level with its phase block and level shifters). The figure is the sum
+of the PSP model's own terminal currents on X and Y (design review F5), printed beside the probe's KCL
+reading:
 
 | figure | value |
 |---|---|
-| regulation on, net into X and Y (KLU, 1e-16) | -5.05 fA |
-| the same at gmin = abstol = 1e-17 | -2.85 fA |
-| the same with the Sparse solver, full pivoting | -11.1 fA |
-| REG_DIS, net | +497.5 fA |
-| numerical floor (spread of the enabled readings plus one gmin) | 6.2 fA |
-| reduction with the floor added to the enabled magnitude (a lower bound) | 44 |
+| regulation on, net into X and Y, gmin = abstol = 1e-16 | -2.77 fA |
+| the same at 1e-17 | -2.77 fA (moves by 7e-10 fA) |
+| REG_DIS, net, at 1e-16 and 1e-17 | +499.98 fA |
+| the probe's reading, regulation on / REG_DIS | -3.88 fA / +495.4 fA |
+| reduction, the floor added to the enabled magnitude (a lower bound) | 180.8 |
 
-The enabled figure and its floor together, 11.2 fA, stay inside 13.5 fA. The spread between solvers
-is round-off on the MIM model's 55 mOhm series branch (doc/failures.md): with an ideal 5 pF
-capacitor in its place the enabled figure is -2.75 fA with either solver, the sum above.
+The enabled figure is the estimate above: S3's two n+ junctions, 1.4 fA each, out of the node. Against
+13.5 fA that leaves 10.7 fA for the gate and MIM leakage the kit does not model and for margin.
 
 Budget against 13.5 fA (architecture, Budgets): S1 and S4 1 fA each, S3 3 fA, the trim selectors
 2 fA, gate leakage 1 fA and MIM leakage 1 fA (both unmodelled, carried as labelled parameters of the

@@ -110,3 +110,20 @@ Their spread is that of the quantisation (a uniform +-0.25 mV has a sigma of 0.1
 drift from the 27 C trim adds at most 0.10 mV at 70 C and 0.04 mV at 0 C; the comparator-to-follower
 shift showed only as one tie. The run time is set by the failing operating points (each falls
 through gmin and source stepping and a transient op): a clean sample takes about 20 to 40 s.
+
+## Runs of the corner-and-mismatch session (lead), while designing
+
+Each with `signoff sim signoff/amalf.toml BENCH --corner C`, one at a time or three side by side, on a
+machine shared with two other sessions' simulations.
+
+| bench | corner | wall time | figures |
+|---|---|---|---|
+| loop (whole top level) | tt, ss_cold, ff_hot | about 30 s each | pm_deg 95.5..95.6, 101.3..101.5, 86.2..86.4; buf_pm_deg 90.8, 89.9, 89.2; conv_pm_deg 71.7, 73.8, 68.7 |
+| leakage (whole top level) | ff_hot | about 20 s | leak_en_fa -2.77, leak_dis_fa 499.98 at both settings; reduction 180.8 |
+| startup (ramp and zero-current start) | tt | 4 min 21 s | error_pct 0 and 0; with the kick removed (the planted fault, on a copy) 86.3 |
+| residual_mc, 40 draws | tt | 14 min 36 s (8 at once) | 37 ran, 3 stopped after the pacing; after the ramp fix those three ran (-0.18, 0.06, 0.57 mV); over 40: mean of the magnitude 0.28, sigma 0.23, mean plus 3 sigma 0.98 mV |
+| supply | tt | about 2.5 min | idd_ua 14.19, idd_vddd_ua 0.00025 |
+| zeroing | tt, ss_cold, ff_hot | about 4 to 5 min | residual_mv 0.162, 0.103, 0.234; fwd_max_v 0.056, 0.051, 0.060 |
+| hold (merged) | tt, 70 C | about 5 min | trim_done 1, codes 16, 16; drift_mv 0.599; null_drift_mv 0.0016 |
+| hold (merged, trim with 20 us steps) | tt, 70 C | 5 min 27 s | trim_done 0: the controller saw 136 of 226 clock edges, EA2's code 20; fixed with 5 us steps |
+| regulation, 4 draws | ff_hot | about 3 min | 3 of 4 draws rejected (operating points), the nominal run met |

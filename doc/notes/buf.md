@@ -1,3 +1,19 @@
+# amalf_buf: notes
+
+The buffer was redesigned for offset after the review of the first cut (design review F3): the first
+cut's random offset, 1.07 mV sigma, sat outside the zeroing. The cell (`cells/amalf_buf.spice`) gives
+the sizes and their reasons; the figures of the redesign:
+
+| figure | run | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| phase margin with 2 pF | loop bench (sign-off) | 90.8 deg | 89.9 deg | 89.2 deg |
+| offset sigma, 16 seeds, buffer alone | scratch deck of the redesign (hv MOS mismatch) | 0.26 mV | | |
+| systematic offset, no mismatch | the same | -0.06 mV | -0.05 mV | -0.06 mV |
+| supply current, buffer alone | the same | 6.0 uA | 4.1 uA | 10.3 uA |
+| residual after zeroing over 40 draws, mean plus 3 sigma | bench residual_mc | 0.98 mV | | |
+
+The first cut's notes follow; its figures are of the NMOS-input design.
+
 # amalf_buf: notes (first cut, schematic)
 
 `cells/amalf_buf.spice`, `.subckt amalf_buf VDD VSS INP OUT IB`

@@ -99,6 +99,8 @@ With the EA (benches/blocks/ea_trim.sp; see doc/notes/ea.md):
 
 ## Change by the lead after this report
 The DAC has two more ports, CAL and CALB (`.subckt amalf_trimdac VDD VSS IREF D0..D4 D0B..D4B IOP ION
-CAL CALB`): a half unit (two output units stacked) goes to ION only under CAL and to VSS otherwise,
-so the EA read as a comparator trips half a step below the follower's zero and the SAR ends within
-half a step of zero error (doc/failures.md). The figures above were made before that change.
+CAL CALB`): one more unit goes to ION only under CAL and to VSS otherwise. A code step moves one unit
+from ION to IOP (two units differentially), so one unit on ION alone is half a step: the EA read as
+a comparator trips half a step below the follower's zero and the SAR ends on the code nearest zero
+error. (The first version added half a unit, a quarter step, and kept 15 where 16 was nearest:
+design review F2.) The figures above were made before these changes.
