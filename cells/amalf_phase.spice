@@ -22,6 +22,7 @@ xpb Y B M VDD sg13_hv_pmos w=1.2u l=0.4u
 xna Y A VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 xnb Y B VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 .ends amalf_phase_nor2
+* three-input NAND for P2: NMOS 0.9u, three in series pull down about as one minimum device
 .subckt amalf_phase_nand3 VDD VSS A B C Y
 xpa Y A VDD VDD sg13_hv_pmos w=0.6u l=0.4u
 xpb Y B VDD VDD sg13_hv_pmos w=0.6u l=0.4u
