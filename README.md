@@ -34,16 +34,16 @@ Nothing here is signed off: see "Sign-off" below.
 
 | figure (specification row) | limit | value | corner | run |
 |---|---|---|---|---|
-| held baseline drift, 10 ms to 1 s, 70 C | at most 3 mV (stretch 1) | 0.60, 0.61, 0.61 mV | tt, ss_cold, ff_hot | hold |
+| held baseline drift, 10 ms to 1 s, 70 C | at most 3 mV (stretch 1) | 0.60, 0.62, 0.59 mV | tt, ss_cold, ff_hot | hold |
 | residual error after zeroing, vos -100 and +100 mV | at most 1 mV | 0.16, 0.10, 0.23 mV (both signs alike) | tt, ss_cold, ff_hot | zeroing |
-| residual over 40 mismatch draws, mean plus 3 sigma | reported (F3) | 0.98 mV | tt | residual_mc |
+| residual over 40 mismatch draws, mean plus 3 sigma | reported (F3) | 0.96 mV over the 38 draws that ran (2 stopped at the sample-to-hold edge) | tt | residual_mc |
 | leakage reduction, regulation disabled over enabled (lower bound) | at least 3 (stretch 10) | 180.8 | ff_hot | leakage |
 | hold-node leakage, regulation on / disabled | budget 13.5 fA | -2.77 / +500 fA (floor 7e-10 fA) | ff_hot | leakage |
-| regulation-loop phase margin, EA1 and EA2 | at least 55 deg | 95.5, 101.3, 86.2 deg (worse loop) | tt, ss_cold, ff_hot | loop |
+| regulation-loop phase margin, EA1 and EA2 | at least 55 deg | 95.5, 101.3, 86.2 deg (the worse loop) | tt, ss_cold, ff_hot | loop |
 | buffer phase margin with 2 pF | at least 55 deg (own row) | 90.8, 89.9, 89.2 deg | tt, ss_cold, ff_hot | loop |
 | DAC reference converter phase margin | at least 55 deg (own row) | 71.7, 73.8, 68.7 deg | tt, ss_cold, ff_hot | loop |
-| bias start-up error at 100 us, ramp and zero-current start | at most 5 % | 0 % both ways (the planted fault without the kick: 86 %) | tt | startup |
-| supply current in hold, VDD | at most 25 uA (plan 19 uA) | 14.2 uA | tt | supply |
+| bias start-up error at 100 us, ramp and zero-current start | at most 5 % | 0 % both ways at each corner; the planted fault (kick removed) is caught | tt, ss_cold, ff_hot | startup |
+| supply current in hold, VDD | at most 25 uA (plan 19 uA) | 14.19 uA | tt | supply |
 | largest p+-to-well forward voltage after power-up (R2, F10) | below 0.1 V (own row) | 0.056, 0.051, 0.060 V | tt, ss_cold, ff_hot | zeroing |
 | found trim code against the nearest code, no mismatch (F2) | equal (own row) | 16 = 16, both EAs | tt | regulation |
 | residual switch-terminal voltage, 38 of 40 draws | at most 1 mV | not measured: operating points fail on many draws; every draw that solved was within 1 mV | ss_cold, ff_hot | regulation |
@@ -68,7 +68,7 @@ above VREF, the controller trims both amplifiers, and after the sample OUT sits 
 - `make check` runs every test (pytest on the bench, layout and rule scripts; the controller's
   cocotb tests run as the `ctrl_sim` bench), draws the core (`make layout`), runs
   `signoff run signoff/amalf_core.toml` and `signoff run signoff/amalf.toml`, and prints
-  `signoff/pending`. The run takes about TOTALMIN minutes on 8 cores.
+  `signoff/pending`. The run takes about 36 minutes on 8 cores (the clean-clone run of this session).
 - `make layout`, `layout-drc`, `layout-rules`, `layout-centroid`, `layout-png`: the drawn core
   (`layout/README.md`).
 

@@ -127,3 +127,23 @@ machine shared with two other sessions' simulations.
 | hold (merged) | tt, 70 C | about 5 min | trim_done 1, codes 16, 16; drift_mv 0.599; null_drift_mv 0.0016 |
 | hold (merged, trim with 20 us steps) | tt, 70 C | 5 min 27 s | trim_done 0: the controller saw 136 of 226 clock edges, EA2's code 20; fixed with 5 us steps |
 | regulation, 4 draws | ff_hot | about 3 min | 3 of 4 draws rejected (operating points), the nominal run met |
+
+## The whole sign-off of the corner-and-mismatch session, `make check` on a clean clone
+
+`bash .ci/run` with HOME empty and CI=true in a fresh clone beside a read-only copy of shared/, 8 cores
+(commit 0de38cb; later commits change docs, comments, the pending list and the regulation script's
+pre-trim line). From clone to verdict 35 min 34 s, of which the spec check took 1,787 s and the
+start-up fault 281 s. amalf_core: SIGNOFF PASS (DRC, LVS, PEX, both layout faults caught). amalf:
+SIGNOFF OPEN, 12 of 17 spec items passed, exit 0; every failure stands in signoff/pending.
+
+| bench | corners (and at) | figures |
+|---|---|---|
+| hold | tt, ss_cold, ff_hot at 70 C | drift_mv 0.599, 0.615, 0.591; trim_done 1 at each |
+| zeroing | each corner at vos -0.1 and +0.1 | residual_mv 0.163/0.164, 0.100/0.100, 0.234/0.234; fwd_max_v 0.056, 0.051, 0.060 |
+| leakage | ff_hot | reduction 180.8 |
+| loop | tt, ss_cold, ff_hot | pm_deg 95.5..95.6, 101.3..101.5, 86.2..86.4; buffer 90.8, 89.9, 89.2; converter 71.7, 73.8, 68.7 |
+| startup | tt, ss_cold, ff_hot | error_pct 0 at each |
+| supply | tt | idd_ua 14.19 |
+| regulation | tt nominal; 40 draws at ss_cold and ff_hot | code error 0 at tt; 39 of 80 draws gave no value (aborted operating points) |
+| residual_mc | 40 draws at tt | 38 ran: mean plus 3 sigma 0.96 mV, largest 0.79 mV; 2 stopped at the sample-to-hold edge |
+| ctrl_sim | none | failures 0 |
