@@ -130,6 +130,9 @@ the block decks under `benches/blocks/` (named with each); system entries by the
 - The residual bench over mismatch: 3 of 40 draws stopped with 'timestep too small' at 5.2 us, just
   after the power-up pacing source ends (node vref), in the middle of the 10 us ramp. Fix: that
   bench's ramp (not specified for it) ends at 4 us, inside the pacing; the three draws then ran.
+- The residual bench over mismatch in the clean-clone run: 2 of 40 draws stopped with 'timestep
+  too small' at 0.5 ms, the sample-to-hold edge (node vref). Open: the row stays pending with the
+  figure of the 38 that ran.
 
 ## Drawn core (layout/amalf_core.py)
 - LVS: two PMOS more in the layout than in the schematic, gate on IREF, the rest on VDD (`signoff
@@ -227,6 +230,3 @@ the block decks under `benches/blocks/` (named with each); system entries by the
 - Still open: about one op in 20 still fails at ss_cold 27 C (3.0 V), fewer at ff_hot, in trim and
   follower states alike; the gmin-stepping factor decides which states fail (3, 5 and 10 each fail
   other states of the same draws). The script rejects such a run, so those samples give no figure.
-- The residual bench over mismatch in the clean-clone run: 2 of 40 draws stopped with 'timestep
-  too small' at 0.5 ms, the sample-to-hold edge (node vref). Open: the row stays pending with the
-  figure of the 38 that ran.
