@@ -59,15 +59,6 @@ NULL_RATIO_MAX = 0.10  # null drift over the figure
 LOG_ERRORS = ("too many args", "aborted", "failed", "timestep too small")
 
 
-def check_log(path):
-    """Error if the simulator's log shows a failed step or analysis or a rejected option."""
-    with open(path, errors="replace") as f:
-        text = f.read().lower()
-    for msg in LOG_ERRORS:
-        if msg in text:
-            raise rawfile.RawError(f"{path}: the log shows '{msg}'")
-
-
 def run_drift(path, signal, smp, start, stop):
     """(drift, slope) of signal in the last plot of a raw file."""
     plot = rawfile.read(path)[-1]
@@ -102,7 +93,7 @@ def main(argv=None):
     ap.add_argument("--log")
     a = ap.parse_args(argv)
     if a.log:
-        check_log(a.log)
+        rawfile.check_log(a.log, LOG_ERRORS)
     d, s = run_drift(a.raw, a.signal, a.smp, a.start, a.stop)
     print(f"{a.name} = {d * 1e3:.6g}")
     print(f"{a.slope_name} = {s * 1e3:.6g}")

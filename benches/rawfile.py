@@ -94,11 +94,14 @@ def vector(plot, name):
     raise RawError(f"no vector {name} in plot {plot['_plot']!r}")
 
 
-def check_log(path):
-    """An ngspice log whose operating point fell back to a transient one is an error."""
+def check_log(path, phrases=("transient op",)):
+    """An ngspice log that shows any of the phrases (by default: an operating point that fell back
+    to a transient one) is an error."""
     with open(path, errors="replace") as f:
-        if "transient op" in f.read().lower():
-            raise RawError(f"{path}: the operating point fell back to a transient one")
+        text = f.read().lower()
+    for msg in phrases:
+        if msg in text:
+            raise RawError(f"{path}: the log shows '{msg}'")
 
 
 def cli(main, name):

@@ -1,8 +1,8 @@
 * AMALF residual over mismatch: |OUT - VREF| after zeroing, one mismatch draw a run (design review F3)
 * The buffer's own offset is outside the zeroing, so this is the figure that mismatch moves most. A
-* short transient without the controller: power-up in 4 us (inside the pacing source's 5 us: with the
-* 10 us ramp 3 of 40 draws stopped with 'timestep too small' just after it) in the sample phase (codes at mid-scale), the
-* electrode at VREF + 100 mV through its network, SMP falls at 0.5 ms, and the residual is OUT - VREF
+* short transient without the controller: power-up in 4 us (inside the pacing source's 5 us: with
+* the 10 us ramp 3 of 40 draws stopped with 'timestep too small' just after it) in the sample phase
+* (codes at mid-scale), the electrode at VREF + 100 mV through its network, SMP falls at 0.5 ms, and the residual is OUT - VREF
 * averaged over 0.6 to 0.8 ms of the run. X is set by S1 and S2 in the sample phase, so the untrimmed
 * EA offsets enter only through the wells' and far terminals' levels.
 * cells: amalf_sampler amalf_phase amalf_ea amalf_trimdac amalf_buf amalf_bias amalf_lsup amalf_lsdn

@@ -1,10 +1,10 @@
 * AMALF top level held in one state by DC logic levels (no controller): the common part of the
-* short transient benches without the controller (supply, start-up). Parameters: smp (1 sample, 0 hold; smp2 after tsmp),
-* regdis, cal1, cal2
-* (0 or 1), the codes code1, code2 (0..31, default mid-scale 16) and vsup, the level VDD ramps to
-* (the corner's vdd unless a bench sets it); vdd0 is VDD at t = 0 (0: a power-up ramp); tramp the
-* ramp's length (10 us; a bench whose ramp is not specified ends it inside the pacing's 5 us). VREF comes from a 1.5 V source
-* through 10 kOhm; the buffer drives the ADC's 2 pF sampling capacitor.
+* short transient benches without the controller (supply, start-up, residual_mc). Parameters: smp
+* (1 sample, 0 hold; smp2 after tsmp), regdis, cal1, cal2 (0 or 1), the codes code1, code2 (0..31,
+* default mid-scale 16) and vsup, the level VDD ramps to (the corner's vdd unless a bench sets it);
+* vdd0 is VDD at t = 0 (0: a power-up ramp); tramp the ramp's length (10 us; a bench whose ramp is
+* not specified ends it inside the pacing's 5 us). VREF comes from a 1.5 V source through 10 kOhm;
+* the buffer drives the ADC's 2 pF sampling capacitor.
 .param smp=0 smp2=0 tsmp=1 regdis=0 cal1=0 cal2=0 code1=16 code2=16 vin=1.5 vsup={vdd} vdd0=0 tramp=10u
 * supplies, reference and input ramp up over the first tramp: a transient that includes this file
 * starts with uic from all nodes at 0 V (a power-up), not an operating point (doc/failures.md)
