@@ -20,7 +20,7 @@
 * capacitor's C/h of about 1e-9 S leaves round-off that integrates to 0.4 to 0.5 mV in a second (a null
 * node built of it drifted 0.36 mV, more than the figure; with the resistor at 10 Ohm, 2.6 uV;
 * doc/failures.md). The bench sets that resistor to 10 Ohm on the two floating capacitors, the hold
-* capacitor and the null one, before each transient (a 50 ps time constant, beside the 50 ns of the
+* capacitor ($holdcap, named from the netlist by benches/bench.py) and the null one, before each transient (a 50 ps time constant, beside the 50 ns of the
 * 10 kOhm reference that charges it): a numerical aid, not a change of the circuit.
 * No operating point is solved (every transient starts from uic), so the null node's near-open
 * switch (roff 1e18) never meets a DC solve. The bench temperature is kept in a set variable before
@@ -47,7 +47,7 @@ echo "bench temperature: $hold_temp C"
 * 1. production trim at 27 C
 option temp=27
 option gmin=1e-16 abstol=1e-14
-alter @r.xana.xcore.xsmp.xc.r1[resistance]=10
+alter @r.{$holdcap}.r1[resistance]=10
 alter @r.xcn.r1[resistance]=10
 tran 1u 6.9m 0 5u uic
 let n = length(time) - 1
@@ -74,7 +74,7 @@ alterparam ncyc=8
 reset
 option temp=$hold_temp
 option gmin=1e-16 abstol=1e-16
-alter @r.xana.xcore.xsmp.xc.r1[resistance]=10
+alter @r.{$holdcap}.r1[resistance]=10
 alter @r.xcn.r1[resistance]=10
 tran 1u 1.0222 0 5m uic
 let n = length(time) - 1
@@ -91,7 +91,7 @@ write hold.raw v(smp) v(out) v(xn) v(xana.xcore.x) v(xana.xcore.a) v(xana.xcore.
 reset
 option temp=$hold_temp
 option gmin=1e-17 abstol=1e-16
-alter @r.xana.xcore.xsmp.xc.r1[resistance]=10
+alter @r.{$holdcap}.r1[resistance]=10
 alter @r.xcn.r1[resistance]=10
 tran 1u 1.0222 0 5m uic
 let n = length(time) - 1
@@ -104,7 +104,7 @@ write hold_gmin_lo.raw v(smp) v(out) v(xn)
 reset
 option temp=$hold_temp
 option gmin=1e-16 abstol=1e-15
-alter @r.xana.xcore.xsmp.xc.r1[resistance]=10
+alter @r.{$holdcap}.r1[resistance]=10
 alter @r.xcn.r1[resistance]=10
 tran 1u 1.0222 0 5m uic
 let n = length(time) - 1

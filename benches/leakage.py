@@ -13,18 +13,19 @@ and the net leakage into the held node is I = -sum(i_into) over the saved termin
 between X and Y, cancels in the sum). Net currents keep their signs: p+ junctions in wells at VDD put
 current into X, S3's n+ junctions take it out to the substrate.
 
-The deck writes four operating points: regulation enabled and disabled, each at the bench's tolerances
-(gmin = abstol = G) and a decade lower. R5 of the design review: each mode's figure may move at most
-10 % between the two settings, or the run fails; so does a log whose operating point fell back to a
-transient one (its state need not be the hold's). The numerical floor is the enabled figure's move,
-and the reduction is a lower bound, the floor added to the enabled magnitude:
+The deck writes operating points of regulation enabled and disabled, each at the bench's tolerances
+(gmin = abstol = G), at a second setting (LO: gmin a decade lower) and, with --hi, a third (abstol a
+decade higher). R5 of the design review: each mode's figure may move at most 10 % between the base
+and every other setting, or the run fails; so does a log whose operating point fell back to a
+transient one (its state need not be the hold's). The numerical floor is the enabled figure's largest
+move, and the reduction is a lower bound, the floor added to the enabled magnitude:
 
-    floor = |I_en(G) - I_en(G/10)|,   reduction = |I_dis(G)| / (|I_en(G)| + floor).
+    floor = max |I_en(G) - I_en(other)|,   reduction = |I_dis(G)| / (|I_en(G)| + floor).
 
-Usage: python3 benches/leakage.py EN.raw DIS.raw EN_LO.raw DIS_LO.raw [--probe i(vpx)] [--tol 0.1]
-       [--log run.log]
-Prints leak_en_fa, leak_dis_fa, leak_en_lo_fa, leak_dis_lo_fa, probe_en_fa, probe_dis_fa, floor_fa,
-reduction.
+Usage: python3 benches/leakage.py EN.raw DIS.raw EN_LO.raw DIS_LO.raw [--hi EN_HI.raw DIS_HI.raw]
+       [--probe i(vpx)] [--tol 0.1] [--log run.log]
+Prints leak_en_fa, leak_dis_fa, leak_en_lo_fa, leak_dis_lo_fa (and leak_en_hi_fa, leak_dis_hi_fa),
+probe_en_fa, probe_dis_fa, floor_fa, reduction.
 """
 import argparse
 import sys
@@ -56,8 +57,8 @@ def held_node_current(plot, path=""):
     return -total
 
 
-def reduction(i_en, i_dis, i_en_lo):
-    floor = abs(i_en - i_en_lo)
+def reduction(i_en, i_dis, *i_en_other):
+    floor = max(abs(i_en - i) for i in i_en_other)
     return abs(i_dis) / (abs(i_en) + floor), floor
 
 
@@ -71,21 +72,27 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     for k in ("en", "dis", "en_lo", "dis_lo"):
         ap.add_argument(k)
+    ap.add_argument("--hi", nargs=2, metavar=("EN_HI", "DIS_HI"), help="the third setting's two runs")
     ap.add_argument("--probe", default="i(vpx)")
     ap.add_argument("--tol", type=float, default=0.1)
     ap.add_argument("--log", help="the deck's log: a transient operating point is an error")
     a = ap.parse_args(argv)
     if a.log:
         rawfile.check_log(a.log)
-    plots = {k: rawfile.read(getattr(a, k))[-1] for k in ("en", "dis", "en_lo", "dis_lo")}
-    i = {k: held_node_current(p, getattr(a, k)) for k, p in plots.items()}
-    check_tolerance("regulation enabled", i["en"], i["en_lo"], a.tol)
-    check_tolerance("regulation disabled", i["dis"], i["dis_lo"], a.tol)
-    red, floor = reduction(i["en"], i["dis"], i["en_lo"])
+    paths = {k: getattr(a, k) for k in ("en", "dis", "en_lo", "dis_lo")}
+    if a.hi:
+        paths.update(en_hi=a.hi[0], dis_hi=a.hi[1])
+    plots = {k: rawfile.read(p)[-1] for k, p in paths.items()}
+    i = {k: held_node_current(p, paths[k]) for k, p in plots.items()}
+    others = ["lo", "hi"] if a.hi else ["lo"]
+    for o in others:
+        check_tolerance("regulation enabled", i["en"], i[f"en_{o}"], a.tol)
+        check_tolerance("regulation disabled", i["dis"], i[f"dis_{o}"], a.tol)
+    red, floor = reduction(i["en"], i["dis"], *(i[f"en_{o}"] for o in others))
     for k, val in i.items():
         print(f"leak_{k}_fa = {val * 1e15:.6g}")
     for k in ("en", "dis"):
-        print(f"probe_{k}_fa = {op_value(plots[k], a.probe, getattr(a, k)) * 1e15:.6g}")
+        print(f"probe_{k}_fa = {op_value(plots[k], a.probe, paths[k]) * 1e15:.6g}")
     print(f"floor_fa = {floor * 1e15:.6g}")
     print(f"reduction = {red:.6g}")
 

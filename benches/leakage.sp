@@ -3,8 +3,10 @@
 * hold. X is held at its hold value (VREF, 1.5 V) through the 0 V probe VPX; S3 joins Y to X. The
 * figure is the sum of the PSP model's own currents into every terminal on X and Y (benches/leakage.py),
 * which resolve far below 1 fA; i(vpx), the probe's KCL reading, is printed beside it.
-* Both modes, regulation loops closed, each at gmin = abstol = 1e-16 and a decade lower (R5: each
-* figure may move at most 10 %; the move is the numerical floor added to the enabled magnitude).
+* Both modes, regulation loops closed, each at gmin = abstol = 1e-16, with gmin a decade lower, and with
+* abstol a decade higher (R5: each figure may move at most 10 %; the larger move is the numerical floor
+* added to the enabled magnitude). abstol a decade lower is not run: on the extracted core the operating
+* point does not solve at 1e-17 in either mode (the hold bench meets the same limit; signoff/pending).
 .include cells/amalf_core.spice
 .include cells/amalf_ana.spice
 .include benches/inc/ana_op.sp
@@ -16,31 +18,35 @@ vpx xana.xcore.x xh 0
 .option gmin=1e-16 abstol=1e-16 reltol=1e-6 klu itl1=500 gminfactor=3
 .control
 set filetype=binary
-* every terminal on X or Y: S1, S3 (both halves), S4, the trim selectors, the EA and buffer inputs
-set terms = ( v(xana.xcore.x) v(xana.y) i(vpx) @n.xana.xcore.xsmp.xs1.nsg13_hv_pmos[ise]
-+ @n.xana.xcore.xsmp.xs3n.nsg13_hv_nmos[ide] @n.xana.xcore.xsmp.xs3n.nsg13_hv_nmos[ise]
-+ @n.xana.xcore.xsmp.xs3p.nsg13_hv_pmos[ide] @n.xana.xcore.xsmp.xs3p.nsg13_hv_pmos[ise]
-+ @n.xana.xcore.xsmp.xs4.nsg13_hv_pmos[ise]
-+ @n.xana.xcore.xsmp.xt1.nsg13_hv_pmos[ise] @n.xana.xcore.xsmp.xt2.nsg13_hv_pmos[ise]
-+ @n.xana.xcore.xea1.xm1.nsg13_hv_pmos[ige] @n.xana.xcore.xea2.xm1.nsg13_hv_pmos[ige]
-+ @n.xana.xbuf.xm1.nsg13_hv_pmos[ige] )
+* every terminal on X or Y ($terms, set by benches/bench.py from the netlist), beside X, Y and the probe
+set saved = ( v(xana.xcore.x) v(xana.y) i(vpx) $terms )
 alterparam regdis=0
 reset
 op
-write leak_en.raw $terms
+write leak_en.raw $saved
 alterparam regdis=1
 reset
 op
-write leak_dis.raw $terms
+write leak_dis.raw $saved
 alterparam regdis=0
 reset
-option gmin=1e-17 abstol=1e-17
+option gmin=1e-17 abstol=1e-16
 op
-write leak_en_lo.raw $terms
+write leak_en_lo.raw $saved
 alterparam regdis=1
 reset
-option gmin=1e-17 abstol=1e-17
+option gmin=1e-17 abstol=1e-16
 op
-write leak_dis_lo.raw $terms
+write leak_dis_lo.raw $saved
+alterparam regdis=0
+reset
+option gmin=1e-16 abstol=1e-15
+op
+write leak_en_hi.raw $saved
+alterparam regdis=1
+reset
+option gmin=1e-16 abstol=1e-15
+op
+write leak_dis_hi.raw $saved
 .endc
 .end

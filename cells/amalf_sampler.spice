@@ -65,13 +65,4 @@ xf1p EN1 CAL1 EO1 VDD sg13_hv_pmos w=0.3u l=0.4u
 xf2n EN2 CAL2B EO2 VSS sg13_hv_nmos w=0.3u l=0.45u
 xf2p EN2 CAL2 EO2 VDD sg13_hv_pmos w=0.3u l=0.4u
 
-* estimated wire loads (not devices: they go when the core is drawn and extracted)
-cwx  X  VSS 20f  $ wire estimate: hold node, C's top plate to S1, S3, selector, EA1 gate
-cwy  Y  VSS 15f  $ wire estimate: S3 to S4, selector, EA2 and buffer gates
-cwa  A  VSS 5f   $ wire estimate
-cwb  B  VSS 5f   $ wire estimate
-cww1 W1 VSS 30f  $ wire and n-well-to-substrate estimate (three small wells)
-cww2 W2 VSS 20f  $ wire and n-well-to-substrate estimate (two small wells)
-cwe1 EO1 VSS 10f $ wire estimate
-cwe2 EO2 VSS 10f $ wire estimate
 .ends amalf_sampler

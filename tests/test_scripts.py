@@ -121,6 +121,22 @@ def test_leakage_moving_with_tolerance_fails():
     assert "reduction" not in r.stdout
 
 
+def test_leakage_third_setting_moving_fails():
+    # the base and LO settings agree; the third (--hi) moves the enabled figure beyond 10 %
+    r = run("leakage.py", *leak_cases("en", "dis", "en_lo", "dis_lo"), "--hi", *leak_cases("en_far", "dis_lo"))
+    assert r.returncode != 0
+    assert "R5" in r.stderr
+    assert "reduction" not in r.stdout
+
+
+def test_leakage_third_setting_sets_the_floor():
+    r = run("leakage.py", *leak_cases("en", "dis", "en_lo", "dis_lo"), "--hi", *leak_cases("en", "dis"))
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert f["floor_fa"] == pytest.approx(0.1)      # the larger move: LO's, the third's is zero
+    assert f["leak_en_hi_fa"] == pytest.approx(-2.0)
+
+
 def test_leakage_without_terminal_currents_fails():
     r = run("leakage.py", *[os.path.join(CASES, "ramp_up.raw")] * 4)
     assert r.returncode != 0

@@ -95,7 +95,6 @@ cadc out 0 2p
 + v(xana.xcore.en1)=1.5 v(xana.xcore.en2)=1.5
 + v(xana.xcore.w1)={1.5+(vdd-1.5)*(1-(1-cal1)*(1-regdis))}
 + v(xana.xcore.w2)={1.5+(vdd-1.5)*(1-(1-cal2)*(1-regdis))}
-+ v(xana.xcore.xea1.tail)={vdd-1.2} v(xana.xcore.xea2.tail)={vdd-1.2}
 + v(xana.xcore.tp1)=0.8 v(xana.xcore.tp2)=0.8
 + v(xana.xbuf.o1)=1.08 v(xana.xbuf.d2)=1.27 v(xana.xbuf.tl)=2.12 v(xana.xbuf.s3)=0.54
 + v(xana.xbuf.s4)=0.54 v(xana.xbuf.fb)=1.5 v(out)=1.5
@@ -104,13 +103,5 @@ cadc out 0 2p
 * The trim DACs' reference and unit nodes (nA currents, so a poor guess swings them by kilovolts in
 * the first Newton steps), the compensation branches and the MIM capacitors' inner nodes.
 .nodeset v(xana.iref1)={vdd-0.6} v(xana.iref2)={vdd-0.6}
-+ v(xana.xcore.xdac1.nb0)=1.2 v(xana.xcore.xdac1.nb1)=1.2 v(xana.xcore.xdac1.nb2)=1.2
-+ v(xana.xcore.xdac1.nb3)=1.2 v(xana.xcore.xdac1.nb4)=1.2 v(xana.xcore.xdac1.nh)=1.2
-+ v(xana.xcore.xdac2.nb0)=1.2 v(xana.xcore.xdac2.nb1)=1.2 v(xana.xcore.xdac2.nb2)=1.2
-+ v(xana.xcore.xdac2.nb3)=1.2 v(xana.xcore.xdac2.nb4)=1.2 v(xana.xcore.xdac2.nh)=1.2
-+ v(xana.xcore.xea1.cca)={0.72*(1-cal1)} v(xana.xcore.xea1.ccb)={0.72*(1-cal1)}
-+ v(xana.xcore.xea1.xcc.1)={0.72*(1-cal1)}
-+ v(xana.xcore.xea2.cca)={0.72*(1-cal2)} v(xana.xcore.xea2.ccb)={0.72*(1-cal2)}
-+ v(xana.xcore.xea2.xcc.1)={0.72*(1-cal2)}
 + v(xana.xbuf.cz)=1.5 v(xana.xbuf.xcc.1)=1.08 v(xana.xbias.xcc.1)={vdd-0.84}
-+ v(xana.xcore.xsmp.xc.1)=1.5 v(xana.xlcmp1.n1)=0 v(xana.xlcmp2.n1)=0
++ v(xana.xlcmp1.n1)=0 v(xana.xlcmp2.n1)=0

@@ -1,0 +1,170 @@
+"""Runs a deck on the netlist that signoff configured, with the held node's devices named from it.
+
+A command bench (signoff/amalf.toml, `command = "python3 benches/bench.py DECK ..."`): the drawn core
+is extracted flat, and Magic numbers its devices (X0, X1, ...), so a deck cannot name the hold
+capacitor or the devices on the held nodes ahead of the run. This script reads $SIGNOFF_NETLIST (the
+extracted core and the other cells' schematics) and cells/amalf_ana.spice, walks the hierarchy from
+amalf_ana (instance xana in every bench) down to the kit's devices, and writes the deck's run copy with
+a first .control block that sets
+
+    holdcap   the hold capacitor: the cap_cmim between X and VIN (alter @r.{$holdcap}.r1[...])
+    terms     every MOS terminal on the held nodes X and Y, as @n.<device>.<model>[ide|ige|ise|ibe]
+
+The run copy includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, drops the deck's own includes of the
+cells that the netlist holds, and reads every other include and $ROOT from the project's root.
+ngspice runs in $SIGNOFF_DIR (log run.log); the run fails on a non-zero exit or an error in the log.
+The figures the deck echoes ("name = number") go to stdout, then each --post command runs
+($SIGNOFF_DIR in its words is the run folder) and its output is passed on.
+
+Usage: python3 benches/bench.py DECK [--post "CMD"]...
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+HELD = ("xana.xcore.x", "xana.y")          # X (inside the core) and Y (amalf_ana's net)
+MOS = {"sg13_hv_pmos": ("d", "g", "s", "b"), "sg13_hv_nmos": ("d", "g", "s", "b")}
+TERM = {"d": "[ide]", "g": "[ige]", "s": "[ise]", "b": "[ibe]"}
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I)
+ERRORS = ("error", "too many args", "transient op", "simulation interrupted")
+
+
+class BenchError(Exception):
+    pass
+
+
+def lines_of(path):
+    """Logical lines of a SPICE file: continuations joined, comments dropped, lower case."""
+    out = []
+    with open(path, errors="replace") as f:
+        for raw in f:
+            s = raw.split("$")[0].rstrip() if " $" in raw or "\t$" in raw else raw.rstrip()
+            if not s.strip() or s.lstrip().startswith("*"):
+                continue
+            if s.lstrip().startswith("+") and out:
+                out[-1] += " " + s.lstrip()[1:]
+            else:
+                out.append(s.strip())
+    return [s.lower() for s in out]
+
+
+def subckts(*paths):
+    """name -> (ports, [instance lines]) of every .subckt in the files."""
+    subs, cur = {}, None
+    for p in paths:
+        for s in lines_of(p):
+            w = s.split()
+            if w[0] == ".subckt":
+                cur = w[1]
+                subs[cur] = ([t for t in w[2:] if "=" not in t], [])
+            elif w[0] == ".ends":
+                cur = None
+            elif cur and w[0][0] in "xcr":
+                subs[cur][1].append(w)
+    return subs
+
+
+def leaves(subs, name, path, nets):
+    """(instance path, model, [nets]) of every leaf instance below subckt `name` at `path`; `nets` maps
+    the subckt's ports to node names. Inner nets are named path.net, as ngspice names them."""
+    ports, body = subs[name]
+    local = dict(zip(ports, nets))
+    node = lambda n: "0" if n in ("0", "gnd") else local.get(n, f"{path}.{n}")
+    out = []
+    for w in body:
+        if w[0][0] != "x":
+            continue
+        args = [t for t in w[1:] if "=" not in t]
+        model, conn = args[-1], [node(n) for n in args[:-1]]
+        if model in subs:
+            out += leaves(subs, model, f"{path}.{w[0]}", conn)
+        else:
+            out.append((f"{path}.{w[0]}", model, conn))
+    return out
+
+
+def names(netlist):
+    """holdcap and terms from the netlist and amalf_ana's schematic."""
+    subs = subckts(netlist, os.path.join(ROOT, "cells", "amalf_ana.spice"))
+    if "amalf_core" not in subs:
+        raise BenchError(f"{netlist}: no amalf_core")
+    devs = leaves(subs, "amalf_ana", "xana", [f"top.{p}" for p in subs["amalf_ana"][0]])
+    caps = [d for d in devs if d[1] == "cap_cmim" and set(d[2]) == {"xana.xcore.x", "top.vin"}]
+    if len(caps) != 1:
+        raise BenchError(f"{len(caps)} capacitors between X and VIN, one expected")
+    terms = []
+    for inst, model, conn in devs:
+        if model in MOS:
+            for role, n in zip(MOS[model], conn):
+                if n in HELD:
+                    terms.append(f"@n.{inst}.n{model}{TERM[role]}")
+    if not terms:
+        raise BenchError("no device terminal on the held nodes")
+    return caps[0][0], terms
+
+
+def run_deck(deck, netlist, header, rundir):
+    holdcap, terms = names(netlist)
+    held = {c.lower() for c in re.findall(r"^\.subckt\s+(\S+)", open(netlist).read(), re.M | re.I)}
+    body = []
+    with open(deck) as f:
+        title = f.readline()
+        for s in f:
+            m = re.match(r"\s*\.include\s+(\S+)", s, re.I)
+            if m:
+                inc = m.group(1)
+                if os.path.basename(inc).lower().removesuffix(".spice") in held:
+                    continue
+                s = f".include {os.path.join(ROOT, inc)}\n"
+            body.append(s.replace("$ROOT", ROOT))
+    with open(os.path.join(rundir, "run.sp"), "w") as f:
+        f.write(title)
+        f.write(f".include {header}\n.include {netlist}\n")
+        f.write(".control\n")
+        f.write(f"set holdcap = {holdcap}\n")
+        f.write("set terms = ( " + "\n+ ".join(terms) + " )\n")
+        f.write(".endc\n")
+        f.writelines(body)
+    log = os.path.join(rundir, "run.log")
+    with open(log, "w") as f:
+        rc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=rundir, stdout=f, stderr=subprocess.STDOUT).returncode
+    text = open(log, errors="replace").read()
+    for s in text.splitlines():
+        m = FIGURE.match(s)
+        if m:
+            print(f"{m.group(1)} = {m.group(2)}")
+    if rc:
+        raise BenchError(f"ngspice exited with {rc}; see {log}")
+    for e in ERRORS:
+        if e in text.lower():
+            raise BenchError(f"{log} shows '{e}'")
+    print(f"held_terms = {len(terms)}")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("deck")
+    ap.add_argument("--post", action="append", default=[])
+    a = ap.parse_args(argv)
+    env = {k: os.environ.get(f"SIGNOFF_{k}") for k in ("NETLIST", "HEADER", "DIR")}
+    missing = [k for k, v in env.items() if not v]
+    if missing:
+        raise BenchError("not run by signoff: no " + ", ".join(f"$SIGNOFF_{k}" for k in missing))
+    run_deck(os.path.join(ROOT, a.deck), env["NETLIST"], env["HEADER"], env["DIR"])
+    for cmd in a.post:
+        r = subprocess.run(cmd, shell=True, cwd=ROOT, capture_output=True, text=True)
+        sys.stdout.write(r.stdout)
+        sys.stderr.write(r.stderr)
+        if r.returncode:
+            raise BenchError(f"post '{cmd.split()[1] if len(cmd.split()) > 1 else cmd}' exited with {r.returncode}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError) as e:
+        print(f"bench: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -147,12 +147,28 @@ the block decks under `benches/blocks/` (named with each); system entries by the
 - `signoff run` on the core alone refused a configuration whose only row was the area ("no binding
   row is measured by a bench"). Fix: a DC bench on the extracted core (`layout/core_op.sp`, both EAs'
   follower error at code 16), with the area row beside it.
-- Open: with the extracted core in place of the schematic blocks (a scratch configuration), the
-  leakage bench's regulation-disabled operating point at ff_hot fails (gmin stepping, source
-  stepping and the transient op; the schematic converges in 65 s), and the loop bench at ss_cold
-  falls back to a transient operating point. Removing the array's shorted dummies from the
-  extracted netlist changes nothing. Not fixed yet: a bench matter (nodesets from the enabled-mode
-  point, for instance) for whoever wires the drawn core in.
+- With the extracted core in place of the schematic blocks, the loop bench read loop 1's gain at
+  -175 deg at 1 Hz (loop 2 was right). Found by deleting the extracted netlist's coupling capacitors
+  in groups: Magic's 0.16 fF between EA1's output net EO1 and the held node X (and 27 aF to Y). The
+  loop is broken between EA1's output pin EO1 and the sampler's side EO1R; EO1's wiring reached X
+  around the break, and with a DC loop gain near 3e5 over X's 5 pF any coupling above about 17 aF
+  closes a local positive loop of gain above 1, which flips the measured sign (the closed loop, where
+  that path is 3e-5 of the unity feedback, is not at risk). With the two capacitors deleted the loop
+  reads 77.4 deg at tt. Fix: in layout, the EAs' output wiring kept off the held nodes (below).
+- The ops of the extracted top level: the include's nodesets on nets inside the core's blocks
+  (xea1.tail, xdac1.nb0 and the like) name nodes that the flat extracted core calls xea1_tail, and
+  ngspice stopped at the first of them with a '.nodeset syntax error'. Fix: those nodesets are gone;
+  the nodesets on the core's own nets (X, A, B, EN, W, TP, TN) stay. The loop, leakage, regulation
+  and zeroing ops solve without them at tt (and the leakage at ff_hot).
+- The leakage ops on the extracted core do not solve with abstol a decade lower (1e-17), in either
+  mode, with gmin stepping in factors of 3 or 10, more iterations, or no direct iteration; gmin alone
+  at 1e-17 solves. As in the hold bench, the kit's r3_cmc resistor carries currents as unknowns.
+  Fix (bench): the leakage runs gmin a decade lower and abstol a decade higher, as the hold does;
+  abstol lower stays open (signoff/pending).
+- The hold and leakage decks named the hold capacitor (its 55 mOhm series resistor) and the held
+  nodes' devices by their schematic paths, which the extracted core renames (X0, X1, ...; EA1's
+  input device becomes eight). Fix: both run as command benches through benches/bench.py, which reads
+  the configured netlist and sets the names (holdcap, terms) before the deck's own control block.
 - The hold bench's second time-step limiter (design review F1), with the sweep sources gone: at
   gmin = abstol = 1e-16 Newton's test holds the current of every voltage source to abstol, and a
   source whose current is near zero but which drives a gate or a capacitor (the bench's ideal
