@@ -20,8 +20,9 @@
 * capacitor's C/h of about 1e-9 S leaves round-off that integrates to 0.4 to 0.5 mV in a second (a null
 * node built of it drifted 0.36 mV, more than the figure; with the resistor at 10 Ohm, 2.6 uV;
 * doc/failures.md). The bench sets that resistor to 10 Ohm on the two floating capacitors, the hold
-* capacitor ($holdcap, named from the netlist by benches/bench.py) and the null one, before each transient (a 50 ps time constant, beside the 50 ns of the
-* 10 kOhm reference that charges it): a numerical aid, not a change of the circuit.
+* capacitor ($holdcap, named from the netlist by benches/bench.py, which runs this deck) and the null
+* one, before each transient (a 50 ps time constant, beside the 50 ns of the 10 kOhm reference that
+* charges it): a numerical aid, not a change of the circuit.
 * No operating point is solved (every transient starts from uic), so the null node's near-open
 * switch (roff 1e18) never meets a DC solve. The bench temperature is kept in a set variable before
 * the trim moves it (F8: a let vector or a node of the same name is not a number for option), and the
