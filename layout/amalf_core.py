@@ -4,7 +4,8 @@
 # come from cells/*.spice; the sampler's wire-load capacitors are estimates and are not drawn.
 # Wiring: Metal1 stubs, Metal2 tracks in each row's channels, Metal3 spines on each block's right,
 # Metal4 lines in a corridor between the upper blocks (sampler, EAs) and the lower ones (DACs);
-# every port is labelled on its corridor line.
+# every port is labelled on its corridor line, but EO1 and EO2 (EA outputs, used by no other block)
+# on their own spines, so that no EA output comes near the held nodes X and Y.
 import os
 import sys
 
@@ -21,6 +22,7 @@ OUT = globals().get("out") or os.path.join(ROOT, "build", "gds", "amalf_core.gds
 CELLS = [os.path.join(ROOT, "cells", f) for f in
          ("amalf_core.spice", "amalf_sampler.spice", "amalf_ea.spice", "amalf_trimdac.spice")]
 DAC_COLS = 16        # active columns of a DAC's unit array
+LOCAL = ("EO1", "EO2")   # EA outputs: ports labelled on their own spine, kept out of the corridor
 
 
 def units_of(devs, parts=None):
@@ -49,22 +51,30 @@ def ea(ly, name, devs, outside):
     pt = ("ptap", "VSS")
     tail = devs[[d.name for d in devs].index("xm1")].nets["b"]
     vdd = "VDD"
-    # mirror load, interdigitated ABBA
-    b.row([pt, u["xm3.0"], u["xm4.0"], u["xm4.1"], u["xm3.1"], pt])
-    # second stage, Cc switches, nulling resistor
-    rz = [d for d in devs if d.model == "rhigh"][0]
-    b.row([pt, u["xm6"], u["xmsw"], u["xmpd"], pt, ("res", rz)])
+    # mirror load, interdigitated ABBA; a tie in the middle too (LU.b: no tied row beside it)
+    b.row([pt, u["xm3.0"], u["xm4.0"], pt, u["xm4.1"], u["xm3.1"], pt])
     # input pair: two rows, cross-coupled common centroid (ABBAABBA over BAABBAAB)
     a = ["xm1.%d" % i for i in range(8)]
     c = ["xm2.%d" % i for i in range(8)]
     b.row([("ntap", tail)] + [u[n] for n in (a[0], c[0], c[1], a[1], a[2], c[2], c[3], a[3])] + [("ntap", tail)])
     b.row([("ntap", tail)] + [u[n] for n in (c[4], a[4], a[5], c[5], c[6], a[6], a[7], c[7])] + [("ntap", tail)])
+    # second stage, Cc switches, nulling resistor: above the pair, so that OUT stays above INP
+    rz = [d for d in devs if d.model == "rhigh"][0]
+    b.row([pt, u["xm6"], u["xmsw"], u["xmpd"], pt, ("res", rz)])
     # bias mirror: tail (x2) and second-stage load (x4) around the diode
     b.row([("ntap", vdd), u["xm7.0"], u["xm5.0"], u["xm7.1"], u["xmb"], u["xm7.2"], u["xm5.1"],
            u["xm7.3"], ("ntap", vdd)])
+    # Cc on the block's right, under its tabs' reach: its OUT plate keeps away from the sampler's
+    # X spine, which runs up the left side beside this block
     cc = [d for d in devs if d.model == "cap_cmim"][0]
-    b.mim(cc, 0.0, b.y + 2.0)
-    b.finish(outside)
+    b.mim(cc, b.xmax - cc.um("w") - 5.2, b.y + 2.0)
+    # spines: the nets of the pair rows, then INP between VSS and a VSS shield (down to its
+    # corridor line), then the nets of the rows above, so that INP's tracks cross only the pair's
+    # own spines and OUT's spine (which stays above the pair) lies farthest from INP's
+    n = {d.name: d.nets for d in devs}
+    inp = n["xm1"]["g"]
+    b.finish(outside, order=(n["xm2"]["g"], n["xm1"]["d"], n["xm2"]["d"], tail, "VSS", inp, ("shield", "VSS", inp),
+                             vdd, n["xmpd"]["g"], n["xmsw"]["g"], n["xmb"]["g"], n["xm6"]["d"], n["xcc"]["plus"]))
     return b
 
 
@@ -143,6 +153,10 @@ def build():
             for n in d.nets.values():
                 use.setdefault(n, set()).add(bname)
     shared = {n for n, s in use.items() if len(s) > 1 or n in ports}
+    for n in LOCAL:
+        if use.get(n) is None or len(use[n]) != 1:
+            raise RuntimeError("local port %s must belong to one block" % n)
+    corridor_nets = shared - set(LOCAL)
 
     top = ly.create_cell("amalf_core")
     made = {
@@ -173,11 +187,11 @@ def build():
     reach = {}
     for k, bl in made.items():
         for n, xs in bl.spines.items():
-            if n in shared:
+            if n in corridor_nets:
                 xa = pos[k][0] + xs
                 lo, hi = reach.get(n, (xa, xa))
                 reach[n] = (min(lo, xa), max(hi, xa))
-    unused = [n for n in ports if n not in reach]
+    unused = [n for n in ports if n not in reach and n not in LOCAL]
     for n in unused:        # a port that no device uses (P1): a labelled stub on the corridor
         reach[n] = (0.0, 0.0)
     lines = []          # per line: right end of what it holds
@@ -206,15 +220,26 @@ def build():
         top.insert(db.DCellInstArray(bl.cell.cell_index(), db.DTrans(db.DVector(*pos[k]))))
     ly_of = lambda n: y_lo + PITCH * line_of[n]
     segs = []
+    ends = {}
     for k, bl in made.items():
         ox, oy = pos[k]
         for n, xs in bl.spines.items():
             lo, hi = bl.span[n]
             lo, hi = lo + oy, hi + oy
-            if n in shared:
+            if n in corridor_nets:
                 yl = ly_of(n)
                 lo, hi = min(lo, yl), max(hi, yl)
                 cv.via("Metal3", ox + xs, yl)
+            cv.vwire("Metal3", ox + xs, lo, hi)
+            segs.append((ox + xs, lo, hi, n))
+            if n in LOCAL:
+                cv.label("Metal3", n, ox + xs, hi, port=True)
+            ends[(k, n)] = (lo, hi)
+    for k, bl in made.items():          # shields: beside their net's spine, over its whole length
+        ox, oy = pos[k]
+        for n, xs, yt, beside in bl.shields:
+            lo, hi = ends[(k, beside)]
+            lo, hi = min(lo, yt + oy), max(hi, yt + oy)
             cv.vwire("Metal3", ox + xs, lo, hi)
             segs.append((ox + xs, lo, hi, n))
     for n, i in line_of.items():

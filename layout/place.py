@@ -320,9 +320,12 @@ class Block:
         self.y = max(self.y, y + s + 1.5)
 
     # --- spines
-    def finish(self, outside):
+    def finish(self, outside, order=()):
         """Metal3 spines on the right for every net that leaves the block (`outside`) or has more
-        than one track; tracks and Metal4 wires are drawn out to them."""
+        than one track; tracks and Metal4 wires are drawn out to them. Spines left to right: the
+        nets of `order` in that order, then the rest by name. An entry ("shield", NET, BESIDE) of
+        `order` is a second spine of NET (a supply), joined to NET's lowest track; the level above
+        runs it beside BESIDE's spine for that spine's whole length (self.shields)."""
         count = {}
         for t in self.tracks:
             count[t[0]] = count.get(t[0], 0) + 1
@@ -330,9 +333,21 @@ class Block:
             count[m[0]] = count.get(m[0], 0) + 2
         nets = [n for n in count if n in outside or count[n] > 1]
         x0 = self.xmax + 1.5
-        self.spines = {n: x0 + PITCH * k for k, n in enumerate(sorted(nets, key=str))}
+        rank = {n: k for k, n in enumerate(order)}
+        nets += [s for s in order if isinstance(s, tuple)]
+        nets.sort(key=lambda n: (rank.get(n, len(rank)), str(n)))
+        slots = {n: x0 + PITCH * k for k, n in enumerate(nets)}
+        self.spines = {n: x for n, x in slots.items() if not isinstance(n, tuple)}
         self.span = {}
+        self.shields = []       # (net, x, y of the track it joins, net beside)
         cv = self.cv
+        for key, xs in slots.items():
+            if isinstance(key, tuple):
+                _, net, beside = key
+                y = min(t[1] for t in self.tracks if t[0] == net)
+                cv.hwire("Metal2", self.spines[net], xs, y)
+                cv.via("Metal2", xs, y)
+                self.shields.append((net, xs, y, beside))
         for net, y, x1, x2 in self.tracks:
             if net in self.spines:
                 xs = self.spines[net]
@@ -353,7 +368,7 @@ class Block:
         for net, (lo, hi) in self.span.items():
             if net not in outside and hi > lo:
                 cv.vwire("Metal3", self.spines[net], lo, hi)
-        self.width = x0 + PITCH * len(nets) + 1.0
+        self.width = x0 + PITCH * len(slots) + 1.0
         return self.spines
 
     def anchor(self, net):

@@ -91,3 +91,36 @@ def test_lvs_netlist_is_current(tmp_path):
     out = tmp_path / "lvs.spice"
     subprocess.run([sys.executable, os.path.join(ROOT, "layout", "lvs_netlist.py"), str(out)], check=True)
     assert out.read_text() == open(os.path.join(ROOT, "layout", "amalf_core_lvs.spice")).read()
+
+
+COUPLING = os.path.join(ROOT, "layout", "coupling.py")
+
+
+def coupling(path):
+    r = subprocess.run([sys.executable, COUPLING, str(path)], capture_output=True, text=True)
+    figs = {k.strip(): float(v) for k, _, v in (l.partition(" = ") for l in r.stdout.splitlines()) if _}
+    return r.returncode, figs, r.stdout
+
+
+@pytest.mark.parametrize("name, rc, worst", [("coupling_ok", 0, 2.9), ("coupling_bad", 1, 4.0)])
+def test_coupling_cases(name, rc, worst):
+    got, figs, out = coupling(os.path.join(ROOT, "tests", "cases", name + ".spice"))
+    assert got == rc, out
+    assert abs(figs["worst_aF"] - worst) < 1e-6, out
+
+
+def test_coupling_refuses_a_netlist_without_the_nets():
+    got, figs, out = coupling(os.path.join(ROOT, "tests", "cases", "coupling_nonet.spice"))
+    assert got == 1 and "worst_aF" not in figs, out
+
+
+def test_core_ea_outputs_apart_from_held_nodes():
+    """The drawn core, extracted by signoff (Magic's coupling capacitors): EO1, EO2 to X, Y at most
+    3 aF each (a coupling from an EA's output to its + input bypasses the loop bench's break)."""
+    r = subprocess.run(["make", "-s", "layout"], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    r = subprocess.run(["signoff", "extract", "signoff/amalf_core.toml", "amalf_core"], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    got, figs, out = coupling(os.path.join(ROOT, "build", "extracted", "amalf_core.spice"))
+    assert got == 0 and figs["worst_aF"] <= 3.0, out

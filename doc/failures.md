@@ -201,6 +201,27 @@ the block decks under `benches/blocks/` (named with each); system entries by the
   analysis prints the temperature it ran at from a B-source of `temper` (`hold_temp_c`); and
   benches/drift.py --log fails the run on 'too many args', 'failed', 'aborted' or 'timestep too
   small' in the log.
+- Loop 1 read a loop gain of -175.5 deg at 1 Hz in the loop bench on the extracted core (a scratch
+  configuration, tt); loop 2 was fine. Magic found 157 aF from EO1 to X (and EO1-Y 28 aF, EO2-Y
+  118 aF): a path from EA1's output straight to its + input that bypasses the bench's break between
+  EO1 and EO1R, and with a DC loop gain near 3e5 on X's 5 pF anything above 17 aF closes a local
+  positive loop. Cause: EO1's spine ran down to a corridor line, parallel to X's spine and across
+  X's tracks, and the second stage's OUT track lay in the channel just under the pair's gate
+  tracks. Fix: the second-stage row above the pair, and EO1, EO2 labelled on their own spines
+  (no corridor line): 50 aF left.
+- Those 50 aF came from EA1's Cc at the block's left edge: its OUT plate (Metal5) lay 6.4 um from the
+  sampler's X spine, inside Magic's 8 um side halo. Fix: Cc at the right of the EA's rows: 0 aF from
+  either EA output to X or Y (`layout/coupling.py`), and loop 1 reads 78.2 deg at tt.
+- With the spines in name order the CAL1, CAL1B spines, now reaching down past the pair, crossed X's
+  tracks (66 to 146 aF); put in the pair's own order, TP1's spine ran beside X's down to the corridor
+  (1.79 to 2.62 fF), then VDD's (2.4 to 4.6 fF). Fix: the EA's spines in a set order, X's between VSS
+  and a second VSS spine (a shield) for its whole length; besides VSS (+3.4 fF, the shield) no
+  coupling to X or Y grew by more than 21 aF.
+- LU.b (`make layout-rules`): four violations in the mirror row, whose middle lay more than 20 um
+  from a substrate tie once the tied second-stage row no longer sat beside it. Fix: a tie in the
+  middle of the mirror row (ABBA kept symmetric).
+- The planted fault `pair_side_by_side.patch` no longer applied (its context moved), so the faults
+  check stopped with an error. Fix: the patch made again on the new script.
 
 ## Regulation bench (benches/regulation.sp, benches/inc/ana_op.sp)
 - The whole top level at DC logic levels solved in some states and not in others, changing with

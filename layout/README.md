@@ -15,6 +15,7 @@ and its three blocks; a device of ng fingers or m copies is drawn as that many o
 | `lvs_netlist.py` | writes `amalf_core_lvs.spice`, the LVS source (committed, generated) |
 | `rules.py` | the project's own rule checks: LU.b tie distance, wide-metal spacings |
 | `centroid.py` | the input pairs' common centroid, traced on the GDS |
+| `coupling.py` | coupling from the EA outputs (EO1, EO2) to the held nodes (X, Y) in the extracted core |
 | `core_op.sp` | the bench of `signoff/amalf_core.toml` on the extracted core |
 | `plot.py` | the PNG (`make layout-png`, `doc/amalf_core_layout.png`) |
 
@@ -22,7 +23,9 @@ and its three blocks; a device of ng fingers or m copies is drawn as that many o
 
 Upper strip: the sampler (its 5 pF MIM above its NMOS and PMOS switch rows), EA1, EA2. Lower strip:
 DAC1, DAC2. Between them a corridor of Metal4 lines, one per net shared by blocks or leaving the
-core, each port labelled on its line (Metal4 pin text); the inner nets X, A, B, EN1, EN2, W1, W2,
+core, each port labelled on its line (Metal4 pin text), but EO1 and EO2, which no other block uses:
+they are labelled on their own Metal3 spines (pin text) at the top of their EA and never reach the
+corridor; the inner nets X, A, B, EN1, EN2, W1, W2,
 TP1, TN1, TP2, TN2 carry text labels too, for probes of the extracted core.
 
 - Wiring: each device row has a channel above (sources, drains, taps) and below (gates), one
@@ -32,9 +35,16 @@ TP1, TN1, TP2, TN2 carry text labels too, for probes of the extracted core.
   1 in W1; S4 and selector 2 in W2; the rest in a VDD well. Each EA's pair sits in two wells on its
   TAIL; the bias PMOS and the DACs in VDD wells. Every well has its own n+ ties; every NMOS row has
   substrate ties within 20 um of every n+ area (LU.b).
-- EA: input pair as 16 fingers of 10u/2u in two rows, ABBAABBA over BAABBAAB (common centroid,
-  checked by `centroid.py`); the mirror M3/M4 split in two fingers each, ABBA; the bias mirror
-  M7 M5 M7 MB M7 M5 M7; Rz as a straight rhigh; Cc a 1 pF cmim above the rows.
+- EA: rows from the bottom: the mirror M3/M4 split in two fingers each, ABBA, with a substrate tie
+  at each end and in the middle; the input pair as 16 fingers of 10u/2u in two rows, ABBAABBA over
+  BAABBAAB (common centroid, checked by `centroid.py`); the second stage, Cc switches and Rz (a
+  straight rhigh); the bias mirror M7 M5 M7 MB M7 M5 M7; Cc, a 1 pF cmim, above the rows at their
+  right. So OUT (second stage, M7, Cc's Metal5 plate) lies wholly above the pair.
+- EA spines, left to right: INN, TRN, TRP, TAIL, VSS, INP, a second VSS spine (a shield, joined to
+  the mirror row's VSS track), VDD, CAL, CALB, IB, OUT, CCB. INP's tracks cross only the pair's own
+  spines; INP's spine runs between two VSS spines down to its corridor line; OUT's spine spans only
+  the rows above the pair. Magic couples wires up to 8 um apart (its side halo) unless a conductor
+  lies between, so spacing alone was not enough (see "Coupling" below).
 - DAC: every unit (PMOS of the diode's size, gate on IREF, source on VDD: the 42 reference, 31 output
   and the half unit's upper device) sits in one array, 16 columns, with a dummy column at each end
   and a dummy row above and below (dummies have all terminals on VDD). Each bit's units, and the
@@ -53,12 +63,13 @@ is not drawn yet. They are no devices of the layout: the LVS source leaves them 
 
 | item | value | run |
 |---|---|---|
-| size | 211.6 x 237.5 um, 50,268 um2 (bounding box) | `signoff run signoff/amalf_core.toml` |
+| size | 215.8 x 234.6 um, 50,640 um2 (bounding box; limit 60,000) | `signoff run signoff/amalf_core.toml` |
 | DRC (kit KLayout deck, no density) | clean | same, and `make layout-drc` |
 | LVS (Magic, netgen) | match | same, and `signoff extract signoff/amalf_core.toml amalf_core` |
 | own rules (LU.b, M1.e/f, Mn.e/f, TM2.bR) | 0 violations | `make layout-rules` |
 | input pairs' centroid distance | 0.0000 um (EA1, EA2) | `make layout-centroid` |
-| EA follower error at code 16, extracted core | 0.13 mV (tt) | `signoff sim signoff/amalf_core.toml core_op --corner tt` |
+| EA output to held node coupling, EO1-X EO1-Y EO2-X EO2-Y | 0 aF each (none extracted; limit 3 aF) | `python3 layout/coupling.py` after `signoff extract signoff/amalf_core.toml amalf_core` |
+| EA follower error at code 16, extracted core | 0.13 mV (tt), 0.12 to 0.15 mV over the three corners | `signoff sim signoff/amalf_core.toml core_op --corner tt` |
 
 Planted faults (`tests/faults/`): `track_pitch.patch` (tracks at 0.5 um, caught by the DRC) and
 `pair_side_by_side.patch` (pairs AAAABBBB, DRC and LVS clean, caught by `make layout-centroid`).
@@ -67,15 +78,40 @@ Planted faults (`tests/faults/`): `track_pitch.patch` (tracks at 0.5 um, caught 
 
 A scratch copy of `signoff/amalf.toml` with `amalf_core` listed in place of its three blocks
 (layout `build/gds/amalf_core.gds`, schematic `layout/amalf_core_lvs.spice`), run with `signoff sim
-... --corner C` (not committed; the lead wires the drawn core in):
+... --corner C` (not committed; the lead wires the drawn core in). The loop deck ran as a scratch copy
+whose `ana_op.sp` names the extracted nodes (`xea1_tail` for `xea1.tail`, and so on; the nodesets on
+the cap_cmim's inner nodes left out), since ngspice stops on a nodeset of a missing node:
 
 | bench | corner | drawn core | schematic (doc/runs.md) | wall time |
 |---|---|---|---|---|
-| loop, pm_deg EA1 / EA2 | tt | 77.4 / 77.4 deg | 95.8 / 95.4 | 19 s |
-| loop, pm_deg EA1 / EA2 | ff_hot | 68.1 / 67.9 deg | 86.6 / 86.1 | under 5 min (machine shared) |
-| loop | ss_cold | no figure: the operating point fell back to a transient one, and pm.py refuses it (R8) | 101.6 / 101.2 | under 5 min |
-| leakage | ff_hot | no figure: the regulation-disabled operating point fails (gmin and source stepping, then the transient op) | reduction 44.2, 65 s | stopped by hand after 20 min |
+| loop, pm_deg EA1 / EA2 | tt | 78.2 / 78.5 deg (DC gain 91.9 / 92.6 dB) | 95.8 / 95.4 | 14 s |
+| loop, pm_deg EA1 / EA2 | ff_hot | 68.7 / 68.9 deg | 86.6 / 86.1 | 10 s |
+| loop, pm_deg EA1 / EA2 | ss_cold | 84.7 / 84.9 deg | 101.6 / 101.2 | 49 s |
+| leakage | ff_hot | no figure, on an earlier layout (not run again): the regulation-disabled operating point fails (gmin and source stepping, then the transient op) | reduction 44.2, 65 s | stopped by hand after 20 min |
 
-The wiring costs the loops about 18 degrees (still above 55 at tt and ff_hot). The operating-point
-failures are open: the enabled-mode leakage point converges on the extracted core, the disabled
-one does not, with or without the array's shorted dummies in the netlist (tried on a copy).
+Before the coupling fix (below) the same loop deck at tt read loop 1 as positive feedback: phase
+-175.5 deg at 1 Hz, which pm.py refuses. The wiring costs the loops about 17 degrees (still above 55
+at every corner). The leakage bench's failure is open: the enabled-mode point converged on the
+extracted core, the disabled one did not, with or without the array's shorted dummies in the
+netlist (tried on a copy).
+
+## Coupling from the EA outputs to the held nodes
+
+In hold each EA is a follower whose + input is a held node (EA1: X; EA2: Y, joined to X by S3). The
+loop bench breaks each loop between EOk and EOkR; a capacitance from EOk straight to X or Y bypasses
+that break, and with a DC loop gain near 3e5 on 5 pF, anything above about 17 aF closes a local
+positive loop (and in the circuit it is feedback around the break that no bench sees). The target is
+at most 3 aF for each of EO1-X, EO1-Y, EO2-X, EO2-Y in Magic's extraction; `layout/coupling.py`
+prints the four sums and fails above 3 aF (pytest runs it on the drawn core after `signoff extract`).
+
+| layout | EO1-X | EO1-Y | EO2-X | EO2-Y | loop 1 at tt |
+|---|---|---|---|---|---|
+| first cut (spines by name, OUT's spine to the corridor, second stage under the pair) | 156.8 aF | 27.5 aF | 0 | 118.2 aF | -175.5 deg at 1 Hz (refused) |
+| second stage above the pair | 144.7 | 27.5 | 0 | 106.0 | not run |
+| and EO1, EO2 off the corridor, labelled on their spines | 49.9 | 0 | 0 | 0 | not run |
+| and Cc at the rows' right, away from the sampler's X spine | 0 | 0 | 0 | 0 | not run |
+| and the spines in a set order, X between VSS spines; tie in the mirror row (now) | 0 | 0 | 0 | 0 | 78.2 deg PM |
+
+The other couplings to X and Y (A, B, EN, W, EOkR, TAIL, TN, TP, the controls) changed by at most
+21 aF up, besides VSS (+3.4 fF, the shield); several fell (VDD -0.76 fF, IB1 -0.27 fF, and
+CCB, the Cc's inner node, from 2.0 fF to 1 aF).
