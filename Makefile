@@ -38,12 +38,13 @@ pending:
 #   make layout-drc    the kit's KLayout DRC deck on it (build/drc/)
 #   make layout-rules  the project's own rules script (latch-up ties, wide-metal spacing) on it
 #   make layout-centroid  the EAs' input pairs in common centroid, measured on the GDS
+#   make layout-coupling  no coupling from the EA outputs to the held nodes, on signoff's extraction
 #   make layout-png    doc/amalf_core_layout.png
 KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
 CORE_GDS  := build/gds/amalf_core.gds
 CORE_SRC  := layout/amalf_core.py layout/place.py layout/geom.py layout/spice.py \
              cells/amalf_core.spice cells/amalf_sampler.spice cells/amalf_ea.spice cells/amalf_trimdac.spice
-.PHONY: layout layout-drc layout-rules layout-centroid layout-png
+.PHONY: layout layout-drc layout-rules layout-centroid layout-coupling layout-png
 layout: $(CORE_GDS) layout/amalf_core_lvs.spice
 $(CORE_GDS): $(CORE_SRC)
 	$(KLAYOUT) -r layout/amalf_core.py -rd out=$@
@@ -56,6 +57,9 @@ layout-drc: $(CORE_GDS)
 	  rc=$$?; tail -n 3 build/drc/run.log; grep -q 'No DRC violations' build/drc/run.log && exit $$rc || exit 1
 layout-rules: $(CORE_GDS)
 	$${PYTHON_EXE:?PYTHON_EXE: a python with the klayout module} layout/rules.py $(CORE_GDS)
+layout-coupling: $(CORE_GDS) layout/amalf_core_lvs.spice
+	signoff extract signoff/amalf_core.toml amalf_core
+	python3 layout/coupling.py build/extracted/amalf_core.spice
 layout-centroid: $(CORE_GDS)
 	$${PYTHON_EXE:?PYTHON_EXE: a python with the klayout module} layout/centroid.py $(CORE_GDS)
 layout-png: $(CORE_GDS)

@@ -1,7 +1,7 @@
 """amalf_core drawn on IHP SG13G2: klayout -zz -r layout/amalf_core.py [-rd out=FILE.gds]."""
 # The sampler with its 5 pF MIM, EA1 and EA2 (input pairs in common centroid, mirrors
 # interdigitated) and both trim DACs (unit arrays with dummies), one GDS cell. Devices and sizes
-# come from cells/*.spice; the sampler's wire-load capacitors are estimates and are not drawn.
+# come from cells/*.spice; an ideal element there (none today) would not be drawn.
 # Wiring: Metal1 stubs, Metal2 tracks in each row's channels, Metal3 spines on each block's right,
 # Metal4 lines in a corridor between the upper blocks (sampler, EAs) and the lower ones (DACs);
 # every port is labelled on its corridor line, but EO1 and EO2 (EA outputs, used by no other block)
@@ -279,7 +279,7 @@ def build():
         f.write("ports used by no device (a labelled stub only): %s\n" % " ".join(unused))
         for k, bl in made.items():
             f.write("block %s at (%.2f, %.2f) size %.2f x %.2f, %d placed\n" % (k, pos[k][0], pos[k][1], bl.width, bl.y, len(bl.placed)))
-        f.write("not drawn (ideal wire-load estimates): %s\n" % " ".join("%s/%s" % (b, e.name) for b, e in ideal))
+        f.write("not drawn (ideal elements): %s\n" % " ".join("%s/%s" % (b, e.name) for b, e in ideal))
         for k in lower:
             bl = made[k]
             key = {}

@@ -88,8 +88,8 @@ MODELS = {"sg13_hv_nmos": ("d", "g", "s", "b"), "sg13_hv_pmos": ("d", "g", "s", 
 
 
 def flatten_core(subs, top="amalf_core"):
-    """Leaf devices of `top` by block instance (one level of blocks below it). Ideal elements (the
-    sampler's wire-load estimates) are returned apart: they are not drawn."""
+    """Leaf devices of `top` by block instance (one level of blocks below it). Ideal elements (none
+    today) are returned apart: they are not drawn."""
     core = subs[top]
     blocks, ideal = {}, []
     for inst in core.elements:

@@ -53,11 +53,10 @@ TP1, TN1, TP2, TN2 carry text labels too, for probes of the extracted core.
   unit added to the DAC (for instance under CAL) joins the array by itself. Switches and the half
   unit's lower device sit in one row under the array.
 
-## The sampler's wire-load capacitors
+## Wire loads
 
-`cells/amalf_sampler.spice` carries eight ideal capacitors (cwx ... cwe2), estimates of wiring that
-is not drawn yet. They are no devices of the layout: the LVS source leaves them out
-(`lvs_netlist.py`), and the extracted netlist holds the drawn wiring's capacitance instead.
+The cells carry no wire-load estimates: the sampler's eight ideal capacitors went when the core was
+drawn, and the system benches simulate the extracted core with its wiring capacitance.
 
 ## Results (first cut)
 
