@@ -26,29 +26,31 @@ current DAC by successive approximation. Supply 3.0 to 3.6 V (sg13_hv devices), 
 
 ## Results
 
-Whole circuit as schematic transistors (the drawn core is clean in DRC and LVS on its own, but the
-system benches do not simulate its extraction yet: see `signoff/pending`). Each figure names its run:
-a bench of `signoff/amalf.toml` in the `signoff run` of `make check` on a clean clone (the run log,
-`doc/runs.md`), a block deck (`benches/blocks/run DECK CORNER`), or `signoff run signoff/amalf_core.toml`.
-Nothing here is signed off: see "Sign-off" below.
+The core (sampler, EA1, EA2, both trim DACs) is drawn and signed off on its own (DRC, LVS,
+extraction: `signoff/amalf_core.toml`); every system bench simulates its extracted netlist (Magic,
+with wiring capacitance), beside the other blocks as schematic transistors (bias, buffer, phase
+block, level shifters; the controller as its d_cosim model). The column "view" says which. Each
+figure names its run: a bench of `signoff/amalf.toml` in the `signoff run` of `make check` (the run
+log, `doc/runs.md`), a block deck (`benches/blocks/run DECK CORNER`), or `signoff run
+signoff/amalf_core.toml`. Nothing here is signed off: see "Sign-off" below.
 
-| figure (specification row) | limit | value | corner | run |
-|---|---|---|---|---|
-| held baseline drift, 10 ms to 1 s, 70 C | at most 3 mV (stretch 1) | 0.60, 0.62, 0.59 mV | tt, ss_cold, ff_hot | hold |
-| residual error after zeroing, vos -100 and +100 mV | at most 1 mV | 0.16, 0.10, 0.23 mV (both signs alike) | tt, ss_cold, ff_hot | zeroing |
-| residual over 40 mismatch draws, mean plus 3 sigma | reported (F3) | 0.96 mV over the 38 draws that ran (2 stopped at the sample-to-hold edge) | tt | residual_mc |
-| leakage reduction, regulation disabled over enabled (lower bound) | at least 3 (stretch 10) | 180.8 | ff_hot | leakage |
-| hold-node leakage, regulation on / disabled | budget 13.5 fA | -2.77 / +500 fA (floor 7e-10 fA) | ff_hot | leakage |
-| regulation-loop phase margin, EA1 and EA2 | at least 55 deg | 95.5, 101.3, 86.2 deg (the worse loop) | tt, ss_cold, ff_hot | loop |
-| buffer phase margin with 2 pF | at least 55 deg (own row) | 90.8, 89.9, 89.2 deg | tt, ss_cold, ff_hot | loop |
-| DAC reference converter phase margin | at least 55 deg (own row) | 71.7, 73.8, 68.7 deg | tt, ss_cold, ff_hot | loop |
-| bias start-up error at 100 us, ramp and zero-current start | at most 5 % | 0 % both ways at each corner; the planted fault (kick removed) is caught | tt, ss_cold, ff_hot | startup |
-| supply current in hold, VDD | at most 25 uA (plan 19 uA) | 14.19 uA | tt | supply |
-| largest p+-to-well forward voltage after power-up (R2, F10) | below 0.1 V (own row) | 0.056, 0.051, 0.060 V | tt, ss_cold, ff_hot | zeroing |
-| found trim code against the nearest code, no mismatch (F2) | equal (own row) | 16 = 16, both EAs | tt | regulation |
-| residual switch-terminal voltage, 38 of 40 draws | at most 1 mV | not measured: operating points fail on many draws; every draw that solved was within 1 mV | ss_cold, ff_hot | regulation |
-| controller tests (cocotb on Icarus) | 0 failures | 0 | none | ctrl_sim |
-| drawn core: DRC, LVS, area | clean | clean, 50,268 um2 | | signoff run signoff/amalf_core.toml |
+| figure (specification row) | limit | value | corner | view | run |
+|---|---|---|---|---|---|
+| held baseline drift, 10 ms to 1 s, 70 C | at most 3 mV (stretch 1) | 0.59, 0.62, 0.54 mV | tt, ss_cold, ff_hot | extracted core | hold |
+| residual error after zeroing, vos -100 and +100 mV | at most 1 mV | 0.11, 0.06, 0.18 mV (both signs alike) | tt, ss_cold, ff_hot | extracted core | zeroing |
+| residual over 40 mismatch draws, mean plus 3 sigma | reported (F3) | @RESID@ | tt | extracted core | residual_mc |
+| leakage reduction, regulation disabled over enabled (lower bound) | at least 3 (stretch 10) | 80.9 | ff_hot | extracted core | leakage |
+| hold-node leakage, regulation on / disabled | budget 13.5 fA | -2.77 / +224 fA (floor 7e-10 fA) | ff_hot | extracted core | leakage |
+| regulation-loop phase margin, EA1 and EA2 | at least 55 deg | 78.2, 84.7, 68.8 deg (the worse loop) | tt, ss_cold, ff_hot | extracted core | loop |
+| buffer phase margin with 2 pF | at least 55 deg (own row) | 90.9, 89.9, 89.2 deg | tt, ss_cold, ff_hot | schematic (buffer) | loop |
+| DAC reference converter phase margin | at least 55 deg (own row) | 71.7, 73.8, 68.7 deg | tt, ss_cold, ff_hot | schematic (bias) | loop |
+| bias start-up error at 100 us, ramp and zero-current start | at most 5 % | 0 % both ways at each corner; the planted fault (kick removed) is caught | tt, ss_cold, ff_hot | schematic (bias), extracted core | startup |
+| supply current in hold, VDD | at most 25 uA (plan 19 uA) | 14.19 uA | tt | extracted core | supply |
+| largest p+-to-well forward voltage after power-up (R2, F10) | below 0.1 V (own row) | 0.039, 0.039, 0.041 V | tt, ss_cold, ff_hot | extracted core | zeroing |
+| found trim code against the nearest code, no mismatch (F2) | equal (own row) | 16 = 16, both EAs | tt | extracted core | regulation |
+| residual switch-terminal voltage, 38 of 40 draws | at most 1 mV | @YIELD@ | ss_cold, ff_hot | extracted core | regulation |
+| controller tests (cocotb on Icarus) | 0 failures | 0 | none | RTL | ctrl_sim |
+| drawn core: DRC, LVS, area; EA outputs to the held nodes | clean; at most 3 aF | clean, 50,640 um2; 0 aF | | layout | signoff run signoff/amalf_core.toml; make layout-coupling |
 
 ![demo](doc/amalf_demo.png)
 
@@ -104,6 +106,11 @@ row, view and fault not yet met or not yet built, each with its reason.
   capacitors (a numerical aid: on a floating node it left round-off that drifted the null node by
   0.5 mV a second), and checks its figure with gmin a decade lower but abstol a decade higher
   (pending). The short benches without the controller keep a pacing source over the first 5 us.
+- The hold and leakage decks name the hold capacitor and every device terminal on the held nodes,
+  which the extracted core numbers anew; they run as command benches through `benches/bench.py`,
+  which finds those names in the netlist that signoff configured and runs the deck on it.
+- The leakage, like the hold, shows its figure with gmin a decade lower and abstol a decade higher:
+  on the extracted core the operating points do not solve at abstol 1e-17 (pending).
 - The operating-point benches (leakage, loop, regulation) solve the whole top level from starting
   guesses that follow its state (`benches/inc/ana_op.sp`); the regulation bench holds REG_DIS high
   through EA1's trim too and feeds X through a resistor, both so that its operating points solve.

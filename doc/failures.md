@@ -267,3 +267,17 @@ the block decks under `benches/blocks/` (named with each); system entries by the
 - Still open: about one op in 20 still fails at ss_cold 27 C (3.0 V), fewer at ff_hot, in trim and
   follower states alike; the gmin-stepping factor decides which states fail (3, 5 and 10 each fail
   other states of the same draws). The script rejects such a run, so those samples give no figure.
+
+## Tolerance a decade lower (the open item abstol_lower)
+R5 of the design review asks for each leakage-set figure at a second, tighter tolerance. gmin a
+decade lower (1e-17) runs in the hold and the leakage benches alike and moves nothing; abstol a
+decade lower does not run. Attempts, each recorded above:
+1. Hold at gmin = abstol = 1e-17 with KLU: did not pass 3 ms in 7 minutes.
+2. Hold with 40 Newton iterations a step: the same. Cause named by ngspice: the kit's r3_cmc
+   resistor carries its end-resistance currents as unknowns, and the nulling resistors in series
+   with the Miller capacitors carry none once settled (as plain resistors, in a copy, the run took
+   21 s).
+3. Leakage operating points on the extracted core at abstol 1e-17, with gmin stepping in factors of
+   3 and 10, 2,000 iterations, or no direct iteration: none solved, in either mode.
+Both benches show their figure with abstol a decade higher instead (it moves 0.04 % in the hold, 0 in
+the leakage). The item stays open in signoff/pending with that figure.

@@ -147,3 +147,23 @@ SIGNOFF OPEN, 12 of 17 spec items passed, exit 0; every failure stands in signof
 | regulation | tt nominal; 40 draws at ss_cold and ff_hot | code error 0 at tt; 39 of 80 draws gave no value (aborted operating points) |
 | residual_mc | 40 draws at tt | 38 ran: mean plus 3 sigma 0.96 mV, largest 0.79 mV; 2 stopped at the sample-to-hold edge |
 | ctrl_sim | none | failures 0 |
+
+## Runs of the drawn-core session (lead), while wiring the extracted core in
+
+Each with `signoff sim signoff/amalf.toml BENCH --corner C` (before the commit that lists amalf_core
+with its layout, a scratch copy of that configuration), at most three at once beside two helpers'
+runs. The core is the extracted netlist from signoff's extraction (Magic, with coupling capacitors);
+the other blocks schematic.
+
+| bench | corner | wall time | figures |
+|---|---|---|---|
+| loop, first layout | tt | 14 s | loop 1 T at -175.5 deg at 1 Hz (loop 2 -9 deg): pm.py refuses it; with the two EO1-to-X/Y capacitors deleted from the netlist 77.4 deg |
+| loop, first layout, no core-inner nodesets | tt | 14 s | the ops solve; before, '.nodeset syntax error' on names the flat core lacks |
+| leakage, two settings, first layout | tt; ff_hot | 75 s; 50 s | the two ops at abstol 1e-17 fail; with gmin 1e-17 and abstol 1e-16: ff_hot leak_en_fa -2.77, leak_dis_fa 223.7, reduction 80.9 |
+| hold, first layout | tt, 70 C | 5 min | drift_mv 0.621, abstol-higher 0.620, null 0.0016 mV, fwd_max_v 0.039 |
+| zeroing, first layout | tt | about 4 min | residual_mv 0.113 at both signs, fwd_max_v 0.039 |
+| supply, first layout | tt | about 5 min | idd_ua 14.19 |
+| startup, first layout | ss_cold | about 6 min | error_pct 0 (ramp and zero-current start) |
+| regulation, nominal, first layout | tt | about 2 min | code_error 0, within_1mv 1, pretrim -0.12 mV |
+| residual draws 2 and 14 of the last clean-clone run (ngspice on the run decks) | tt | about 3 min | both run on the extracted core: -0.09 and +0.80 mV |
+| loop, layout without EA-output coupling (after the layout helper) | tt, ss_cold, ff_hot | 14 to 49 s | pm_deg 78.2..78.5, 84.7..84.9, 68.8..68.9; buffer 90.9, 89.9, 89.2; converter 71.7, 73.8, 68.7 |
