@@ -12,11 +12,21 @@ and prints the figures that the sign-off rows name:
                row's sigma asks (EA2's, from the same draw, goes to stderr)
   code_error = |found - nearest| for each EA (two lines), the nearest code being the measured code of
                least |E|; it must have measured neighbours on both sides (or be at 0 or 31)
-Details go to stderr. The log is rejected (exit 1) if it holds a failed or aborted step, a
-transient operating point or an ngspice error (a failed op becomes a transient one, and a failed
-measure reprints its last good value: design review F11), if a line is missing, if the SAR lines
-do not add up to the found codes, or if an analysis ran at another temperature than planned
-(27 C for the trim and follower steps and the first hold, --temp for the last one).
+The deck solves each state by attempts (a reset and an op with one convergence aid); after an
+attempt that did not solve it prints
+  unsolved AID           the attempt with aid AID failed; the deck tries the next aid
+  gave up                every aid failed; the run ends there
+Details go to stderr. Each state is judged by its last attempt alone: the text of an attempt that
+the deck marked 'unsolved' is counted as a retry and not searched. The log is rejected (exit 1)
+if the deck gave up, or if the text of a state's last attempt (or the log's tail) holds a failed
+or aborted step, a transient operating point or an ngspice error (a failed op becomes a transient
+one, and a failed measure reprints its last good value: design review F11). Within one op the
+one pardon is ngspice's own chain of aids: 'Dynamic gmin stepping failed' (or another gmin or
+source stepping warning) followed, in the same op, by a stepping method that 'completed', which
+is a Newton solution at the full gmin and sources. It is also rejected if a line is missing, if
+the SAR lines do not add up to the found codes, if an attempt holds other than one analysis, or
+if an analysis ran at another temperature than planned (27 C for the trim and follower steps and
+the first hold, --temp for the last one).
 
 Usage: python3 benches/regulation.py RUN.LOG [--temp T]
 """
@@ -25,30 +35,64 @@ import re
 import sys
 
 BAD = re.compile(r"failed|aborted|transient op|error|timestep too small", re.IGNORECASE)
+# ngspice's chain of aids inside one op: a step that gave up, and a later one that converged
+STEP_FAILED = re.compile(r"^Warning: (Dynamic gmin stepping|True gmin stepping|gmin stepping|"
+                         r"Last gmin step|gmin step|source stepping) failed\s*$", re.IGNORECASE)
+STEP_DONE = re.compile(r"^Note: (Dynamic gmin|True gmin|gmin|source) stepping completed\s*$",
+                       re.IGNORECASE)
+RESULT = ("sar", "follow", "hold")
 WEIGHTS = [16, 8, 4, 2, 1]
 
 
-def parse(text):
-    """The deck's lines and the temperatures of its analyses, in order."""
-    bad = [ln for ln in text.splitlines() if BAD.search(ln)]
+def judge(lines, what):
+    """Raise if the text of a state's last attempt shows an op that did not solve outright."""
+    done = [i for i, ln in enumerate(lines) if STEP_DONE.match(ln.strip())]
+    bad = [ln.strip() for i, ln in enumerate(lines) if BAD.search(ln)
+           and not (STEP_FAILED.match(ln.strip()) and any(j > i for j in done))]
     if bad:
-        raise ValueError(f"log rejected: {bad[0].strip()!r}")
-    sar, found, follow, hold, temps = [], None, [], [], []
+        # a transient op is named first: it is what a failed op falls back to
+        bad.sort(key=lambda ln: "transient op" not in ln.lower())
+        raise ValueError(f"log rejected at {what}: {bad[0]!r}")
+
+
+def parse(text):
+    """The deck's lines, the temperature of each state's solved analysis, and the retries."""
+    sar, found, follow, hold, temps, retries = [], None, [], [], [], []
+    seg = []
     for ln in text.splitlines():
         w = ln.split()
-        if ln.startswith("Doing analysis at TEMP"):
-            temps.append(float(w[5]))
-        elif w[:1] == ["sar"] and len(w) == 7:
+        head = w[0] if w else ""
+        if ln.strip() == "gave up":
+            raise ValueError(f"log rejected: the deck gave up after {len(retries)} failed attempts")
+        analyses = [float(x.split()[5]) for x in seg if x.startswith("Doing analysis at TEMP")]
+        if head == "unsolved":
+            if len(w) != 2 or len(analyses) != 1:
+                raise ValueError(f"{len(analyses)} analyses before {ln.strip()!r}, not 1")
+            retries.append((len(sar) + len(follow) + len(hold), int(w[1])))
+            seg = []
+            continue
+        if head not in RESULT:
+            seg.append(ln)
+            if head == "found" and len(w) == 3:
+                found = (int(w[1]), int(w[2]))
+            elif head == "found":
+                raise ValueError(f"incomplete line: {ln.strip()!r}")
+            continue
+        if len(analyses) != 1:
+            raise ValueError(f"{len(analyses)} analyses before {ln.strip()!r}, not 1")
+        judge(seg, ln.strip())
+        temps.append(analyses[0])
+        seg = []
+        if head == "sar" and len(w) == 7:
             sar.append((int(w[1]), int(w[2]), float(w[3]), float(w[4]), int(w[5]), int(w[6])))
-        elif w[:1] == ["found"] and len(w) == 3:
-            found = (int(w[1]), int(w[2]))
-        elif w[:1] == ["follow"] and len(w) == 5:
+        elif head == "follow" and len(w) == 5:
             follow.append((int(w[1]), float(w[2]), int(w[3]), float(w[4])))
-        elif w[:1] == ["hold"] and len(w) == 4:
+        elif head == "hold" and len(w) == 4:
             hold.append((float(w[1]), float(w[2]), float(w[3])))
-        elif w[:1] and w[0] in ("sar", "found", "follow", "hold"):
+        else:
             raise ValueError(f"incomplete line: {ln.strip()!r}")
-    return sar, found, follow, hold, temps
+    judge(seg, "the end of the log")
+    return sar, found, follow, hold, temps, retries
 
 
 def check(sar, found, follow, hold, temps, temp):
@@ -86,7 +130,7 @@ def nearest(follow, k, code):
 
 
 def figures(text, temp=None):
-    sar, found, follow, hold, temps = parse(text)
+    sar, found, follow, hold, temps, retries = parse(text)
     check(sar, found, follow, hold, temps, temp)
     s1, s4 = hold[1][1], hold[1][2]
     out = [("within_1mv", int(abs(s1) <= 1.0 and abs(s4) <= 1.0))]
@@ -95,6 +139,10 @@ def figures(text, temp=None):
     pre = [(follow[0][2 * k - 1] + follow[1][2 * k - 1]) / 2 for k in (1, 2)]
     out.append(("pretrim_mv", pre[0]))
     notes.append(f"pre-trim offset EA1 {pre[0]:.4f} mV, EA2 {pre[1]:.4f} mV")
+    states = sorted({r[0] for r in retries})
+    notes.append(f"{len(retries)} failed attempts retried, in {len(states)} of "
+                 f"{len(sar) + len(follow) + len(hold)} states (aids tried: "
+                 f"{' '.join(str(r[1]) for r in retries) or 'none'})")
     guess = sum(1 for x in sar if x[5] == x[4])
     notes.append(f"{guess} of {len(sar)} trim ops started at the rail they did not end at")
     for k in (1, 2):

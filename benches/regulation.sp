@@ -17,8 +17,14 @@
 *    temperature: A - X (across S1) and B - Y (across S4). X floats in hold: here it is fed from VREF
 *    (design review R8, see rfx below); Y follows it through S3.
 * Log lines, no figures (benches/regulation.py reads them): 'sar K WEIGHT CMP EO KEEP HI',
-* 'found C1 C2', 'follow CODE1 E1 CODE2 E2' (mV), 'hold T S1 S4' (mV). Every op must solve outright:
-* the script rejects a log with a failed or aborted step or a transient operating point.
+* 'found C1 C2', 'follow CODE1 E1 CODE2 E2' (mV), 'hold T S1 S4' (mV).
+* Retries: every state is solved by attempts, each a reset and an op with one convergence aid
+* (AID: the dynamic gmin-stepping factor 5, 3, 10 or 2, or 0 for source stepping alone; a comparator
+* state then tries the other start rail, AID negative). The transient operating point is off
+* (optran with a zero step), so a failed attempt leaves an empty plot; the deck sees that (no EO1
+* vector), prints 'unsolved AID' and tries the next aid. A state whose every attempt failed prints
+* 'gave up' and ends the run. The script judges each state by its last attempt alone, and rejects
+* the log if that attempt did not solve, or solved through a transient op or with an error.
 * cells: amalf_sampler amalf_phase amalf_ea amalf_trimdac amalf_buf amalf_bias amalf_lsup amalf_lsdn
 .include cells/amalf_core.spice
 .include cells/amalf_ana.spice
@@ -42,9 +48,30 @@ echo "trim at 27 C, hold at $tbench C"
 foreach t 15 16
   alterparam code1 = $t
   alterparam code2 = $t
-  reset
-  option temp = 27
-  op
+  * solve the state: one attempt an aid, until one solves (header)
+  set ok = 0
+  foreach aid 5 3 10 2 0
+    if $ok eq 0
+      reset
+      optran 1 1 1 0 1u 0
+      if $aid eq 0
+        optran 1 0 1 0 1u 0
+      else
+        option gminfactor = $aid
+      end
+      option temp = 27
+      op
+      if length(v(xana.eo1)) gt 0
+        set ok = 1
+      else
+        echo "unsolved $aid"
+      end
+    end
+  end
+  if $ok eq 0
+    echo "gave up"
+    quit
+  end
   let e1 = (v(xana.eo1) - v(xana.xcore.x))*1e3
   let e2 = (v(xana.eo2) - v(xana.y))*1e3
   echo "follow $t $&e1 $t $&e2"
@@ -72,9 +99,30 @@ foreach w 16 8 4 2 1
     alterparam cal1 = 0
     alterparam regdis = 0
     alterparam code1 = $t
-    reset
-    option temp = 27
-    op
+    * solve the state: one attempt an aid, until one solves (header)
+    set ok = 0
+    foreach aid 5 3 10 2 0
+      if $ok eq 0
+        reset
+        optran 1 1 1 0 1u 0
+        if $aid eq 0
+          optran 1 0 1 0 1u 0
+        else
+          option gminfactor = $aid
+        end
+        option temp = 27
+        op
+        if length(v(xana.eo1)) gt 0
+          set ok = 1
+        else
+          echo "unsolved $aid"
+        end
+      end
+    end
+    if $ok eq 0
+      echo "gave up"
+      quit
+    end
     let e1 = (v(xana.eo1) - v(xana.xcore.x))*1e3
     let e2 = (v(xana.eo2) - v(xana.y))*1e3
     echo "follow $t $&e1 16 $&e2"
@@ -84,11 +132,40 @@ foreach w 16 8 4 2 1
   end
   let hi = pr gt 0
   set hi = "$&hi"
-  alterparam hi1 = $hi
   alterparam code1 = $t
-  reset
-  option temp = 27
-  op
+  * solve the comparator state: the predicted start rail first, then the other (AID < 0)
+  set ok = 0
+  foreach aid 5 3 10 0 -5 -3 -10
+    if $ok eq 0
+      set hiu = $hi
+      if $aid lt 0
+        let u = 1 - $hi
+        set hiu = "$&u"
+      end
+      alterparam hi1 = $hiu
+      reset
+      optran 1 1 1 0 1u 0
+      let u = abs($aid)
+      set g = "$&u"
+      if $aid eq 0
+        optran 1 0 1 0 1u 0
+      else
+        option gminfactor = $g
+      end
+      option temp = 27
+      op
+      if length(v(xana.eo1)) gt 0
+        set ok = 1
+      else
+        echo "unsolved $aid"
+      end
+    end
+  end
+  if $ok eq 0
+    echo "gave up"
+    quit
+  end
+  set hi = $hiu
   let cmpv = v(cmp1)
   let eov = v(xana.eo1)
   set keep = 0
@@ -114,9 +191,30 @@ foreach w 16 8 4 2 1
     alterparam cal2 = 0
     alterparam regdis = 0
     alterparam code2 = $t
-    reset
-    option temp = 27
-    op
+    * solve the state: one attempt an aid, until one solves (header)
+    set ok = 0
+    foreach aid 5 3 10 2 0
+      if $ok eq 0
+        reset
+        optran 1 1 1 0 1u 0
+        if $aid eq 0
+          optran 1 0 1 0 1u 0
+        else
+          option gminfactor = $aid
+        end
+        option temp = 27
+        op
+        if length(v(xana.eo1)) gt 0
+          set ok = 1
+        else
+          echo "unsolved $aid"
+        end
+      end
+    end
+    if $ok eq 0
+      echo "gave up"
+      quit
+    end
     let e1 = (v(xana.eo1) - v(xana.xcore.x))*1e3
     let e2 = (v(xana.eo2) - v(xana.y))*1e3
     echo "follow $c1 $&e1 $t $&e2"
@@ -126,11 +224,40 @@ foreach w 16 8 4 2 1
   end
   let hi = pr gt 0
   set hi = "$&hi"
-  alterparam hi2 = $hi
   alterparam code2 = $t
-  reset
-  option temp = 27
-  op
+  * solve the comparator state: the predicted start rail first, then the other (AID < 0)
+  set ok = 0
+  foreach aid 5 3 10 0 -5 -3 -10
+    if $ok eq 0
+      set hiu = $hi
+      if $aid lt 0
+        let u = 1 - $hi
+        set hiu = "$&u"
+      end
+      alterparam hi2 = $hiu
+      reset
+      optran 1 1 1 0 1u 0
+      let u = abs($aid)
+      set g = "$&u"
+      if $aid eq 0
+        optran 1 0 1 0 1u 0
+      else
+        option gminfactor = $g
+      end
+      option temp = 27
+      op
+      if length(v(xana.eo1)) gt 0
+        set ok = 1
+      else
+        echo "unsolved $aid"
+      end
+    end
+  end
+  if $ok eq 0
+    echo "gave up"
+    quit
+  end
+  set hi = $hiu
   let cmpv = v(cmp2)
   let eov = v(xana.eo2)
   set keep = 0
@@ -159,9 +286,30 @@ foreach t 0 1 2
   end
   alterparam code1 = $t1
   alterparam code2 = $t2
-  reset
-  option temp = 27
-  op
+  * solve the state: one attempt an aid, until one solves (header)
+  set ok = 0
+  foreach aid 5 3 10 2 0
+    if $ok eq 0
+      reset
+      optran 1 1 1 0 1u 0
+      if $aid eq 0
+        optran 1 0 1 0 1u 0
+      else
+        option gminfactor = $aid
+      end
+      option temp = 27
+      op
+      if length(v(xana.eo1)) gt 0
+        set ok = 1
+      else
+        echo "unsolved $aid"
+      end
+    end
+  end
+  if $ok eq 0
+    echo "gave up"
+    quit
+  end
   let e1 = (v(xana.eo1) - v(xana.xcore.x))*1e3
   let e2 = (v(xana.eo2) - v(xana.y))*1e3
   echo "follow $t1 $&e1 $t2 $&e2"
@@ -242,9 +390,30 @@ repeat 30
   end
   alterparam code1 = $t1
   alterparam code2 = $t2
-  reset
-  option temp = 27
-  op
+  * solve the state: one attempt an aid, until one solves (header)
+  set ok = 0
+  foreach aid 5 3 10 2 0
+    if $ok eq 0
+      reset
+      optran 1 1 1 0 1u 0
+      if $aid eq 0
+        optran 1 0 1 0 1u 0
+      else
+        option gminfactor = $aid
+      end
+      option temp = 27
+      op
+      if length(v(xana.eo1)) gt 0
+        set ok = 1
+      else
+        echo "unsolved $aid"
+      end
+    end
+  end
+  if $ok eq 0
+    echo "gave up"
+    quit
+  end
   let e1 = (v(xana.eo1) - v(xana.xcore.x))*1e3
   let e2 = (v(xana.eo2) - v(xana.y))*1e3
   echo "follow $t1 $&e1 $t2 $&e2"
@@ -271,9 +440,30 @@ alterparam feed = 1
 alterparam code1 = $c1
 alterparam code2 = $c2
 foreach t 27 $tbench
-  reset
-  option temp = $t
-  op
+  * solve the state: one attempt an aid, until one solves (header)
+  set ok = 0
+  foreach aid 5 3 10 2 0
+    if $ok eq 0
+      reset
+      optran 1 1 1 0 1u 0
+      if $aid eq 0
+        optran 1 0 1 0 1u 0
+      else
+        option gminfactor = $aid
+      end
+      option temp = $t
+      op
+      if length(v(xana.eo1)) gt 0
+        set ok = 1
+      else
+        echo "unsolved $aid"
+      end
+    end
+  end
+  if $ok eq 0
+    echo "gave up"
+    quit
+  end
   let s1 = (v(xana.xcore.a) - v(xana.xcore.x))*1e3
   let s4 = (v(xana.xcore.b) - v(xana.y))*1e3
   echo "hold $t $&s1 $&s4"

@@ -87,3 +87,35 @@ def test_missing_neighbour_of_found_code():
     text = read("regulation_good.log").replace("follow 17 0.277865 16 0.75301", "follow 18 0.8 16 0.75301")
     with pytest.raises(ValueError, match="no follower error at code 17"):
         regulation.figures(text, 70)
+
+
+def test_true_gmin_stepping_solves():
+    # dynamic gmin stepping gave up and true gmin stepping completed in the same op: a solution
+    r = run("regulation_true_gmin.log", "--temp", "70")
+    assert r.returncode == 0, r.stderr
+    assert figures(r.stdout) == figures(run("regulation_good.log", "--temp", "70").stdout)
+
+
+def test_retried_states_accepted():
+    # a state whose last attempt solved counts; the failed attempts before it are retries
+    r = run("regulation_retry.log", "--temp", "70")
+    assert r.returncode == 0, r.stderr
+    assert figures(r.stdout) == figures(run("regulation_good.log", "--temp", "70").stdout)
+    assert "3 failed attempts retried, in 2 of 17 states (aids tried: 5 3 5)" in r.stderr
+
+
+@pytest.mark.parametrize("case, why", [
+    ("regulation_gave_up.log", "gave up after 7 failed attempts"),
+    ("regulation_retry_transient.log", "Transient op"),
+    ("regulation_retry_failed_last.log", "Dynamic gmin stepping failed"),
+])
+def test_unsolved_states_rejected(case, why):
+    r = run(case, "--temp", "70")
+    assert r.returncode != 0 and r.stdout == ""
+    assert why in r.stderr
+
+
+def test_attempt_must_hold_one_analysis():
+    text = read("regulation_retry.log").replace("unsolved 3", "Doing analysis at TEMP = 27.000000\nunsolved 3")
+    with pytest.raises(ValueError, match="2 analyses before 'unsolved 3'"):
+        regulation.figures(text, 70)

@@ -9,6 +9,17 @@ line before each result line of the deck but 'found'.
 - regulation_failed_op.log: the same with one trim op failed, fallen back to a transient op.
 - regulation_cut.log: the same cut short after the found codes (no follower walk, no hold).
 - regulation_over.log: the same with A - X of 1.2 mV at 70 C (within_1mv = 0).
+- regulation_true_gmin.log: the good log with one trim op solved by ngspice's true gmin stepping
+  after its dynamic gmin stepping failed (solved: accepted).
+- regulation_retry.log: the good log with EA1's second SAR op unsolved at aids 5 and 3 (every
+  step of the op failed, no transient op: the deck's 'unsolved AID' lines) and solved at aid 10,
+  and one follower op unsolved at aid 5 and solved at 3 (accepted, the same figures).
+- regulation_retry_transient.log: the same SAR op, whose last attempt solved only through a
+  transient op (rejected).
+- regulation_gave_up.log: the same SAR op unsolved at every aid; the deck prints 'gave up' and
+  ends (rejected).
+- regulation_retry_failed_last.log: the same SAR op retried, its last attempt failed too but a
+  result line follows it (rejected: only a last attempt that solved counts).
 """
 import os
 
@@ -36,17 +47,45 @@ RESULTS = [
 ]
 
 
-def log(results, extra=None, cut=None):
+SOLVED = ["Using KLU as Direct Linear Solver", "Note: Starting dynamic gmin stepping",
+          "Note: Dynamic gmin stepping completed", "No. of Data Rows : 1"]
+# an op of which every step failed, with the transient op off (as in the deck)
+FAILED_STEPS = ["Using KLU as Direct Linear Solver", "Note: Starting dynamic gmin stepping",
+                "Warning: singular matrix:  check node n.xana.xbuf.xrz.nr1#i1",
+                "Warning: Dynamic gmin stepping failed", "Note: Starting true gmin stepping",
+                "Warning: True gmin stepping failed", "Note: Starting source stepping",
+                "Warning: source stepping failed",
+                "Error: The operating point could not be simulated successfully.",
+                "DC solution failed -", "doAnalyses: Too many iterations without convergence",
+                "op simulation(s) aborted",
+                "Warning from checkvalid: vector xana.eo1 is not available or has zero length."]
+TRUE_GMIN = ["Using KLU as Direct Linear Solver", "Note: Starting dynamic gmin stepping",
+             "Warning: Dynamic gmin stepping failed", "Note: Starting true gmin stepping",
+             "Note: True gmin stepping completed", "No. of Data Rows : 1"]
+TRANSIENT = FAILED_STEPS[:8] + ["Note: Transient op started", "Note: Transient op finished successfully",
+                                "No. of Data Rows : 1"]
+
+
+def failed(aid, t=27.0):
+    """One attempt that did not solve, the deck's line, and the next attempt's analysis line."""
+    return FAILED_STEPS + [f"unsolved {aid}", "Reset re-loads circuit * run at ff_hot, 3.6 V, 70 C", "",
+                           f"Doing analysis at TEMP = {t:.6f} and TNOM = 27.000000", ""]
+
+
+def log(results, extra=None, cut=None, body=None):
+    """A log; body[i] replaces the solver lines of result i's analysis; a result None ends the
+    log after its analysis (the deck quit)."""
     out = ["", "Note: No compatibility mode selected!", "", "Circuit: * run at ff_hot, 3.6 V, 70 C", "",
            "trim at 27 C, hold at 70 C"]
     for i, r in enumerate(results[:cut]):
-        t = 70.0 if r.startswith("hold 70") else 27.0
-        if not r.startswith("found"):
-            out += [f"Doing analysis at TEMP = {t:.6f} and TNOM = 27.000000", "",
-                    "Using KLU as Direct Linear Solver", "Note: Starting dynamic gmin stepping",
-                    "Note: Dynamic gmin stepping completed", "No. of Data Rows : 1"]
+        t = 70.0 if r and r.startswith("hold 70") else 27.0
+        if r is None or not r.startswith("found"):
+            out += [f"Doing analysis at TEMP = {t:.6f} and TNOM = 27.000000", ""]
+            out += (body or {}).get(i, SOLVED)
         if extra and i in extra:
             out += extra[i]
+        if r is None:
+            return "\n".join(out) + "\n"
         out.append(r)
     if cut is None:
         out.append("Note: Simulation executed from .control section ")
@@ -72,3 +111,11 @@ if __name__ == "__main__":
     over = list(RESULTS)
     over[-1] = "hold 70 -1.200000 0.210552"
     write("regulation_over.log", log(over))
+    write("regulation_true_gmin.log", log(RESULTS, body={4: TRUE_GMIN}))
+    write("regulation_retry.log", log(RESULTS, body={3: failed(5) + failed(3) + SOLVED,
+                                                    14: failed(5) + SOLVED}))
+    write("regulation_retry_transient.log", log(RESULTS, body={3: failed(5) + TRANSIENT}))
+    write("regulation_gave_up.log",
+          log(RESULTS[:3] + [None], body={3: sum((failed(a) for a in (5, 3, 10, 0, -5, -3)), [])
+                                          + FAILED_STEPS + ["unsolved -10", "gave up"]}))
+    write("regulation_retry_failed_last.log", log(RESULTS, body={3: failed(5) + FAILED_STEPS}))
