@@ -243,6 +243,33 @@ the block decks under `benches/blocks/` (named with each); system entries by the
   Fix: X is fed by a resistor, 1e15 Ohm in the sample-phase states and 1 Ohm in hold (R8).
 - The nearest-code walk measured only the neighbour towards zero error, and the script, which asks
   for both neighbours of the found code, rejected the log. Fix: the deck measures both.
-- Still open: about one op in 20 still fails at ss_cold 27 C (3.0 V), fewer at ff_hot, in trim and
-  follower states alike; the gmin-stepping factor decides which states fail (3, 5 and 10 each fail
-  other states of the same draws). The script rejects such a run, so those samples give no figure.
+- About one op in 20 failed at ss_cold 27 C (3.0 V), fewer at ff_hot, in trim and follower states
+  alike; the gmin-stepping factor decided which states failed (3, 5 and 10 each failed other states
+  of the same draws), and the script rejected every such run. With the extracted core, the first 8
+  draws at ss_cold (gmin factor 5) lost 8 of 8: 15 ops logged 'Dynamic gmin stepping failed', and
+  13 of them went on to 'True gmin stepping completed'. Cause, part one: the script rejected any
+  'failed' line, though true gmin stepping ends with Newton's iteration converged at the full gmin
+  (ngspice's CKTop), a solved op; only 2 ops had truly failed (gmin and source stepping and then the
+  transient op, both in EA1's SAR comparator states, draws 2 and 4). Fix: the script judges each op
+  by its own text and pardons a stepping method's 'failed' only when a later method of the same op
+  'completed'; a transient op, an error or an abort is never pardoned.
+- Cause, part two: a truly failed op left the deck with no result (and fell back to a transient op,
+  which the script rejects). Fix: each state is solved by attempts (reset, then op), one aid an
+  attempt: the gmin-stepping factor 5, 3, 10, 2, then source stepping alone; a comparator state
+  tries 5, 3, 10 and source stepping from the predicted rail, then 5, 3, 10 from the other rail.
+  The transient op is off (`optran` with a zero step), so a failed attempt leaves an empty plot;
+  the deck sees that (`length(v(xana.eo1))`), prints 'unsolved AID' and tries the next aid, and
+  prints 'gave up' and quits when none solves. The script counts the attempts marked unsolved as
+  retries and judges each state by its last attempt. A comparator state still reads CMP, and its
+  log line names the rail that the solving attempt started from. Result (40 draws at ss_cold and
+  at ff_hot): every state of every draw solved, by the script's reading; 10 states in 9 draws at
+  ss_cold and 16 in 13 draws at ff_hot needed one or two retries, each solved by gmin factor 3 (20)
+  or 10 (6), none from the other rail; 61 and 57 ops solved by true gmin stepping.
+- Still open: signoff reads the run log itself and counts a run with an ngspice error line as a
+  run that gave no value, before the script's verdict. A failed attempt prints 'Error: The
+  operating point could not be simulated successfully.' and 'op simulation(s) aborted', so the 9
+  (ss_cold) and 13 (ff_hot) draws that needed a retry count as misses, and both locked rows stay
+  'not measured' (58 of 80 runs gave a value). Retrying inside one ngspice run cannot serve
+  signoff's check, and hiding the lines would defeat it. What is left: an op that solves at its
+  first attempt more often (for instance gmin factor 3 first in the comparator states: it solved 17
+  of the 22 retried comparator states; not run), or the lead's decision on the rows (run log).

@@ -100,8 +100,12 @@ Runs made while building the bench, on this machine shared with other sessions (
 | nominal + 5 samples, gmin factor 5 | ff_hot | 96 s | 4 of 6 clean (samples 1, 3, 4, 5: largest residual at 70 C 0.31 mV; found = nearest in each) | as above |
 | nominal + 40 samples, gmin factor 5 | ss_cold | 1777 s (41 runs, 3 at once) | 9 of 40 samples clean, 31 rejected (84 aborted ops in about 800: 41 follower, 34 EA1 trim, 9 EA2 trim, no hold); the nominal run also rejected. Clean samples: all 9 within 1 mV, largest 0.22 mV; found = nearest in all; drift of the residual from 27 to 0 C at most 0.044 mV; pre-trim EA1 mean +0.91, sigma 0.73 mV, EA2 +0.22, 1.25 mV (9 samples, selected by convergence) | signoff sim signoff/amalf.toml regulation --corner ss_cold -j 3 |
 | nominal + 40 samples, gmin factor 5 | ff_hot | 558 s (41 runs, 3 at once) | 21 of 40 samples clean, 19 rejected (26 aborted ops in about 790, all trim states: 19 EA1, 7 EA2); the nominal run also rejected. Clean samples: all 21 within 1 mV, largest 0.32 mV, residual sigma 0.12 / 0.18 mV; drift from 27 to 70 C at most 0.10 mV; found = nearest in 41 of 42 trims, the other a tie (sample 23, EA2: -0.266 mV at 15 against +0.256 mV at 16, EO2 at 1.49 V in its linear region); pre-trim sigma EA1 0.78, EA2 0.86 mV | signoff sim signoff/amalf.toml regulation --corner ff_hot -j 3 |
+| 8 samples, extracted core, gmin factor 5, the old script | ss_cold | about 8 min (-j 2) | 8 of 8 rejected by the script: 13 ops 'Dynamic gmin stepping failed' then 'True gmin stepping completed' (solved), 2 ops truly failed (draws 2 and 4, EA1 SAR states) | signoff sim signoff/amalf.toml regulation --corner ss_cold --samples 8 -j 2 |
+| 4 samples, retries in the deck, new script | ss_cold | stopped after the 4 draws (about 8 min) | 4 of 4 solved by the script (draw 2: aids 5 and 3 failed, 10 solved; draw 4: 5 failed, 3 solved); all within 1 mV | signoff sim ... --corner ss_cold --samples 4 -j 3 --out build/signoff/try1 |
+| nominal + 40 samples each, retries in the deck (commit 28507b8) | ss_cold, ff_hot | 73 min 1 s for the 82 runs (3 at once, load about 8) | script: 40 of 40 draws solved at each corner, all within 1 mV (largest 0.315 mV at 0 C, 0.335 mV at 70 C), pre-trim EA1 sigma 1.228 mV (mean -0.188) at ss_cold and 1.137 mV (mean -0.212) at ff_hot; nominal runs found 16 / 16 = nearest. signoff: 9 (ss_cold) and 13 (ff_hot) runs failed on the failed attempts' ngspice error lines, and the nominal ss_cold run too, so switch_voltage_yield and pretrim_sigma 'not measured' (22 of 80 runs gave no value) | signoff sim signoff/amalf.toml regulation --corner ss_cold,ff_hot --samples 40 -j 3 --out build/signoff/full40 |
+| nominal, retries in the deck | tt | 1 min 56 s | code_error 0 / 0 (found 16 / 16 = nearest), residual 0.131 mV, no retry | signoff sim ... regulation --corner tt --samples 0 -j 1 |
 
-The locked rows switch_voltage_yield and pretrim_sigma are not measured: signoff counts a rejected
+Before the retries (the paragraph below is of those runs, schematic core): the locked rows switch_voltage_yield and pretrim_sigma were not measured: signoff counts a rejected
 sample as no value, and 31 (ss_cold) and 19 (ff_hot) of 40 samples were rejected for aborted
 operating points. pretrim_sigma also failed in these two runs because the script then printed two
 pre-trim values a sample; it now prints EA1's only (the figures above are from the logs, read again
