@@ -56,12 +56,13 @@ Design review of the plan
    * - R5
      - the leakage row sat on the solver's floor
      - high
-     - leakage from the devices' own terminal currents (F5), both modes, loops closed, at two
-       tolerance settings; the hold bench moves gmin a decade lower but abstol a decade higher (the
-       kit's resistor model stops the hold at abstol 1e-17, pending); the reduction with the floor added (a lower bound)
+     - leakage from the devices' own terminal currents (F5), both modes, loops closed, at three
+       tolerance settings; the hold and leakage benches move gmin a decade lower and abstol a decade
+       higher (the kit's resistor model stops both at abstol 1e-17, pending); the reduction with the
+       floor added (a lower bound)
      - leakage bench: ``benches/leakage.py`` fails when a figure moves more than 10 % a decade
        lower (tested); hold bench prints the drift at both settings and the null node's drift
-     - met at ff_hot, reduction at least 180
+     - met at ff_hot on the extracted core, reduction 80.9
    * - R6
      - a free-running clock made every hold run far too slow
      - high
@@ -136,7 +137,7 @@ Review of the first cut
      - high
      - the sweep sources and multiplexers gone from the shared include; every bench source a Norton equivalent and the controller's bridges current outputs across 3 kOhm, so no near-zero branch current is held to abstol (the second limiter); the hold loads its 27 C code through code_load with the clock stopped after 8 cycles; the pacing source gone
      - the hold bench at every corner within its run-time budget; points and wall time in the run log
-     - fixed: a hold run takes 3 to 3.5 min; drift 0.60, 0.61, 0.61 mV at tt, ss_cold, ff_hot (70 C)
+     - fixed: a hold run takes about 5 min on the extracted core; drift 0.59, 0.62, 0.54 mV at tt, ss_cold, ff_hot (70 C)
    * - F2
      - the DAC's "half unit" under CAL shifted the comparator by a quarter step, so the SAR kept 15
        where 16 was nearest
@@ -152,7 +153,7 @@ Review of the first cut
        0.26 mV sigma over 16 seeds at tt, systematic -0.06 mV
      - bench ``residual_mc`` (40 mismatch draws at tt), own reported row ``residual_mismatch``
        (mean plus 3 sigma)
-     - mean plus 3 sigma 0.98 mV over 40 draws (37 from the bench, three re-run after the ramp fix), below 1 mV with little margin
+     - mean plus 3 sigma 0.95 mV over 40 draws on the extracted core (largest 0.98 mV), below 1 mV with little margin
    * - F4
      - the phase-margin script passed a loop with positive feedback and read only the first unity
        crossing
@@ -160,21 +161,22 @@ Review of the first cut
      - ``benches/pm.py`` fails unless T has a positive real part at the lowest frequency, and
        judges every unity crossing (the worst margin)
      - ``tests/test_scripts.py``: sign flipped, two crossings
-     - fixed
+     - fixed; on the extracted core the check caught a coupling from EA1's output to X that bypassed
+       the loop's break (the layout mended, ``make layout-coupling``): 78.2, 84.7, 68.8 deg
    * - F5
      - the enabled leakage was a reading of the solver, and the "lower bound" was none
      - high
      - the figure is the sum of the PSP model's own terminal currents on X and Y (resolves far below
        1 fA); R5's 10 % criterion enforced by the script
      - leakage bench; ``tests/test_scripts.py`` (lower bound, signs, a 25 % move fails)
-     - fixed: -2.77 fA enabled, +500 fA disabled, reduction 180.8 at ff_hot
+     - fixed: -2.77 fA enabled, +224 fA disabled, reduction 80.9 at ff_hot, extracted core
    * - F6
      - no bench applied the 27 C code at 0 or 70 C on a mismatch draw
      - high
      - the regulation bench trims at 27 C and reads A - X and B - Y at the corner's temperature on
        the same draw
      - the yield row ``switch_voltage_yield`` itself
-     - bench built; the row is not measured: too many draws have an operating point that does not solve (pending)
+     - every state of 40 draws at ss_cold and at ff_hot solves by attempts; all within 1 mV by the bench's script; signoff voids the draws whose log shows a retried attempt (pending, 'tool:')
    * - F7
      - ideal elements between the controller, the electrode and the analog blocks
      - medium
