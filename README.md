@@ -38,7 +38,7 @@ signoff/amalf_core.toml`. Nothing here is signed off: see "Sign-off" below.
 |---|---|---|---|---|---|
 | held baseline drift, 10 ms to 1 s, 70 C | at most 3 mV (stretch 1) | 0.59, 0.62, 0.54 mV | tt, ss_cold, ff_hot | extracted core | hold |
 | residual error after zeroing, vos -100 and +100 mV | at most 1 mV | 0.11, 0.06, 0.18 mV (both signs alike) | tt, ss_cold, ff_hot | extracted core | zeroing |
-| residual over 40 mismatch draws, mean plus 3 sigma | reported (F3) | 0.95 mV (largest 0.98 mV), all 40 draws | tt | extracted core | residual_mc |
+| residual over 40 mismatch draws, mean plus 3 sigma | reported (F3) | 0.95 mV over the 39 draws that ran (largest 0.98 mV; draw 1 stopped at the sample-to-hold edge) | tt | extracted core | residual_mc |
 | leakage reduction, regulation disabled over enabled (lower bound) | at least 3 (stretch 10) | 80.9 | ff_hot | extracted core | leakage |
 | hold-node leakage, regulation on / disabled | budget 13.5 fA | -2.77 / +224 fA (floor 7e-10 fA) | ff_hot | extracted core | leakage |
 | regulation-loop phase margin, EA1 and EA2 | at least 55 deg | 78.2, 84.7, 68.8 deg (the worse loop) | tt, ss_cold, ff_hot | extracted core | loop |
@@ -48,7 +48,7 @@ signoff/amalf_core.toml`. Nothing here is signed off: see "Sign-off" below.
 | supply current in hold, VDD | at most 25 uA (plan 19 uA) | 14.19 uA | tt | extracted core | supply |
 | largest p+-to-well forward voltage after power-up (R2, F10) | below 0.1 V (own row) | 0.039, 0.039, 0.041 V | tt, ss_cold, ff_hot | extracted core | zeroing |
 | found trim code against the nearest code, no mismatch (F2) | equal (own row) | 16 = 16, both EAs | tt | extracted core | regulation |
-| residual switch-terminal voltage, 38 of 40 draws | at most 1 mV | 40 of 40 within 1 mV at each (largest 0.32, 0.34 mV) by the bench's own script; signoff voids the 9 and 13 draws whose log shows a retried operating point (pending, 'tool:') | ss_cold, ff_hot | extracted core | regulation |
+| residual switch-terminal voltage, 38 of 40 draws | at most 1 mV | 40 of 40 within 1 mV at each (largest 0.32, 0.36 mV) by the bench's own script; signoff voids the 7 and 10 draws whose log shows a retried operating point (pending, 'tool:') | ss_cold, ff_hot | extracted core | regulation |
 | controller tests (cocotb on Icarus) | 0 failures | 0 | none | RTL | ctrl_sim |
 | drawn core: DRC, LVS, area; EA outputs to the held nodes | clean; at most 3 aF | clean, 50,640 um2; 0 aF | | layout | signoff run signoff/amalf_core.toml; make layout-coupling |
 
@@ -70,7 +70,7 @@ above VREF, the controller trims both amplifiers, and after the sample OUT sits 
 - `make check` runs every test (pytest on the bench, layout and rule scripts; the controller's
   cocotb tests run as the `ctrl_sim` bench), draws the core (`make layout`), runs
   `signoff run signoff/amalf_core.toml` and `signoff run signoff/amalf.toml`, and prints
-  `signoff/pending`. The run takes about 36 minutes on 8 cores (the clean-clone run of this session).
+  `signoff/pending`. The run takes about 55 minutes on 8 cores (the clean-clone run of this session).
 - `make layout`, `layout-drc`, `layout-rules`, `layout-centroid`, `layout-png`: the drawn core
   (`layout/README.md`).
 

@@ -171,3 +171,26 @@ the other blocks schematic.
 | regulation, nominal, first layout | tt | about 2 min | code_error 0, within_1mv 1, pretrim -0.12 mV |
 | residual draws 2 and 14 of the last clean-clone run (ngspice on the run decks) | tt | about 3 min | both run on the extracted core: -0.09 and +0.80 mV |
 | loop, layout without EA-output coupling (after the layout helper) | tt, ss_cold, ff_hot | 14 to 49 s | pm_deg 78.2..78.5, 84.7..84.9, 68.8..68.9; buffer 90.9, 89.9, 89.2; converter 71.7, 73.8, 68.7 |
+
+## The whole sign-off of the drawn-core session, `make check` on a clean clone
+
+`bash .ci/run` with HOME empty and CI=true in a fresh clone beside a read-only copy of shared/, 8 cores,
+nothing else running (commit b17d16b; later commits change docs and the pending list only). From
+clone to verdict 54 min 51 s, within the 60-minute ceiling but over the 30-minute aim: the spec check
+took 2,821 s (the regulation bench's 80 draws of about 2.5 min each, then the residual's 40), the
+start-up fault 390 s. amalf_core: SIGNOFF PASS (DRC, LVS, PEX, its own rows, both layout faults
+caught). amalf: SIGNOFF OPEN, 12 of 17 spec items passed, exit 0; every failure stands in
+signoff/pending. The core is the extracted netlist in every system bench; the other blocks are
+schematic.
+
+| bench | corners (and at) | figures |
+|---|---|---|
+| hold | tt, ss_cold, ff_hot at 70 C | drift_mv 0.595, 0.620, 0.543; null 0.0016, 0.0002, 0.0012 mV; 1,820 to 1,927 points |
+| zeroing | each corner at vos -0.1 and +0.1 | residual_mv 0.113/0.113, 0.060/0.061, 0.180/0.181; fwd_max_v 0.039, 0.039, 0.041 |
+| leakage | ff_hot | leak_en_fa -2.77, leak_dis_fa 223.7 at all three settings; floor 7e-10 fA; reduction 80.9 |
+| loop | tt, ss_cold, ff_hot | pm_deg 78.2..78.5, 84.7..84.9, 68.8..68.9; buffer 90.9, 89.9, 89.2; converter 71.7, 73.8, 68.7 |
+| startup | tt, ss_cold, ff_hot | error_pct 0 at each; the planted fault (kick removed) caught |
+| supply | tt | idd_ua 14.19 |
+| regulation | tt nominal; 40 draws at ss_cold and ff_hot | code error 0 at tt; signoff took 33 and 30 draws (the rest voided by a retried op's error line); benches/regulation.py on all 80 logs: 40 and 40 within 1 mV, largest 0.32 and 0.36 mV; EA1 pre-trim sigma 1.15 and 1.05 mV |
+| residual_mc | 40 draws at tt | 39 ran: mean plus 3 sigma 0.95 mV, largest 0.98 mV; draw 1 stopped at the sample-to-hold edge |
+| ctrl_sim | none | failures 0 |
