@@ -153,7 +153,7 @@ Review of the first cut
        0.26 mV sigma over 16 seeds at tt, systematic -0.06 mV
      - bench ``residual_mc`` (40 mismatch draws at tt), own reported row ``residual_mismatch``
        (mean plus 3 sigma)
-     - mean plus 3 sigma 0.95 mV over the 39 of 40 draws that ran on the extracted core (largest 0.98 mV), below 1 mV with little margin; one draw stops at the sample-to-hold edge (pending)
+     - mean plus 3 sigma 0.94 mV over 40 draws on the extracted core (largest 0.98 mV), below 1 mV with little margin
    * - F4
      - the phase-margin script passed a loop with positive feedback and read only the first unity
        crossing

@@ -38,7 +38,7 @@ signoff/amalf_core.toml`. Nothing here is signed off: see "Sign-off" below.
 |---|---|---|---|---|---|
 | held baseline drift, 10 ms to 1 s, 70 C | at most 3 mV (stretch 1) | 0.59, 0.62, 0.54 mV | tt, ss_cold, ff_hot | extracted core | hold |
 | residual error after zeroing, vos -100 and +100 mV | at most 1 mV | 0.11, 0.06, 0.18 mV (both signs alike) | tt, ss_cold, ff_hot | extracted core | zeroing |
-| residual over 40 mismatch draws, mean plus 3 sigma | reported (F3) | 0.95 mV over the 39 draws that ran (largest 0.98 mV; draw 1 stopped at the sample-to-hold edge) | tt | extracted core | residual_mc |
+| residual over 40 mismatch draws, mean plus 3 sigma | reported (F3) | 0.94 mV over all 40 draws (largest 0.98 mV), after the bench's step limit of 1 us (in the clean-clone run, before it: 0.95 mV over 39) | tt | extracted core | residual_mc |
 | leakage reduction, regulation disabled over enabled (lower bound) | at least 3 (stretch 10) | 80.9 | ff_hot | extracted core | leakage |
 | hold-node leakage, regulation on / disabled | budget 13.5 fA | -2.77 / +224 fA (floor 7e-10 fA) | ff_hot | extracted core | leakage |
 | regulation-loop phase margin, EA1 and EA2 | at least 55 deg | 78.2, 84.7, 68.8 deg (the worse loop) | tt, ss_cold, ff_hot | extracted core | loop |

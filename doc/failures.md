@@ -308,3 +308,11 @@ decade lower does not run. Attempts, each recorded above:
    3 and 10, 2,000 iterations, or no direct iteration: none solved, in either mode.
 Both benches show their figure with abstol a decade higher instead (it moves 0.04 % in the hold, 0 in
 the leakage). The item stays open in signoff/pending with that figure.
+
+## Residual bench (benches/residual.sp)
+- On the extracted core one draw of 40 stopped with 'timestep too small' at the sample-to-hold edge
+  (0.5 ms, node vref): draw 1 in the clean-clone run, though it had run in the lead's run of the
+  same deck before (draws 2 and 14 stopped on the schematic core). Attempts on draw 1's run deck:
+  the maximum step 1 us instead of 5 us: runs, 0.112 mV; reltol 1e-5: runs, 0.113 mV. Fix: the
+  bench's maximum step is 1 us; all 40 draws run (mean plus 3 sigma 0.94 mV, largest 0.98 mV), at
+  about the same time a draw (3 to 3.5 min, 8 at once).

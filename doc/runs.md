@@ -194,3 +194,8 @@ schematic.
 | regulation | tt nominal; 40 draws at ss_cold and ff_hot | code error 0 at tt; signoff took 33 and 30 draws (the rest voided by a retried op's error line); benches/regulation.py on all 80 logs: 40 and 40 within 1 mV, largest 0.32 and 0.36 mV; EA1 pre-trim sigma 1.15 and 1.05 mV |
 | residual_mc | 40 draws at tt | 39 ran: mean plus 3 sigma 0.95 mV, largest 0.98 mV; draw 1 stopped at the sample-to-hold edge |
 | ctrl_sim | none | failures 0 |
+
+After that run, the residual bench's maximum step went from 5 us to 1 us (draw 1 had stopped at the
+sample-to-hold edge). `signoff sim signoff/amalf.toml residual_mc --corner tt -j 8`, nothing else
+running: 18 min for 40 draws; all 40 ran: mean plus 3 sigma 0.94 mV, largest 0.98 mV. This change was
+not run through the whole CI again.
