@@ -25,7 +25,7 @@
 * vector), prints 'unsolved AID' and tries the next aid. A state whose every attempt failed prints
 * 'gave up' and ends the run. The script judges each state by its last attempt alone, and rejects
 * the log if that attempt did not solve, or solved through a transient op or with an error.
-* cells: amalf_sampler amalf_phase amalf_ea amalf_trimdac amalf_buf amalf_bias amalf_lsup amalf_lsdn
+* cells: amalf_core (drawn, extracted) amalf_phase amalf_buf amalf_bias amalf_lsup amalf_lsdn
 .include cells/amalf_core.spice
 .include cells/amalf_ana.spice
 .include benches/inc/ana_op.sp

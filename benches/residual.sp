@@ -7,7 +7,7 @@
 * one draw in 40 stopped with 'timestep too small' at the sample-to-hold edge (doc/failures.md).
 * X is set by S1 and S2 in the sample phase, so the untrimmed EA offsets enter only through the
 * wells' and far terminals' levels.
-* cells: amalf_sampler amalf_phase amalf_ea amalf_trimdac amalf_buf amalf_bias amalf_lsup amalf_lsdn
+* cells: amalf_core (drawn, extracted) amalf_phase amalf_buf amalf_bias amalf_lsup amalf_lsdn
 .include cells/amalf_core.spice
 .include cells/amalf_ana.spice
 .include benches/inc/ana_dc.sp
