@@ -25,6 +25,8 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import rawfile  # noqa: E402
 HELD = ("xana.xcore.x", "xana.y")          # X (inside the core) and Y (amalf_ana's net)
 MOS = {"sg13_hv_pmos": ("d", "g", "s", "b"), "sg13_hv_nmos": ("d", "g", "s", "b")}
 TERM = {"d": "[ide]", "g": "[ige]", "s": "[ise]", "b": "[ibe]"}
@@ -138,9 +140,7 @@ def run_deck(deck, netlist, header, rundir):
             print(f"{m.group(1)} = {m.group(2)}")
     if rc:
         raise BenchError(f"ngspice exited with {rc}; see {log}")
-    for e in ERRORS:
-        if e in text.lower():
-            raise BenchError(f"{log} shows '{e}'")
+    rawfile.check_log(log, ERRORS)
     print(f"held_terms = {len(terms)}")
 
 
@@ -165,6 +165,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OSError) as e:
+    except (BenchError, rawfile.RawError, OSError) as e:
         print(f"bench: {e}", file=sys.stderr)
         sys.exit(1)

@@ -100,8 +100,9 @@ cadc out 0 2p
 + v(xana.xbuf.s4)=0.54 v(xana.xbuf.fb)=1.5 v(out)=1.5
 + v(xana.eo1)={1.5*(1-cal1)+vdd*cal1*hi1} v(xana.xcore.tn1)={0.75*(1-cal1)+cal1*(0.3*hi1+(vdd-1.3)*(1-hi1))}
 + v(xana.eo2)={1.5*(1-cal2)+vdd*cal2*hi2} v(xana.xcore.tn2)={0.75*(1-cal2)+cal2*(0.3*hi2+(vdd-1.3)*(1-hi2))}
-* The trim DACs' reference and unit nodes (nA currents, so a poor guess swings them by kilovolts in
-* the first Newton steps), the compensation branches and the MIM capacitors' inner nodes.
+* The trim DACs' reference nodes (nA currents, so a poor guess swings them by kilovolts in the first
+* Newton steps), the buffer's and the bias's compensation nodes and the comparator shifters' inputs.
+* Nets inside the core's blocks get none: the extracted core names them otherwise (doc/failures.md).
 .nodeset v(xana.iref1)={vdd-0.6} v(xana.iref2)={vdd-0.6}
 + v(xana.xbuf.cz)=1.5 v(xana.xbuf.xcc.1)=1.08 v(xana.xbias.xcc.1)={vdd-0.84}
 + v(xana.xlcmp1.n1)=0 v(xana.xlcmp2.n1)=0
