@@ -1,13 +1,14 @@
 # AMALF: auto-zeroing DC-offset canceller for an ECG electrode input, IHP SG13G2.
 #   make demo    the whole circuit at the typical corner: trim, zero +100 mV, hold 1 s (a PNG)
 #   make check   every test, the drawn core, signoff run on the core and on AMALF, then the pending list
+#   make datasheet  the datasheet's runs (build/datasheet/) and its curves (doc/*.png)
 # Both install what they use: a virtual environment under build/venv (numpy, scipy, matplotlib,
 # pytest, cocotb) and the controller's d_cosim model (Verilator, through ngspice's vlnggen).
 PY      := build/venv/bin/python
 VENV_OK := build/venv/.ok
 COSIM   := build/logic/amalf_ctrl_cosim.so
 
-.PHONY: venv cosim demo test check pending
+.PHONY: venv cosim demo test check pending datasheet
 venv: $(VENV_OK)
 $(VENV_OK):
 	python3 -m venv build/venv
@@ -28,6 +29,16 @@ check: test layout
 	signoff run signoff/amalf_core.toml; core=$$?; \
 	signoff run signoff/amalf.toml; rc=$$?; \
 	$(MAKE) --no-print-directory pending; [ $$core -eq 0 ] && exit $$rc || exit $$core
+
+# The datasheet's curves: signoff sim runs of the benches (hold and hold_dis at 70 C, loop, startup,
+# leakage at four temperatures) and the block deck ea_trim, then benches/plots.py. About 15 minutes.
+DS := build/datasheet
+datasheet: $(VENV_OK) $(COSIM) layout
+	signoff sim signoff/amalf.toml hold loop startup --corner tt,ss_cold,ff_hot -j 3 --out $(DS)/on
+	signoff sim signoff/amalf.toml hold_dis --corner tt,ss_cold,ff_hot --at temp=70 -j 3 --out $(DS)/off
+	signoff sim signoff/amalf.toml leakage --corner tt,ff_hot --at temp=0,27,50,70 -j 3 --out $(DS)/leak
+	for c in tt ss_cold ff_hot; do benches/blocks/run benches/blocks/ea_trim.sp $$c > /dev/null || exit 1; done
+	$(PY) benches/plots.py $(DS) doc
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
