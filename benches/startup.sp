@@ -45,7 +45,7 @@ foreach run 0 1
   echo "error_pct_$run = $&err"
   echo "ib_final_na_$run = $&ifin_na"
   set e$run = "$&err"
-  write startup_$run.raw ib
+  write startup_{$run}.raw ib
 end
 let worst = $e0*($e0 ge $e1) + $e1*($e1 gt $e0)
 echo "error_pct = $&worst"

@@ -35,7 +35,7 @@ foreach t 0 27 70
   option temp = $t
   dc vcode 0 31 1
   let e = (v(out) - v(inp))*1e3
-  write ea_trim_T$t.raw e
+  write ea_trim_T{$t}.raw e
   let step = (e[31] - e[0])/31
   let steps = e[1,31] - e[0,30]
   let dnl = vecmax(abs(steps/step - 1))
