@@ -1,4 +1,4 @@
-# AMALF trim controller: RTL checks, cocotb tests, the d_cosim model and its demo.
+# AMALF trim controller: RTL checks, cocotb tests, place and route, the d_cosim model and its demo.
 # Run from the project root as make -C logic TARGET. Output goes to build/logic/.
 ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 OUT  := $(ROOT)/build/logic
@@ -6,12 +6,22 @@ RTL  := $(ROOT)/logic/amalf_ctrl.sv
 CYCLES_PER_BIT ?= 16
 SETTLE_CYCLES  ?= 40
 
-.PHONY: all test cosim cosim_so cosim_demo lint
+.PHONY: all test flow flow-png cosim cosim_so cosim_demo lint
 all: test cosim
 
-# cocotb tests; prints failures = N
+# cocotb tests on the RTL and on the flow's synthesised netlist; prints failures = N
 test:
 	$(ROOT)/logic/ctrl_sim
+
+# ORFS place and route (ihp-sg13g2) and the kit's DRC; prints setup and hold slack, DRC violations.
+# Works in build/logic/flow/
+flow:
+	$(ROOT)/logic/flow/run
+
+# logic/flow/amalf_ctrl_layout.png from the last `make flow` (generated; logic/flow/layout_png.py)
+flow-png:
+	$(ROOT)/build/venv/bin/python $(ROOT)/logic/flow/layout_png.py \
+	  $(OUT)/flow/orfs/reports/ihp-sg13g2/amalf_ctrl/base/final_all.webp.png $(ROOT)/logic/flow/amalf_ctrl_layout.png
 
 # the .vvp loaded by d_cosim (simulation="ivlng" sim_args=["<path>/amalf_ctrl_cosim.vvp"])
 cosim: $(OUT)/amalf_ctrl_cosim.vvp

@@ -11,7 +11,10 @@ cal_k is low the read-back output is a random bit, which the controller must ign
 Inputs are driven at falling clock edges; the controller samples on rising edges.
 Every test runs a monitor of the phase rules: cal1 and cal2 never high together,
 never high while smp is low, smp = az | trim_busy at every change, and reg_dis_q
-changes only while smp is high.
+changes only while smp is high. test_reset_no_unknown fails on any X or Z at an output
+from the reset on. logic/ctrl_sim runs the module on the RTL and on the flow's
+synthesised netlist (VIEW=netlist, the kit's cell models); parameters read through VPI
+fall back to the defaults there, which the netlist is synthesised with.
 """
 
 import random
@@ -208,6 +211,59 @@ async def test_reset_state(dut):
     assert int(dut.d1.value) == 16 and int(dut.d2.value) == 16
     for s in ("cal1", "cal2", "trim_busy", "trim_done", "reg_dis_q", "smp"):
         assert int(getattr(dut, s).value) == 0, s
+    tb.check_monitor()
+
+
+OUTPUTS = ("smp", "reg_dis_q", "cal1", "cal2", "d1", "d2", "trim_done", "code_out")
+
+
+def unknown_outputs(dut):
+    """Outputs that hold an X or a Z in any bit."""
+    return [f"{n}={getattr(dut, n).value}" for n in OUTPUTS if not getattr(dut, n).value.is_resolvable]
+
+
+@cocotb.test()
+async def test_reset_no_unknown(dut):
+    """No output is X or Z from the reset on: with the reset held and no clock, through its release,
+    idle, a whole trim, a code load and a hold with the clock stopped. Every output is read after
+    each of its changes and at every clock edge."""
+    tb = Bench(dut)
+    seen = []
+    for s in ("az", "reg_dis", "trim_start", "code_load", "code_in", "cmp1", "cmp2", "clk"):
+        getattr(dut, s).value = 0
+    dut.rst_n.value = 0
+    await Timer(1, unit="us")  # the asynchronous reset alone, no clock edge yet
+    await ReadOnly()
+    if unknown_outputs(dut):
+        seen.append(f"reset without clock: {unknown_outputs(dut)}")
+
+    async def watch():
+        sigs = [getattr(dut, n) for n in OUTPUTS] + [dut.clk]
+        while True:
+            await First(*[s.value_change for s in sigs])
+            await ReadOnly()
+            bad = unknown_outputs(dut)
+            if bad:
+                seen.append(f"{get_sim_time('us'):.1f} us: {bad}")
+
+    cocotb.start_soon(watch())  # runs to the test's end (a task cancelled inside First() fails)
+    await Timer(1, unit="ns")
+    await tb.reset(az=1)  # three clock cycles in reset, released at a falling edge
+    await ClockCycles(dut.clk, 10)
+    tb.eas_on(2.2, -3.3)
+    d1, d2, _ = await tb.trim()
+    await FallingEdge(dut.clk)
+    dut.code_in.value = (7 << 5) | 25
+    await tb.pulse("code_load")
+    await ClockCycles(dut.clk, 3)
+    await FallingEdge(dut.clk)
+    dut.az.value = 0  # hold: the clock stops
+    await ClockCycles(dut.clk, 3)
+    await FallingEdge(dut.clk)
+    tb.clock.stop()
+    await Timer(100, unit="us")
+    assert not seen, f"{len(seen)} unknown outputs after reset: " + "; ".join(seen[:5])
+    assert (int(dut.d1.value), int(dut.d2.value)) == (25, 7)
     tb.check_monitor()
 
 

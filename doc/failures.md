@@ -316,3 +316,16 @@ the leakage). The item stays open in signoff/pending with that figure.
   the maximum step 1 us instead of 5 us: runs, 0.112 mV; reltol 1e-5: runs, 0.113 mV. Fix: the
   bench's maximum step is 1 us; all 40 draws run (mean plus 3 sigma 0.94 mV, largest 0.98 mV), at
   about the same time a draw (3 to 3.5 min, 8 at once).
+
+## Controller flow and gate-level tests (logic/flow/, logic/ctrl_sim)
+- The first flow run stopped at its own constraint gate: cmp1 and cmp2, asynchronous, carried only a
+  set_max_delay, and check_setup still listed them as inputs with no input delay and their
+  synchronisers' D pins as unconstrained endpoints. Fix: an input delay of 0 on both, under the 2 ns
+  wire bound and a hold false path; check_setup is empty.
+- The routed block's first DRC run gave 9 markers, all density rules (M1.j to M5.j, TM1.c, TM2.c,
+  AFil.g, GFil.g): the bare 154 um block has no fill, and the kit's filler fills only inside a seal
+  ring, a chip step. Not a fix in the block: the bench leaves density out as the drawn core's DRC
+  does, and runs every other rule (0 violations); the chip's DRC must check density.
+- The reset X-test's watcher, cancelled while it waited in cocotb's First(), failed the test with
+  'Task was cancelled, but continued running' (cocotb 2.1.0). Fix: the watcher runs until the test
+  ends, as the phase monitor does.

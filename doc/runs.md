@@ -199,3 +199,19 @@ After that run, the residual bench's maximum step went from 5 us to 1 us (draw 1
 sample-to-hold edge). `signoff sim signoff/amalf.toml residual_mc --corner tt -j 8`, nothing else
 running: 18 min for 40 draws; all 40 ran: mean plus 3 sigma 0.94 mV, largest 0.98 mV. This change was
 not run through the whole CI again.
+
+## Controller flow and tests (branch i7-logic)
+
+Runs on the shared 8-core machine, other sessions running; one thread for each tool.
+
+| command | figures | wall time |
+|---|---|---|
+| `signoff sim signoff/amalf.toml ctrl_flow --corner tt` | setup_slack_ns 1.704, hold_slack_ns 0.1186, drc_violations 0 (met, all three rows) | 3 min 25 s (flow 1 min 40 s, DRC 87 s) |
+| `signoff sim signoff/amalf.toml ctrl_sim --corner tt` | failures 0 (22 tests on the RTL, 22 on the synthesised netlist) | 23 s |
+| the same on a copy with `tests/faults/sar_keep_flip.patch` applied | failures 28 (14 of 22 on each view), row controller_tests missed | 20 s |
+| `logic/flow/run` by hand, twice | the same slack figures; the routed DEF identical (same md5) | 3 min 5 s |
+
+The routed slack by corner: setup 1.704 ns (slow) and 1.882 ns (fast), both the cmp wire bound;
+hold 0.362 ns (slow) and 0.119 ns (fast), both at output cal2; removal 0.816 and 0.308 ns. The
+faults check of `signoff run --only faults` was started and stopped: it reruns the whole clean
+specification first (every bench, mismatch included), about an hour; it was not run.
