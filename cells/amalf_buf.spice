@@ -1,11 +1,8 @@
-* amalf_buf: two-stage Miller unity-gain buffer into the ADC's 2 pF, PMOS input pair, degenerated mirror.
-* OUT is fed back to the inverting input inside the block through vtian (a 0 V probe that the loop
-* bench drives for Tian's double injection; a wire in layout). INP is the hold node Y: it reaches only
-* the gate of xm1, whose well sits on the tail, so the gate's depletion charge is bootstrapped and the
-* hold node sees no fixed capacitance from it. IB: 1 uA sunk by amalf_bias, taken by a PMOS diode.
-* Offset (design review F3): the buffer's offset is outside the zeroing, so the pair and the mirror are
-* sized for it: 0.26 mV sigma over 16 mismatch seeds at tt (the first cut, NMOS pair 40u/4u and PMOS
-* mirror 8u/4u: 1.07 mV), systematic -0.06 mV. Currents at tt: IB 1 uA, tail 1 uA, output 4 uA.
+* amalf_buf: unity-gain buffer into the ADC's 2 pF, two-stage Miller, PMOS pair.
+* OUT feeds back to the inverting input through vtian (a 0 V probe for the loop bench; a wire in
+* layout). INP is the hold node Y, on the gate of xm1 only, whose well sits on the tail. IB: 1 uA
+* sunk by amalf_bias. The offset is outside the zeroing (design review F3), so pair and mirror are
+* sized for it: 0.26 mV sigma over 16 seeds at tt, systematic -0.06 mV. Tail 1 uA, output 4 uA.
 .subckt amalf_buf VDD VSS INP OUT IB
 
 * ---- bias: IB diode, two PMOS units 8u/4u (0.5 uA each) ----

@@ -1,15 +1,9 @@
-* amalf_ea: error amplifier of the hold regulation loop (two of them, EA1 and EA2).
-* Two-stage Miller amplifier with a nulling resistor. PMOS input pair in weak inversion at I_B per
-* device (tail 2*I_B from the IB diode), NMOS mirror load, NMOS common-source second stage with a
-* PMOS current-source load. In use it is a unity follower (INN tied to OUT outside the block, INP on
-* the hold node at about 1.5 V).
-* TRP, TRN: the two first-stage nodes, where the trim DAC's currents enter (IOP -> TRP, ION -> TRN).
-*   TRP is the mirror's diode node (drain of the INN device), TRN the first-stage output (drain of the
-*   INP device). Current into TRP raises OUT, current into TRN lowers it, so a higher DAC code raises
-*   OUT: error OUT - INP = Vos + (k - 15.5)*2*I_unit/gm1.
-* CAL high (CALB low): trim mode. The compensation branch is cut from the first-stage output and its
-*   inner node is grounded, so the amplifier is an uncompensated comparator read at OUT.
-* IB: sinks I_B (0.5 uA at tt 27 C) from the diode-connected PMOS MB.
+* amalf_ea: error amplifier of a hold regulation loop (EA1, EA2).
+* Two-stage Miller with a nulling resistor: PMOS pair in weak inversion at I_B a device, NMOS mirror,
+* NMOS second stage with a PMOS load. In use a unity follower (INN tied to OUT outside, INP on the
+* hold node near 1.5 V). TRP (mirror diode node) and TRN (first-stage output) take the trim DAC's
+* currents: into TRP raises OUT, into TRN lowers it. CAL high: Cc cut from the first stage and its
+* inner node grounded, an uncompensated comparator read at OUT. IB sinks I_B (0.5 uA at tt).
 .subckt amalf_ea VDD VSS INP INN OUT IB TRP TRN CAL CALB
 * bias: one 2u/4u PMOS unit per I_B (m= copies are not a matched pair, one mismatch draw is fine)
 xmb  IB   IB  VDD  VDD sg13_hv_pmos w=2u l=4u m=1   $ IB diode: L=4u for output resistance of the mirrors; VSG 0.86-0.96 V over the corners is the pin's compliance

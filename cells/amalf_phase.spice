@@ -1,5 +1,5 @@
-* amalf_phase: non-overlapping sample/hold phases and the switch drives of the sampler, 3.3 V CMOS
-* of sg13_hv devices. Inputs come from amalf_lsup (full swing, so no gate draws static current).
+* amalf_phase: non-overlapping phases and switch drives of the sampler.
+* 3.3 V CMOS of sg13_hv devices; inputs from amalf_lsup (full swing, no static current).
 *   S = sample, H = hold, never high together: S = NOR(SMPB, Hd), H = NOR(SMP, Sd), Sd and Hd being
 *   S and H through a slow delay line, so each phase starts only after the other has ended
 *   (break before make: S3, S6, S7 open before S1, S2, S4, S5 close, and the other way round).

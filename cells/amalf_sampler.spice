@@ -1,22 +1,12 @@
 * amalf_sampler: the sampling network of AMALF.
-* C (5 pF cap_cmim, top plate on X) stores VIN - VREF in sample; in hold X floats and S3 passes it
-* to Y, the buffer's input. S1 (X-A) and S4 (Y-B) are PMOS whose wells W1/W2 the error amplifiers
-* drive to the hold-node voltage; S2, S3, S5, S6, S7 and the selectors are transmission gates.
-* Every p+ junction on X or Y sits in W1 or W2 (S1, S3's PMOS half and trim selector 1 in W1; S4 and
-* trim selector 2 in W2), so with regulation on only the two n+ junctions of S3's NMOS half stay
-* biased (to the substrate); that half is at minimum diffusion.
-*
-* Phase inputs are 3.3 V logic from amalf_phase (xB the complement of x):
-*   P1  sample: S1, S4 on, and S2, S5 on          P2  S2, S5 on (sample, or hold with REG_DIS)
-*   P3  hold: S3 on                                 P6  hold with regulation: S6, S7 on
-*   WSk W_k to VDD (CAL_k or REG_DIS), else W_k on EO_k
-*   CALk trim of EA k: EN_k on the sensed node (X for EA1, Y for EA2), else EN_k on EO_k (follower)
-* EA1's non-inverting input is X and EA2's is Y, wired outside this block (amalf_core).
-*
-* Switch sizes: every switch carries no DC current in any phase (the only currents are the charging
-* of C through the 10 kOhm VREF source, a 50 ns time constant against a 1 ms sample), so all are at the
-* kit's minimum W 0.30 um, with L at its minimum (hv NMOS 0.45 um, hv PMOS 0.40 um): least channel
-* charge to inject onto the held node, least junction area to leak.
+* C (5 pF cap_cmim, top plate on X) stores VIN - VREF in sample; in hold X floats and S3 joins it to Y,
+* the buffer's input. S1 (X-A) and S4 (Y-B) are PMOS in wells W1, W2 that the error amplifiers drive
+* to the held voltage; S2, S3, S5, S6, S7 and the selectors are transmission gates. Every p+ junction
+* on X or Y sits in W1 or W2; only S3's NMOS half (minimum diffusion) keeps a biased n+ junction.
+* Phases (3.3 V, from amalf_phase; xB the complement): P1 sample (S1, S4); P2 S2, S5 (sample, or hold
+* with REG_DIS); P3 hold (S3); P6 hold with regulation (S6, S7); WSk W_k to VDD, else on EO_k; CALk
+* trim of EA k (EN_k on the sensed node, else on EO_k). EA1's + input is X, EA2's is Y (amalf_core).
+* Switches carry no DC current: all at minimum W and L, least charge injected, least junction area.
 .subckt amalf_sampler VDD VSS VIN VREF X Y A B EO1 EO2 EN1 EN2 W1 W2
 + P1 P1B P2 P2B P3 P3B P6 P6B WS1 WS1B WS2 WS2B CAL1 CAL1B CAL2 CAL2B
 

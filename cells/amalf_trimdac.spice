@@ -1,25 +1,10 @@
-* amalf_trimdac: 5-bit binary-weighted current DAC for the offset trim of one amalf_ea.
-* IREF sinks I_DREF (120 nA at tt) from 42 diode-connected unit PMOS in parallel, so the unit current
-* is I_unit = I_DREF/42 (2.86 nA). 31 unit PMOS, each its own instance (own mismatch draw), mirror it:
-* D0 one unit, D1 two, D2 four, D3 eight, D4 sixteen. Each bit's units share a drain node NBk, steered
-* by a PMOS pair to IOP (bit high: the IOP switch's gate is DkB, low) or to ION (bit low: gate Dk).
-* Code k = D4..D0: k units go to IOP, 31-k to ION. IOP wires to the EA's TRP, ION to TRN, so a
-* higher code raises the EA's output (error OUT - INP = Vos + (k - 15.5)*2*I_unit/gm1).
-* Why 42 and not 32: the kit's hv PMOS pair reaches gm1/I_B = 23/V at tt (slope factor n about 1.45,
-* and not quite weak inversion), not the 30/V that 2*(I_DREF/32)/gm1 = 0.5 mV assumes; with 32 the
-* step is 0.65 mV. 42 units bring the step to 0.50 mV at tt 27 C (benches/blocks/ea_trim.sp).
-* D, DB: 3.3 V logic (0 or VDD). Every n-well is on VDD; all devices are PMOS.
-* Unit size 2u/10u: L = 10 um is the kit model's longest; at 2.9 nA the unit is in weak inversion
-* (gm/Id about 23/V, VSG 0.6 V), where the current sigma is sigma(Vt)/(n*VT) and falls with area: kit
-* mismatch gives about 2.2 % per unit (0.3u/10u, still moderate inversion: 3.6 %; 4u/10u: 1.6 %). The
-* worst step (code 15 to 16) then has a sigma of sqrt(31)*2.2 % = 0.12 LSB.
-* CAL, CALB (3.3 V logic, the EA's trim mode): one extra unit goes to ION only under CAL. A code step
-* moves one unit from ION to IOP, 2*I_unit differentially; one unit added to ION alone is I_unit, half
-* a step, so the EA read as a comparator trips half a step below the follower's zero. The SAR, which
-* keeps the highest code whose comparator reads low, then ends on the code nearest zero error, within
-* +-0.25 mV (+-half a step). (The first cut added half a unit, a quarter step, and kept code 15 where
-* 16 was nearest: design review F2.) Outside trim the extra unit is dumped to VSS, so the follower
-* sees only the code.
+* amalf_trimdac: 5-bit current DAC, offset trim of one amalf_ea.
+* 42 diode units set I_unit = I_DREF/42 (2.86 nA at tt); 31 output units in bits of 1, 2, 4, 8 and 16,
+* each bit steered to IOP (bit high) or ION (bit low). IOP goes to the EA's TRP, ION to TRN: a higher
+* code raises the EA's output; error = Vos + (k - 15.5)*2*I_unit/gm1, about 0.5 mV a step.
+* Under CAL one more unit goes to ION, half a step, so that the SAR ends on the nearest code (design
+* review F2); outside trim it is dumped to VSS. 42 units rather than 32: the kit's hv pair gives
+* gm1/I_B = 23/V, not 30/V. D, DB, CAL, CALB: 3.3 V logic. All PMOS, wells on VDD.
 .subckt amalf_trimdac VDD VSS IREF D0 D1 D2 D3 D4 D0B D1B D2B D3B D4B IOP ION CAL CALB
 * reference: 42 unit instances, diode-connected (their mismatch averages over 42: a gain error only)
 xr0  IREF IREF VDD VDD sg13_hv_pmos w=2u l=10u $ reference unit, same size as the output units so that I_unit = I_DREF/42
