@@ -1,18 +1,11 @@
-* AMALF loop: phase margin of both regulation loops in hold, loaded by the switches, the wells and the
-* hold node, by Tian's double injection with the loops left closed (benches/pm.py); and the same for
-* the other feedback loops of AMALF: the buffer into its 2 pF load (probe vtian inside amalf_buf, OUT
-* to its inverting input) and the bias block's V-to-I converter (probe vtian inside amalf_bias, node A
-* to the OTA's input). Those probes have + on the driven side, so their voltage run injects 1 V at
-* 180 deg and the current through them is written negated (the orientation benches/pm.py reads).
-* The whole top level (amalf_ana with its phase block and level shifters, benches/inc/ana_op.sp) in
-* hold. The regulation loops are broken electrically at amalf_ana's probes vloop1, vloop2 (0 V,
-* between EA k's output pin EOk, the driven side f, and the sampler's side EOkR, r); IINJk injects
-* into EOk.
-* R8: X and Y float in hold, so here (only) X, and Y through S3, are fed from the reference through
-* a 1e15 H inductor, a DC-only element (its resonance with the 5 pF sits at 2 mHz, far below the
-* sweep; 1 GH put it at 2.25 Hz, inside it): the operating point has the EAs inside their input range. benches/pm.py fails
-* the run unless X, A and W1 (and Y, B, W2) sit within 1 mV of VREF and the log shows no transient
-* operating point.
+* AMALF loop: phase margin of the regulation loops in hold, and of the buffer and the bias converter.
+* Tian's double injection with each loop left closed (benches/pm.py): the regulation loops at
+* amalf_ana's probes vloop1, vloop2 (EOk the driven side, EOkR the return), the buffer at its vtian
+* (OUT to its inverting input, 2 pF load), the bias converter at its vtian (node A to the OTA's input).
+* The inner probes have + on the driven side: their current is written negated, as pm.py reads it.
+* R8: X floats in hold, so X (and Y through S3) is fed from VREF through a 1e15 H inductor, DC only
+* (its resonance with 5 pF at 2 mHz, below the sweep); pm.py fails the run unless X, A, W1 (and Y, B,
+* W2) sit within 1 mV of VREF and the log shows no transient operating point.
 .include cells/amalf_core.spice
 .include cells/amalf_ana.spice
 .include benches/inc/ana_op.sp

@@ -1,15 +1,12 @@
-* AMALF start-up: bias current within 5 % of its final value 100 us after a 10 us ramp to 3.0 V
-* The ramp's level is the specification's, {3.0 + 0}, not the corner's vdd. The circuit samples VREF
-* throughout. The bias current is what amalf_bias sinks from EA1's IB pin (output units xob1a, xob1b).
-* Two transients (design review F9):
-*   1. power-up: VDD, VREF and the logic inputs ramp from 0 to their levels in 10 us;
-*   2. zero-current state: VDD at 3.0 V from t = 0, and for the first microsecond bench switches hold
-*      the bias core where no current flows (PMOS gates and the converter's pass gate at VDD, NMOS
-*      gates and the start-up node at 0); released at 1 us, the core leaves that state only through
-*      its start-up circuit; 100 us counts from t = 0. (Holding these nodes by .ic does not work: under
-*      uic the kit's devices move them before the first point, and without uic the whole top level's
-*      operating point does not solve.)
-* error_pct = 100 * |I(100 us) / I(1 ms) - 1| for each; the worse of the two is the figure.
+* AMALF start-up: bias current within 5 % of its final value 100 us after a 10 us ramp to 3.0 V.
+* The ramp's level is the specification's, {3.0 + 0}, not the corner's vdd. The bias current is what
+* amalf_bias sinks from EA1's IB pin (xob1a, xob1b). Two transients (design review F9):
+*   1. power-up: VDD, VREF and the logic inputs ramp from 0 in 10 us;
+*   2. zero-current state: VDD at 3.0 V from t = 0, bench switches hold the bias core where no current
+*      flows for 1 us (.ic does not hold it: under uic the devices move it before the first point);
+*      released, the core leaves that state only through its start-up circuit.
+* error_pct = 100*|I(100 us)/I(1 ms) - 1|, the worse of the two. Each writes startup_RUN.raw (the
+* datasheet's curve).
 .include cells/amalf_core.spice
 .include cells/amalf_ana.spice
 .include benches/inc/ana_dc.sp
