@@ -32,11 +32,12 @@ check: test layout
 
 # The datasheet's curves: signoff sim runs of the benches (hold and hold_dis at 70 C, loop, startup,
 # leakage at four temperatures) and the block deck ea_trim, then benches/plots.py. About 15 minutes.
+# A leakage point whose operating point does not solve is left out of its curve and named on it.
 DS := build/datasheet
 datasheet: $(VENV_OK) $(COSIM) layout
 	signoff sim signoff/amalf.toml hold loop startup --corner tt,ss_cold,ff_hot -j 3 --out $(DS)/on
 	signoff sim signoff/amalf.toml hold_dis --corner tt,ss_cold,ff_hot --at temp=70 -j 3 --out $(DS)/off
-	signoff sim signoff/amalf.toml leakage --corner tt,ff_hot --at temp=0,27,50,70 -j 3 --out $(DS)/leak
+	-signoff sim signoff/amalf.toml leakage --corner tt,ff_hot --at temp=0,27,50,70 -j 3 --out $(DS)/leak
 	for c in tt ss_cold ff_hot; do benches/blocks/run benches/blocks/ea_trim.sp $$c > /dev/null || exit 1; done
 	$(PY) benches/plots.py $(DS) doc
 

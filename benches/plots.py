@@ -72,20 +72,28 @@ def plot_drift(runs, out):
 
 
 def plot_leakage(runs, out):
+    """Points whose operating point did not solve (no raw file) are left out and named on the plot."""
     fig, ax = plt.subplots(**FIG)
+    missing = []
     for c, style in (("tt", "-"), ("ff_hot", "--")):
         rows = []
-        for d in glob.glob(f"{runs}/leak/spec/leakage/{c}_temp_*"):
+        for d in sorted(glob.glob(f"{runs}/leak/spec/leakage/{c}_temp_*")):
             temp = float(d.rsplit("_temp_", 1)[1])
+            if not (os.path.exists(f"{d}/leak_en.raw") and os.path.exists(f"{d}/leak_dis.raw")):
+                missing.append(f"{c} {temp:g} C")
+                continue
             i_en = leakage.held_node_current(rawfile.read(f"{d}/leak_en.raw")[-1])
             i_dis = leakage.held_node_current(rawfile.read(f"{d}/leak_dis.raw")[-1])
             rows.append((temp, i_en, i_dis))
-        if not rows:
-            raise rawfile.RawError(f"{runs}/leak: no leakage run at {c}")
+        if len(rows) < 2:
+            raise rawfile.RawError(f"{runs}/leak: fewer than two leakage runs at {c}")
         temp, i_en, i_dis = (np.array(x) for x in zip(*sorted(rows)))
         ax.semilogy(temp, np.abs(i_dis) * 1e15, "o" + style, color="C3", label=f"disabled, {c}")
-        ax.semilogy(temp, np.abs(i_en) * 1e15, "s" + style, color="C0", label=f"enabled, {c}")
+        ax.semilogy(temp, np.abs(i_en) * 1e15, "s" + style, color="C0", label=f"on, {c}")
     ax.axhline(15, color="k", lw=0.8, ls=":", label="15 fA (3 mV in 1 s)")
+    if missing:
+        print("leakage_vs_temp: no operating point at " + ", ".join(missing))
+        ax.text(0.02, 0.02, "no operating point: " + ", ".join(missing), transform=ax.transAxes, fontsize=7)
     ax.set_xlabel("temperature (C)")
     ax.set_ylabel("|net leakage into X| (fA)")
     ax.set_title("hold-node leakage, extracted core (make datasheet: leakage)", fontsize=9)
@@ -96,18 +104,27 @@ def plot_leakage(runs, out):
 
 
 def plot_trim(runs, out):
-    fig, ax = plt.subplots(**FIG)
+    """Follower error against code, and its departure from the nominal line (k - 15.5) x 0.5 mV."""
+    fig, (a1, a2) = plt.subplots(1, 2, figsize=(8.4, 3.4), dpi=110)
+    k = np.arange(32)
     for c in CORNERS:
         for temp, style in (("0", ":"), ("27", "-"), ("70", "--")):
             p = rawfile.read(one(f"{runs}/../blocks/ea_trim.{c}/ea_trim_T{temp}.raw"))[-1]
-            code = np.real(rawfile.vector(p, "v-sweep"))
-            ax.plot(code, np.real(rawfile.vector(p, "e")), style, color=COLOURS[c],
-                    label=f"{c}, {temp} C" if temp == "27" else None)
-    ax.set_xlabel("trim code")
-    ax.set_ylabel("follower error (mV)")
-    ax.set_title("EA follower error against code, 0/27/70 C (block deck ea_trim, schematic)", fontsize=8)
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=7)
+            e = np.real(rawfile.vector(p, "e"))
+            if e.size != 32:
+                raise rawfile.RawError(f"ea_trim.{c}, {temp} C: {e.size} codes, expected 32")
+            label = f"{c}, {temp} C"
+            a1.plot(k, e, style, color=COLOURS[c], label=label if temp == "27" else None)
+            a2.plot(k, e - (k - 15.5) * 0.5, style, color=COLOURS[c], label=label)
+    a1.set_ylabel("follower error (mV)")
+    a2.set_ylabel("error - (k - 15.5) x 0.5 mV (mV)")
+    for a in (a1, a2):
+        a.set_xlabel("trim code k")
+        a.grid(alpha=0.3)
+    a1.legend(fontsize=7)
+    a2.legend(fontsize=6, ncol=3)
+    fig.suptitle("EA follower error against trim code, 0 (dotted), 27, 70 C (dashed); block deck ea_trim, "
+                 "schematic", fontsize=8)
     fig.tight_layout()
     fig.savefig(f"{out}/trim_vs_code.png")
 

@@ -329,3 +329,10 @@ the leakage). The item stays open in signoff/pending with that figure.
 - The reset X-test's watcher, cancelled while it waited in cocotb's First(), failed the test with
   'Task was cancelled, but continued running' (cocotb 2.1.0). Fix: the watcher runs until the test
   ends, as the phase monitor does.
+
+## Datasheet runs (make datasheet)
+- The leakage bench swept over temperature (`--at temp=0,27,50,70`) did not solve its operating
+  point at ff_hot and 27 C: dynamic and true gmin stepping, source stepping and the transient
+  operating point all failed, and the bench stopped with no value. The other seven points solved.
+  Not fixed: the row is judged at ff_hot and 70 C, where it solves; the datasheet's curve leaves the
+  point out and names it.
