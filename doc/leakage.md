@@ -32,18 +32,22 @@ are tied to VREF, which is where X sits after zeroing.
 Sum of the estimates: regulation on, 2 x (-1.4) + 6 x 0.01 = -2.7 fA (S3's n+ junctions, as the
 plan said); REG_DIS, about 6 x 117 - 2.8 = +700 fA.
 
-What the leakage bench measured on the whole network (ff_hot, `signoff sim signoff/amalf.toml leakage
---corner ff_hot`, the whole top level with its phase block and level shifters). The figure is the sum
-of the PSP model's own terminal currents on X and Y (design review F5), printed beside the probe's KCL
-reading:
+What the leakage bench measured on the whole network (`signoff sim signoff/amalf.toml leakage`, the
+extracted core with the other blocks as schematic; `make datasheet` for the other temperatures). The
+figure is the sum of the PSP model's own terminal currents on X and Y (design review F5), printed
+beside the probe's KCL reading:
 
-| figure | value |
-|---|---|
-| regulation on, net into X and Y, gmin = abstol = 1e-16 | -2.77 fA |
-| the same at 1e-17 | -2.77 fA (moves by 7e-10 fA) |
-| REG_DIS, net, at 1e-16 and 1e-17 | +499.98 fA |
-| the probe's reading, regulation on / REG_DIS | -3.88 fA / +495.4 fA |
-| reduction, the floor added to the enabled magnitude (a lower bound) | 180.8 |
+| corner, temperature | regulation on | REG_DIS | reduction (lower bound) | probe, on / REG_DIS |
+|---|---|---|---|---|
+| ff_hot, 70 C (the row) | -2.77 fA | +223.7 fA | 80.9 | -16.9 / +211.7 fA |
+| ff_hot, 50 C | -1.18 fA | +88.8 fA | 75.0 | |
+| ff_hot, 0 C | -0.14 fA | +22.0 fA | 154.6 | |
+| tt, 70 C | -3.06 fA | +83.6 fA | 27.3 | |
+| tt, 27 C | -0.49 fA | +0.64 fA | 1.3 | |
+
+At ff_hot the figures at gmin 1e-17 and at abstol 1e-15 equal the base ones; the floor (the largest
+move of the enabled figure) is 7.5e-10 fA. At ff_hot and 27 C the operating point did not solve
+(Design failures, Datasheet runs).
 
 The enabled figure is the estimate above: S3's two n+ junctions, 1.4 fA each, out of the node. Against
 13.5 fA that leaves 10.7 fA for the gate and MIM leakage the kit does not model and for margin.
