@@ -1,43 +1,13 @@
-// AMALF trim controller: successive-approximation offset trim of EA1 then EA2,
-// trim-code load, and gating of the sample phase. sg13g2_stdcell, VDDD 1.2 V.
+// AMALF trim controller (sg13g2_stdcell, VDDD 1.2 V).
 //
-// clk is 32.768 kHz and is stopped by the system in hold, so nothing that must
-// hold or follow a phase may need a clock: smp is the OR of the az input and the
-// trim_busy register. Every other output is a register output (no decoded state
-// reaches the analog side, so no glitch can open or close a switch).
-//
-// Trim (trim_start rising, as sampled on clk, while no trim runs):
-//   edge S      trim_busy rises (smp high whatever az does), trim_done falls
-//   edge S+1    cal1 rises, d1 = 10000 (MSB trial)
-//   per bit     trial bit set at edge T; the comparator is sampled into the
-//               synchroniser at T+CYCLES_PER_BIT (CYCLES_PER_BIT clock cycles of
-//               EA settling); at T+CYCLES_PER_BIT+1 the bit is kept (cmp = 0) or
-//               cleared (cmp = 1: the code is too high) and the next trial bit is
-//               set. A bit lasts CYCLES_PER_BIT+1 cycles.
-//   EA1 LSB     cal1 falls at its decision edge, reg_dis_q forced high from that edge
-//               (W1 stays at VDD while EA1 settles from a rail); one cycle with no cal high
-//   EA2         cal2 rises with d2 = 10000, same SAR on cmp2
-//   EA2 LSB     reg_dis_q still forced at the decision edge, cal2 falls one cycle
-//               later (the wells are at VDD before cal2 releases W2: make before break)
-//   tail        trim_busy stays high SETTLE_CYCLES cycles after cal2 falls (EA2
-//               settles from a rail as a follower before any hold can start);
-//               reg_dis_q stays forced high for the first SETTLE_CYCLES/2 of them
-//   end         trim_busy falls, trim_done rises and stays until the next trim.
-// With the defaults a trim takes 3 + 10*17 + 40 = 213 cycles, 6.5 ms. A trim_start
-// held high trims once; one during a trim is ignored. Should clk stop during a
-// trim, trim_busy (so smp) stays high: no hold starts on a half-trimmed EA.
-//
-// code_load (rising, as sampled on clk) loads d1 = code_in[4:0], d2 = code_in[9:5]
-// at an edge where smp is high and no trim runs; otherwise the code is kept and
-// loaded at the first such edge (a load in hold waits for the next sample phase,
-// a load during a trim waits for its end). A trim_start cancels a pending load.
-// reg_dis_q takes reg_dis only at edges where smp is high, so no mode change lands
-// on a held charge. az, reg_dis, trim_start, code_load and code_in are synchronous
-// to clk (the SoC's register bank); cmp1 and cmp2 come from the analog read-back
-// and pass one synchroniser flop (a full 30 us period to resolve) before use.
-//
-// Reset (rst_n low, asynchronous): d1 = d2 = 16 (mid-scale), cal1 = cal2 = 0,
-// trim_busy = 0, trim_done = 0, reg_dis_q = 0.
+// On trim_start it trims EA1 then EA2 by successive approximation, MSB first: each trial bit is
+// held CYCLES_PER_BIT cycles for the EA to settle, then kept if the synchronised comparator reads
+// 0 and cleared if it reads 1. reg_dis_q (wells at VDD) is forced high from EA1's last decision
+// to half the tail after cal2 falls; trim_done rises SETTLE_CYCLES cycles after cal2 falls (213
+// cycles, 6.5 ms in all).
+// code_load loads {d2, d1} from code_in at the first edge with smp high and no trim running.
+// smp is the OR of az and trim_busy, so the clock may stop in hold; every other output is a
+// register, and reset (asynchronous, low) gives codes 16, no cal, no trim, reg_dis_q low.
 
 `timescale 1ns / 1ps
 
