@@ -77,8 +77,13 @@ above VREF, the controller trims both amplifiers, and after the sample OUT sits 
   cocotb tests run as the `ctrl_sim` bench), draws the core (`make layout`), runs
   `signoff run signoff/amalf_core.toml` and `signoff run signoff/amalf.toml`, and prints
   `signoff/pending`. The run takes about 55 minutes on 8 cores (the clean-clone run of this session).
+- `make datasheet` runs the datasheet's curves (about 15 minutes): `signoff sim` of the hold, loop,
+  start-up, hold_dis and leakage benches into `build/datasheet/`, the block deck ea_trim, then
+  `benches/plots.py`, which writes the PNGs in `doc/`.
 - `make layout`, `layout-drc`, `layout-rules`, `layout-centroid`, `layout-png`: the drawn core
   (`layout/README.md`).
+- `make -C logic flow` places and routes the controller alone (`logic/flow/run`, as the bench
+  `ctrl_flow` does).
 
 Both do their own set-up on a fresh machine: a virtual environment under `build/venv` (numpy, scipy,
 matplotlib, pytest, cocotb) and the controller's d_cosim model, built by Verilator through ngspice's
