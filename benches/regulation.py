@@ -12,8 +12,8 @@ and prints the figures that the sign-off rows name:
                row's sigma asks (EA2's, from the same draw, goes to stderr)
   code_error = |found - nearest| for each EA (two lines), the nearest code being the measured code of
                least |E|; it must have measured neighbours on both sides (or be at 0 or 31)
-The deck solves each state by attempts (a reset and an op with one convergence aid); after an
-attempt that did not solve it prints
+The deck solves each state by attempts (a reset and an op: Newton's iteration from the nodesets,
+then one convergence aid if that fails); after an attempt that did not solve it prints
   unsolved AID           the attempt with aid AID failed; the deck tries the next aid
   gave up                every aid failed; the run ends there
 Details go to stderr. Each state is judged by its last attempt alone: the text of an attempt that
@@ -38,6 +38,7 @@ BAD = re.compile(r"failed|aborted|transient op|error|timestep too small", re.IGN
 # ngspice's chain of aids inside one op: a step that gave up, and a later one that converged
 STEP_FAILED = re.compile(r"^Warning: (Dynamic gmin stepping|True gmin stepping|gmin stepping|"
                          r"Last gmin step|gmin step|source stepping) failed\s*$", re.IGNORECASE)
+STEP_START = re.compile(r"^Note: Starting .*stepping\s*$", re.IGNORECASE)
 STEP_DONE = re.compile(r"^Note: (Dynamic gmin|True gmin|gmin|source) stepping completed\s*$",
                        re.IGNORECASE)
 RESULT = ("sar", "follow", "hold")
@@ -57,7 +58,7 @@ def judge(lines, what):
 
 def parse(text):
     """The deck's lines, the temperature of each state's solved analysis, and the retries."""
-    sar, found, follow, hold, temps, retries = [], None, [], [], [], []
+    sar, found, follow, hold, temps, retries, stepped = [], None, [], [], [], [], []
     seg = []
     for ln in text.splitlines():
         w = ln.split()
@@ -82,6 +83,7 @@ def parse(text):
             raise ValueError(f"{len(analyses)} analyses before {ln.strip()!r}, not 1")
         judge(seg, ln.strip())
         temps.append(analyses[0])
+        stepped.append(any(STEP_START.match(x.strip()) for x in seg))
         seg = []
         if head == "sar" and len(w) == 7:
             sar.append((int(w[1]), int(w[2]), float(w[3]), float(w[4]), int(w[5]), int(w[6])))
@@ -92,7 +94,7 @@ def parse(text):
         else:
             raise ValueError(f"incomplete line: {ln.strip()!r}")
     judge(seg, "the end of the log")
-    return sar, found, follow, hold, temps, retries
+    return sar, found, follow, hold, temps, retries, stepped
 
 
 def check(sar, found, follow, hold, temps, temp):
@@ -130,7 +132,7 @@ def nearest(follow, k, code):
 
 
 def figures(text, temp=None):
-    sar, found, follow, hold, temps, retries = parse(text)
+    sar, found, follow, hold, temps, retries, stepped = parse(text)
     check(sar, found, follow, hold, temps, temp)
     s1, s4 = hold[1][1], hold[1][2]
     out = [("within_1mv", int(abs(s1) <= 1.0 and abs(s4) <= 1.0))]
@@ -143,6 +145,8 @@ def figures(text, temp=None):
     notes.append(f"{len(retries)} failed attempts retried, in {len(states)} of "
                  f"{len(sar) + len(follow) + len(hold)} states (aids tried: "
                  f"{' '.join(str(r[1]) for r in retries) or 'none'})")
+    notes.append(f"{len(stepped) - sum(stepped)} of {len(stepped)} solved ops solved by Newton's "
+                 f"iteration from the nodesets, {sum(stepped)} went on to gmin or source stepping")
     guess = sum(1 for x in sar if x[5] == x[4])
     notes.append(f"{guess} of {len(sar)} trim ops started at the rail they did not end at")
     for k in (1, 2):

@@ -18,9 +18,11 @@
 *    (design review R8, see rfx below); Y follows it through S3.
 * Log lines, no figures (benches/regulation.py reads them): 'sar K WEIGHT CMP EO KEEP HI',
 * 'found C1 C2', 'follow CODE1 E1 CODE2 E2' (mV), 'hold T S1 S4' (mV).
-* Retries: every state is solved by attempts, each a reset and an op with one convergence aid
-* (AID: the dynamic gmin-stepping factor 5, 3, 10 or 2, or 0 for source stepping alone; a comparator
-* state then tries the other start rail, AID negative). The transient operating point is off
+* Retries: every state is solved by attempts, each a reset and an op: Newton's iteration from the
+* nodesets, then, if it fails, one convergence aid (AID: the dynamic gmin-stepping factor 3, 10, 5 or
+* 2, or 0 for source stepping alone; a comparator state then tries the other start rail, AID
+* negative). Only the first attempt is meant to run: a failed one voids the run for signoff, which
+* reads the log's error lines itself. The transient operating point is off
 * (optran with a zero step), so a failed attempt leaves an empty plot; the deck sees that (no EO1
 * vector), prints 'unsolved AID' and tries the next aid. A state whose every attempt failed prints
 * 'gave up' and ends the run. The script judges each state by its last attempt alone, and rejects
@@ -29,6 +31,27 @@
 .include cells/amalf_core.spice
 .include cells/amalf_ana.spice
 .include benches/inc/ana_op.sp
+* Starting guesses for the trim DACs' steering nodes NBk (the unit currents of bit k) and NH (the trim
+* shift unit). Without them those nodes start at 0 V, and the comparator states with the output low
+* (hik = 0) needed gmin stepping; with them 20 of 31 such states of 12 draws at ss_cold solved by
+* Newton's iteration (doc/failures.md). An on bit's node sits one VSG (about 1.25 V) above its
+* switch's grounded gate; an off bit's, steered into TRN, sits just above TRN, which is near
+* VDD - 0.95 V when a comparator's output is low, else below 1.25 V. The names are the extracted
+* core's (the sign-off view); with --schematic ngspice warns of them and ignores them.
+.param nbo1={cal1*(1-hi1)*(vdd-0.95) + (1-cal1*(1-hi1))*1.25}
+.param nbo2={cal2*(1-hi2)*(vdd-0.95) + (1-cal2*(1-hi2))*1.25}
+.nodeset v(xana.xcore.xdac1_nb0)={1.25 + (nbo1-1.25)*(1-(floor(code1/1)-2*floor(code1/2)))}
++ v(xana.xcore.xdac1_nb1)={1.25 + (nbo1-1.25)*(1-(floor(code1/2)-2*floor(code1/4)))}
++ v(xana.xcore.xdac1_nb2)={1.25 + (nbo1-1.25)*(1-(floor(code1/4)-2*floor(code1/8)))}
++ v(xana.xcore.xdac1_nb3)={1.25 + (nbo1-1.25)*(1-(floor(code1/8)-2*floor(code1/16)))}
++ v(xana.xcore.xdac1_nb4)={1.25 + (nbo1-1.25)*(1-(floor(code1/16)-2*floor(code1/32)))}
++ v(xana.xcore.xdac1_nh)={nbo1}
++ v(xana.xcore.xdac2_nb0)={1.25 + (nbo2-1.25)*(1-(floor(code2/1)-2*floor(code2/2)))}
++ v(xana.xcore.xdac2_nb1)={1.25 + (nbo2-1.25)*(1-(floor(code2/2)-2*floor(code2/4)))}
++ v(xana.xcore.xdac2_nb2)={1.25 + (nbo2-1.25)*(1-(floor(code2/4)-2*floor(code2/8)))}
++ v(xana.xcore.xdac2_nb3)={1.25 + (nbo2-1.25)*(1-(floor(code2/8)-2*floor(code2/16)))}
++ v(xana.xcore.xdac2_nb4)={1.25 + (nbo2-1.25)*(1-(floor(code2/16)-2*floor(code2/32)))}
++ v(xana.xcore.xdac2_nh)={nbo2}
 * DC feed of the hold node (R8): in an operating point the loop bench's 1 GH inductor is a 0 V branch,
 * and a branch element on X stops the trim states' operating point (doc/failures.md); so the feed is a
 * resistor, 1 Ohm in the hold states (feed = 1: X at VREF within 1 Ohm times fA, as through the
@@ -36,8 +59,10 @@
 .param feed=0
 rfx vrefs xana.xcore.x {1/(1e-15 + feed)}
 * KLU; node damping, since PSP (through OSDI) has no step limiting and a first Newton step swings the
-* nA nodes by kilovolts; dynamic gmin stepping in factors of 5 (doc/failures.md)
-.option klu nodedamping gminfactor=5
+* nA nodes by kilovolts; 500 direct Newton iterations (itl1): from the nodesets most states solve in
+* 90 to 320, so the default 100 sent nearly every op to gmin stepping; the first attempt steps gmin
+* in factors of 3, which solved most of the states that factor 5 did not (doc/failures.md)
+.option klu nodedamping gminfactor=3 itl1=500
 .control
 * the bench's temperature (the corner's .temp) and the logic high level, kept in set variables
 set tbench = $temp
@@ -50,7 +75,7 @@ foreach t 15 16
   alterparam code2 = $t
   * solve the state: one attempt an aid, until one solves (header)
   set ok = 0
-  foreach aid 5 3 10 2 0
+  foreach aid 3 10 5 2 0
     if $ok eq 0
       reset
       optran 1 1 1 0 1u 0
@@ -101,7 +126,7 @@ foreach w 16 8 4 2 1
     alterparam code1 = $t
     * solve the state: one attempt an aid, until one solves (header)
     set ok = 0
-    foreach aid 5 3 10 2 0
+    foreach aid 3 10 5 2 0
       if $ok eq 0
         reset
         optran 1 1 1 0 1u 0
@@ -135,7 +160,7 @@ foreach w 16 8 4 2 1
   alterparam code1 = $t
   * solve the comparator state: the predicted start rail first, then the other (AID < 0)
   set ok = 0
-  foreach aid 5 3 10 0 -5 -3 -10
+  foreach aid 3 10 5 0 -3 -10 -5
     if $ok eq 0
       set hiu = $hi
       if $aid lt 0
@@ -193,7 +218,7 @@ foreach w 16 8 4 2 1
     alterparam code2 = $t
     * solve the state: one attempt an aid, until one solves (header)
     set ok = 0
-    foreach aid 5 3 10 2 0
+    foreach aid 3 10 5 2 0
       if $ok eq 0
         reset
         optran 1 1 1 0 1u 0
@@ -227,7 +252,7 @@ foreach w 16 8 4 2 1
   alterparam code2 = $t
   * solve the comparator state: the predicted start rail first, then the other (AID < 0)
   set ok = 0
-  foreach aid 5 3 10 0 -5 -3 -10
+  foreach aid 3 10 5 0 -3 -10 -5
     if $ok eq 0
       set hiu = $hi
       if $aid lt 0
@@ -288,7 +313,7 @@ foreach t 0 1 2
   alterparam code2 = $t2
   * solve the state: one attempt an aid, until one solves (header)
   set ok = 0
-  foreach aid 5 3 10 2 0
+  foreach aid 3 10 5 2 0
     if $ok eq 0
       reset
       optran 1 1 1 0 1u 0
@@ -392,7 +417,7 @@ repeat 30
   alterparam code2 = $t2
   * solve the state: one attempt an aid, until one solves (header)
   set ok = 0
-  foreach aid 5 3 10 2 0
+  foreach aid 3 10 5 2 0
     if $ok eq 0
       reset
       optran 1 1 1 0 1u 0
@@ -442,7 +467,7 @@ alterparam code2 = $c2
 foreach t 27 $tbench
   * solve the state: one attempt an aid, until one solves (header)
   set ok = 0
-  foreach aid 5 3 10 2 0
+  foreach aid 3 10 5 2 0
     if $ok eq 0
       reset
       optran 1 1 1 0 1u 0

@@ -96,6 +96,14 @@ def test_true_gmin_stepping_solves():
     assert figures(r.stdout) == figures(run("regulation_good.log", "--temp", "70").stdout)
 
 
+def test_direct_newton_solves():
+    # ops solved by Newton's iteration alone (no stepping lines), one after a singular-matrix warning
+    r = run("regulation_direct.log", "--temp", "70")
+    assert r.returncode == 0, r.stderr
+    assert figures(r.stdout) == figures(run("regulation_good.log", "--temp", "70").stdout)
+    assert "15 of 17 solved ops solved by Newton's iteration from the nodesets, 2 went on" in r.stderr
+
+
 def test_retried_states_accepted():
     # a state whose last attempt solved counts; the failed attempts before it are retries
     r = run("regulation_retry.log", "--temp", "70")

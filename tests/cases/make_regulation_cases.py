@@ -18,6 +18,9 @@ line before each result line of the deck but 'found'.
   transient op (rejected).
 - regulation_gave_up.log: the same SAR op unsolved at every aid; the deck prints 'gave up' and
   ends (rejected).
+- regulation_direct.log: the good log with its ops solved by Newton's iteration from the nodesets
+  alone, but the first (a singular matrix, then dynamic gmin stepping) and EA1's second SAR op
+  (gmin stepping): accepted, the same figures.
 - regulation_retry_failed_last.log: the same SAR op retried, its last attempt failed too but a
   result line follows it (rejected: only a last attempt that solved counts).
 """
@@ -62,6 +65,13 @@ FAILED_STEPS = ["Using KLU as Direct Linear Solver", "Note: Starting dynamic gmi
 TRUE_GMIN = ["Using KLU as Direct Linear Solver", "Note: Starting dynamic gmin stepping",
              "Warning: Dynamic gmin stepping failed", "Note: Starting true gmin stepping",
              "Note: True gmin stepping completed", "No. of Data Rows : 1"]
+# an op solved by Newton's iteration from the nodesets, no stepping (the deck's 500 iterations)
+DIRECT = ["Using KLU as Direct Linear Solver", "No. of Data Rows : 1"]
+# Newton's iteration met a singular matrix; gmin stepping then solved the op
+SINGULAR = ["Using KLU as Direct Linear Solver",
+            "Warning: singular matrix:  check node n.xana.xcore.x319.nsg13_hv_pmos#SI",
+            "Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed",
+            "No. of Data Rows : 1"]
 TRANSIENT = FAILED_STEPS[:8] + ["Note: Transient op started", "Note: Transient op finished successfully",
                                 "No. of Data Rows : 1"]
 
@@ -118,4 +128,7 @@ if __name__ == "__main__":
     write("regulation_gave_up.log",
           log(RESULTS[:3] + [None], body={3: sum((failed(a) for a in (5, 3, 10, 0, -5, -3)), [])
                                           + FAILED_STEPS + ["unsolved -10", "gave up"]}))
+    direct = {i: DIRECT for i in range(len(RESULTS))}
+    direct.update({0: SINGULAR, 3: SOLVED})
+    write("regulation_direct.log", log(RESULTS, body=direct))
     write("regulation_retry_failed_last.log", log(RESULTS, body={3: failed(5) + FAILED_STEPS}))

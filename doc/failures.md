@@ -294,6 +294,32 @@ the block decks under `benches/blocks/` (named with each); system entries by the
   signoff's check, and hiding the lines would defeat it. What is left: an op that solves at its
   first attempt more often (for instance gmin factor 3 first in the comparator states: it solved 17
   of the 22 retried comparator states; not run), or the lead's decision on the rows (run log).
+- Attempts at an op that solves at its first attempt (branch i7-reg; 12 draws at ss_cold unless
+  said; the old deck lost draws 9 and 10 and the nominal run, 3 states, all EA1 comparator states).
+  1. Newton's iteration from the nodesets stopped at ngspice's default 100 iterations in every op,
+     so every op went through gmin stepping. Follower, hold and most comparator states solve in 90
+     to 320 iterations. Fix: itl1 = 500. Ops a draw by Newton alone: 739 of 765 (ss_cold), 708 of
+     761 (ff_hot); a draw costs about 40 to 65 s of CPU instead of 2.5 min.
+  2. Gmin factor 3 first (then 10, 5, 2, source stepping), with itl1 = 500: 11 of 12 draws clean
+     (draw 3 lost EA1's code 8 at factors 3 and 10, and code 15 at 3). The states left to gmin
+     stepping were all comparator states that started at the low rail (hik = 0), most often code 8
+     and codes next to the trip point. On the 31 such states of those draws (first 23 of them at
+     each factor): factor 2 failed 3, factor 3 failed 2, factor 5 failed 1, factor 10 failed 1. No
+     factor solves them all; itl2 = 100 or 200 only changed which states failed.
+  3. Newton alone with itl1 = 5000 on those states: the iterate turns into NaN and never
+     converges. Nodesets on the trim DACs' steering nodes (off bits near TRN, on bits one VSG above
+     ground) let 20 of the 31 solve by Newton alone and 30 of 31 at factor 3; but a nodeset moved by
+     10 mV (1.24 to 1.25 V) turned one such state from solved in 126 iterations into failed at every
+     step: the outcome of these ops is chaotic, not a wrong guess put right.
+  4. The deck of 1 to 3 (itl1 = 500, factor 3 first, DAC nodesets), 40 draws each: ss_cold 37 of
+     40 draws with no failed attempt (4 failed attempts in 3 states), ff_hot 30 of 40 (13 in 11
+     states), all comparator states started at the low rail: at ss_cold EA1's code 8 each time, at
+     ff_hot most next to the trip point. At ff_hot factor 3 does
+     worse: one such state failed at 3 with and without the DAC nodesets and solved at 5. Still
+     open: both rows stay 'tool:' pending; next, the first attempt's factor by corner, or the hard
+     states found before they are solved.
+- Shared control code for the seven attempt loops: ngspice's `source` (and a script called by its
+  name) reads the file as a new circuit and makes it the current one, so the loops stay written out.
 
 ## Tolerance a decade lower (the open item abstol_lower)
 R5 of the design review asks for each leakage-set figure at a second, tighter tolerance. gmin a

@@ -199,3 +199,19 @@ After that run, the residual bench's maximum step went from 5 us to 1 us (draw 1
 sample-to-hold edge). `signoff sim signoff/amalf.toml residual_mc --corner tt -j 8`, nothing else
 running: 18 min for 40 draws; all 40 ran: mean plus 3 sigma 0.94 mV, largest 0.98 mV. This change was
 not run through the whole CI again.
+
+## Regulation bench: operating points at their first attempt (branch i7-reg)
+
+`signoff sim signoff/amalf.toml regulation ...` from the worktree, extracted core, 3 simulations at
+once beside two other sessions. Clean: a draw whose log has no failed attempt (signoff's own count).
+Figures of benches/regulation.py over all logs; signoff's rows stayed 'not measured' in every run.
+
+| deck | corner, draws | wall time (CPU) | clean draws | figures | command |
+|---|---|---|---|---|---|
+| main (gmin factor 5 first, itl1 100) | ss_cold, nominal + 12 | 12 min 15 s (32 min) | 10 of 12, nominal lost | 3 failed attempts, all EA1 comparator states | --corner ss_cold --samples 12 -j 3 |
+| itl1 500, factor 3 first | ss_cold, nominal + 12 | 5 min 3 s (14 min) | 11 of 12, nominal clean | draw 3: 3 failed attempts in 2 states | as above |
+| itl1 500, factor 3 first, DAC nodesets (committed) | ss_cold and ff_hot, nominal + 40 each | 18 min 21 s for 82 runs (54.5 min, 40 s a run) | ss_cold 37 of 40, ff_hot 30 of 40; both nominal runs clean, code_error 0 | script: within_1mv 40 of 40 at each (largest 0.32 and 0.36 mV), pre-trim sigma 1.15 and 1.05 mV; over the clean draws only: within_1mv mean 1 (37, 30 draws), pre-trim sigma 1.18 and 1.14 mV | --corner ss_cold,ff_hot --samples 40 -j 3 |
+
+Single states on the run decks of the failed draws (ngspice by hand, one op each): see the
+regulation section of doc/failures.md. During one minute two of these batches overlapped, up to six
+simulations at once: a mistake.
