@@ -215,3 +215,19 @@ The routed slack by corner: setup 1.704 ns (slow) and 1.882 ns (fast), both the 
 hold 0.362 ns (slow) and 0.119 ns (fast), both at output cal2; removal 0.816 and 0.308 ns. The
 faults check of `signoff run --only faults` was started and stopped: it reruns the whole clean
 specification first (every bench, mismatch included), about an hour; it was not run.
+
+## Regulation bench: operating points at their first attempt (branch i7-reg)
+
+`signoff sim signoff/amalf.toml regulation ...` from the worktree, extracted core, 3 simulations at
+once beside two other sessions. Clean: a draw whose log has no failed attempt (signoff's own count).
+Figures of benches/regulation.py over all logs; signoff's rows stayed 'not measured' in every run.
+
+| deck | corner, draws | wall time (CPU) | clean draws | figures | command |
+|---|---|---|---|---|---|
+| main (gmin factor 5 first, itl1 100) | ss_cold, nominal + 12 | 12 min 15 s (32 min) | 10 of 12, nominal lost | 3 failed attempts, all EA1 comparator states | --corner ss_cold --samples 12 -j 3 |
+| itl1 500, factor 3 first | ss_cold, nominal + 12 | 5 min 3 s (14 min) | 11 of 12, nominal clean | draw 3: 3 failed attempts in 2 states | as above |
+| itl1 500, factor 3 first, DAC nodesets (committed) | ss_cold and ff_hot, nominal + 40 each | 18 min 21 s for 82 runs (54.5 min, 40 s a run) | ss_cold 37 of 40, ff_hot 30 of 40; both nominal runs clean, code_error 0 | script: within_1mv 40 of 40 at each (largest 0.32 and 0.36 mV), pre-trim sigma 1.15 and 1.05 mV; over the clean draws only: within_1mv mean 1 (37, 30 draws), pre-trim sigma 1.18 and 1.14 mV | --corner ss_cold,ff_hot --samples 40 -j 3 |
+
+Single states on the run decks of the failed draws (ngspice by hand, one op each): see the
+regulation section of doc/failures.md. During one minute two of these batches overlapped, up to six
+simulations at once: a mistake.
