@@ -213,3 +213,54 @@ Review of the first cut
      - ``benches/regulation.py`` rejects a log with a failed, aborted or transient operating point, a missing line, SAR decisions that do not add up to the found code, or an analysis at the wrong temperature; it prints only the figures that rows name
      - ``tests/test_regulation.py``
      - fixed (tests: a good log, a failed measure, a failed operating point, a log cut short, a residual over 1 mV, an off-by-one code)
+
+The last parts of the specification
+-----------------------------------
+
+Cases that the plan's reviews did not list but that the last parts of the specification bring: the
+model against the transistors, the controller through place and route, and the planted faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 26 26 14
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - guarded by
+     - state
+   * - M1
+     - a model that assumes the held node's terminal voltages would not see a slip in the wells
+     - high
+     - the model takes every device's terminal voltages from the operating point that its bench
+       simulates, and only its parameters from single-device runs
+     - locked row ``model_drift``; the planted fault ``w1_well_inverted`` run through the model
+       bench (run log)
+     - MODEL_STATE
+   * - L1
+     - an output left unknown (X or Z) after reset reaches the level shifters
+     - high
+     - every register of ``amalf_ctrl`` has an asynchronous reset value
+     - ``test_reset_no_unknown`` in bench ``ctrl_sim``, on the RTL and on the flow's netlist
+     - 0 failures on both
+   * - L2
+     - the SAR keeps a bit that it must clear (a swapped decision)
+     - high
+     - none needed: planted to show that the tests catch it
+     - planted fault ``sar_keep_flip`` against row ``controller_tests``
+     - caught by ctrl_sim (28 failures on a patched copy)
+   * - L3
+     - hold slack at the fast corner: inputs launched by the SoC on the same clock
+     - medium
+     - the flow times slow and fast corners in one session with a 5 % derate and repairs hold
+       after the clock tree (``logic/flow``)
+     - locked rows ``controller_setup_slack``, ``controller_hold_slack``, ``controller_drc``
+     - 1.70 ns setup, 0.119 ns hold, 0 DRC violations (density rules left to the chip)
+   * - C1
+     - the well select of W1 inverted in hold (W1 on VDD): S1's and the trim selector's p+
+       junctions on X leak
+     - high
+     - none needed: planted to show that the drift row catches it
+     - planted fault ``w1_well_inverted`` against row ``drift``
+     - 10.5 mV at tt on a patched copy (limit 3 mV)
