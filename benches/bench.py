@@ -16,7 +16,11 @@ ngspice runs in $SIGNOFF_DIR (log run.log); the run fails on a non-zero exit or 
 The figures the deck echoes ("name = number") go to stdout, then each --post command runs
 ($SIGNOFF_DIR in its words is the run folder) and its output is passed on.
 
-Usage: python3 benches/bench.py DECK [--post "CMD"]...
+With --first-hold (the model bench) the run copy leaves out the control lines from the deck's line
+'* first hold ends' to its '.endc': benches/hold.sp then runs its trim and its first hold only. The
+model bench also passes vectors to add to the deck's 'write hold.raw' line (run_deck's `writes`).
+
+Usage: python3 benches/bench.py DECK [--first-hold] [--post "CMD"]...
 """
 import argparse
 import os
@@ -32,6 +36,7 @@ MOS = {"sg13_hv_pmos": ("d", "g", "s", "b"), "sg13_hv_nmos": ("d", "g", "s", "b"
 TERM = {"d": "[ide]", "g": "[ige]", "s": "[ise]", "b": "[ibe]"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I)
 ERRORS = ("error", "too many args", "transient op", "simulation interrupted")
+FIRST_HOLD_END = "* first hold ends"
 
 
 class BenchError(Exception):
@@ -108,26 +113,41 @@ def names(netlist):
     return caps[0][0], terms
 
 
-def run_deck(deck, netlist, header, rundir):
+def run_deck(deck, netlist, header, rundir, first_hold=False, sets=None, writes=()):
+    """Write the run copy of deck in rundir and run it; sets: more control variables (name -> text);
+    writes: more vectors for the deck's 'write hold.raw' line."""
     holdcap, terms = names(netlist)
     held = {c.lower() for c in re.findall(r"^\.subckt\s+(\S+)", open(netlist).read(), re.M | re.I)}
     body = []
+    skipping = cut = False
     with open(deck) as f:
         title = f.readline()
         for s in f:
+            if first_hold and s.startswith(FIRST_HOLD_END):
+                skipping = cut = True
+            if skipping and s.strip().lower() == ".endc":
+                skipping = False
+            if skipping:
+                continue
             m = re.match(r"\s*\.include\s+(\S+)", s, re.I)
             if m:
                 inc = m.group(1)
                 if os.path.basename(inc).lower().removesuffix(".spice") in held:
                     continue
                 s = f".include {os.path.join(ROOT, inc)}\n"
+            if writes and s.startswith("write hold.raw "):
+                s = s.rstrip("\n") + " " + " ".join(writes) + "\n"
             body.append(s.replace("$ROOT", ROOT))
+    if first_hold and (skipping or not cut):
+        raise BenchError(f"{deck}: no line '{FIRST_HOLD_END}' followed by .endc, for --first-hold")
     with open(os.path.join(rundir, "run.sp"), "w") as f:
         f.write(title)
         f.write(f".include {header}\n.include {netlist}\n")
         f.write(".control\n")
         f.write(f"set holdcap = {holdcap}\n")
         f.write("set terms = ( " + "\n+ ".join(terms) + " )\n")
+        for k, v in (sets or {}).items():
+            f.write(f"set {k} = {v}\n")
         f.write(".endc\n")
         f.writelines(body)
     log = os.path.join(rundir, "run.log")
@@ -148,12 +168,13 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("deck")
     ap.add_argument("--post", action="append", default=[])
+    ap.add_argument("--first-hold", action="store_true", help="trim and first hold only (hold.sp)")
     a = ap.parse_args(argv)
     env = {k: os.environ.get(f"SIGNOFF_{k}") for k in ("NETLIST", "HEADER", "DIR")}
     missing = [k for k, v in env.items() if not v]
     if missing:
         raise BenchError("not run by signoff: no " + ", ".join(f"$SIGNOFF_{k}" for k in missing))
-    run_deck(os.path.join(ROOT, a.deck), env["NETLIST"], env["HEADER"], env["DIR"])
+    run_deck(os.path.join(ROOT, a.deck), env["NETLIST"], env["HEADER"], env["DIR"], a.first_hold)
     for cmd in a.post:
         r = subprocess.run(cmd, shell=True, cwd=ROOT, capture_output=True, text=True)
         sys.stdout.write(r.stdout)

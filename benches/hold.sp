@@ -88,6 +88,7 @@ echo "hold_code1 = $&l1"
 echo "hold_code2 = $&l2"
 echo "hold_points = $&np"
 write hold.raw v(smp) v(out) v(xn) v(xana.xcore.x) v(xana.xcore.a) v(xana.xcore.en1) v(xana.xcore.w1) v(xana.y) v(xana.xcore.b) v(xana.xcore.en2) v(xana.xcore.w2)
+* first hold ends (benches/bench.py --first-hold leaves out the two reruns below)
 * 3. the same hold, gmin a decade lower
 reset
 option temp=$hold_temp

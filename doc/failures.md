@@ -316,3 +316,42 @@ the leakage). The item stays open in signoff/pending with that figure.
   the maximum step 1 us instead of 5 us: runs, 0.112 mV; reltol 1e-5: runs, 0.113 mV. Fix: the
   bench's maximum step is 1 us; all 40 draws run (mean plus 3 sigma 0.94 mV, largest 0.98 mV), at
   about the same time a draw (3 to 3.5 min, 8 at once).
+
+## Model bench (model/bench.py, benches/model/)
+- Single-device sweeps with every terminal on a voltage source, gmin = abstol = 1e-18: the DC sweep
+  stopped ('trouble with node vsn#branch'): a source's branch current is an unknown that Newton's
+  test holds to abstol, which the PSP internal nodes cannot meet. Fix: abstol 1e-15 in that deck,
+  and the currents read from the model's own terminal currents (`@n...[ibe]`, `[ise]`), which it
+  computes at the forced voltages; the sources' readings carry a 1e-15 A floor.
+- First junction law, the ideal diode (1 - exp(-V/V_T)) times a field factor: the fit's rms error
+  was 16 % (NMOS) to 11 % (PMOS), and near zero bias it put out twice the kit's current. Cause: the
+  kit's junction current at low bias is generation in the depletion region, which rises as V/(2 V_T).
+  Fix: the generation law of mid-gap traps, (1 - exp(-V/V_T)) / (1 + exp(-V/(2 V_T))); rms error
+  14 to 18 % (NMOS, all four geometries, 0 to 3.6 V) and 4 % (PMOS), and within 1.2 % at the held
+  node's own geometry and bias at 70 C, a temperature the fit did not see.
+- The hold operating point with a 1 GOhm DC path from X to VREF did not solve (transient op
+  failed, timestep too small). Fix: 1 MOhm, noiseless (`noisy=0`), which moves X by nanovolts.
+- `.noise` after other analyses in one run: `setplot noise1` named no plot (the plots are numbered
+  through the run), and VREF's source had no AC value. Fix: the AC test source as the noise input,
+  and `setplot previous` from the totals plot to the spectrum.
+- The EAs' open-loop gain, for the comparator-to-follower shift, from the followers' closed-loop
+  gain in the sample phase: it read above 1 (1.00016), with VREF's source driven and with X driven
+  alike. Cause: in the sample phase X reaches VREF through S1 and S2, and VREF sets the DAC's
+  reference current (VREF over R_D), so the trim moves with the test signal. Not fixed in this cut:
+  the bench measures no shift (the model's trim code takes none, and matches the transistors' code
+  at the three corners run).
+- signoff runs the command with the machine's python3, which has no scipy. Fix: the bench runs
+  with `build/venv/bin/python` (made by `make venv`, which `make check` does first).
+- On the patched copy with W1's well select inverted (tests/faults/w1_well_inverted.patch), the hold
+  operating points of benches/inc/ana_op.sp did not solve: its starting levels for the wells and
+  well selects follow the design's intent (W1 on EO1 in hold), which the slip contradicts. Fix: the
+  hold with regulation disabled is a short transient (benches/model/hold_dis.sp, no starting
+  guesses), and the hold operating point starts its wells and well selects from the levels of the
+  hold bench's own transient (the architecture's rule: nodesets from a transient of the same
+  netlist); it then solves, with W1 at 3.30 V.
+- Still open on that copy: the slip also moves EA1's trim to code 5, and amalf_ana's sample-phase
+  operating point at 27 C and code 5 does not solve (singular matrix at an EA device, then 'timestep
+  too small' at VREF in the transient op), with ana_op.sp's starting levels or the transient's alike;
+  at 70 C it solves. The bench stops with no figure there. The model, evaluated by hand on that run's
+  files, predicts +10.32 mV against the transistors' +10.50 mV (doc/model.md). Not tried: the 27 C
+  follower errors from the trim transient's last sample-phase levels instead of operating points.

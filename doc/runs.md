@@ -199,3 +199,17 @@ After that run, the residual bench's maximum step went from 5 us to 1 us (draw 1
 sample-to-hold edge). `signoff sim signoff/amalf.toml residual_mc --corner tt -j 8`, nothing else
 running: 18 min for 40 draws; all 40 ran: mean plus 3 sigma 0.94 mV, largest 0.98 mV. This change was
 not run through the whole CI again.
+
+## Model bench (branch i7-model)
+
+`signoff sim signoff/amalf.toml model --corner C --out build/signoff/model_C`, one corner a run, up to
+three at once beside another helper's three (load average 4 to 6). Each run: single-device sweeps
+(about 1 s), the hold bench's trim and first 1 s hold (about 2.5 min), the REG_DIS transient (about
+30 s), the operating points, AC and .noise (about 15 s). 70 C at every corner.
+
+| bench | corner | wall time | figures | command |
+|---|---|---|---|---|
+| model | tt | 3 min 6 s | drift_error_ratio 0.028; model -0.586 mV, transistors -0.595 mV; REG_DIS 15.8 mV; C_hold 5.12 pF; codes 16, 16 (model 16, 16); residual 0.111 mV; injection 0.200 / 0.175 mV; kT/C 30.4 uV; amplifier noise 2.10 uV (estimate) | signoff sim signoff/amalf.toml model --corner tt --out build/signoff/model_tt |
+| model | ss_cold | 3 min 22 s | drift_error_ratio 0.058; model -0.602 mV, transistors -0.620 mV; REG_DIS 11.5 mV; C_hold 5.62 pF; codes 16, 16 (16, 16); residual 0.123 mV | ... --corner ss_cold --out build/signoff/model_ss |
+| model | ff_hot | 3 min 5 s | drift_error_ratio 0.156; model -0.590 mV, transistors -0.543 mV; REG_DIS 21.4 mV; C_hold 4.62 pF; codes 16, 16 (16, 16); residual 0.097 mV | ... --corner ff_hot --out build/signoff/model_ff |
+| model, on a copy with tests/faults/w1_well_inverted.patch | tt | 5 min 11 s | no figure: the sample-phase operating point at 27 C and EA1's code 5 did not solve (doc/failures.md); transistors +10.50 mV; the model by hand on the run's files +10.32 mV (ratio 0.068) | the same in /tmp, patched copy |

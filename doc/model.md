@@ -1,0 +1,125 @@
+# The AMALF model
+
+A Python model (numpy, scipy) of the held node and the trim, `model/amalf_model.py`, with its
+parameters fitted at each corner by the `model` bench (`model/bench.py`, a command bench of
+`signoff/amalf.toml`). The specification (Views) asks it to match the extracted transistors' 1 s drift
+within 25 % or 0.3 mV, whichever is larger (row model_drift, at 70 C at every corner).
+
+## What the bench runs
+
+All through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (the extracted core and the other cells'
+schematics), each run in its own folder under `$SIGNOFF_DIR`:
+
+| run | deck | what the model takes from it |
+|---|---|---|
+| single devices | `benches/model/devices.sp` | junction current of sg13_hv_nmos and _pmos against reverse bias, 0 to 3.6 V, at 27, 50 and 85 C, four geometries a type; subthreshold I_D(V_GS) at V_DS = 1 V; gate capacitance on and off (1 MHz) |
+| hold | `benches/hold.sp --first-hold` | the trim at 27 C (codes), the first 1 s hold at the bench temperature: the transistors' drift, the step of X at the sample-to-hold edge, and the levels of the wells at 10 ms of hold |
+| hold, REG_DIS | `benches/model/hold_dis.sp` | the found codes, regulation disabled, 12 ms of hold: the terminal voltages in that mode at 10 ms of hold (a transient from power-up, no starting guesses) |
+| operating points | `benches/model/op.sp` | amalf_ana at the found codes: sample-phase follower errors at codes k and k+1, at 27 C and hot; the hold with regulation enabled, its wells started from the transient's levels: the voltage of every terminal of every device on X and Y; the held node's capacitance (AC, 10 Hz); `.noise` at OUT |
+
+The hold bench's trim and hold run first; the codes it found go into the other two. The devices on
+X and Y, with W, L, as, ad, ps, pd, come from the netlist (the kit's own junction
+geometry where a schematic device gives none). The model never reads a terminal current of the
+circuit: it predicts them. A run that fails, a missing raw file or vector, an analysis at the wrong
+temperature or a fit out of range ends the bench with no figure.
+
+## Equations
+
+Junction leakage, each junction, from its n side to its p side at reverse bias V (the kit's JUNCAP
+has area, STI-perimeter and gate-edge terms; the fit takes them as area `as`, perimeter `ps` and
+width `w`):
+
+    I = as Ja(V,T) + ps Jp(V,T) + w Jw(V,T)
+    J(V,T) = Js(T0) exp(-Ea/k (1/T - 1/T0)) g(V) (1 + V/Vbi)^p exp(V/Vf),   T0 = 50 C
+    g(V) = (1 - exp(-V/V_T)) / (1 + exp(-V/(2 V_T)))
+
+g is the generation law of mid-gap traps: it carries the sign (forward bias reverses the current),
+tends to 1 above a few V_T and to V/(2 V_T) near zero. Js, Ea, p and Vf for each term and one Vbi a
+type are fitted in the log of the current to the four geometries at the three temperatures
+(`fit_junction`, least squares, at most 400 evaluations).
+
+Channel leakage, bulk-referred weak inversion (EKV), drain to source of an NMOS, a PMOS mirrored:
+
+    I = I0 (W/L)/(W0/L0) exp(V_GB/(n V_T)) [exp(-V_SB/V_T) - exp(-V_DB/V_T)]
+
+I0 and n from the gate sweep where 0.1 pA < I < 10 nA (`fit_channel`); a channel between two
+terminals both on the held node (S3 in hold) moves charge inside the node and is left out.
+
+The held node and its drift, with currents counted into the node: a p+ diffusion on X or Y in a
+well takes +I at V = V(well) - V(node); an n+ diffusion on the substrate takes -I at V = V(node);
+each channel from the held node to another net adds its current. Gates carry none in the kit's
+model. Then
+
+    I_net = sum of junction and channel currents on X and Y
+    drift = I_net (1 s - 10 ms) / C_hold,   C_hold = Im(1/Z_X) / (2 pi 10 Hz)
+
+C_hold is measured in hold with the loops closed, so it holds the MIM at the corner, the wiring,
+and the EA and buffer input gates as the followers bootstrap them. The architecture's allotments for
+what the kit does not model (EA and buffer gate leakage 1 fA, MIM leakage 1 fA) are labelled
+parameters; they enter `model_drift_allot_mv` only, not the comparison with the transistors, which
+have neither.
+
+Residual offset after trim, each EA, from follower errors e(k) (EO - X in the sample phase):
+
+    step(T) = e(k+1, T) - e(k, T)
+    k_trim = clip(k - round((e(k, 27 C) + shift) / step(27 C)), 0, 31)
+    residual(T) = e(k, T) + (k_trim - k) step(T)
+
+The SAR's half-step shift under CAL makes the comparator's trip the follower's nearest code; the
+comparator-to-follower shift (`comparator_shift`, (V_follow - V_trip)/A0) is in the model but **not
+measured** by the bench yet (the followers' gain in the sample phase is spoilt by VREF, which sets
+the DAC's current too; doc/failures.md), so the trim code takes none; the model's k_trim is printed
+beside the code that the transistors' trim found, which checks it to within a code. Trim quantisation: step/2 at most,
+step/sqrt(12) rms.
+
+Charge injection and clock feed-through at the sample-to-hold edge: S1 and S4 turn off (P1B rises:
+half their channel charge lands on X or Y), S3 turns on (P3 rises, P3B falls: its channel charge
+comes wholly from the held node), each with its overlap capacitance over the gate swing VDD:
+
+    dV = sum( sign frac W L Cox (|V_GS| - |V_th| - (n-1) V_SB) + W C_ov (terminals on the node) dV_gate ) / C_hold
+
+Cox and C_ov from the 10u/10u devices' gate capacitance, V_th at 100 nA W/L from the channel sweep.
+The half share is an assumption of the model (the edge's speed against the two sides' impedances).
+
+Noise: kT/C on C_hold at the bench temperature, and the amplifiers' noise at OUT integrated from
+0.5 to 150 Hz from `.noise` in hold. The latter is an **estimate**: ngspice has no periodic noise
+analysis, so the hold's sampling is not in it; the resistor that gives X its DC path is noiseless.
+
+## Model against transistors
+
+`signoff sim signoff/amalf.toml model --corner C` (70 C at every corner; extracted core, the other
+blocks schematic). Changes are V(1 s) - V(10 ms) of hold; the ratio is the locked row's figure.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| drift_error_ratio (at most 1) | 0.028 | 0.058 | 0.156 |
+| model change, 10 ms to 1 s (mV) | -0.586 | -0.602 | -0.590 |
+| transistors' change (drift) (mV) | -0.595 (0.595) | -0.620 (0.620) | -0.543 (0.543) |
+| model net leakage, regulation on / REG_DIS (fA) | -3.03 / +81.7 | -3.42 / +65.2 | -2.75 / +100.1 |
+| model drift with REG_DIS (mV) | 15.8 | 11.5 | 21.4 |
+| model reduction, REG_DIS over regulation on | 27.0 | 19.1 | 36.4 |
+| model drift with the allotments (2 fA unmodelled) (mV) | 0.97 | 0.95 | 1.02 |
+| C_hold (pF) | 5.120 | 5.619 | 4.622 |
+| trim code, model / transistors (EA1, EA2) | 16, 16 / 16, 16 | 16, 16 / 16, 16 | 16, 16 / 16, 16 |
+| trim step at 27 C (mV); its change to 70 C | 0.495; +0.8 % | 0.490; +0.6 % | 0.504; +1.1 % |
+| residual offset after trim at 70 C, EA1 and EA2 (mV) | 0.111 | 0.123 | 0.097 |
+| trim quantisation, largest / rms (mV) | 0.247 / 0.143 | 0.245 / 0.141 | 0.252 / 0.146 |
+| step of X at the sample-to-hold edge, model / transistors (mV) | 0.200 / 0.175 | 0.134 / 0.118 | 0.290 / 0.248 |
+| kT/C at 70 C (uV rms) | 30.4 | 29.0 | 32.0 |
+| amplifier noise at OUT, 0.5 to 150 Hz, **estimate** (uV rms) | 2.10 | 2.16 | 2.06 |
+| junction fit rms error, NMOS / PMOS (%) | 15.9 / 3.7 | 17.6 / 3.8 | 13.9 / 3.6 |
+| junction law at 70 C against the kit, held-node device at 1.5 V (n+) / 1.8 V (p+) (%) | -0.8 / -1.2 | -1.5 / -1.3 | -0.3 / -1.1 |
+| bench wall time (s) | 184 | 200 | 183 |
+
+In each mode the net current is S3's two n+ junctions to the substrate (1.52 fA each at tt); the
+six p+ junctions in W1 and W2 see the EAs' residual offset and carry 0.002 fA each. The 9 % gap at
+ff_hot is the transistors' slope, which reads 2.50 fA on the measured C_hold where the leakage
+bench's own sum of the PSP terminal currents (regulation on, ff_hot) is -2.77 fA and the model's
+-2.75 fA; it was not traced further.
+
+On the planted slip (tests/faults/w1_well_inverted.patch, W1 on VDD in sample and hold, applied to
+a copy, tt): the transistors' hold drifts +10.50 mV, and the trim finds code 5 for EA1 (16 without
+the slip). The bench itself stops there: amalf_ana's sample-phase operating point at 27 C and code 5
+does not solve (doc/failures.md), so it prints no figure. The model evaluated by hand on the same
+run's files (its parameters, the hold operating point with W1 at 3.30 V, C_hold 5.130 pF, with the
+bench's own functions) predicts +53.5 fA and +10.32 mV: a ratio of 0.068 against the transistors.
