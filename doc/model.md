@@ -38,6 +38,11 @@ tends to 1 above a few V_T and to V/(2 V_T) near zero. Js, Ea, p and Vf for each
 type are fitted in the log of the current to the four geometries at the three temperatures
 (`fit_junction`, least squares, at most 400 evaluations).
 
+![junction law against the kit](model_junction.png)
+
+The law against the kit's sweep at 70 C (tt), which the fit did not see: one junction of the held
+node's switches (`model/plot_junction.py` on the tt run's folder).
+
 Channel leakage, bulk-referred weak inversion (EKV), drain to source of an NMOS, a PMOS mirrored:
 
     I = I0 (W/L)/(W0/L0) exp(V_GB/(n V_T)) [exp(-V_SB/V_T) - exp(-V_DB/V_T)]
