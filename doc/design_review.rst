@@ -235,9 +235,12 @@ model against the transistors, the controller through place and route, and the p
      - high
      - the model takes every device's terminal voltages from the operating point that its bench
        simulates, and only its parameters from single-device runs
-     - locked row ``model_drift``; the planted fault ``w1_well_inverted`` run through the model
-       bench (run log)
-     - MODEL_STATE
+     - locked row ``model_drift`` (bench ``model``, every corner at 70 C); the planted fault
+       ``w1_well_inverted`` run once through the model bench on a patched copy (run log)
+     - open in part: the model follows the transistors at the three corners, but on the patched
+       copy the bench stops (the sample-phase operating point at 27 C and EA1's code 5 does not
+       solve) and prints no figure; the model evaluated on that run's files with the bench's own
+       functions gives +10.32 mV against the transistors' +10.50 mV (the model notes)
    * - L1
      - an output left unknown (X or Z) after reset reaches the level shifters
      - high

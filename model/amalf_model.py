@@ -218,8 +218,20 @@ def trim_step(e_k, e_k1):
 
 def comparator_shift(v_follow, v_trip, a0):
     """Comparator-to-follower shift, input-referred: the comparator decides with its output at the
-    read-back threshold, the follower works with it at the held level: (v_follow - v_trip) / A0."""
+    read-back threshold, the follower works with it at the held level: (v_follow - v_trip) / A0,
+    A0 the EA's gain (the bench takes it at the held level)."""
     return (v_follow - v_trip) / a0
+
+
+def threshold(v_in, v_out, level):
+    """Input at which a rising input first takes the output through level (one crossing only):
+    the read-back threshold of the level shifter, level = VDDD/2."""
+    v_in, v_out = np.asarray(v_in, float), np.asarray(v_out, float)
+    up = np.nonzero((v_out[:-1] < level) & (v_out[1:] >= level))[0]
+    if up.size != 1 or v_out[0] >= level:
+        raise ModelError("threshold: the output does not cross the level once, from below")
+    j = up[0]
+    return float(np.interp(level, v_out[j:j + 2], v_in[j:j + 2]))
 
 
 def trim_code(e_k, k, step, shift=0.0, n_codes=32):

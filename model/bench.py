@@ -14,10 +14,12 @@ $SIGNOFF_NETLIST (benches/bench.py writes each run copy) in sub-folders of $SIGN
          voltages in that mode (a transient from power-up, so no starting guess can hide a slip);
   op/    benches/model/op.sp with those codes: the hold operating point, regulation enabled (every
          terminal voltage of every device on X and Y), the held node's capacitance, the sample-phase
-         follower errors at two codes and two temperatures, .noise at OUT.
-
-Not measured yet: the comparator-to-follower shift (amalf_model.comparator_shift); the model's trim
-code takes none, and is printed beside the code that the transistors' trim found.
+         follower errors at two codes and two temperatures, .noise at OUT;
+         and at 27 C, the trim's temperature, each EA's gain A0 in hold (its loop's gain at 1 mHz,
+         Tian's double injection at vloop k);
+  lsdn/  benches/model/lsdn.sp: amalf_lsdn's read-back threshold at 27 C. With A0 and the
+         follower's level it gives the comparator-to-follower shift; the model's trim code takes
+         it, and is printed beside the code that the transistors' trim found.
 
 The model (model/amalf_model.py) takes the devices on X and Y, with their geometry, from the
 netlist, their terminal voltages from the operating points, and the parameters fitted to the sweeps;
@@ -45,6 +47,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 import bench  # noqa: E402
 import drift  # noqa: E402
+import pm  # noqa: E402
 import rawfile  # noqa: E402
 from model import amalf_model as am  # noqa: E402
 
@@ -286,6 +289,26 @@ def levels_at(path, nets, dt):
     return v
 
 
+def read_back_threshold(path):
+    """amalf_lsdn's threshold: the input at which its output crosses half of VDDD, rising input."""
+    p = rawfile.read(path)[-1]
+    check_temp(p, 27.0, "read-back threshold sweep")
+    half = 0.5 * float(np.real(rawfile.vector(p, "v(vddd)"))[0])
+    return am.threshold(np.real(rawfile.vector(p, "v(lt_in)")), np.real(rawfile.vector(p, "v(lt_out)")), half)
+
+
+def ea_gain(opdir, i):
+    """EA k's gain at the held level, 27 C: |T| of its regulation loop at 1 mHz by Tian's double
+    injection at vloop k (benches/pm.py's loop_gain); T must be real and positive (negative feedback)."""
+    runs = [rawfile.read(os.path.join(opdir, f"a0_{i + 1}{r}.raw"))[-1] for r in "vi"]
+    f, r, vinj = f"v(xana.eo{i + 1})", f"v(xana.eo{i + 1}r)", f"i(v.xana.vloop{i + 1})"
+    t = complex(pm.loop_gain(rawfile.vector(runs[0], f)[0], rawfile.vector(runs[0], r)[0],
+                             rawfile.vector(runs[1], vinj)[0]))
+    if not (t.real > 0 and abs(t.imag) < 0.05 * t.real):
+        raise BenchError(f"EA{i + 1}: loop gain at 1 mHz {t:.4g}: not real and positive")
+    return abs(t)
+
+
 def hold_figures(holddir):
     """From the hold run: the transistors' drift (as the hold bench), the signed change, the step
     of X at the sample-to-hold edge."""
@@ -386,14 +409,24 @@ def main():
         check_temp(p, 27.0 if tag.endswith("27") else temp, f"follower op {tag}")
         fol[tag] = (value(p, "v(xana.eo1)") - value(p, "v(xana.xcore.x)"),
                     value(p, "v(xana.eo2)") - value(p, "v(xana.y)"))
-    resid, codes, steps, step_drift = [], [], [], []
+    lsdir = os.path.join(rundir, "lsdn")
+    run("benches/model/lsdn.sp", lsdir, env, sets={"vdd": f"{vdd:g}"})
+    rawfile.check_log(os.path.join(lsdir, "run.log"), drift.LOG_ERRORS)
+    v_trip = read_back_threshold(os.path.join(lsdir, "lsdn_27.raw"))
+    check_temp(op_plot(os.path.join(opdir, "op_27.raw")), 27.0, "hold operating point for the EAs' gain")
+    resid, codes, steps, step_drift, shifts, gains = [], [], [], [], [], []
     for i, k in enumerate((k1, k2)):
         dk = kp(k) - k
         s27 = am.trim_step(fol["k_27"][i], fol["kp_27"][i]) / dk
         shot = am.trim_step(fol["k_hot"][i], fol["kp_hot"][i]) / dk
         if s27 <= 0 or shot <= 0:
             raise BenchError(f"EA{i + 1}: trim step {s27:.3g} V at 27 C, {shot:.3g} V hot: not positive")
-        k_model = am.trim_code(fol["k_27"][i], k, s27)
+        v_follow = value(op_plot(os.path.join(opdir, "fol_k_27.raw")), f"v(xana.eo{i + 1})")
+        a0 = ea_gain(opdir, i)
+        shift = am.comparator_shift(v_follow, v_trip, a0)
+        k_model = am.trim_code(fol["k_27"][i], k, s27, shift)
+        shifts.append(shift)
+        gains.append(a0)
         codes.append(k_model)
         resid.append(am.residual_after_trim(fol["k_hot"][i], shot, k, k_model))
         steps.append(s27)
@@ -437,6 +470,11 @@ def main():
         "trim_step1_mv": steps[0] * 1e3,
         "trim_step2_mv": steps[1] * 1e3,
         "trim_step_drift_pct": max(step_drift, key=abs),
+        "read_back_threshold_v": v_trip,
+        "comparator_shift1_mv": shifts[0] * 1e3,
+        "comparator_shift2_mv": shifts[1] * 1e3,
+        "ea_gain1_db": 20 * math.log10(gains[0]),
+        "ea_gain2_db": 20 * math.log10(gains[1]),
         "trim_quant_max_mv": q_max * 1e3,
         "trim_quant_rms_mv": q_rms * 1e3,
         "model_injection_mv": inj * 1e3,

@@ -179,6 +179,23 @@ def test_comparator_shift():
     assert am.comparator_shift(1.5, 0.6, 1e5) == pytest.approx(9e-6)
 
 
+def test_trim_code_takes_the_comparator_shift():
+    # the comparator zeros e + shift: at this boundary a positive shift keeps the lower code
+    assert am.trim_code(-0.26e-3, 15, 0.5e-3) == 16
+    assert am.trim_code(-0.26e-3, 15, 0.5e-3, 0.02e-3) == 15
+    assert am.trim_code(-0.24e-3, 15, 0.5e-3, -0.02e-3) == 16
+
+
+def test_threshold_of_a_step():
+    v = np.linspace(0, 3.3, 331)
+    out = np.where(v < 0.625, 0.0, 1.2)
+    assert am.threshold(v, out, 0.6) == pytest.approx(0.625, abs=0.01)
+    with pytest.raises(am.ModelError):
+        am.threshold(v, 1.2 - out, 0.6)          # falling: never crosses from below
+    with pytest.raises(am.ModelError):
+        am.threshold(v, np.where((v > 0.6) & (v < 1.0) | (v > 2.0), 1.2, 0.0), 0.6)   # rises twice
+
+
 def test_injection_step_signs():
     sw = [{"q": 1e-15, "sign": +1, "frac": 0.5, "c_ov": 0.0, "dv_gate": 0.0}]
     assert am.injection_step(sw, 5e-12) == pytest.approx(0.1e-3)

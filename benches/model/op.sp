@@ -15,7 +15,14 @@
 * 3. the held node's capacitance in hold, regulation enabled: an AC current of 1 A into X at 10 Hz
 *    (X and Y joined by S3; A and the wells follow through the loops, as in the hold): Im(1/Z)/w,
 *    which the 1 MOhm's conductance does not enter;
-* 4. .noise at OUT in hold, 0.5 Hz to 150 Hz, input the AC test source (an estimate: no periodic noise
+* 4. the EAs' gain for the comparator-to-follower shift, at 27 C (the trim's temperature): the hold
+*    with regulation at 27 C, and each regulation loop's gain at 1 mHz by Tian's double injection at
+*    its probe vloop k (as the loop bench does; benches/pm.py). The loop closes through the on switch
+*    S6 (S7) onto the far terminal, EA k's inverting input, with no division at DC, so |T| at 1 mHz
+*    is EA k's gain A0 at the held level. amalf_lsdn's read-back threshold comes from its own deck
+*    (benches/model/lsdn.sp). (A DC sweep of vloop k, moving the output down to the threshold, stopped
+*    short of it with a failed operating point in most tries: doc/failures.md.)
+* 5. .noise at OUT in hold, 0.5 Hz to 150 Hz, input the AC test source (an estimate: no periodic noise
 *    analysis in ngspice; the sampled kT/C is the model's own term). KLU breaks .noise: sparse.
 .include cells/amalf_core.spice
 .include cells/amalf_ana.spice
@@ -32,6 +39,9 @@ btemp 0 tread i=temper
 rtemp tread 0 1
 rdc xana.xcore.x vref 1meg noisy=0
 ihx 0 xana.xcore.x dc 0 ac 1
+* Tian's current injection into each EA's output pin (section 4 only)
+iinj1 0 xana.eo1 dc 0 ac 0
+iinj2 0 xana.eo2 dc 0 ac 0
 .option gmin=1e-16 abstol=1e-16 reltol=1e-6 klu itl1=500 gminfactor=3
 .control
 set filetype=binary
@@ -76,7 +86,39 @@ write op_en.raw $saved v(tread)
 * 3. capacitance of the held node
 ac lin 1 10 10
 write ac_en.raw v(xana.xcore.x) v(xana.y)
-* 4. noise at OUT in hold, regulation enabled, the found codes
+* 4. the EAs' gain at 27 C, hold with regulation, the found codes
+alterparam code1=$code1
+alterparam code2=$code2
+alterparam smp=0
+alterparam regdis=0
+alterparam nw1=$hw1
+alterparam nw2=$hw2
+alterparam nws1=$hws1
+alterparam nws1b=$hws1b
+alterparam nws2=$hws2
+alterparam nws2b=$hws2b
+reset
+option temp=27
+op
+write op_27.raw v(xana.eo1) v(xana.eo2) v(xana.xcore.x) v(xana.y) v(xana.xcore.a) v(xana.xcore.b) v(tread)
+alter @ihx[acmag]=0
+alter @v.xana.vloop1[acmag]=1
+ac lin 1 1m 1m
+write a0_1v.raw v(xana.eo1) v(xana.eo1r) i(v.xana.vloop1)
+alter @v.xana.vloop1[acmag]=0
+alter @iinj1[acmag]=1
+ac lin 1 1m 1m
+write a0_1i.raw v(xana.eo1) v(xana.eo1r) i(v.xana.vloop1)
+alter @iinj1[acmag]=0
+alter @v.xana.vloop2[acmag]=1
+ac lin 1 1m 1m
+write a0_2v.raw v(xana.eo2) v(xana.eo2r) i(v.xana.vloop2)
+alter @v.xana.vloop2[acmag]=0
+alter @iinj2[acmag]=1
+ac lin 1 1m 1m
+write a0_2i.raw v(xana.eo2) v(xana.eo2r) i(v.xana.vloop2)
+alter @iinj2[acmag]=0
+* 5. noise at OUT in hold, regulation enabled, the found codes
 alterparam code1=$code1
 alterparam code2=$code2
 alterparam smp=0

@@ -52,6 +52,7 @@ signoff/amalf_core.toml`. Nothing here is signed off: see "Sign-off" below.
 | controller tests (cocotb on Icarus, with a reset test that fails on any X or Z) | 0 failures | 0 of 22 on the RTL, 0 of 22 on the flow's synthesised netlist | none | RTL, netlist | ctrl_sim |
 | controller setup and hold slack, routed, slow and fast corners, 5 % derate | at least 0 ns | 1.70 ns, 0.119 ns | none | routed | ctrl_flow |
 | controller DRC (the kit's KLayout deck; density rules left to the chip's fill) | 0 | 0 | none | routed | ctrl_flow |
+| Python model against the extracted transistors' 1 s drift, 70 C (drift_error_ratio) | at most 1 | 0.028, 0.058, 0.156 (model -0.586, -0.602, -0.590 mV; transistors -0.595, -0.620, -0.543 mV) | tt, ss_cold, ff_hot | model, extracted core | model |
 | planted faults: bias kick removed; W1's well select inverted; SAR keep and clear swapped | each caught | start-up row, drift row, controller tests | | | signoff run, faults |
 | drawn core: DRC, LVS, area; EA outputs to the held nodes | clean; at most 3 aF | clean, 50,640 um2; 0 aF | | layout | signoff run signoff/amalf_core.toml; make layout-coupling |
 
@@ -129,7 +130,10 @@ row, view and fault not yet met or not yet built, each with its reason.
 ## Repository
 
 `cells/` one block a file (SPICE), `benches/` sign-off decks and their scripts (`benches/blocks/` the
-block decks and their runner), `layout/` the core's KLayout script and rule checks, `logic/` the controller, its cocotb tests, `ctrl_sim` and the d_cosim
-wrapper, `signoff/` configuration, locked copy and pending list, `tests/` pytest (`tests/cases/` the
-project's own inputs, `tests/faults/` planted faults), `doc/` failures, review table
-(`doc/design_review.rst`), leakage table, run log, block notes, the core's layout picture.
+block decks and their runner, `benches/model/` the model bench's decks), `layout/` the core's KLayout
+script and rule checks, `logic/` the controller, its cocotb tests, `ctrl_sim`, the d_cosim wrapper
+and its OpenROAD flow (`logic/flow/`), `model/` the Python model (`amalf_model.py`) and its bench,
+`signoff/` configuration, locked copy and pending list, `tests/` pytest (`tests/cases/` the
+project's own inputs, `tests/faults/` planted faults), `doc/` datasheet (`doc/datasheet.md`), model
+notes (`doc/model.md`), failures, review table (`doc/design_review.rst`), leakage table, run log,
+block notes, plots.

@@ -80,13 +80,22 @@ in `make check` (the clean-clone run in doc/runs.md) unless another run is named
 | VDD supply current in hold | tt; limit 25 uA | | 14.19 | | uA | extracted | supply |
 | VDDD current in hold, analog side | tt | | 0.25 | | nA | extracted | supply |
 | largest p+-to-well forward voltage | trim, sample and hold | 0.039 | 0.039 | 0.041 | V | extracted | zeroing |
-| kT/C noise on the hold capacitor | | MODEL_KTC | | | uV rms | model | model |
+| kT/C noise on the hold capacitor | 70 C, C_hold from the hold's AC run (4.62 to 5.62 pF) | 29.0 | 30.4 | 32.0 | uV rms | model | model |
 | trim time, both EAs | clk 32.768 kHz | | 6.5 | | ms | RTL | ctrl_sim |
 | controller setup / hold slack, routed | slow and fast corners, 5 % derate | | 1.70 / 0.119 | | ns | routed | ctrl_flow |
 | controller DRC violations | kit KLayout deck, density rules left to the chip | | 0 | | | routed | ctrl_flow |
 | controller area | 154 x 154 um die, 48 registers | | 4,919 | | um2 of cells | routed | ctrl_flow |
 | drawn core area | | | 50,640 | | um2 | layout | signoff run signoff/amalf_core.toml |
-MODEL_ROWS
+| model against the transistors' 1 s drift, drift_error_ratio | 70 C; limit 1 | 0.028 | 0.028 | 0.156 | | model and extracted | model |
+| held drift by the model, 10 ms to 1 s | 70 C | 0.586 | 0.586 | 0.602 | mV | model | model |
+| held drift by the model, regulation disabled | 70 C | 11.5 | 15.8 | 21.4 | mV | model | model |
+| leakage reduction by the model, disabled over on | 70 C | 19.1 | 27.0 | 36.4 | x | model | model |
+| held drift by the model with the unmodelled allotments (gate and MIM leakage, 2 fA) | 70 C | 0.95 | 0.97 | 1.02 | mV | model | model |
+| residual follower offset after trim at 70 C (27 C code) | | 0.097 | 0.111 | 0.123 | mV | model | model |
+| comparator-to-follower shift (EA gain at the held level 100.3 to 100.9 dB) | 27 C | 8.0 | 8.1 | 8.3 | uV | model | model |
+| trim quantisation, largest / rms | | | 0.247 / 0.143 | | mV | model | model |
+| step of X at the sample-to-hold edge, model / transistors | 70 C | 0.134 / 0.118 | 0.200 / 0.175 | 0.290 / 0.248 | mV | model and extracted | model |
+| amplifier noise at OUT, 0.5 to 150 Hz, estimate (no periodic noise analysis in ngspice) | hold, 70 C | 2.06 | 2.10 | 2.16 | uV rms | model | model |
 
 ## Trim and code load
 
@@ -103,8 +112,8 @@ trim_start ___|‾‾‾‾‾|_________________________________________________
 smp        ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|__________  hold
 cal1       ______|‾‾‾‾‾‾ 5 bits x 17 ‾‾‾‾‾‾|__________________________
 cal2       ________________________________|‾‾‾ 5 bits x 17 ‾‾‾|_____
-reg_dis_q  ________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|‾|_ (forced high from EA1's last bit
-                                                                        to 20 cycles after cal2 falls)
+reg_dis_q  ___________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____  (high from EA1's last bit to
+                                                                      20 cycles after cal2 falls)
 trim_done  ‾‾|______________________________________________________|‾‾  (after 40 settling cycles)
 code_load  ________________________________________________________________|‾‾|__ (field: stored code)
 ```
@@ -114,9 +123,8 @@ code_load  ________________________________________________________________|‾�
 - **VREF.** VREF feeds gates and, in sample, charges C through S1 and S2 (a 50 ns time constant with
   10 kOhm); it carries no DC. Its source impedance sets the sample's settling; the benches use
   10 kOhm and a 1.2 ms sample phase. Noise on VREF during the sample edge is stored on C.
-- **Clock in hold.** Nothing in hold needs a clock: stop clk after the trim or the code load. A
-  running clock couples into the held node through the controller's outputs' level shifters; no run
-  here covers a clock running in hold.
+- **Clock in hold.** Nothing in hold needs a clock: stop clk after the trim or the code load. No
+  run here covers a clock running in hold.
 - **Electrode range.** The stored DC level may be VREF +/- 100 mV (zeroing runs at both ends). A
   larger electrode offset is stored too, but the switches' terminals and wells then sit further from
   the far terminals' driven level, and no row covers it.

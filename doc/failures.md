@@ -383,9 +383,23 @@ the leakage). The item stays open in signoff/pending with that figure.
 - The EAs' open-loop gain, for the comparator-to-follower shift, from the followers' closed-loop
   gain in the sample phase: it read above 1 (1.00016), with VREF's source driven and with X driven
   alike. Cause: in the sample phase X reaches VREF through S1 and S2, and VREF sets the DAC's
-  reference current (VREF over R_D), so the trim moves with the test signal. Not fixed in this cut:
-  the bench measures no shift (the model's trim code takes none, and matches the transistors' code
-  at the three corners run).
+  reference current (VREF over R_D), so the trim moves with the test signal. Fixed later: the
+  shift is measured in hold, each loop broken at its probe vloop k by a DC source that moves the
+  output from the held level through the read-back threshold (benches/model/op.sp, 4), with the
+  threshold from amalf_lsdn alone (benches/model/lsdn.sp).
+- That sweep, first cut: the read-back threshold swept inside op.sp (1 mV steps over the whole top
+  level) ran over 8 minutes and was stopped; the output sweeps at ngspice's default 50 iterations a
+  point fell to gmin stepping and stopped with the output near 0.7 V ('Timestep too small', a DAC
+  steering node singular), short of the threshold (0.625 V at tt). Second cut, 500 iterations a point (itl2)
+  and 20 mV steps: EA1's sweep ran, EA2's fell to gmin stepping and stopped with vloop2 at 0.62 V. Third cut,
+  10 mV steps (EA2's sweep alone ran in 56 s with no gmin stepping): in the bench, after EA1's
+  sweep and a reset, EA2's stopped with vloop2 at 0.59 V; with EA2's first, EA1's stopped with vloop1 at 0.12 V; at tt,
+  ss_cold and ff_hot alike the bench printed no figure. The sweep's convergence depends on what ran
+  before it in the same run. Fix: no DC sweep; A0 is the gain at 1 mHz of each regulation loop in
+  hold at 27 C (Tian's double injection at vloop k, 100.7 dB at tt), an AC analysis at the operating
+  point that the bench solves anyway; the threshold from its own small deck (0.625 V at tt). The
+  gain at the held level is above the gain over the span down to the threshold: on the one tt sweep
+  that reached the threshold, the shift was 9.3 uV against 8.1 uV from the held-level gain.
 - signoff runs the command with the machine's python3, which has no scipy. Fix: the bench runs
   with `build/venv/bin/python` (made by `make venv`, which `make check` does first).
 - On the patched copy with W1's well select inverted (tests/faults/w1_well_inverted.patch), the hold

@@ -15,7 +15,8 @@ schematics), each run in its own folder under `$SIGNOFF_DIR`:
 | single devices | `benches/model/devices.sp` | junction current of sg13_hv_nmos and _pmos against reverse bias, 0 to 3.6 V, at 27, 50 and 85 C, four geometries a type; subthreshold I_D(V_GS) at V_DS = 1 V; gate capacitance on and off (1 MHz) |
 | hold | `benches/hold.sp --first-hold` | the trim at 27 C (codes), the first 1 s hold at the bench temperature: the transistors' drift, the step of X at the sample-to-hold edge, and the levels of the wells at 10 ms of hold |
 | hold, REG_DIS | `benches/model/hold_dis.sp` | the found codes, regulation disabled, 12 ms of hold: the terminal voltages in that mode at 10 ms of hold (a transient from power-up, no starting guesses) |
-| operating points | `benches/model/op.sp` | amalf_ana at the found codes: sample-phase follower errors at codes k and k+1, at 27 C and hot; the hold with regulation enabled, its wells started from the transient's levels: the voltage of every terminal of every device on X and Y; the held node's capacitance (AC, 10 Hz); `.noise` at OUT |
+| operating points | `benches/model/op.sp` | amalf_ana at the found codes: sample-phase follower errors at codes k and k+1, at 27 C and hot; the hold with regulation enabled, its wells started from the transient's levels: the voltage of every terminal of every device on X and Y; the held node's capacitance (AC, 10 Hz); at 27 C, the hold and each EA's gain (its loop's gain at 1 mHz, Tian's double injection at the probe vloop k); `.noise` at OUT |
+| read-back threshold | `benches/model/lsdn.sp` | amalf_lsdn alone at 27 C: the input at which its output crosses half VDDD |
 
 The hold bench's trim and hold run first; the codes it found go into the other two. The devices on
 X and Y, with W, L, as, ad, ps, pd, come from the netlist (the kit's own junction
@@ -70,12 +71,25 @@ Residual offset after trim, each EA, from follower errors e(k) (EO - X in the sa
     k_trim = clip(k - round((e(k, 27 C) + shift) / step(27 C)), 0, 31)
     residual(T) = e(k, T) + (k_trim - k) step(T)
 
-The SAR's half-step shift under CAL makes the comparator's trip the follower's nearest code; the
-comparator-to-follower shift (`comparator_shift`, (V_follow - V_trip)/A0) is in the model but **not
-measured** by the bench yet (the followers' gain in the sample phase is spoilt by VREF, which sets
-the DAC's current too; doc/failures.md), so the trim code takes none; the model's k_trim is printed
-beside the code that the transistors' trim found, which checks it to within a code. Trim quantisation: step/2 at most,
-step/sqrt(12) rms.
+The SAR's half-step shift under CAL makes the comparator's trip the follower's nearest code. The
+comparator decides where its output crosses the read-back threshold V_trip (amalf_lsdn, about 0.6 V),
+while the follower works with its output at the held level V_follow (about 1.5 V); the error that
+holds the output at a level moves with that level by 1/A0, so the SAR zeros e + shift:
+
+    shift = (V_follow - V_trip) / A0
+
+A0 is the EA's gain at 27 C, the trim's temperature, at the held level: the gain at 1 mHz of its
+regulation loop in hold (Tian's double injection at the probe vloop k, as the loop bench does), which
+closes through the on switch S6 (S7) onto the far terminal, the EA's inverting input, with no
+division at DC. The gain over the span from V_follow down to V_trip is lower: on the one tt run of a
+DC sweep of vloop1 that reached the threshold (EA1, code 16), the error rose by 9.3 uV from 1.5 V to
+0.625 V, where the gain at the held level gives 8.1 uV; such sweeps stopped short of the threshold in
+three of four tries (doc/failures.md), so the bench takes the gain at the held level and its shift
+is low by about an eighth. (The sample phase's own closed-loop gain cannot give A0: there VREF sets
+the DAC's current too.) The model's k_trim is printed beside the code that the transistors' trim
+found.
+
+Trim quantisation: step/2 at most, step/sqrt(12) rms.
 
 Charge injection and clock feed-through at the sample-to-hold edge: S1 and S4 turn off (P1B rises:
 half their channel charge lands on X or Y), S3 turns on (P3 rises, P3B falls: its channel charge
@@ -93,7 +107,8 @@ analysis, so the hold's sampling is not in it; the resistor that gives X its DC 
 ## Model against transistors
 
 `signoff sim signoff/amalf.toml model --corner C` (70 C at every corner; extracted core, the other
-blocks schematic). Changes are V(1 s) - V(10 ms) of hold; the ratio is the locked row's figure.
+blocks schematic; the three corners at once, 2026-12-25). Changes are V(1 s) - V(10 ms) of hold; the
+ratio is the locked row's figure. No mismatch draw here, so EA1 and EA2 give the same figures.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -108,13 +123,16 @@ blocks schematic). Changes are V(1 s) - V(10 ms) of hold; the ratio is the locke
 | trim code, model / transistors (EA1, EA2) | 16, 16 / 16, 16 | 16, 16 / 16, 16 | 16, 16 / 16, 16 |
 | trim step at 27 C (mV); its change to 70 C | 0.495; +0.8 % | 0.490; +0.6 % | 0.504; +1.1 % |
 | residual offset after trim at 70 C, EA1 and EA2 (mV) | 0.111 | 0.123 | 0.097 |
+| read-back threshold of amalf_lsdn at 27 C (V) | 0.624 | 0.578 | 0.671 |
+| EA gain at the held level, 27 C (dB), both EAs | 100.7 | 100.9 | 100.3 |
+| comparator-to-follower shift, both EAs (uV) | 8.1 | 8.3 | 8.0 |
 | trim quantisation, largest / rms (mV) | 0.247 / 0.143 | 0.245 / 0.141 | 0.252 / 0.146 |
 | step of X at the sample-to-hold edge, model / transistors (mV) | 0.200 / 0.175 | 0.134 / 0.118 | 0.290 / 0.248 |
 | kT/C at 70 C (uV rms) | 30.4 | 29.0 | 32.0 |
 | amplifier noise at OUT, 0.5 to 150 Hz, **estimate** (uV rms) | 2.10 | 2.16 | 2.06 |
 | junction fit rms error, NMOS / PMOS (%) | 15.9 / 3.7 | 17.6 / 3.8 | 13.9 / 3.6 |
 | junction law at 70 C against the kit, held-node device at 1.5 V (n+) / 1.8 V (p+) (%) | -0.8 / -1.2 | -1.5 / -1.3 | -0.3 / -1.1 |
-| bench wall time (s) | 184 | 200 | 183 |
+| bench wall time (s) | 287 | 309 | 248 |
 
 In each mode the net current is S3's two n+ junctions to the substrate (1.52 fA each at tt); the
 six p+ junctions in W1 and W2 see the EAs' residual offset and carry 0.002 fA each. The 9 % gap at

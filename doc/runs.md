@@ -245,3 +245,17 @@ three at once beside another helper's three (load average 4 to 6). Each run: sin
 | model | ss_cold | 3 min 22 s | drift_error_ratio 0.058; model -0.602 mV, transistors -0.620 mV; REG_DIS 11.5 mV; C_hold 5.62 pF; codes 16, 16 (16, 16); residual 0.123 mV | ... --corner ss_cold --out build/signoff/model_ss |
 | model | ff_hot | 3 min 5 s | drift_error_ratio 0.156; model -0.590 mV, transistors -0.543 mV; REG_DIS 21.4 mV; C_hold 4.62 pF; codes 16, 16 (16, 16); residual 0.097 mV | ... --corner ff_hot --out build/signoff/model_ff |
 | model, on a copy with tests/faults/w1_well_inverted.patch | tt | 5 min 11 s | no figure: the sample-phase operating point at 27 C and EA1's code 5 did not solve (doc/failures.md); transistors +10.50 mV; the model by hand on the run's files +10.32 mV (ratio 0.068) | the same in /tmp, patched copy |
+
+## Model bench with the comparator-to-follower shift (main, after the merge)
+
+`signoff sim signoff/amalf.toml model --corner C --out build/signoff/model_C`, the three corners at
+once, nothing else running; 70 C at every corner. Each run now also sweeps amalf_lsdn alone for the
+read-back threshold and takes each EA's gain at 27 C from its loop's gain at 1 mHz.
+
+| bench | corner | wall time | figures |
+|---|---|---|---|
+| model | tt | 4 min 47 s | drift_error_ratio 0.028; model -0.586 mV, transistors -0.595 mV; read-back threshold 0.624 V; EA gain 100.7 dB; shift 8.1 uV; codes 16, 16 (model 16, 16); residual 0.111 mV |
+| model | ss_cold | 5 min 9 s | drift_error_ratio 0.058; model -0.602 mV, transistors -0.620 mV; threshold 0.578 V; gain 100.9 dB; shift 8.3 uV; codes 16, 16 (16, 16); residual 0.123 mV |
+| model | ff_hot | 4 min 8 s | drift_error_ratio 0.156; model -0.590 mV, transistors -0.543 mV; threshold 0.671 V; gain 100.3 dB; shift 8.0 uV; codes 16, 16 (16, 16); residual 0.097 mV |
+
+Before that, three cuts of a DC sweep of the loop probes for the shift printed no figure (doc/failures.md).
