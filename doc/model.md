@@ -81,7 +81,10 @@ holds the output at a level moves with that level by 1/A0, so the SAR zeros e + 
 A0 is the EA's gain at 27 C, the trim's temperature, at the held level: the gain at 1 mHz of its
 regulation loop in hold (Tian's double injection at the probe vloop k, as the loop bench does), which
 closes through the on switch S6 (S7) onto the far terminal, the EA's inverting input, with no
-division at DC. The gain over the span from V_follow down to V_trip is lower: on the one tt run of a
+division at DC. X is held there by the bench's 1 MOhm path to VREF, as the trim holds it (on VREF
+through S1 and S2): 100.7 dB at tt. The loop bench, whose X floats at AC behind a DC-only inductor,
+reads 91.9 dB at 1 Hz on the same loop; the same deck with that inductor in place of the 1 MOhm gave
+91.9 dB too, so the difference is X moving with the loop (its cause was not traced further). The gain over the span from V_follow down to V_trip is lower: on the one tt run of a
 DC sweep of vloop1 that reached the threshold (EA1, code 16), the error rose by 9.3 uV from 1.5 V to
 0.625 V, where the gain at the held level gives 8.1 uV; such sweeps stopped short of the threshold in
 three of four tries (doc/failures.md), so the bench takes the gain at the held level and its shift
