@@ -287,19 +287,25 @@ def test_first_hold_without_marker_fails(tmp_path):
         bench.run_deck(str(deck), core_netlist(tmp_path), str(tmp_path / "h.sp"), str(tmp_path / "run"), first_hold=True)
 
 
-def test_first_hold_cuts_the_reruns(tmp_path):
+def run_copy(tmp_path, deck_text, writes=()):
+    """The run copy that benches/bench.py writes for a deck with --first-hold (ngspice, with no
+    models here, may fail: the run copy is what is tested)."""
     sys.path.insert(0, os.path.join(ROOT, "benches"))
     import bench
     deck = tmp_path / "d.sp"
-    deck.write_text("* title\n.control\necho first\n* first hold ends (cut)\necho second\n.endc\n.end\n")
+    deck.write_text(deck_text)
     (tmp_path / "h.sp").write_text("* empty header\n")
     run = tmp_path / "run"
     run.mkdir()
     try:
-        bench.run_deck(str(deck), core_netlist(tmp_path), str(tmp_path / "h.sp"), str(run), first_hold=True)
+        bench.run_deck(str(deck), core_netlist(tmp_path), str(tmp_path / "h.sp"), str(run), True, None, list(writes))
     except Exception:
-        pass                     # no models here: ngspice may fail; the run copy is what is tested
-    text = (run / "run.sp").read_text()
+        pass
+    return (run / "run.sp").read_text()
+
+
+def test_first_hold_cuts_the_reruns(tmp_path):
+    text = run_copy(tmp_path, "* title\n.control\necho first\n* first hold ends (cut)\necho second\n.endc\n.end\n")
     assert "echo first" in text and "echo second" not in text and text.count(".endc") == 2
 
 
@@ -312,15 +318,6 @@ def test_levels_at_reads_a_transient_after_the_hold_starts():
 
 
 def test_first_hold_adds_vectors_to_the_hold_write(tmp_path):
-    sys.path.insert(0, os.path.join(ROOT, "benches"))
-    import bench
-    deck = tmp_path / "d.sp"
-    deck.write_text("* title\n.control\nwrite hold.raw v(smp) v(out)\n* first hold ends\necho x\n.endc\n.end\n")
-    (tmp_path / "h.sp").write_text("* empty header\n")
-    run = tmp_path / "run"
-    run.mkdir()
-    try:
-        bench.run_deck(str(deck), core_netlist(tmp_path), str(tmp_path / "h.sp"), str(run), True, None, ["v(a)", "v(b)"])
-    except Exception:
-        pass
-    assert "write hold.raw v(smp) v(out) v(a) v(b)\n" in (run / "run.sp").read_text()
+    text = run_copy(tmp_path, "* title\n.control\nwrite hold.raw v(smp) v(out)\n* first hold ends\necho x\n.endc\n.end\n",
+                    ["v(a)", "v(b)"])
+    assert "write hold.raw v(smp) v(out) v(a) v(b)\n" in text
