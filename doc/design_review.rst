@@ -252,7 +252,7 @@ model against the transistors, the controller through place and route, and the p
      - high
      - none needed: planted to show that the tests catch it
      - planted fault ``sar_keep_flip`` against row ``controller_tests``
-     - caught by ctrl_sim (28 failures on a patched copy)
+     - caught by ctrl_sim in signoff's fault run of the clean-clone CI run (28 failures)
    * - L3
      - hold slack at the fast corner: inputs launched by the SoC on the same clock
      - medium
@@ -266,4 +266,5 @@ model against the transistors, the controller through place and route, and the p
      - high
      - none needed: planted to show that the drift row catches it
      - planted fault ``w1_well_inverted`` against row ``drift``
-     - 10.5 mV at tt on a patched copy (limit 3 mV)
+     - caught in signoff's fault run of the clean-clone CI run: drift 7.6 to 26.6 mV over the
+       three corners (limit 3 mV); 10.5 mV at tt

@@ -48,12 +48,12 @@ signoff/amalf_core.toml`. Nothing here is signed off: see "Sign-off" below.
 | supply current in hold, VDD | at most 25 uA (plan 19 uA) | 14.19 uA | tt | extracted core | supply |
 | largest p+-to-well forward voltage after power-up (R2, F10) | below 0.1 V (own row) | 0.039, 0.039, 0.041 V | tt, ss_cold, ff_hot | extracted core | zeroing |
 | found trim code against the nearest code, no mismatch (F2) | equal (own row) | 16 = 16, both EAs | tt | extracted core | regulation |
-| residual switch-terminal voltage, 38 of 40 draws | at most 1 mV | 40 of 40 within 1 mV at each (largest 0.32, 0.36 mV) by the bench's own script; signoff voids the 7 and 10 draws whose log shows a retried operating point (pending, 'tool:') | ss_cold, ff_hot | extracted core | regulation |
+| residual switch-terminal voltage, 38 of 40 draws | at most 1 mV | 40 of 40 within 1 mV at each (largest 0.32, 0.36 mV) by the bench's own script; signoff voids the 3 and 10 draws whose log shows a retried operating point (pending, 'tool:') | ss_cold, ff_hot | extracted core | regulation |
 | controller tests (cocotb on Icarus, with a reset test that fails on any X or Z) | 0 failures | 0 of 22 on the RTL, 0 of 22 on the flow's synthesised netlist | none | RTL, netlist | ctrl_sim |
 | controller setup and hold slack, routed, slow and fast corners, 5 % derate | at least 0 ns | 1.70 ns, 0.119 ns | none | routed | ctrl_flow |
 | controller DRC (the kit's KLayout deck; density rules left to the chip's fill) | 0 | 0 | none | routed | ctrl_flow |
 | Python model against the extracted transistors' 1 s drift, 70 C (drift_error_ratio) | at most 1 | 0.028, 0.058, 0.156 (model -0.586, -0.602, -0.590 mV; transistors -0.595, -0.620, -0.543 mV) | tt, ss_cold, ff_hot | model, extracted core | model |
-| planted faults: bias kick removed; W1's well select inverted; SAR keep and clear swapped | each caught | start-up row, drift row, controller tests | | | signoff run, faults |
+| planted faults: bias kick removed; W1's well select inverted; SAR keep and clear swapped | each caught | caught: start-up error up to 99.95 %; drift 7.6 to 26.6 mV; 28 controller tests failing | every corner (the tests: none) | schematic (bias), extracted core, RTL and netlist | signoff run, faults |
 | drawn core: DRC, LVS, area; EA outputs to the held nodes | clean; at most 3 aF | clean, 50,640 um2; 0 aF | | layout | signoff run signoff/amalf_core.toml; make layout-coupling |
 
 The datasheet, `doc/datasheet.md`, sets these figures out as min, typical and max with the main

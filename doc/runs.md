@@ -259,3 +259,27 @@ read-back threshold and takes each EA's gain at 27 C from its loop's gain at 1 m
 | model | ff_hot | 4 min 8 s | drift_error_ratio 0.156; model -0.590 mV, transistors -0.543 mV; threshold 0.671 V; gain 100.3 dB; shift 8.0 uV; codes 16, 16 (16, 16); residual 0.097 mV |
 
 Before that, three cuts of a DC sweep of the loop probes for the shift printed no figure (doc/failures.md).
+
+## The whole sign-off of the last-parts session, `make check` on a clean clone
+
+`bash .ci/run` with HOME empty and CI=true in a fresh clone beside a read-only copy of shared/, 8 cores,
+nothing else running (commit 98fa93f; later commits change a test helper, docs and the pending list
+only). From clone to verdict 54 min: the spec check took 2,451 s, the three faults 719 s.
+amalf_core: SIGNOFF PASS (DRC, LVS, PEX, its own rows, both layout faults caught). amalf: SIGNOFF
+OPEN, 16 of 17 spec items passed (open: switch_voltage_yield, 'tool:' in signoff/pending), all three
+faults caught, exit 0.
+
+| bench | corners (and at) | figures |
+|---|---|---|
+| hold | tt, ss_cold, ff_hot at 70 C | drift_mv 0.595, 0.620, 0.543 |
+| zeroing | each corner at vos -0.1 and +0.1 | residual_mv 0.06 to 0.181; fwd_max_v 0.039 to 0.041 |
+| leakage | ff_hot | reduction 80.9 |
+| loop | tt, ss_cold, ff_hot | worse regulation loop 68.8 to 84.9 deg; buffer 90.9, 89.9, 89.2; converter 71.7, 73.8, 68.7 |
+| startup | tt, ss_cold, ff_hot | error_pct 0 at each |
+| supply | tt | idd_ua 14.19 |
+| regulation | tt nominal; 40 draws at ss_cold and ff_hot | code error 0 at tt; signoff voided 3 and 10 draws (a retried op's error line); benches/regulation.py on all 80 logs: 40 and 40 within 1 mV, largest 0.32 and 0.36 mV; EA1 pre-trim sigma 1.15 and 1.05 mV |
+| residual_mc | 40 draws at tt | mean plus 3 sigma 0.94 mV (all 40 ran) |
+| model | tt, ss_cold, ff_hot at 70 C | drift_error_ratio 0.028, 0.058, 0.156; the other figures as in the model notes; 5 to 6 min a corner |
+| ctrl_sim | none | 0 of 22 failing on the RTL and on the netlist |
+| ctrl_flow | none | setup 1.704 ns, hold 0.1186 ns, DRC 0 |
+| faults | every corner | no_startup_kick: start-up error 1.3 to 99.95 %; w1_well_inverted: drift 7.6 to 26.6 mV; sar_keep_flip: 28 failing tests |
