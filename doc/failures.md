@@ -415,3 +415,8 @@ the leakage). The item stays open in signoff/pending with that figure.
   at 70 C it solves. The bench stops with no figure there. The model, evaluated by hand on that run's
   files, predicts +10.32 mV against the transistors' +10.50 mV (doc/model.md). Not tried: the 27 C
   follower errors from the trim transient's last sample-phase levels instead of operating points.
+- The same operating point again (the W1 slip in amalf_phase, EA1 at code 5, sample phase, 27 C,
+  tt, the extracted core), with 5000 Newton iterations, a gmin factor of 1.5, 200 source steps, and
+  all three at once: none solved (gmin and source stepping failed, then the transient operating
+  point stopped, 'trouble with node vref'); at 70 C it solves. The item stays in signoff/pending
+  (model_on_w1_fault).
