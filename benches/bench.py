@@ -75,8 +75,9 @@ def subckts(*paths):
 
 
 def leaves(subs, name, path, nets):
-    """(instance path, model, [nets]) of every leaf instance below subckt `name` at `path`; `nets` maps
-    the subckt's ports to node names. Inner nets are named path.net, as ngspice names them."""
+    """(instance path, model, [nets], {parameter: text}) of every leaf instance below subckt `name` at
+    `path`; `nets` maps the subckt's ports to node names. Inner nets are named path.net, as ngspice
+    names them."""
     ports, body = subs[name]
     local = dict(zip(ports, nets))
     node = lambda n: "0" if n in ("0", "gnd") else local.get(n, f"{path}.{n}")
@@ -85,11 +86,12 @@ def leaves(subs, name, path, nets):
         if w[0][0] != "x":
             continue
         args = [t for t in w[1:] if "=" not in t]
+        params = dict(t.split("=", 1) for t in w[1:] if "=" in t)
         model, conn = args[-1], [node(n) for n in args[:-1]]
         if model in subs:
             out += leaves(subs, model, f"{path}.{w[0]}", conn)
         else:
-            out.append((f"{path}.{w[0]}", model, conn))
+            out.append((f"{path}.{w[0]}", model, conn, params))
     return out
 
 
@@ -103,7 +105,7 @@ def names(netlist):
     if len(caps) != 1:
         raise BenchError(f"{len(caps)} capacitors between X and VIN, one expected")
     terms = []
-    for inst, model, conn in devs:
+    for inst, model, conn, _ in devs:
         if model in MOS:
             for role, n in zip(MOS[model], conn):
                 if n in HELD:

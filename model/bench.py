@@ -83,25 +83,6 @@ def spice_number(text):
 
 # --- the devices on the held node, from the netlist -----------------------------------------------
 
-def leaves_with_params(subs, name, path, nets):
-    """As benches/bench.leaves, with each leaf's instance parameters."""
-    ports, body = subs[name]
-    local = dict(zip(ports, nets))
-    node = lambda n: "0" if n in ("0", "gnd") else local.get(n, f"{path}.{n}")  # noqa: E731
-    out = []
-    for w in body:
-        if w[0][0] != "x":
-            continue
-        args = [t for t in w[1:] if "=" not in t]
-        params = dict(t.split("=", 1) for t in w[1:] if "=" in t)
-        model, conn = args[-1], [node(n) for n in args[:-1]]
-        if model in subs:
-            out += leaves_with_params(subs, model, f"{path}.{w[0]}", conn)
-        else:
-            out.append((f"{path}.{w[0]}", model, conn, params))
-    return out
-
-
 def top_nets(op_include):
     """The nets that amalf_ana's ports meet in the operating-point include (its xana line)."""
     for s in bench.lines_of(op_include):
@@ -118,7 +99,7 @@ def held_devices(netlist, op_include):
     if "amalf_core" not in subs or "amalf_ana" not in subs:
         raise BenchError(f"{netlist}: no amalf_core or amalf_ana")
     devs = []
-    for inst, model, conn, p in leaves_with_params(subs, "amalf_ana", "xana", top_nets(op_include)):
+    for inst, model, conn, p in bench.leaves(subs, "amalf_ana", "xana", top_nets(op_include)):
         if model not in bench.MOS:
             continue
         roles = dict(zip("dgsb", conn))
@@ -403,9 +384,9 @@ def main():
     ratio = abs(m_change - t_change) / max(0.25 * t_drift, 0.3e-3)
 
     # residual offset after trim: follower errors at codes k and k+1, 27 C and hot
-    fol = {}
+    fol, fol_plots = {}, {}
     for tag in ("k_27", "k_hot", "kp_27", "kp_hot"):
-        p = op_plot(os.path.join(opdir, f"fol_{tag}.raw"))
+        p = fol_plots[tag] = op_plot(os.path.join(opdir, f"fol_{tag}.raw"))
         check_temp(p, 27.0 if tag.endswith("27") else temp, f"follower op {tag}")
         fol[tag] = (value(p, "v(xana.eo1)") - value(p, "v(xana.xcore.x)"),
                     value(p, "v(xana.eo2)") - value(p, "v(xana.y)"))
@@ -421,7 +402,7 @@ def main():
         shot = am.trim_step(fol["k_hot"][i], fol["kp_hot"][i]) / dk
         if s27 <= 0 or shot <= 0:
             raise BenchError(f"EA{i + 1}: trim step {s27:.3g} V at 27 C, {shot:.3g} V hot: not positive")
-        v_follow = value(op_plot(os.path.join(opdir, "fol_k_27.raw")), f"v(xana.eo{i + 1})")
+        v_follow = value(fol_plots["k_27"], f"v(xana.eo{i + 1})")
         a0 = ea_gain(opdir, i)
         shift = am.comparator_shift(v_follow, v_trip, a0)
         k_model = am.trim_code(fol["k_27"][i], k, s27, shift)
