@@ -62,8 +62,8 @@ in `make check` (the clean-clone run in doc/runs.md) unless another run is named
 |---|---|---|---|---|---|---|---|
 | held drift, 10 ms to 1 s of hold | 70 C, after a 27 C trim; limit 3 mV | 0.54 | 0.59 | 0.62 | mV | extracted | hold |
 | held drift, regulation disabled | 70 C; the conventional circuit, for comparison | 11.6 | 16.0 | 45.3 | mV | extracted | hold_dis (make datasheet) |
-| net hold-node leakage, regulation on | ff_hot (ff, 3.6 V, 70 C) | | -2.77 | | fA | extracted | leakage |
-| net hold-node leakage, regulation disabled | ff_hot | | +224 | | fA | extracted | leakage |
+| net hold-node leakage, regulation on | ff_hot (ff, 3.6 V, 70 C); numerical floor 7e-10 fA | | -2.77 | | fA | extracted | leakage |
+| net hold-node leakage, regulation disabled | ff_hot; numerical floor 7e-10 fA | | +224 | | fA | extracted | leakage |
 | leakage reduction, disabled over on (lower bound) | ff_hot; limit 3 | | 80.9 | | x | extracted | leakage |
 | residual error after zeroing, VIN - VREF = -100 and +100 mV | limit 1 mV | 0.06 | 0.11 | 0.18 | mV | extracted | zeroing |
 | residual error over 40 mismatch draws, mean plus 3 sigma | tt, +100 mV | | 0.94 | | mV | extracted | residual_mc |

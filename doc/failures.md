@@ -397,7 +397,9 @@ the leakage). The item stays open in signoff/pending with that figure.
   ss_cold and ff_hot alike the bench printed no figure. The sweep's convergence depends on what ran
   before it in the same run. Fix: no DC sweep; A0 is the gain at 1 mHz of each regulation loop in
   hold at 27 C (Tian's double injection at vloop k, 100.7 dB at tt), an AC analysis at the operating
-  point that the bench solves anyway; the threshold from its own small deck (0.625 V at tt). The
+  point that the bench solves anyway; the threshold from its own small deck (0.625 V at tt). That
+  deck's first run printed no figure at any corner: it named its nodes in and out where the bench
+  read lt_in and lt_out; the deck's nodes now carry the bench's names. The
   gain at the held level is above the gain over the span down to the threshold: on the one tt sweep
   that reached the threshold, the shift was 9.3 uV against 8.1 uV from the held-level gain.
 - signoff runs the command with the machine's python3, which has no scipy. Fix: the bench runs

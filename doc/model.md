@@ -14,7 +14,7 @@ schematics), each run in its own folder under `$SIGNOFF_DIR`:
 |---|---|---|
 | single devices | `benches/model/devices.sp` | junction current of sg13_hv_nmos and _pmos against reverse bias, 0 to 3.6 V, at 27, 50 and 85 C, four geometries a type; subthreshold I_D(V_GS) at V_DS = 1 V; gate capacitance on and off (1 MHz) |
 | hold | `benches/hold.sp --first-hold` | the trim at 27 C (codes), the first 1 s hold at the bench temperature: the transistors' drift, the step of X at the sample-to-hold edge, and the levels of the wells at 10 ms of hold |
-| hold, REG_DIS | `benches/model/hold_dis.sp` | the found codes, regulation disabled, 12 ms of hold: the terminal voltages in that mode at 10 ms of hold (a transient from power-up, no starting guesses) |
+| hold, REG_DIS | `benches/model/hold_dis.sp` | the found codes, regulation disabled, 12 ms of hold: the terminal voltages in that mode at 10 ms of hold (a transient from power-up, no starting guesses; abstol 1e-14, gmin 1e-16: levels, not a leakage) |
 | operating points | `benches/model/op.sp` | amalf_ana at the found codes: sample-phase follower errors at codes k and k+1, at 27 C and hot; the hold with regulation enabled, its wells started from the transient's levels: the voltage of every terminal of every device on X and Y; the held node's capacitance (AC, 10 Hz); at 27 C, the hold and each EA's gain (its loop's gain at 1 mHz, Tian's double injection at the probe vloop k); `.noise` at OUT |
 | read-back threshold | `benches/model/lsdn.sp` | amalf_lsdn alone at 27 C: the input at which its output crosses half VDDD |
 
@@ -83,9 +83,12 @@ regulation loop in hold (Tian's double injection at the probe vloop k, as the lo
 closes through the on switch S6 (S7) onto the far terminal, the EA's inverting input, with no
 division at DC. X is held there by the bench's 1 MOhm path to VREF, as the trim holds it (on VREF
 through S1 and S2): 100.7 dB at tt. The loop bench, whose X floats at AC behind a DC-only inductor,
-reads 91.9 dB at 1 Hz on the same loop; the same deck with that inductor in place of the 1 MOhm gave
-91.9 dB too, so the difference is X moving with the loop (its cause was not traced further). The gain over the span from V_follow down to V_trip is lower: on the one tt run of a
-DC sweep of vloop1 that reached the threshold (EA1, code 16), the error rose by 9.3 uV from 1.5 V to
+reads 91.9 dB at 1 Hz on the same loop (`signoff sim signoff/amalf.toml loop --corner tt`); a
+hand-edited copy of the model bench's op deck (tt, not committed) with that inductor in place of the
+1 MOhm gave 91.9 dB too, so the difference is X moving with the loop (its cause was not traced
+further). The gain over the span from V_follow down to V_trip is lower: on the one tt run of a
+DC sweep of vloop1 that reached the threshold (EA1, code 16; a hand-made deck on the tt model run's
+netlist, not committed), the error rose by 9.3 uV from 1.5 V to
 0.625 V, where the gain at the held level gives 8.1 uV; such sweeps stopped short of the threshold in
 three of four tries (doc/failures.md), so the bench takes the gain at the held level and its shift
 is low by about an eighth. (The sample phase's own closed-loop gain cannot give A0: there VREF sets
