@@ -263,8 +263,9 @@ Before that, three cuts of a DC sweep of the loop probes for the shift printed n
 ## The whole sign-off of the last-parts session, `make check` on a clean clone
 
 `bash .ci/run` with HOME empty and CI=true in a fresh clone beside a read-only copy of shared/, 8 cores,
-nothing else running (commit 98fa93f; later commits change a test helper, docs and the pending list
-only). From clone to verdict 54 min: the spec check took 2,451 s, the three faults 719 s.
+nothing else running (commit 98fa93f). From clone to verdict 54 min: the spec check took 2,451 s,
+the three faults 719 s. Run again on commit f845892 (benches/bench.py's leaf walk shared with the
+model bench, a test helper, docs): 49 min, the same verdicts, figures and faults.
 amalf_core: SIGNOFF PASS (DRC, LVS, PEX, its own rows, both layout faults caught). amalf: SIGNOFF
 OPEN, 16 of 17 spec items passed (open: switch_voltage_yield, 'tool:' in signoff/pending), all three
 faults caught, exit 0.
