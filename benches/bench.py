@@ -11,16 +11,24 @@ a first .control block that sets
     terms     every MOS terminal on the held nodes X and Y, as @n.<device>.<model>[ide|ige|ise|ibe]
 
 The run copy includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, drops the deck's own includes of the
-cells that the netlist holds, and reads every other include and $ROOT from the project's root.
+cells that the netlist holds, and reads every other include and $ROOT from the project's root. A
+control line 'source FILE' of an ngspice script (first line '*ng_script') is replaced by the script's
+text: ngspice 45 hands a variable's value to 'option' as a string inside a script that is sourced
+from within a loop ('bad type given for option temp'), and inline it runs as written.
 ngspice runs in $SIGNOFF_DIR (log run.log); the run fails on a non-zero exit or an error in the log.
 The figures the deck echoes ("name = number") go to stdout, then each --post command runs
 ($SIGNOFF_DIR in its words is the run folder) and its output is passed on.
 
+With --retries (the regulation bench) the deck solves each state by attempts, and a failed attempt
+leaves an error line in the log; the log is then judged state by state by the deck's --post script
+(benches/regulation.py), not by this script's check of the whole log. A non-zero exit still fails.
+
 With --first-hold (the model bench) the run copy leaves out the control lines from the deck's line
 '* first hold ends' to its '.endc': benches/hold.sp then runs its trim and its first hold only. The
-model bench also passes vectors to add to the deck's 'write hold.raw' line (run_deck's `writes`).
+model bench also passes vectors to add to the deck's 'write FILE' lines (run_deck's `writes`, a dict
+FILE -> vectors).
 
-Usage: python3 benches/bench.py DECK [--first-hold] [--post "CMD"]...
+Usage: python3 benches/bench.py DECK [--first-hold | --retries] [--post "CMD"]...
 """
 import argparse
 import os
@@ -115,12 +123,23 @@ def names(netlist):
     return caps[0][0], terms
 
 
-def run_deck(deck, netlist, header, rundir, first_hold=False, sets=None, writes=()):
+def inline_script(path, indent):
+    """The lines of an ngspice control script (its first line '*ng_script'), indented."""
+    with open(path) as f:
+        text = f.read().splitlines()
+    if not text or text[0].strip() != "*ng_script":
+        raise BenchError(f"{path}: not an ngspice script (no '*ng_script' first line)")
+    return [f"{indent}{ln}\n" if ln.strip() else "\n" for ln in text[1:]]
+
+
+def run_deck(deck, netlist, header, rundir, first_hold=False, sets=None, writes=None, check_log=True):
     """Write the run copy of deck in rundir and run it; sets: more control variables (name -> text);
-    writes: more vectors for the deck's 'write hold.raw' line."""
+    writes: more vectors for the deck's 'write FILE' lines (FILE -> vectors); check_log False leaves the log to a
+    script that judges the deck's attempts."""
     holdcap, terms = names(netlist)
     held = {c.lower() for c in re.findall(r"^\.subckt\s+(\S+)", open(netlist).read(), re.M | re.I)}
     body = []
+    found = set()
     skipping = cut = False
     with open(deck) as f:
         title = f.readline()
@@ -131,15 +150,23 @@ def run_deck(deck, netlist, header, rundir, first_hold=False, sets=None, writes=
                 skipping = False
             if skipping:
                 continue
+            m = re.match(r"(\s*)source\s+(\S+)\s*$", s.replace("$ROOT", ROOT))
+            if m:
+                body += inline_script(m.group(2), m.group(1))
+                continue
             m = re.match(r"\s*\.include\s+(\S+)", s, re.I)
             if m:
                 inc = m.group(1)
                 if os.path.basename(inc).lower().removesuffix(".spice") in held:
                     continue
                 s = f".include {os.path.join(ROOT, inc)}\n"
-            if writes and s.startswith("write hold.raw "):
-                s = s.rstrip("\n") + " " + " ".join(writes) + "\n"
+            w = s.split()
+            if writes and len(w) > 1 and w[0] == "write" and w[1] in writes:
+                s = s.rstrip("\n") + " " + " ".join(writes[w[1]]) + "\n"
+                found.add(w[1])
             body.append(s.replace("$ROOT", ROOT))
+    if writes and set(writes) - found:
+        raise BenchError(f"{deck}: no line 'write {sorted(set(writes) - found)[0]}' to add vectors to")
     if first_hold and (skipping or not cut):
         raise BenchError(f"{deck}: no line '{FIRST_HOLD_END}' followed by .endc, for --first-hold")
     with open(os.path.join(rundir, "run.sp"), "w") as f:
@@ -154,7 +181,10 @@ def run_deck(deck, netlist, header, rundir, first_hold=False, sets=None, writes=
         f.writelines(body)
     log = os.path.join(rundir, "run.log")
     with open(log, "w") as f:
-        rc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=rundir, stdout=f, stderr=subprocess.STDOUT).returncode
+        # stdout line-buffered: ngspice's echo lines and its notes on stderr then reach the log in
+        # the order they were made, which a log read state by state needs
+        rc = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=rundir, stdout=f,
+                            stderr=subprocess.STDOUT).returncode
     text = open(log, errors="replace").read()
     for s in text.splitlines():
         m = FIGURE.match(s)
@@ -162,7 +192,8 @@ def run_deck(deck, netlist, header, rundir, first_hold=False, sets=None, writes=
             print(f"{m.group(1)} = {m.group(2)}")
     if rc:
         raise BenchError(f"ngspice exited with {rc}; see {log}")
-    rawfile.check_log(log, ERRORS)
+    if check_log:
+        rawfile.check_log(log, ERRORS)
     print(f"held_terms = {len(terms)}")
 
 
@@ -170,13 +201,19 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("deck")
     ap.add_argument("--post", action="append", default=[])
-    ap.add_argument("--first-hold", action="store_true", help="trim and first hold only (hold.sp)")
+    mode = ap.add_mutually_exclusive_group()
+    mode.add_argument("--first-hold", action="store_true", help="trim and first hold only (hold.sp)")
+    mode.add_argument("--retries", action="store_true",
+                      help="the deck retries failed ops; its log is judged by the --post script")
     a = ap.parse_args(argv)
+    if a.retries and not a.post:
+        raise BenchError("--retries needs a --post script that judges the log")
     env = {k: os.environ.get(f"SIGNOFF_{k}") for k in ("NETLIST", "HEADER", "DIR")}
     missing = [k for k, v in env.items() if not v]
     if missing:
         raise BenchError("not run by signoff: no " + ", ".join(f"$SIGNOFF_{k}" for k in missing))
-    run_deck(os.path.join(ROOT, a.deck), env["NETLIST"], env["HEADER"], env["DIR"], a.first_hold)
+    run_deck(os.path.join(ROOT, a.deck), env["NETLIST"], env["HEADER"], env["DIR"], a.first_hold,
+             check_log=not a.retries)
     for cmd in a.post:
         r = subprocess.run(cmd, shell=True, cwd=ROOT, capture_output=True, text=True)
         sys.stdout.write(r.stdout)

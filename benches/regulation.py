@@ -12,21 +12,28 @@ and prints the figures that the sign-off rows name:
                row's sigma asks (EA2's, from the same draw, goes to stderr)
   code_error = |found - nearest| for each EA (two lines), the nearest code being the measured code of
                least |E|; it must have measured neighbours on both sides (or be at 0 or 31)
-The deck solves each state by attempts (a reset and an op: Newton's iteration from the nodesets,
-then one convergence aid if that fails); after an attempt that did not solve it prints
+The deck solves each state by attempts (benches/inc/solve_state.sp: a reset and an op, Newton's
+iteration from the nodesets, then one convergence aid if that fails) and prints after each attempt
+  solved AID             the attempt with aid AID solved; the state's result line follows
   unsolved AID           the attempt with aid AID failed; the deck tries the next aid
   gave up                every aid failed; the run ends there
 Details go to stderr. Each state is judged by its last attempt alone: the text of an attempt that
 the deck marked 'unsolved' is counted as a retry and not searched. The log is rejected (exit 1)
-if the deck gave up, or if the text of a state's last attempt (or the log's tail) holds a failed
-or aborted step, a transient operating point or an ngspice error (a failed op becomes a transient
-one, and a failed measure reprints its last good value: design review F11). Within one op the
-one pardon is ngspice's own chain of aids: 'Dynamic gmin stepping failed' (or another gmin or
-source stepping warning) followed, in the same op, by a stepping method that 'completed', which
-is a Newton solution at the full gmin and sources. It is also rejected if a line is missing, if
-the SAR lines do not add up to the found codes, if an attempt holds other than one analysis, or
-if an analysis ran at another temperature than planned (27 C for the trim and follower steps and
-the first hold, --temp for the last one).
+if the deck gave up, if a state's last attempt is not marked 'solved', if it solved with a negative
+aid (a comparator started from the rail that the follower errors do not predict, a last resort that
+is never accepted), or if the text of a state's last attempt (or the log's tail) holds a failed or
+aborted step, a transient operating point or an ngspice error (a failed op becomes a transient one,
+and a failed measure reprints its last good value: design review F11). Within one op the one
+pardon is ngspice's own chain of aids: 'Dynamic gmin stepping failed' (or another gmin or source
+stepping warning) followed, in the same op, by a stepping method that 'completed', which is a
+Newton solution at the full gmin and sources. It is also rejected if a line is missing, if the SAR
+lines do not add up to the found codes, if an attempt holds other than one analysis, if an analysis
+ran at another temperature than planned (27 C for the trim and follower steps and the first hold,
+--temp for the last one), or if a comparator decision contradicts the follower error at its trial
+code: the comparator sees E(T) - s/2 (s = E(16) - E(15), the trim shift of half a step), and where
+that is larger than s/4 its sign must be the read-back's (high: clear the bit). E(T) is the
+follower error measured at code T where the log has one, else the line through codes 15 and 16.
+A retry that lands in another solution of a comparator state fails the run there.
 
 Usage: python3 benches/regulation.py RUN.LOG [--temp T]
 """
@@ -59,7 +66,7 @@ def judge(lines, what):
 def parse(text):
     """The deck's lines, the temperature of each state's solved analysis, and the retries."""
     sar, found, follow, hold, temps, retries, stepped = [], None, [], [], [], [], []
-    seg = []
+    seg, solved = [], None
     for ln in text.splitlines():
         w = ln.split()
         head = w[0] if w else ""
@@ -72,6 +79,11 @@ def parse(text):
             retries.append((len(sar) + len(follow) + len(hold), int(w[1])))
             seg = []
             continue
+        if head == "solved":
+            if len(w) != 2 or solved is not None:
+                raise ValueError(f"unexpected line: {ln.strip()!r}")
+            solved = int(w[1])
+            continue
         if head not in RESULT:
             seg.append(ln)
             if head == "found" and len(w) == 3:
@@ -81,10 +93,14 @@ def parse(text):
             continue
         if len(analyses) != 1:
             raise ValueError(f"{len(analyses)} analyses before {ln.strip()!r}, not 1")
+        if solved is None:
+            raise ValueError(f"no 'solved' line before {ln.strip()!r}")
+        if solved < 0:
+            raise ValueError(f"log rejected at {ln.strip()!r}: solved only from the other rail (aid {solved})")
         judge(seg, ln.strip())
         temps.append(analyses[0])
         stepped.append(any(STEP_START.match(x.strip()) for x in seg))
-        seg = []
+        seg, solved = [], None
         if head == "sar" and len(w) == 7:
             sar.append((int(w[1]), int(w[2]), float(w[3]), float(w[4]), int(w[5]), int(w[6])))
         elif head == "follow" and len(w) == 5:
@@ -93,6 +109,8 @@ def parse(text):
             hold.append((float(w[1]), float(w[2]), float(w[3])))
         else:
             raise ValueError(f"incomplete line: {ln.strip()!r}")
+    if solved is not None:
+        raise ValueError(f"'solved {solved}' with no result line after it")
     judge(seg, "the end of the log")
     return sar, found, follow, hold, temps, retries, stepped
 
@@ -119,6 +137,32 @@ def check(sar, found, follow, hold, temps, temp):
         raise ValueError(f"analysis temperatures {temps}, planned {plan}")
 
 
+def follower_error(follow, k, code):
+    """EA k's follower error at code (mV): measured where the log has it, else the line through
+    codes 15 and 16 (the first two follow lines)."""
+    for f in follow:
+        if f[2 * k - 2] == code:
+            return f[2 * k - 1]
+    e15, e16 = follow[0][2 * k - 1], follow[1][2 * k - 1]
+    return e15 + (code - 15) * (e16 - e15)
+
+
+def check_comparator(sar, follow):
+    """Raise if a SAR decision contradicts the follower error at its trial code (see the top)."""
+    for k in (1, 2):
+        step = follow[1][2 * k - 1] - follow[0][2 * k - 1]
+        if not step > 0:
+            raise ValueError(f"EA{k}: step E(16) - E(15) = {step:.4f} mV, not positive")
+        code = 0
+        for s in (x for x in sar if x[0] == k):
+            trial = code + s[1]
+            seen = follower_error(follow, k, trial) - step / 2
+            if abs(seen) > step / 4 and (seen > 0) == bool(s[4]):
+                raise ValueError(f"EA{k}: comparator {'kept' if s[4] else 'cleared'} code {trial}, "
+                                 f"where the follower error less half a step is {seen:+.4f} mV")
+            code += s[1] * s[4]
+
+
 def nearest(follow, k, code):
     """The measured code of least |error| for EA k, with both neighbours measured."""
     err = {}
@@ -134,6 +178,7 @@ def nearest(follow, k, code):
 def figures(text, temp=None):
     sar, found, follow, hold, temps, retries, stepped = parse(text)
     check(sar, found, follow, hold, temps, temp)
+    check_comparator(sar, follow)
     s1, s4 = hold[1][1], hold[1][2]
     out = [("within_1mv", int(abs(s1) <= 1.0 and abs(s4) <= 1.0))]
     notes = [f"hold at {hold[0][0]:g} C: {hold[0][1]:.4f} {hold[0][2]:.4f} mV; "

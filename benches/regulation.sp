@@ -1,33 +1,9 @@
-* AMALF regulation: residual switch-terminal voltage after a 27 C trim, on one mismatch draw (a sample).
-* The whole top level (amalf_ana, benches/inc/ana_op.sp) solved as successive operating points; each
-* state is set by alterparam and reset (the draw stays), so that the include's nodesets follow it.
-* 0. At 27 C, SMP high, CAL low (both EAs followers in the sample phase): the follower errors
-*    EOk - sensed node at codes 15 and 16; their mean is the pre-trim offset.
-* 1. Trim at 27 C in the sample phase: EA1 under CAL1 (a comparator, both inputs on X at VREF), then
-*    EA2 under CAL2 (both inputs on Y); a SAR MSB first: set the trial bit, op, read CMPk, keep the
-*    bit if it reads low, else clear it. Each trim op starts from nodesets at the rail that the
-*    follower errors predict (ana_op.sp, hik; near the trip point a follower op at the trial code
-*    refines the guess): the comparator has one DC solution, but it solves only from the right rail.
-*    REG_DIS is high through both trims (both wells at VDD). The controller forces it through EA2's
-*    trim only and leaves W2 on EO2 during EA1's; W2 is on the Y side and bears on no node that EA1
-*    senses, and with W2 on EO2 the states with EO1 high do not solve (doc/failures.md).
-* 2. At 27 C, CAL low: the follower errors at the found codes and their two neighbours, then a walk
-*    on from the better neighbour while |error| falls (at most 30 steps): the nearest code.
-* 3. Hold with regulation (SMP, CAL, REG_DIS low) and the found codes, at 27 C and at the bench's
-*    temperature: A - X (across S1) and B - Y (across S4). X floats in hold: here it is fed from VREF
-*    (design review R8, see rfx below); Y follows it through S3.
-* Log lines, no figures (benches/regulation.py reads them): 'sar K WEIGHT CMP EO KEEP HI',
-* 'found C1 C2', 'follow CODE1 E1 CODE2 E2' (mV), 'hold T S1 S4' (mV).
-* Retries: every state is solved by attempts, each a reset and an op: Newton's iteration from the
-* nodesets, then, if it fails, one convergence aid (AID: the dynamic gmin-stepping factor 3, 10, 5 or
-* 2, or 0 for source stepping alone; a comparator state then tries the other start rail, AID
-* negative). Only the first attempt is meant to run: a failed one voids the run for signoff, which
-* reads the log's error lines itself. The transient operating point is off
-* (optran with a zero step), so a failed attempt leaves an empty plot; the deck sees that (no EO1
-* vector), prints 'unsolved AID' and tries the next aid. A state whose every attempt failed prints
-* 'gave up' and ends the run. The script judges each state by its last attempt alone, and rejects
-* the log if that attempt did not solve, or solved through a transient op or with an error.
-* cells: amalf_core (drawn, extracted) amalf_phase amalf_buf amalf_bias amalf_lsup amalf_lsdn
+* AMALF regulation: switch-terminal voltage after a 27 C trim, on one mismatch draw
+* Successive operating points of amalf_ana, each state set by alterparam and reset (the draw stays):
+* follower errors at codes 15 and 16, the two SARs, the nearest code, then the hold at 27 C and at the
+* bench temperature. Every state is solved by benches/inc/solve_state.sp, an attempt an aid until one
+* solves; benches/regulation.py reads the log and judges each state by its last attempt.
+* cells: amalf_core amalf_phase amalf_buf amalf_bias amalf_lsup amalf_lsdn
 .include cells/amalf_core.spice
 .include cells/amalf_ana.spice
 .include benches/inc/ana_op.sp
@@ -73,30 +49,9 @@ echo "trim at 27 C, hold at $tbench C"
 foreach t 15 16
   alterparam code1 = $t
   alterparam code2 = $t
-  * solve the state: one attempt an aid, until one solves (header)
-  set ok = 0
-  foreach aid 3 10 5 2 0
-    if $ok eq 0
-      reset
-      optran 1 1 1 0 1u 0
-      if $aid eq 0
-        optran 1 0 1 0 1u 0
-      else
-        option gminfactor = $aid
-      end
-      option temp = 27
-      op
-      if length(v(xana.eo1)) gt 0
-        set ok = 1
-      else
-        echo "unsolved $aid"
-      end
-    end
-  end
-  if $ok eq 0
-    echo "gave up"
-    quit
-  end
+  set aids = ( 3 10 5 2 0 )
+  set tstate = 27
+  source $ROOT/benches/inc/solve_state.sp
   let e1 = (v(xana.eo1) - v(xana.xcore.x))*1e3
   let e2 = (v(xana.eo2) - v(xana.y))*1e3
   echo "follow $t $&e1 $t $&e2"
@@ -124,30 +79,9 @@ foreach w 16 8 4 2 1
     alterparam cal1 = 0
     alterparam regdis = 0
     alterparam code1 = $t
-    * solve the state: one attempt an aid, until one solves (header)
-    set ok = 0
-    foreach aid 3 10 5 2 0
-      if $ok eq 0
-        reset
-        optran 1 1 1 0 1u 0
-        if $aid eq 0
-          optran 1 0 1 0 1u 0
-        else
-          option gminfactor = $aid
-        end
-        option temp = 27
-        op
-        if length(v(xana.eo1)) gt 0
-          set ok = 1
-        else
-          echo "unsolved $aid"
-        end
-      end
-    end
-    if $ok eq 0
-      echo "gave up"
-      quit
-    end
+    set aids = ( 3 10 5 2 0 )
+    set tstate = 27
+    source $ROOT/benches/inc/solve_state.sp
     let e1 = (v(xana.eo1) - v(xana.xcore.x))*1e3
     let e2 = (v(xana.eo2) - v(xana.y))*1e3
     echo "follow $t $&e1 16 $&e2"
@@ -158,39 +92,10 @@ foreach w 16 8 4 2 1
   let hi = pr gt 0
   set hi = "$&hi"
   alterparam code1 = $t
-  * solve the comparator state: the predicted start rail first, then the other (AID < 0)
-  set ok = 0
-  foreach aid 3 10 5 0 -3 -10 -5
-    if $ok eq 0
-      set hiu = $hi
-      if $aid lt 0
-        let u = 1 - $hi
-        set hiu = "$&u"
-      end
-      alterparam hi1 = $hiu
-      reset
-      optran 1 1 1 0 1u 0
-      let u = abs($aid)
-      set g = "$&u"
-      if $aid eq 0
-        optran 1 0 1 0 1u 0
-      else
-        option gminfactor = $g
-      end
-      option temp = 27
-      op
-      if length(v(xana.eo1)) gt 0
-        set ok = 1
-      else
-        echo "unsolved $aid"
-      end
-    end
-  end
-  if $ok eq 0
-    echo "gave up"
-    quit
-  end
-  set hi = $hiu
+  alterparam hi1 = $hi
+  set aids = ( 3 10 5 0 )
+  set tstate = 27
+  source $ROOT/benches/inc/solve_state.sp
   let cmpv = v(cmp1)
   let eov = v(xana.eo1)
   set keep = 0
@@ -216,30 +121,9 @@ foreach w 16 8 4 2 1
     alterparam cal2 = 0
     alterparam regdis = 0
     alterparam code2 = $t
-    * solve the state: one attempt an aid, until one solves (header)
-    set ok = 0
-    foreach aid 3 10 5 2 0
-      if $ok eq 0
-        reset
-        optran 1 1 1 0 1u 0
-        if $aid eq 0
-          optran 1 0 1 0 1u 0
-        else
-          option gminfactor = $aid
-        end
-        option temp = 27
-        op
-        if length(v(xana.eo1)) gt 0
-          set ok = 1
-        else
-          echo "unsolved $aid"
-        end
-      end
-    end
-    if $ok eq 0
-      echo "gave up"
-      quit
-    end
+    set aids = ( 3 10 5 2 0 )
+    set tstate = 27
+    source $ROOT/benches/inc/solve_state.sp
     let e1 = (v(xana.eo1) - v(xana.xcore.x))*1e3
     let e2 = (v(xana.eo2) - v(xana.y))*1e3
     echo "follow $c1 $&e1 $t $&e2"
@@ -250,39 +134,10 @@ foreach w 16 8 4 2 1
   let hi = pr gt 0
   set hi = "$&hi"
   alterparam code2 = $t
-  * solve the comparator state: the predicted start rail first, then the other (AID < 0)
-  set ok = 0
-  foreach aid 3 10 5 0 -3 -10 -5
-    if $ok eq 0
-      set hiu = $hi
-      if $aid lt 0
-        let u = 1 - $hi
-        set hiu = "$&u"
-      end
-      alterparam hi2 = $hiu
-      reset
-      optran 1 1 1 0 1u 0
-      let u = abs($aid)
-      set g = "$&u"
-      if $aid eq 0
-        optran 1 0 1 0 1u 0
-      else
-        option gminfactor = $g
-      end
-      option temp = 27
-      op
-      if length(v(xana.eo1)) gt 0
-        set ok = 1
-      else
-        echo "unsolved $aid"
-      end
-    end
-  end
-  if $ok eq 0
-    echo "gave up"
-    quit
-  end
-  set hi = $hiu
+  alterparam hi2 = $hi
+  set aids = ( 3 10 5 0 )
+  set tstate = 27
+  source $ROOT/benches/inc/solve_state.sp
   let cmpv = v(cmp2)
   let eov = v(xana.eo2)
   set keep = 0
@@ -311,30 +166,9 @@ foreach t 0 1 2
   end
   alterparam code1 = $t1
   alterparam code2 = $t2
-  * solve the state: one attempt an aid, until one solves (header)
-  set ok = 0
-  foreach aid 3 10 5 2 0
-    if $ok eq 0
-      reset
-      optran 1 1 1 0 1u 0
-      if $aid eq 0
-        optran 1 0 1 0 1u 0
-      else
-        option gminfactor = $aid
-      end
-      option temp = 27
-      op
-      if length(v(xana.eo1)) gt 0
-        set ok = 1
-      else
-        echo "unsolved $aid"
-      end
-    end
-  end
-  if $ok eq 0
-    echo "gave up"
-    quit
-  end
+  set aids = ( 3 10 5 2 0 )
+  set tstate = 27
+  source $ROOT/benches/inc/solve_state.sp
   let e1 = (v(xana.eo1) - v(xana.xcore.x))*1e3
   let e2 = (v(xana.eo2) - v(xana.y))*1e3
   echo "follow $t1 $&e1 $t2 $&e2"
@@ -415,30 +249,9 @@ repeat 30
   end
   alterparam code1 = $t1
   alterparam code2 = $t2
-  * solve the state: one attempt an aid, until one solves (header)
-  set ok = 0
-  foreach aid 3 10 5 2 0
-    if $ok eq 0
-      reset
-      optran 1 1 1 0 1u 0
-      if $aid eq 0
-        optran 1 0 1 0 1u 0
-      else
-        option gminfactor = $aid
-      end
-      option temp = 27
-      op
-      if length(v(xana.eo1)) gt 0
-        set ok = 1
-      else
-        echo "unsolved $aid"
-      end
-    end
-  end
-  if $ok eq 0
-    echo "gave up"
-    quit
-  end
+  set aids = ( 3 10 5 2 0 )
+  set tstate = 27
+  source $ROOT/benches/inc/solve_state.sp
   let e1 = (v(xana.eo1) - v(xana.xcore.x))*1e3
   let e2 = (v(xana.eo2) - v(xana.y))*1e3
   echo "follow $t1 $&e1 $t2 $&e2"
@@ -465,30 +278,9 @@ alterparam feed = 1
 alterparam code1 = $c1
 alterparam code2 = $c2
 foreach t 27 $tbench
-  * solve the state: one attempt an aid, until one solves (header)
-  set ok = 0
-  foreach aid 3 10 5 2 0
-    if $ok eq 0
-      reset
-      optran 1 1 1 0 1u 0
-      if $aid eq 0
-        optran 1 0 1 0 1u 0
-      else
-        option gminfactor = $aid
-      end
-      option temp = $t
-      op
-      if length(v(xana.eo1)) gt 0
-        set ok = 1
-      else
-        echo "unsolved $aid"
-      end
-    end
-  end
-  if $ok eq 0
-    echo "gave up"
-    quit
-  end
+  set aids = ( 3 10 5 2 0 )
+  set tstate = $t
+  source $ROOT/benches/inc/solve_state.sp
   let s1 = (v(xana.xcore.a) - v(xana.xcore.x))*1e3
   let s4 = (v(xana.xcore.b) - v(xana.y))*1e3
   echo "hold $t $&s1 $&s4"

@@ -61,3 +61,17 @@ def test_outside_signoff_fails():
     r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "bench.py"), "benches/hold.sp"],
                        capture_output=True, text=True, env=env)
     assert r.returncode == 1 and "not run by signoff" in r.stderr
+
+
+def test_sourced_script_inlined(tmp_path):
+    script = tmp_path / "solve.sp"
+    script.write_text("*ng_script\n* one state\nforeach aid $aids\n  op\nend\n")
+    assert bench.inline_script(str(script), "  ") == ["  * one state\n", "  foreach aid $aids\n",
+                                                      "    op\n", "  end\n"]
+
+
+def test_sourced_file_not_a_script_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* a netlist, not a script\nr1 a 0 1k\n")
+    with pytest.raises(bench.BenchError, match="not an ngspice script"):
+        bench.inline_script(str(deck), "")

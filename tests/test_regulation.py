@@ -66,15 +66,54 @@ def test_wrong_bench_temperature():
 
 
 def test_found_code_off_the_nearest():
-    # EA1's SAR keeps 15 where 16 is nearest (the first cut's fault F2): code_error 1 for EA1
+    # EA1's SAR keeps 15 where 16 is nearest (the first cut's fault F2, a comparator shifted by less
+    # than a quarter step): code_error 1 for EA1
     res = list(mk.RESULTS)
+    res[0:2] = ["follow 15 -0.28 15 0.237188", "follow 16 0.15 16 0.75301"]
     res[2:7] = ["sar 1 16 1.2 3.3 0 1", "sar 1 8 5.7E-08 0.009 1 0", "sar 1 4 5.7E-08 0.009 1 0",
                 "sar 1 2 5.7E-08 0.009 1 0", "sar 1 1 5.7E-08 0.009 1 0"]
-    res[12:16] = ["found 15 15", "follow 15 -0.664735 15 0.237188", "follow 14 -1.1 14 -0.263546",
-                  "follow 16 -0.234185 16 0.75301", "follow 17 0.277865 16 0.75301"]
+    res[12:16] = ["found 15 15", "follow 15 -0.28 15 0.237188", "follow 14 -0.71 14 -0.263546",
+                  "follow 16 0.15 16 0.75301", "follow 17 0.58 16 0.75301"]
     out, notes = regulation.figures(mk.log(res), 70)
     assert [v for k, v in out if k == "code_error"] == [1, 0]
     assert any("found 15" in n and "nearest 16" in n for n in notes)
+
+
+def test_switch_s4_over_alone():
+    # B - Y over 1 mV with A - X within: the sample fails
+    r = run("regulation_over_s4.log", "--temp", "70")
+    assert r.returncode == 0, r.stderr
+    assert figures(r.stdout)["within_1mv"] == [0]
+
+
+def test_comparator_against_follower_error():
+    # EA1 keeps code 18, where the follower line puts E - s/2 at +0.41 mV: another solution
+    r = run("regulation_cmp_contradicts.log", "--temp", "70")
+    assert r.returncode != 0 and r.stdout == ""
+    assert "EA1: comparator kept code 18" in r.stderr
+
+
+def test_comparator_within_a_quarter_step_not_judged():
+    # the same decision flipped at trial 17, where E - s/2 is +0.06 mV, under a quarter step (0.11)
+    res = list(mk.RESULTS)
+    res[6] = "sar 1 1 5.7E-08 0.009 1 0"
+    res[12] = "found 17 15"
+    res[13:16] = ["follow 17 0.277865 15 0.237188", "follow 16 -0.234185 14 -0.263546",
+                  "follow 18 0.7 16 0.75301"]
+    out, _ = regulation.figures(mk.log(res), 70)
+    assert [v for k, v in out if k == "code_error"] == [1, 0]
+
+
+def test_other_rail_rejected():
+    r = run("regulation_other_rail.log", "--temp", "70")
+    assert r.returncode != 0 and r.stdout == ""
+    assert "solved only from the other rail (aid -3)" in r.stderr
+
+
+def test_missing_solved_line_rejected():
+    r = run("regulation_no_solved.log", "--temp", "70")
+    assert r.returncode != 0 and r.stdout == ""
+    assert "no 'solved' line" in r.stderr
 
 
 def test_sar_lines_must_add_up():

@@ -1,7 +1,7 @@
 """Writes the regulation-bench logs in tests/cases/ that tests/test_regulation.py reads (generated
 files: run `python3 tests/cases/make_regulation_cases.py` to make them again; they are committed
 with this generator). Each imitates the log of benches/regulation.sp: an ngspice 'Doing analysis'
-line before each result line of the deck but 'found'.
+line and the deck's 'solved AID' line before each result line of the deck but 'found'.
 
 - regulation_good.log: a whole search, trim at 27 C, hold at 70 C; EA1 ends on 16 (nearest 16),
   EA2 on 15 (nearest 15), residuals -0.26 and +0.21 mV, pre-trim -0.449 and +0.495 mV.
@@ -9,6 +9,7 @@ line before each result line of the deck but 'found'.
 - regulation_failed_op.log: the same with one trim op failed, fallen back to a transient op.
 - regulation_cut.log: the same cut short after the found codes (no follower walk, no hold).
 - regulation_over.log: the same with A - X of 1.2 mV at 70 C (within_1mv = 0).
+- regulation_over_s4.log: the same with A - X within and B - Y of 1.2 mV at 70 C (within_1mv = 0).
 - regulation_true_gmin.log: the good log with one trim op solved by ngspice's true gmin stepping
   after its dynamic gmin stepping failed (solved: accepted).
 - regulation_retry.log: the good log with EA1's second SAR op unsolved at aids 5 and 3 (every
@@ -23,6 +24,12 @@ line before each result line of the deck but 'found'.
   (gmin stepping): accepted, the same figures.
 - regulation_retry_failed_last.log: the same SAR op retried, its last attempt failed too but a
   result line follows it (rejected: only a last attempt that solved counts).
+- regulation_other_rail.log: the same SAR op unsolved at aids 3, 10, 5 and 0 and solved at -3,
+  from the rail that the follower errors do not predict (rejected).
+- regulation_cmp_contradicts.log: EA1 keeps trial code 18, where the line through codes 15 and 16
+  puts the follower error 0.41 mV above half a step, so the comparator should have cleared it
+  (rejected: a retry that landed in another solution).
+- regulation_no_solved.log: the good log with one state's 'solved' line missing (rejected).
 """
 import os
 
@@ -82,9 +89,10 @@ def failed(aid, t=27.0):
                            f"Doing analysis at TEMP = {t:.6f} and TNOM = 27.000000", ""]
 
 
-def log(results, extra=None, cut=None, body=None):
-    """A log; body[i] replaces the solver lines of result i's analysis; a result None ends the
-    log after its analysis (the deck quit)."""
+def log(results, extra=None, cut=None, body=None, solved=None):
+    """A log; body[i] replaces the solver lines of result i's analysis and solved[i] its aid (3
+    unless given; None: no 'solved' line); a result None ends the log after its analysis (the deck
+    quit)."""
     out = ["", "Note: No compatibility mode selected!", "", "Circuit: * run at ff_hot, 3.6 V, 70 C", "",
            "trim at 27 C, hold at 70 C"]
     for i, r in enumerate(results[:cut]):
@@ -92,6 +100,9 @@ def log(results, extra=None, cut=None, body=None):
         if r is None or not r.startswith("found"):
             out += [f"Doing analysis at TEMP = {t:.6f} and TNOM = 27.000000", ""]
             out += (body or {}).get(i, SOLVED)
+            aid = (solved or {}).get(i, 3)
+            if r is not None and aid is not None:
+                out.append(f"solved {aid}")
         if extra and i in extra:
             out += extra[i]
         if r is None:
@@ -123,7 +134,7 @@ if __name__ == "__main__":
     write("regulation_over.log", log(over))
     write("regulation_true_gmin.log", log(RESULTS, body={4: TRUE_GMIN}))
     write("regulation_retry.log", log(RESULTS, body={3: failed(5) + failed(3) + SOLVED,
-                                                    14: failed(5) + SOLVED}))
+                                                    14: failed(5) + SOLVED}, solved={3: 10}))
     write("regulation_retry_transient.log", log(RESULTS, body={3: failed(5) + TRANSIENT}))
     write("regulation_gave_up.log",
           log(RESULTS[:3] + [None], body={3: sum((failed(a) for a in (5, 3, 10, 0, -5, -3)), [])
@@ -132,3 +143,13 @@ if __name__ == "__main__":
     direct.update({0: SINGULAR, 3: SOLVED})
     write("regulation_direct.log", log(RESULTS, body=direct))
     write("regulation_retry_failed_last.log", log(RESULTS, body={3: failed(5) + FAILED_STEPS}))
+    s4_over = list(RESULTS)
+    s4_over[-1] = "hold 70 -0.261270 1.200000"
+    write("regulation_over_s4.log", log(s4_over))
+    write("regulation_other_rail.log",
+          log(RESULTS, body={3: sum((failed(a) for a in (3, 10, 5, 0)), []) + SOLVED}, solved={3: -3}))
+    contra = list(RESULTS)
+    contra[5] = "sar 1 2 5.7E-08 0.009 1 0"
+    contra[12] = "found 18 15"
+    write("regulation_cmp_contradicts.log", log(contra))
+    write("regulation_no_solved.log", log(RESULTS, solved={8: None}))
