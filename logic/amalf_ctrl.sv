@@ -7,7 +7,10 @@
 // cycles, 6.5 ms in all).
 // code_load loads {d2, d1} from code_in at the first edge with smp high and no trim running.
 // smp is the OR of az and trim_busy, so the clock may stop in hold; every other output is a
-// register, and reset (asynchronous, low) gives codes 16, no cal, no trim, reg_dis_q low.
+// register, and reset (asynchronous, low) gives codes 16, no cal, no trim and reg_dis_q high: an EA
+// reset out of its trim may sit at a rail, so both wells stay at VDD through the hold that may
+// follow and into the next sample phase, until a code load, a trim start or SETTLE_CYCLES / 2
+// edges of sample.
 
 `timescale 1ns / 1ps
 
@@ -68,6 +71,8 @@ module amalf_ctrl #(
   logic [9:0] pend_code, pend_code_nx;
   logic ts_q, ld_q;  // trim_start, code_load at the previous edge
   logic cmp1_q, cmp2_q;  // comparator synchroniser
+  logic rst_force;  // wells at VDD after a reset
+  logic [CW-1:0] rst_cnt;  // sample-phase edges since the reset
 
   wire start = trim_start & ~ts_q;
   wire load = code_load & ~ld_q;
@@ -211,10 +216,23 @@ module amalf_ctrl #(
     end
   end
 
+  // after a reset
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rst_force <= 1'b1;
+      rst_cnt <= '0;
+    end else if (start || load) begin
+      rst_force <= 1'b0;
+    end else if (smp && rst_force) begin
+      if (rst_cnt == FORCE_END) rst_force <= 1'b0;
+      else rst_cnt <= rst_cnt + 1'b1;
+    end
+  end
+
   // reg_dis_q moves only at edges inside a sample phase
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) reg_dis_q <= 1'b0;
-    else if (smp) reg_dis_q <= reg_dis | force_nx;
+    if (!rst_n) reg_dis_q <= 1'b1;
+    else if (smp) reg_dis_q <= reg_dis | force_nx | (rst_force & ~start & ~load);
   end
 
 endmodule

@@ -190,15 +190,17 @@ OFFSETS = [(0.0, 0.0), (0.3, -0.3), (2.2, -3.3), (-1.1, 4.9), (5.6, -6.9), (7.6,
 
 @cocotb.test()
 async def test_reset_state(dut):
-    """Reset values: mid-scale codes, cal, busy, done and reg_dis_q low; async reset mid-trim."""
+    """Reset values: mid-scale codes, cal, busy and done low, reg_dis_q high (wells at VDD); async
+    reset mid-trim."""
     tb = Bench(dut)
     for s in ("rst_n", "az", "reg_dis", "trim_start", "code_load", "code_in", "cmp1", "cmp2", "clk"):
         getattr(dut, s).value = 0
     await Timer(1, unit="us")  # no clock yet: the reset must act alone
     assert int(dut.d1.value) == 16 and int(dut.d2.value) == 16
     assert int(dut.code_out.value) == (16 << 5) | 16
-    for s in ("cal1", "cal2", "trim_busy", "trim_done", "reg_dis_q", "smp"):
+    for s in ("cal1", "cal2", "trim_busy", "trim_done", "smp"):
         assert int(getattr(dut, s).value) == 0, s
+    assert int(dut.reg_dis_q.value) == 1
     await tb.reset(reg_dis=1)
     tb.eas_on(3.0, -3.0)
     await tb.pulse("trim_start")
@@ -209,8 +211,9 @@ async def test_reset_state(dut):
     dut.rst_n.value = 0
     await Timer(1, unit="ns")
     assert int(dut.d1.value) == 16 and int(dut.d2.value) == 16
-    for s in ("cal1", "cal2", "trim_busy", "trim_done", "reg_dis_q", "smp"):
+    for s in ("cal1", "cal2", "trim_busy", "trim_done", "smp"):
         assert int(getattr(dut, s).value) == 0, s
+    assert int(dut.reg_dis_q.value) == 1
     tb.check_monitor()
 
 
@@ -539,6 +542,9 @@ async def test_reg_dis(dut):
     still high; not forced during EA1's SAR."""
     tb = Bench(dut)
     await tb.reset(az=1, reg_dis=0)
+    await ClockCycles(dut.clk, tb.settle // 2 + 2)  # the force after the reset has ended
+    await ReadOnly()
+    assert int(dut.reg_dis_q.value) == 0
     await FallingEdge(dut.clk)
     dut.reg_dis.value = 1
     await RisingEdge(dut.clk)
@@ -576,6 +582,46 @@ async def test_reg_dis(dut):
     half = tb.settle // 2
     assert all(forced[:half]), f"reg_dis_q low in the first half of the tail: {forced}"
     assert not any(forced[half:]), f"reg_dis_q not back to reg_dis in the second half: {forced}"
+    tb.check_monitor()
+
+
+@cocotb.test()
+async def test_reset_in_sar2_keeps_wells(dut):
+    """A reset during EA2's trim with az low: smp falls and a hold starts with EA2 possibly at a
+    rail, so reg_dis_q (both wells at VDD) must stay high through that hold and through the first
+    half-tail of the next sample phase, then follow reg_dis before that sample phase ends."""
+    tb = Bench(dut)
+    await tb.reset(az=0, reg_dis=0)
+    await ClockCycles(dut.clk, 2)
+    tb.eas_on(1.3, -2.1)
+    await tb.pulse("trim_start")
+    while not int(dut.cal2.value):
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+    await ClockCycles(dut.clk, 2 * (tb.cpb + 1))
+    await FallingEdge(dut.clk)
+    await Timer(3, unit="us")
+    dut.rst_n.value = 0
+    await Timer(1, unit="us")
+    assert int(dut.reg_dis_q.value) == 1 and int(dut.smp.value) == 0
+    dut.rst_n.value = 1
+    await FallingEdge(dut.clk)
+    for _ in range(30):  # the hold after the reset
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        assert int(dut.smp.value) == 0 and int(dut.reg_dis_q.value) == 1, "wells released in hold"
+    await FallingEdge(dut.clk)
+    dut.az.value = 1  # the next sample phase, 40 cycles
+    forced = []
+    for _ in range(40):
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        forced.append(int(dut.reg_dis_q.value))
+    half = tb.settle // 2
+    assert all(forced[:half]), f"wells released early in the sample phase: {forced}"
+    assert not any(forced[half + 2:]), f"wells still forced late in the sample phase: {forced}"
+    await FallingEdge(dut.clk)
+    dut.az.value = 0
     tb.check_monitor()
 
 
