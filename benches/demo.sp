@@ -6,7 +6,7 @@
 * demonstration, not the specification's figure: that is the hold bench's, at gmin = abstol = 1e-16.
 * As in the hold bench, the kit MIM model's 55 mOhm series resistor of the hold capacitor is set to
 * 10 Ohm, or its round-off on the floating node would be a drift of its own (doc/failures.md).
-* cells: amalf_core (schematic: make demo runs without signoff) amalf_phase amalf_buf amalf_bias amalf_lsup amalf_lsdn
+* cells: amalf_sampler amalf_ea amalf_trimdac amalf_phase amalf_buf amalf_bias amalf_lsup amalf_lsdn
 .include cells/amalf_core.spice
 .include cells/amalf_ana.spice
 .include benches/inc/ctrl.sp
