@@ -130,7 +130,7 @@ def held_devices(netlist, op_include):
 
 # --- runs ---------------------------------------------------------------------------------------
 
-def run(deck, rundir, env, first_hold=False, sets=None, writes=()):
+def run(deck, rundir, env, first_hold=False, sets=None, writes=None):
     """Run deck through benches/bench.py's run copy in rundir; return the figures it echoed."""
     os.makedirs(rundir, exist_ok=True)
     out = io.StringIO()
@@ -270,6 +270,17 @@ def levels_at(path, nets, dt):
     return v
 
 
+def trim_end(path):
+    """Follower errors (EO1 - X, EO2 - Y) and the outputs EO1, EO2 at the last point of the trim
+    transient: 27 C, the found codes, SMP still high and both CAL low (the EAs followers)."""
+    p = rawfile.read(path)[-1]
+    last = lambda n: float(np.real(rawfile.vector(p, n))[-1])  # noqa: E731
+    if not last("v(smp)") > 0.6:
+        raise BenchError(f"{path}: the trim transient ends out of the sample phase")
+    errors = (last("v(xana.eo1)") - last("v(xana.xcore.x)"), last("v(xana.eo2)") - last("v(xana.y)"))
+    return errors, (last("v(xana.eo1)"), last("v(xana.eo2)"))
+
+
 def read_back_threshold(path):
     """amalf_lsdn's threshold: the input at which its output crosses half of VDDD, rising input."""
     p = rawfile.read(path)[-1]
@@ -327,7 +338,8 @@ def main():
     # 2. the transistors' hold (trim at 27 C, first hold)
     holddir = os.path.join(rundir, "hold")
     hf = run("benches/hold.sp", holddir, env, first_hold=True,
-             writes=[f"v({n})" for n in sorted(set(nets) | set(WELL_NETS.values()))])
+             writes={"hold.raw": [f"v({n})" for n in sorted(set(nets) | set(WELL_NETS.values()))],
+                     "trim.raw": ["v(xana.eo1)", "v(xana.eo2)"]})
     for k in ("trim_code1", "trim_code2", "trim_done", "hold_temp_c"):
         if k not in hf:
             raise BenchError(f"hold run: no {k} in its log")
@@ -384,8 +396,9 @@ def main():
     ratio = abs(m_change - t_change) / max(0.25 * t_drift, 0.3e-3)
 
     # residual offset after trim: follower errors at codes k and k+1, 27 C and hot
-    fol, fol_plots = {}, {}
-    for tag in ("k_27", "k_hot", "kp_27", "kp_hot"):
+    fol_27, eo_27 = trim_end(os.path.join(holddir, "trim.raw"))
+    fol, fol_plots = {"k_27": fol_27}, {}
+    for tag in ("k_hot", "kp_27", "kp_hot"):
         p = fol_plots[tag] = op_plot(os.path.join(opdir, f"fol_{tag}.raw"))
         check_temp(p, 27.0 if tag.endswith("27") else temp, f"follower op {tag}")
         fol[tag] = (value(p, "v(xana.eo1)") - value(p, "v(xana.xcore.x)"),
@@ -402,7 +415,7 @@ def main():
         shot = am.trim_step(fol["k_hot"][i], fol["kp_hot"][i]) / dk
         if s27 <= 0 or shot <= 0:
             raise BenchError(f"EA{i + 1}: trim step {s27:.3g} V at 27 C, {shot:.3g} V hot: not positive")
-        v_follow = value(fol_plots["k_27"], f"v(xana.eo{i + 1})")
+        v_follow = eo_27[i]
         a0 = ea_gain(opdir, i)
         shift = am.comparator_shift(v_follow, v_trip, a0)
         k_model = am.trim_code(fol["k_27"][i], k, s27, shift)

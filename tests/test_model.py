@@ -287,7 +287,7 @@ def test_first_hold_without_marker_fails(tmp_path):
         bench.run_deck(str(deck), core_netlist(tmp_path), str(tmp_path / "h.sp"), str(tmp_path / "run"), first_hold=True)
 
 
-def run_copy(tmp_path, deck_text, writes=()):
+def run_copy(tmp_path, deck_text, writes=None):
     """The run copy that benches/bench.py writes for a deck with --first-hold (ngspice, with no
     models here, may fail: the run copy is what is tested)."""
     sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -298,7 +298,7 @@ def run_copy(tmp_path, deck_text, writes=()):
     run = tmp_path / "run"
     run.mkdir()
     try:
-        bench.run_deck(str(deck), core_netlist(tmp_path), str(tmp_path / "h.sp"), str(run), True, None, list(writes))
+        bench.run_deck(str(deck), core_netlist(tmp_path), str(tmp_path / "h.sp"), str(run), True, None, writes)
     except Exception:
         pass
     return (run / "run.sp").read_text()
@@ -319,5 +319,5 @@ def test_levels_at_reads_a_transient_after_the_hold_starts():
 
 def test_first_hold_adds_vectors_to_the_hold_write(tmp_path):
     text = run_copy(tmp_path, "* title\n.control\nwrite hold.raw v(smp) v(out)\n* first hold ends\necho x\n.endc\n.end\n",
-                    ["v(a)", "v(b)"])
+                    {"hold.raw": ["v(a)", "v(b)"]})
     assert "write hold.raw v(smp) v(out) v(a) v(b)\n" in text

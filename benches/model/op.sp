@@ -8,7 +8,9 @@
 * logic (W1 on VDD in hold) does not stop the solve. (With the transient's sample-phase levels, the
 * sample-phase operating points at 27 C did not solve on that slip; with ana_op.sp's they do.)
 * 1. sample phase (the EAs as followers of X and Y), codes (code1, code2) and (code1+1, code2+1), at
-*    27 C and at the bench temperature: follower errors, the trim step and its drift;
+*    the bench temperature, and (code1+1, code2+1) at 27 C: follower errors, the trim step and its
+*    drift (the 27 C errors at the found codes come from the end of the hold deck's trim transient:
+*    on a slip of the well logic that state can have no DC solution at 27 C);
 * 2. hold, regulation enabled: every node of every device terminal on X and Y ($saved), beside the
 *    transient's levels; the held node has a 1 MOhm DC path to VREF (noiseless), which moves it by
 *    the leakage times 1 MOhm (nanovolts; with 1 GOhm the hold operating point did not solve);
@@ -45,15 +47,11 @@ iinj2 0 xana.eo2 dc 0 ac 0
 .option gmin=1e-16 abstol=1e-16 reltol=1e-6 klu itl1=500 gminfactor=3
 .control
 set filetype=binary
-* 1. sample phase, followers, two codes, two temperatures (the wells from ana_op.sp's levels)
+* 1. sample phase, followers (the wells from ana_op.sp's levels)
 alterparam code1=$code1
 alterparam code2=$code2
 alterparam regdis=0
 alterparam smp=1
-reset
-option temp=27
-op
-write fol_k_27.raw v(xana.xcore.x) v(xana.y) v(xana.eo1) v(xana.eo2) v(tread)
 reset
 option temp=$hold_temp
 op
