@@ -1,6 +1,6 @@
 # AMALF: auto-zeroing DC-offset canceller for an ECG electrode input, IHP SG13G2.
 #   make demo    the whole circuit at the typical corner: trim, zero +100 mV, hold 1 s (a PNG)
-#   make check   every test, the drawn core, signoff run on the core and on AMALF, then the pending list
+#   make check   every test, the drawn core, signoff run on the core and on AMALF, make demo, then the pending list
 #   make datasheet  the datasheet's runs (build/datasheet/) and its curves (doc/*.png)
 # Both install what they use: a virtual environment under build/venv (numpy, scipy, matplotlib,
 # pytest, cocotb) and the controller's d_cosim model (Verilator, through ngspice's vlnggen).
@@ -25,10 +25,14 @@ demo: $(VENV_OK) $(COSIM)
 test: $(VENV_OK) $(COSIM)
 	$(PY) -m pytest -q tests
 
+# The demo runs beside the sign-off (one core) and is judged at the end: its log is build/demo.log.
 check: test layout
+	$(MAKE) --no-print-directory demo > build/demo.log 2>&1 & demo=$$!; \
 	signoff run signoff/amalf_core.toml; core=$$?; \
 	signoff run signoff/amalf.toml; rc=$$?; \
-	$(MAKE) --no-print-directory pending; [ $$core -eq 0 ] && exit $$rc || exit $$core
+	wait $$demo; drc=$$?; echo "== make demo (build/demo.log) =="; cat build/demo.log; \
+	$(MAKE) --no-print-directory pending; \
+	[ $$core -ne 0 ] && exit $$core; [ $$rc -ne 0 ] && exit $$rc; exit $$drc
 
 # The datasheet's curves: signoff sim runs of the benches (hold and hold_dis at 70 C, loop, startup,
 # leakage at four temperatures) and the block deck ea_trim, then benches/plots.py. About 15 minutes.

@@ -34,4 +34,68 @@ xbuf VDD VSS Y OUT IBB amalf_buf
 * 3.3 V to 1.2 V: comparator read-back of the EA outputs under trim
 xlcmp1 VDDD VSS EO1 CMP1 amalf_lsdn
 xlcmp2 VDDD VSS EO2 CMP2 amalf_lsdn
+
+* estimated wire loads, from a floorplan of amalf_ana
+* The drawn core (216 x 235 um) sits in the middle. The phase block and the 14 up-shifters are placed
+* along its top edge, the bias on its left, the buffer on its right beside Y, the two down-shifters at
+* the top-right corner, and OUT leaves for the ADC on the right. The wires inside the core are in its
+* extraction. Every line below is Metal2, 0.3 um wide, with a neighbour at minimum spacing on one
+* side. From the kit's Magic extraction rules that is 0.3 x 18.2 aF/um2 + 2 x 34.8 aF/um of fringe
+* + 41.0 aF/um of sidewall, about 0.12 fF per um (Metal3 is within 15 %).
+* phase lines to the switch gates, 60 um from the phase block to the core's edge
+cw_p1   P1   VSS 7.2f
+cw_p1b  P1B  VSS 7.2f
+cw_p2   P2   VSS 7.2f
+cw_p2b  P2B  VSS 7.2f
+cw_p3   P3   VSS 7.2f
+cw_p3b  P3B  VSS 7.2f
+cw_p6   P6   VSS 7.2f
+cw_p6b  P6B  VSS 7.2f
+cw_ws1  WS1  VSS 7.2f
+cw_ws1b WS1B VSS 7.2f
+cw_ws2  WS2  VSS 7.2f
+cw_ws2b WS2B VSS 7.2f
+cw_pc1  PC1  VSS 7.2f
+cw_pc1b PC1B VSS 7.2f
+cw_pc2  PC2  VSS 7.2f
+cw_pc2b PC2B VSS 7.2f
+
+* code lines, 80 um from the up-shifters to the DACs
+cw_d1h0 D1H_0 VSS 9.6f
+cw_d1h1 D1H_1 VSS 9.6f
+cw_d1h2 D1H_2 VSS 9.6f
+cw_d1h3 D1H_3 VSS 9.6f
+cw_d1h4 D1H_4 VSS 9.6f
+cw_d1b0 D1HB_0 VSS 9.6f
+cw_d1b1 D1HB_1 VSS 9.6f
+cw_d1b2 D1HB_2 VSS 9.6f
+cw_d1b3 D1HB_3 VSS 9.6f
+cw_d1b4 D1HB_4 VSS 9.6f
+cw_d2h0 D2H_0 VSS 9.6f
+cw_d2h1 D2H_1 VSS 9.6f
+cw_d2h2 D2H_2 VSS 9.6f
+cw_d2h3 D2H_3 VSS 9.6f
+cw_d2h4 D2H_4 VSS 9.6f
+cw_d2b0 D2HB_0 VSS 9.6f
+cw_d2b1 D2HB_1 VSS 9.6f
+cw_d2b2 D2HB_2 VSS 9.6f
+cw_d2b3 D2HB_3 VSS 9.6f
+cw_d2b4 D2HB_4 VSS 9.6f
+
+* Y to the buffer's input, 40 um
+cw_y    Y    VSS 4.8f
+
+* EA outputs to the down-shifters, 150 um
+cw_eo1  EO1  VSS 18f
+cw_eo2  EO2  VSS 18f
+
+* bias lines: 120 um into the core, 250 um across it to the buffer
+cw_ib1  IB1   VSS 14.4f
+cw_ib2  IB2   VSS 14.4f
+cw_ir1  IREF1 VSS 14.4f
+cw_ir2  IREF2 VSS 14.4f
+cw_ibb  IBB   VSS 30f
+
+* OUT to the ADC's pin, 300 um
+cw_out  OUT  VSS 36f
 .ends amalf_ana

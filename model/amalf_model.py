@@ -117,6 +117,53 @@ def fit_junction(v_rev, temps_c, geoms, currents, max_nfev=400):
     return unpack(r.x), rms_pct
 
 
+# --- gate-induced drain leakage (hv PMOS) ---------------------------------------------------------
+
+GIDL_V_MIN = 1.2    # V; below it the sweep's GIDL is under the junction current's resolution
+
+
+def gidl_current(v_gd, v_db, temp_c, w, gpar):
+    """GIDL of one PMOS edge, from the well into the p+ terminal (into a held node), voltages
+    mirrored (gate and well above the terminal):
+
+        I = A W V_db V_gd^2 exp(-B(T) / V_gd),   B(T) = B0 (1 + s (T - T0))
+
+    zero unless both are positive. The sweep has V_db = V_gd (gate on the well), so the split between
+    the two is PSP's form, not a fit; in hold with regulation the well sits on the node and V_db is
+    near zero. The kit's hv NMOS has no GIDL."""
+    v_gd, v_db = np.asarray(v_gd, float), np.asarray(v_db, float)
+    u = np.maximum(v_gd, 1e-3)
+    b = gpar["b0"] * (1.0 + gpar["s"] * (temp_c - T0_C))
+    i = gpar["a"] * w * np.maximum(v_db, 0.0) * u ** 2 * np.exp(-b / u)
+    return np.where(v_gd > 0, i, 0.0)
+
+
+def fit_gidl(v, temps_c, currents, w, max_nfev=400):
+    """Fit A, B0 and s to one edge's GIDL, swept with gate and well together at V above the terminal.
+
+    v (n,), temps_c (t,), currents (t, n); fitted in the log over V >= GIDL_V_MIN. Returns
+    (parameters, rms error in per cent)."""
+    v, temps_c, currents = np.asarray(v, float), np.asarray(temps_c, float), np.asarray(currents, float)
+    use = v >= GIDL_V_MIN
+    meas = currents[:, use]
+    if use.sum() < 3 or not np.all(meas > 0):
+        raise ModelError("GIDL sweep: fewer than three points, or a current that is not positive")
+
+    def unpack(x):
+        return {"a": math.exp(x[0]), "b0": x[1], "s": x[2]}
+
+    def resid(x):
+        g = unpack(x)
+        m = np.array([gidl_current(v[use], v[use], t, w, g) for t in temps_c])
+        return (np.log(np.maximum(m, 1e-300)) - np.log(meas)).ravel()
+
+    vm = float(np.median(v[use]))
+    x0 = [math.log(float(np.median(meas)) / (w * vm ** 3) * math.exp(9.0 / vm)), 9.0, -0.005]
+    r = least_squares(resid, x0, bounds=([-200, 0.0, -0.05], [50, 100.0, 0.05]), max_nfev=max_nfev, x_scale="jac")
+    rms_pct = 100.0 * float(np.sqrt(np.mean(np.expm1(r.fun) ** 2)))
+    return unpack(r.x), rms_pct
+
+
 # --- channel leakage -----------------------------------------------------------------------------
 
 def channel_current(vgb, vsb, vdb, temp_c, w, l, cpar):
@@ -153,7 +200,7 @@ def fit_channel(vgb, i_ds, temp_c, w0, l0, vdb=1.0, i_lo=1e-13, i_hi=1e-8):
 # --- the held node -------------------------------------------------------------------------------
 
 def device_currents_into(dev, v, temp_c, par):
-    """Currents into the held node from one device's terminals on it: junction and channel.
+    """Currents into the held node from one device's terminals on it: junction, GIDL and channel.
 
     dev: {"type": "n"|"p", "d", "g", "s", "b" (net names), "w", "l", "as", "ad", "ps", "pd",
     "held": [terminals on the held node]}; v: net -> voltage. The gate terminal carries no current in
@@ -174,21 +221,22 @@ def device_currents_into(dev, v, temp_c, par):
             i_j = -junction_current(vn - vb, temp_c, area, perim, dev["w"], jpar)
         else:      # p+ on the node, n-well: reverse bias V(well) - V(node), current enters the node
             i_j = junction_current(vb - vn, temp_c, area, perim, dev["w"], jpar)
+        i_g = 0.0 if nmos else gidl_current(vg - vn, vb - vn, temp_c, dev["w"], par["gidl"])
         # a channel between two held terminals (S3, on in hold) only moves charge inside the node
         inside = {"d", "s"} <= set(dev["held"])
         i_ch = 0.0 if inside else (-i_ds if term == "d" else i_ds)
-        out[term] = {"junction": float(i_j), "channel": float(i_ch)}
+        out[term] = {"junction": float(i_j), "gidl": float(i_g), "channel": float(i_ch)}
     return out
 
 
 def held_node_current(devices, v, temp_c, par):
-    """Net current into the held node (X and Y): every junction and channel on it, with its sign.
-    Returns (net, {device name: {terminal: {junction, channel}}})."""
+    """Net current into the held node (X and Y): every junction, GIDL and channel term on it, with its
+    sign. Returns (net, {device name: {terminal: {junction, gidl, channel}}})."""
     parts, net = {}, 0.0
     for dev in devices:
         c = device_currents_into(dev, v, temp_c, par)
         parts[dev["name"]] = c
-        net += sum(x["junction"] + x["channel"] for x in c.values())
+        net += sum(sum(x.values()) for x in c.values())
     return net, parts
 
 
@@ -288,7 +336,7 @@ def integrated_noise(f, density):
 
 REQUIRED = {
     "corner": str, "temp_c": float, "c_hold_f": float,
-    "junction": dict, "channel": dict, "gate": dict, "allot": dict,
+    "junction": dict, "gidl": dict, "channel": dict, "gate": dict, "allot": dict,
 }
 
 
@@ -336,6 +384,8 @@ def check_params(par):
             raise ModelError(f"parameters: no gate.{typ}")
         for k in ("cox", "cov"):
             _check_number(g.get(k), f"gate.{typ}.{k}", positive=True)
+    for k in ("a", "b0", "s"):
+        _check_number(par["gidl"].get(k), f"gidl.{k}", positive=k != "s")
     for k in ("gate_a", "mim_a"):
         _check_number(par["allot"].get(k), f"allot.{k}")
     return par

@@ -3,18 +3,21 @@
 A command bench of signoff/amalf.toml (bench model). It simulates through $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST (benches/bench.py writes each run copy) in sub-folders of $SIGNOFF_DIR:
 
-  dev/   benches/model/devices.sp: junction sweeps of sg13_hv_nmos and _pmos at 27, 50 and 85 C (and
-         at the bench temperature, a check of the fit only), channel sweeps and gate capacitance at
-         the bench temperature;
+  dev/   benches/model/devices.sp: junction sweeps of sg13_hv_nmos and _pmos and the PMOS's GIDL
+         sweep (gate and well together) at 27, 50 and 85 C (and at the bench temperature, a check of
+         the junction fit only), channel sweeps and gate capacitance at the bench temperature;
   hold/  benches/hold.sp, its trim at 27 C and its first 1 s hold at the bench temperature only
-         (--first-hold), with the held node's terminal nets and the well nets added to its hold.raw:
-         the transistors' drift, the trim codes, the step at the sample-to-hold edge, and the
-         levels of the sample and the hold from which the operating points start;
+         (--first-hold), with the held node's terminal nets and the well nets added to its hold.raw
+         and EO1, EO2 to its trim.raw: the transistors' drift, the trim codes, the follower errors
+         at 27 C (the trim's last sample-phase point), the step at the sample-to-hold edge, and the
+         levels of the hold from which the operating points start;
   dis/   benches/model/hold_dis.sp: the same codes, regulation disabled, a 12 ms hold: the terminal
-         voltages in that mode (a transient from power-up, so no starting guess can hide a slip);
+         voltages in that mode (a transient from power-up, so no starting guess can hide a slip),
+         and every terminal current on X and Y, whose sum at 10 ms is the transistors' REG_DIS
+         leakage as the leakage bench defines it;
   op/    benches/model/op.sp with those codes: the hold operating point, regulation enabled (every
          terminal voltage of every device on X and Y), the held node's capacitance, the sample-phase
-         follower errors at two codes and two temperatures, .noise at OUT;
+         follower errors at two codes at the bench temperature, .noise at OUT;
          and at 27 C, the trim's temperature, each EA's gain A0 in hold (its loop's gain at 1 mHz,
          Tian's double injection at vloop k);
   lsdn/  benches/model/lsdn.sp: amalf_lsdn's read-back threshold at 27 C. With A0 and the
@@ -23,9 +26,10 @@ $SIGNOFF_NETLIST (benches/bench.py writes each run copy) in sub-folders of $SIGN
 
 The model (model/amalf_model.py) takes the devices on X and Y, with their geometry, from the
 netlist, their terminal voltages from the operating points, and the parameters fitted to the sweeps;
-it never reads a terminal current of the circuit. It writes its parameters to
-$SIGNOFF_DIR/model_params.json and prints figures as 'name = value'. Any failed run, missing raw file
-or vector, or fit out of range is an error (exit 1) with no figure after it.
+it reads a terminal current of the circuit only to print the transistors' REG_DIS leakage beside its
+own. It writes its parameters to $SIGNOFF_DIR/model_params.json and prints figures as 'name = value'.
+Any failed run, missing raw file or vector, or fit out of range is an error (exit 1) with no figure
+after it.
 
     drift_error_ratio = |model change - transistor change| / max(0.25 |transistor drift|, 0.3 mV)
 
@@ -47,6 +51,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 import bench  # noqa: E402
 import drift  # noqa: E402
+import leakage  # noqa: E402
 import pm  # noqa: E402
 import rawfile  # noqa: E402
 from model import amalf_model as am  # noqa: E402
@@ -121,8 +126,9 @@ def held_devices(netlist, op_include):
             geo = {"as": a, "ad": a, "ps": pe, "pd": pe}
         elif geo["as"] <= 1e-50:
             raise BenchError(f"{inst}: an even finger count with no junction geometry")
+        pre = spice_number(p.get("pre_layout", "1"))
         devs.append(dict(name=inst, type="n" if model.endswith("nmos") else "p", held=held,
-                         w=w, l=l, **roles, **geo))
+                         w=w, l=l, pre_layout=int(pre), **roles, **geo))
     if not devs:
         raise BenchError("no device on the held nodes")
     return devs
@@ -188,6 +194,23 @@ def junction_params(devdir, temps):
                 cur[gi, ti] = -ib / 2.0
         out[typ], rms[typ] = am.fit_junction(v, temps, JUNCTION_GEOMS, np.array(cur))
     return out, rms, v
+
+
+def gidl_params(devdir, temps, devs):
+    """PMOS GIDL per edge: the gate-on-well device (xg4 drawn before layout, xg5 extracted, as the held
+    PMOS are) less xp4 (gate on the drain), same geometry, halved."""
+    pre = {d["pre_layout"] for d in devs if d["type"] == "p" and {"d", "s"} & set(d["held"])}
+    if len(pre) != 1:
+        raise BenchError(f"held PMOS with pre_layout {sorted(pre)}: one value expected")
+    dev = "xg4" if pre.pop() else "xg5"
+    cur, v = [], None
+    for t in temps:
+        p = rawfile.read(os.path.join(devdir, f"jun_{t:g}.raw"))[-1]
+        v = np.real(rawfile.vector(p, "v(v-sweep)"))
+        ib_g = np.real(rawfile.vector(p, f"i(@n.{dev}.nsg13_hv_pmos[ibe])"))
+        ib_j = np.real(rawfile.vector(p, "i(@n.xp4.nsg13_hv_pmos[ibe])"))
+        cur.append(-(ib_g - ib_j) / 2.0)
+    return am.fit_gidl(v, temps, np.array(cur), JUNCTION_GEOMS[3][2])
 
 
 def junction_check(devdir, temp, jpar, v_check):
@@ -270,6 +293,20 @@ def levels_at(path, nets, dt):
     return v
 
 
+def terminal_currents_at(path, dt):
+    """The saved device terminal currents (@...[ide] and the like) of a transient at dt after the
+    last fall of SMP, each as a one-point vector, as an operating point holds them."""
+    p = rawfile.read(path)[-1]
+    t = np.real(rawfile.vector(p, "time"))
+    t_h = drift.hold_start(t, np.real(rawfile.vector(p, "v(smp)")))
+    if not t[0] <= t_h + dt <= t[-1]:
+        raise BenchError(f"{path}: no point at {dt:g} s from the hold's start")
+    # a transient names them i(@...), an operating point @...
+    names = {k: k[2:-1] if k.startswith("i(@") else k for k in p}
+    return {names[k]: np.array([np.interp(t_h + dt, t, np.real(v))]) for k, v in p.items()
+            if names[k].startswith("@") and names[k].endswith(leakage.TERMINALS)}
+
+
 def trim_end(path):
     """Follower errors (EO1 - X, EO2 - Y) and the outputs EO1, EO2 at the last point of the trim
     transient: 27 C, the found codes, SMP still high and both CAL low (the EAs followers)."""
@@ -332,6 +369,7 @@ def main():
     jtemps = list(JUNCTION_TEMPS) + ([temp] if temp not in JUNCTION_TEMPS else [])
     run("benches/model/devices.sp", devdir, env, sets={"jtemps": "( " + " ".join(f"{t:g}" for t in jtemps) + " )"})
     jpar, jrms, _ = junction_params(devdir, JUNCTION_TEMPS)
+    gidl, gidl_rms = gidl_params(devdir, JUNCTION_TEMPS, devs)
     cpar = channel_params(devdir, temp)
     gpar = gate_params(devdir)
 
@@ -356,11 +394,13 @@ def main():
     # 3. the hold with regulation disabled: terminal voltages from a transient
     disdir = os.path.join(rundir, "dis")
     codes_sets = {"code1": k1, "code2": k2, "hold_temp": f"{temp:g}",
-                  "saved": "( " + " ".join(f"v({n})" for n in nets) + " )"}
+                  "saved": "( " + " ".join(f"v({n})" for n in sorted(set(nets) | set(WELL_NETS.values()))) + " )"}
     run("benches/model/hold_dis.sp", disdir, env, sets=codes_sets)
     rawfile.check_log(os.path.join(disdir, "run.log"), drift.LOG_ERRORS)
     dis_raw = os.path.join(disdir, "hold_dis.raw")
     v_dis = levels_at(dis_raw, nets, 10e-3)
+    t_leak_dis = leakage.held_node_current(terminal_currents_at(dis_raw, 10e-3), dis_raw)
+    fol_27, eo_27 = trim_end(os.path.join(holddir, "trim.raw"))
     pd = rawfile.read(dis_raw)[-1]
     if abs(float(np.real(rawfile.vector(pd, "v(tread)"))[-1]) - temp) > 0.01:
         raise BenchError("REG_DIS hold: not at the bench temperature")
@@ -372,6 +412,7 @@ def main():
     kp = lambda k: k + 1 if k < 31 else k - 1  # noqa: E731
     sets = dict(codes_sets, code1p=kp(k1), code2p=kp(k2))
     sets.update({f"h{k}": f"{wells_hold[n]:.6g}" for k, n in WELL_NETS.items()})
+
     run("benches/model/op.sp", opdir, env, sets=sets)
     op_en = op_plot(os.path.join(opdir, "op_en.raw"))
     check_temp(op_en, temp, "hold operating point")
@@ -383,7 +424,7 @@ def main():
         raise BenchError(f"held-node capacitance {c_hold:.3g} F: out of range")
 
     par = {"corner": env["CORNER"], "temp_c": temp, "c_hold_f": c_hold, "junction": jpar,
-           "channel": cpar, "gate": gpar, "allot": dict(ALLOT)}
+           "gidl": gidl, "channel": cpar, "gate": gpar, "allot": dict(ALLOT)}
     am.check_params(par)
     am.save_params(par, os.path.join(rundir, "model_params.json"))
 
@@ -396,9 +437,8 @@ def main():
     ratio = abs(m_change - t_change) / max(0.25 * t_drift, 0.3e-3)
 
     # residual offset after trim: follower errors at codes k and k+1, 27 C and hot
-    fol_27, eo_27 = trim_end(os.path.join(holddir, "trim.raw"))
     fol, fol_plots = {"k_27": fol_27}, {}
-    for tag in ("k_hot", "kp_27", "kp_hot"):
+    for tag in ("k_hot", "kp_hot"):
         p = fol_plots[tag] = op_plot(os.path.join(opdir, f"fol_{tag}.raw"))
         check_temp(p, 27.0 if tag.endswith("27") else temp, f"follower op {tag}")
         fol[tag] = (value(p, "v(xana.eo1)") - value(p, "v(xana.xcore.x)"),
@@ -408,23 +448,22 @@ def main():
     rawfile.check_log(os.path.join(lsdir, "run.log"), drift.LOG_ERRORS)
     v_trip = read_back_threshold(os.path.join(lsdir, "lsdn_27.raw"))
     check_temp(op_plot(os.path.join(opdir, "op_27.raw")), 27.0, "hold operating point for the EAs' gain")
-    resid, codes, steps, step_drift, shifts, gains = [], [], [], [], [], []
+    resid, codes, steps, shifts, gains = [], [], [], [], []
     for i, k in enumerate((k1, k2)):
         dk = kp(k) - k
-        s27 = am.trim_step(fol["k_27"][i], fol["kp_27"][i]) / dk
-        shot = am.trim_step(fol["k_hot"][i], fol["kp_hot"][i]) / dk
-        if s27 <= 0 or shot <= 0:
-            raise BenchError(f"EA{i + 1}: trim step {s27:.3g} V at 27 C, {shot:.3g} V hot: not positive")
+        # one step for the trim at 27 C and the hold: it moves by under 1 % from 27 C to 70 C
+        step = am.trim_step(fol["k_hot"][i], fol["kp_hot"][i]) / dk
+        if step <= 0:
+            raise BenchError(f"EA{i + 1}: trim step {step:.3g} V: not positive")
         v_follow = eo_27[i]
         a0 = ea_gain(opdir, i)
         shift = am.comparator_shift(v_follow, v_trip, a0)
-        k_model = am.trim_code(fol["k_27"][i], k, s27, shift)
+        k_model = am.trim_code(fol["k_27"][i], k, step, shift)
         shifts.append(shift)
         gains.append(a0)
         codes.append(k_model)
-        resid.append(am.residual_after_trim(fol["k_hot"][i], shot, k, k_model))
-        steps.append(s27)
-        step_drift.append(100.0 * (shot - s27) / s27)
+        resid.append(am.residual_after_trim(fol["k_hot"][i], step, k, k_model))
+        steps.append(step)
     q_max, q_rms = am.trim_quantisation(max(steps))
 
     # charge injection at the sample-to-hold edge, from the hold operating point's levels
@@ -452,6 +491,8 @@ def main():
         "model_leak_en_fa": i_en * 1e15,
         "model_leak_dis_fa": i_dis * 1e15,
         "model_reduction": abs(i_dis) / abs(i_en),
+        "transistor_leak_dis_fa": t_leak_dis * 1e15,
+        "model_leak_dis_ratio": i_dis / t_leak_dis,
         "c_hold_pf": c_hold * 1e12,
         "op_vs_hold_mv": op_vs_tran * 1e3,
         "model_residual_mv": max(abs(r) for r in resid) * 1e3,
@@ -463,7 +504,6 @@ def main():
         "trim_code2": k2,
         "trim_step1_mv": steps[0] * 1e3,
         "trim_step2_mv": steps[1] * 1e3,
-        "trim_step_drift_pct": max(step_drift, key=abs),
         "read_back_threshold_v": v_trip,
         "comparator_shift1_mv": shifts[0] * 1e3,
         "comparator_shift2_mv": shifts[1] * 1e3,
@@ -477,6 +517,7 @@ def main():
         "amp_noise_estimate_uv_rms": amp_noise * 1e6,
         "junction_fit_rms_nmos_pct": jrms["nmos"],
         "junction_fit_rms_pmos_pct": jrms["pmos"],
+        "gidl_fit_rms_pct": gidl_rms,
         "held_devices": len(devs),
     }
     if jchk:
@@ -487,7 +528,7 @@ def main():
         if not math.isfinite(v):
             raise BenchError(f"{k} is {v}")
     # the largest terms of the enabled-mode sum, for the record (not figures)
-    terms = sorted(((x["junction"] + x["channel"], f"{n}.{t}") for n, c in parts_en.items() for t, x in c.items()),
+    terms = sorted(((sum(x.values()), f"{n}.{t}") for n, c in parts_en.items() for t, x in c.items()),
                    key=lambda z: -abs(z[0]))
     with open(os.path.join(rundir, "model_terms.txt"), "w") as fh:
         for i, n in terms:

@@ -321,3 +321,64 @@ def test_first_hold_adds_vectors_to_the_hold_write(tmp_path):
     text = run_copy(tmp_path, "* title\n.control\nwrite hold.raw v(smp) v(out)\n* first hold ends\necho x\n.endc\n.end\n",
                     {"hold.raw": ["v(a)", "v(b)"]})
     assert "write hold.raw v(smp) v(out) v(a) v(b)\n" in text
+
+
+# --- GIDL ---
+
+GPAR = {"a": 1.8e-6, "b0": 9.2, "s": -0.0056}
+
+
+def test_gidl_needs_the_well_above_the_terminal():
+    assert am.gidl_current(2.1, 0.0, 70, 0.3e-6, GPAR) == 0.0
+    assert am.gidl_current(2.1, 2.1, 70, 0.3e-6, GPAR) > 0
+    assert am.gidl_current(-0.5, 2.1, 70, 0.3e-6, GPAR) == 0.0
+
+
+def test_gidl_grows_with_temperature_and_width():
+    i27 = am.gidl_current(2.1, 2.1, 27, 0.3e-6, GPAR)
+    i70 = am.gidl_current(2.1, 2.1, 70, 0.3e-6, GPAR)
+    assert i70 > i27
+    assert am.gidl_current(2.1, 2.1, 70, 0.6e-6, GPAR) == pytest.approx(2 * i70, rel=1e-12)
+
+
+def test_fit_gidl_recovers_parameters():
+    v = np.linspace(0, 3.6, 37)
+    temps = [27.0, 50.0, 85.0]
+    cur = np.array([am.gidl_current(v, v, t, 3e-6, GPAR) for t in temps])
+    g, rms = am.fit_gidl(v, temps, cur, 3e-6)
+    assert rms < 0.1
+    assert g["b0"] == pytest.approx(GPAR["b0"], rel=1e-3) and g["s"] == pytest.approx(GPAR["s"], rel=1e-2)
+
+
+def test_fit_gidl_refuses_a_negative_current():
+    v = np.linspace(0, 3.6, 37)
+    cur = np.array([am.gidl_current(v, v, t, 3e-6, GPAR) for t in (27.0, 50.0, 85.0)])
+    cur[1, -1] = -1e-15
+    with pytest.raises(am.ModelError):
+        am.fit_gidl(v, [27.0, 50.0, 85.0], cur, 3e-6)
+
+
+def test_pmos_off_in_a_well_at_vdd_adds_gidl():
+    par = params()
+    v = {"a": 1.5, "g": 3.3, "x": 1.5, "w": 3.3}
+    _, parts = am.held_node_current([held_dev("p")], v, 70, par)
+    assert parts["m"]["s"]["gidl"] > 0
+    v["w"] = 1.5
+    _, parts = am.held_node_current([held_dev("p")], v, 70, par)
+    assert parts["m"]["s"]["gidl"] == 0.0
+
+
+def test_terminal_currents_of_a_transient_at_the_hold(tmp_path):
+    sys.path.insert(0, CASES)
+    import make_cases
+    from model import bench as mb
+    t = np.linspace(0, 0.03, 301)
+    smp = np.where(t < 0.01, 1.2, 0.0)
+    ip = 1e-14 + 1e-12 * t
+    names = ["time", "v(smp)", "i(@n.x1.nsg13_hv_pmos[ide])", "@n.x2.nsg13_hv_nmos[ise]", "v(x)"]
+    make_cases.write_ascii(str(tmp_path / "dis.raw"), names, [t, smp, ip, -ip, t])
+    cur = mb.terminal_currents_at(str(tmp_path / "dis.raw"), 10e-3)
+    assert set(cur) == {"@n.x1.nsg13_hv_pmos[ide]", "@n.x2.nsg13_hv_nmos[ise]"}
+    assert cur["@n.x1.nsg13_hv_pmos[ide]"][0] == pytest.approx(1e-14 + 1e-12 * 0.02, rel=1e-3)
+    with pytest.raises(mb.BenchError):
+        mb.terminal_currents_at(str(tmp_path / "dis.raw"), 0.05)

@@ -3,7 +3,8 @@
 * substrate; PMOS: the well at V, the rest at 0), so that no channel carries current and the probe
 * reads both junctions of the device; four geometries a type (the held nodes' own, area x10,
 * perimeter x10, gate edge x10) separate area, perimeter and gate-edge terms. Swept at three
-* temperatures ($jtemps, set by model/bench.py) for the activation energy.
+* temperatures ($jtemps, set by model/bench.py) for the activation energy. The same sweeps carry the
+* PMOS gate-induced drain leakage (xg4), which the kit switches on for the hv PMOS only.
 * Junction geometries (as = ad, ps = pd, w): held-node size (0.102p, 1.28u, 0.3u), area x10, perimeter
 * x10, and a 3u wide device (1.02p, 6.68u, 3u); the model fits I = 2 (Ja as + Jp ps + Jw w).
 * Gate capacitance: 10u/10u devices, gate AC at 1 MHz, on (|VGS| = VDD) and off (VGS = 0), drain and
@@ -34,6 +35,13 @@ vdp1 dp1 0 0
 vdp2 dp2 0 0
 vdp3 dp3 0 0
 vdp4 dp4 0 0
+* PMOS gate-induced drain leakage: xp4's geometry with its gate on the well, the two at V above drain
+* and source (the REG_DIS hold: gate and well at VDD, node below); xg4 less xp4 is both edges' GIDL.
+* xg5 is the extracted device (pre_layout=0, a shorter overlap), with half the GIDL of xg4 at 2 V.
+xg4 dg4 r dg4 r sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+vdg4 dg4 0 0
+xg5 dg5 r dg5 r sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u pre_layout=0
+vdg5 dg5 0 0
 * channels: source and bulk at 0 V, drain at +1 V (NMOS) or -1 V (PMOS), gate on the sweep node
 xnc dn r sn 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ S2, S3, S5 halves
 vdn dn 0 1
@@ -60,6 +68,7 @@ vgpo gpo 0 dc 0 ac 1
 .option gmin=1e-18 abstol=1e-15 reltol=1e-4
 .save v(tread) @n.xn1.nsg13_hv_nmos[ibe] @n.xn2.nsg13_hv_nmos[ibe] @n.xn3.nsg13_hv_nmos[ibe] @n.xn4.nsg13_hv_nmos[ibe]
 + @n.xp1.nsg13_hv_pmos[ibe] @n.xp2.nsg13_hv_pmos[ibe] @n.xp3.nsg13_hv_pmos[ibe] @n.xp4.nsg13_hv_pmos[ibe]
++ @n.xg4.nsg13_hv_pmos[ibe] @n.xg5.nsg13_hv_pmos[ibe]
 + @n.xnc.nsg13_hv_nmos[ise] @n.xpc.nsg13_hv_pmos[ise] i(vgcn) i(vdco) i(vgpn) i(vdpo) i(vgco) i(vgpo)
 .control
 set filetype=binary

@@ -26,7 +26,9 @@ alterparam regdis=1
 reset
 option temp=$hold_temp
 alter @r.{$holdcap}.r1[resistance]=10
+* every terminal current on X and Y ($terms) beside the node voltages
+save all $terms
 tran 1u 13.3m 0 100u uic
-write hold_dis.raw v(smp) v(regd) v(tread) $saved
+write hold_dis.raw v(smp) v(regd) v(tread) $saved $terms
 .endc
 .end

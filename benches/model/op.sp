@@ -5,12 +5,11 @@
 * of hold (parameters nw1 ... nws2b, set by model/bench.py; their defaults are benches/inc/ana_op.sp's,
 * which the sample-phase operating points keep): the architecture's rule for an operating point of
 * the whole top level, nodesets from a transient of the same netlist, so that a slip in the well
-* logic (W1 on VDD in hold) does not stop the solve. (With the transient's sample-phase levels, the
-* sample-phase operating points at 27 C did not solve on that slip; with ana_op.sp's they do.)
+* logic (W1 on VDD in hold) does not stop the solve.
 * 1. sample phase (the EAs as followers of X and Y), codes (code1, code2) and (code1+1, code2+1), at
-*    the bench temperature, and (code1+1, code2+1) at 27 C: follower errors, the trim step and its
-*    drift (the 27 C errors at the found codes come from the end of the hold deck's trim transient:
-*    on a slip of the well logic that state can have no DC solution at 27 C);
+*    the bench temperature: follower errors and the trim step. The 27 C errors at the found codes
+*    come from the end of the hold deck's trim transient. No sample-phase operating point is solved
+*    at 27 C: on a slip of the well logic (W1 on VDD) it has no solution from any start tried;
 * 2. hold, regulation enabled: every node of every device terminal on X and Y ($saved), beside the
 *    transient's levels; the held node has a 1 MOhm DC path to VREF (noiseless), which moves it by
 *    the leakage times 1 MOhm (nanovolts; with 1 GOhm the hold operating point did not solve);
@@ -58,10 +57,6 @@ op
 write fol_k_hot.raw v(xana.xcore.x) v(xana.y) v(xana.eo1) v(xana.eo2) v(tread)
 alterparam code1=$code1p
 alterparam code2=$code2p
-reset
-option temp=27
-op
-write fol_kp_27.raw v(xana.xcore.x) v(xana.y) v(xana.eo1) v(xana.eo2) v(tread)
 reset
 option temp=$hold_temp
 op

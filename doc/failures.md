@@ -64,6 +64,12 @@ the block decks under `benches/blocks/` (named with each); system entries by the
 - EA1's well returned to EA1's output when cal1 fell, while EA1 could still sit at a rail (R2 in
   the sample phase). Fix: reg_dis_q is forced high from the edge at which cal1 falls through EA2's
   trim and half the tail.
+- A reset during EA2's trim with AZ low cleared cal2, reg_dis_q and trim_busy at once, so SMP fell
+  and a hold began while EA2 could still sit at a rail with W2 following it. Fix: reg_dis_q resets
+  high and stays high through the hold after a reset and the first 20 sample-phase edges of the
+  next sample phase (half the settling count), or until a code load or a trim start. The wells are
+  not released at the sample phase's last edge, because their step would couple onto X as S1
+  opens and the clock may stop in hold (cocotb `test_reset_in_sar2_keeps_wells`).
 
 ## Sampler, phase logic and the top level
 - Break-before-make gap only 11 ns with L = 4 um delay inverters (`phase_tran.sp`). Fix: L = 10 um,
@@ -133,6 +139,11 @@ the block decks under `benches/blocks/` (named with each); system entries by the
 - The residual bench over mismatch in the clean-clone run: 2 of 40 draws stopped with 'timestep
   too small' at 0.5 ms, the sample-to-hold edge (node vref). Open: the row stays pending with the
   figure of the 38 that ran.
+- `make demo` stopped at once on a clean build ('cat: cells/(schematic:.spice: No such file or
+  directory'): the demo deck's cells line carried a remark in parentheses, which
+  `benches/blocks/run` read as cell names. Fix: the line names cells only, the runner stops with a
+  clear message on a name that has no netlist, and `make check` runs `make demo` and fails unless
+  its residual is within 1 mV and its drift is printed.
 
 ## Drawn core (layout/amalf_core.py)
 - LVS: two PMOS more in the layout than in the schematic, gate on IREF, the rest on VDD (`signoff
@@ -321,6 +332,20 @@ the block decks under `benches/blocks/` (named with each); system entries by the
 - Shared control code for the seven attempt loops: ngspice's `source` (and a script called by its
   name) reads the file as a new circuit and makes it the current one, so the loops stay written out.
 
+- signoff voided a regulation run whose log held a failed attempt ('The operating point could not
+  be simulated successfully'), although the state solved at its next attempt, so the yield rows
+  stood on fewer draws than the 38 that they need (37 of 40 at ss_cold, 30 of 40 at ff_hot). Fix:
+  the deck runs as a command bench through `benches/bench.py --retries`, whose log is judged by
+  `benches/regulation.py` state by state (its last attempt), not line by line.
+- The seven copies of the attempt loop became one control script (`benches/inc/solve_state.sp`) run
+  with `source` inside the deck's loops. In ngspice 45, `option temp = $var` inside a sourced script
+  called from a control loop failed with 'bad type given for option temp' (the value arrives as a
+  string), and a `foreach` with `reset` in that script ended the outer loop early. Fix:
+  `benches/bench.py` writes the script's lines into the run copy in place of the `source` line.
+- One draw at ss_cold was rejected for an echo line split in two: ngspice's stdout (block-buffered
+  into the log) and its notes on stderr interleaved mid-line. Fix: ngspice runs under `stdbuf -oL`,
+  so each line reaches the log whole and in order.
+
 ## Tolerance a decade lower (the open item abstol_lower)
 R5 of the design review asks for each leakage-set figure at a second, tighter tolerance. gmin a
 decade lower (1e-17) runs in the hold and the leakage benches alike and moves nothing; abstol a
@@ -422,3 +447,22 @@ the leakage). The item stays open in signoff/pending with that figure.
   all three at once: none solved (gmin and source stepping failed, then the transient operating
   point stopped, 'trouble with node vref'); at 70 C it solves. The item stays in signoff/pending
   (model_on_w1_fault).
+- The model had no GIDL: its junction sweeps tie drain, source and gate, but the kit's hv PMOS has
+  gate-induced drain leakage (`swgidl = 1`), and in the REG_DIS hold each off switch on X or Y has
+  its gate and well at VDD. Its REG_DIS leakage was 100 fA against the transistors' 224 fA at
+  ff_hot. Fix: a GIDL sweep (gate and well together at V above drain and source, 27, 50 and 85 C)
+  and the term I = A W V_db V_gd^2 exp(-B(T)/V_gd) with B linear in T, 0.13 % rms over 1.2 to
+  3.6 V. The first fit used the drawn device (`pre_layout=1`) and put 2.2 times the transistors'
+  REG_DIS leakage out at ff_hot: the extracted devices carry `pre_layout=0`, a shorter overlap,
+  with half the GIDL at 2 V. Fix: the sweep holds both kinds and the bench fits the kind that the
+  netlist's held PMOS are.
+- The transistors' REG_DIS leakage for the comparison, first taken from an operating point with
+  regulation disabled (as the leakage bench does): on the W1-slip copy that operating point did not
+  solve, with the wells started from the REG_DIS transient's levels or continued from the hold's
+  solution by `alter`. Fix: the terminal currents are saved in the REG_DIS transient that the bench
+  already runs and summed at 10 ms of hold, where the model takes its voltages.
+- On the W1-slip copy the sample-phase operating point at 27 C, code 6 (one above EA1's code 5),
+  did not solve either, with the wells started from the trim transient's last levels or continued
+  from the 70 C solution. Fix: no sample-phase operating point at 27 C. The follower errors at the
+  found codes come from the trim transient's last point, and one trim step (from the two codes at
+  the hold temperature) serves the trim and the hold; it moves by under 1 % from 27 C to 70 C.
