@@ -1,43 +1,58 @@
-* amalf_buf: unity-gain buffer into the ADC's 2 pF, two-stage Miller, PMOS pair.
-* OUT feeds back to the inverting input through vtian (a 0 V probe for the loop bench; a wire in
-* layout). INP is the hold node Y, on the gate of xm1 only, whose well sits on the tail. IB: 1 uA
-* sunk by amalf_bias. The offset is outside the zeroing (design review F3), so pair and mirror are
-* sized for it: 0.26 mV sigma over 16 seeds at tt, systematic -0.06 mV. Tail 1 uA, output 4 uA.
+* amalf_buf: unity-gain buffer from the hold node Y into the ADC's 2 pF, two-stage Miller, NMOS pair.
 .subckt amalf_buf VDD VSS INP OUT IB
 
-* ---- bias: IB diode, two PMOS units 8u/4u (0.5 uA each) ----
+* bias: IB diode, PMOS units 8u/4u at 0.5 uA
 xmba  IB  IB  VDD VDD sg13_hv_pmos w=8u l=4u
 xmbb  IB  IB  VDD VDD sg13_hv_pmos w=8u l=4u
+xmbc  nb  IB  VDD VDD sg13_hv_pmos w=8u l=4u
 
-* ---- first stage: PMOS pair, resistor-degenerated NMOS mirror ----
-* tail: two PMOS units, 1 uA; VSD 0.8 V at INP 1.5 V and VDD 3.0 V
-xm5a  tl  IB  VDD VDD sg13_hv_pmos w=8u l=4u
-xm5b  tl  IB  VDD VDD sg13_hv_pmos w=8u l=4u
-* pair 160u/10u, 16 fingers: 1600 um2 each for 0.16 mV of pair sigma; weak inversion at 0.5 uA
-* (gm1 about 13 uS); each n-well on the tail (no body effect, bootstrapped gate charge)
-xm1   o1  INP tl  tl  sg13_hv_pmos w=160u l=10u ng=16
-xm2   d2  fb  tl  tl  sg13_hv_pmos w=160u l=10u ng=16
-* mirror 8u/4u over 1 MOhm rhigh (0.5 V at 0.5 uA): gm*R about 11, so the mirror's effective gm is
-* 0.07 of gm1 and its threshold mismatch enters at 0.14 mV; resistor mismatch at 0.05 mV
-xm3   d2  d2  s3  VSS sg13_hv_nmos w=8u l=4u
-xm4   o1  d2  s4  VSS sg13_hv_nmos w=8u l=4u
-xr3   s3  VSS VSS rhigh w=0.5u l=310u
-xr4   s4  VSS VSS rhigh w=0.5u l=310u
+* NMOS reference and tail, units 2u/10u at 0.5 uA
+xmnb  nb  nb  VSS VSS sg13_hv_nmos w=2u l=10u
+xm5a  tl  nb  VSS VSS sg13_hv_nmos w=2u l=10u
+xm5b  tl  nb  VSS VSS sg13_hv_nmos w=2u l=10u
 
-* ---- second stage: NMOS common source, PMOS load ----
-* 4u/10u at 4 uA: its gate at about 1.05 V, near the mirror diode's 1.26 V (first-stage gain 3,000,
-* so the systematic offset is -0.06 mV); gm about 17 uS against 2 pF
-xm6   OUT o1  VSS VSS sg13_hv_nmos w=4u l=10u
-* load: eight PMOS units, 4 uA
-xm7   OUT IB  VDD VDD sg13_hv_pmos w=8u l=4u m=8
+* input pair
+* The offset is outside the zeroing, so the pair is sized for it. At 3200 um2 a side it gives
+* 0.19 mV of input sigma on its own (40 seeds at tt), in weak inversion with gm1 14.4 uS at tt
+* (10.8 uS ss_cold, 21.1 uS ff_hot). The bulk is the substrate, so xm1 hangs 2.5 pF of gate-to-bulk
+* capacitance on Y at tt, which the tail cannot bootstrap. INP sees this one gate and nothing else.
+xm1   o1  INP tl  VSS sg13_hv_nmos w=320u l=10u ng=32
+xm2   d2  fb  tl  VSS sg13_hv_nmos w=320u l=10u ng=32
 
-* ---- compensation: Cc with nulling resistor, first-stage output to OUT ----
-* Cc 4.5 pF (MIM 55u x 55u): unity gain at 0.29 / 0.44 / 0.81 MHz (ss_cold / tt / ff_hot), below
-* the output pole; phase margin with 2 pF 90 / 91 / 89 deg (ss_cold / tt / ff_hot, loop bench)
-xcc   o1  cz  cap_cmim w=55u l=55u
-* Rz rppd, about 156 kOhm: above 1/gm6 (60 kOhm), a left-half-plane zero near the output pole
-xrz   cz  OUT VSS rppd w=0.5u l=300u
+* PMOS mirror, each side four 2u/10u in series (2u/40u)
+* The long, narrow stack keeps the mirror's gm low against gm1, so its mismatch adds 0.08 mV of
+* input sigma (40 seeds at tt). Each segment is its own instance with its own draw.
+xm3a  p3a d2  VDD VDD sg13_hv_pmos w=2u l=10u
+xm3b  p3b d2  p3a VDD sg13_hv_pmos w=2u l=10u
+xm3c  p3c d2  p3b VDD sg13_hv_pmos w=2u l=10u
+xm3d  d2  d2  p3c VDD sg13_hv_pmos w=2u l=10u
+xm4a  p4a d2  VDD VDD sg13_hv_pmos w=2u l=10u
+xm4b  p4b d2  p4a VDD sg13_hv_pmos w=2u l=10u
+xm4c  p4c d2  p4b VDD sg13_hv_pmos w=2u l=10u
+xm4d  o1  d2  p4c VDD sg13_hv_pmos w=2u l=10u
 
-* ---- feedback: OUT to the inverting input ----
+* second stage: PMOS common source, 4 uA from eight NMOS units
+* xm6 has the W/L of eight mirror stacks (0.4), so it carries 8x the mirror current at the
+* mirror's VSG and the first stage balances. At tt o1 sits 16 mV below d2, a systematic offset of
+* -6.6 uV. A single 10u device keeps o1's capacitance low, gm6 9.1 uS at tt.
+xm6   OUT o1  VDD VDD sg13_hv_pmos w=4u l=10u
+xm7a  OUT nb  VSS VSS sg13_hv_nmos w=2u l=10u
+xm7b  OUT nb  VSS VSS sg13_hv_nmos w=2u l=10u
+xm7c  OUT nb  VSS VSS sg13_hv_nmos w=2u l=10u
+xm7d  OUT nb  VSS VSS sg13_hv_nmos w=2u l=10u
+xm7e  OUT nb  VSS VSS sg13_hv_nmos w=2u l=10u
+xm7f  OUT nb  VSS VSS sg13_hv_nmos w=2u l=10u
+xm7g  OUT nb  VSS VSS sg13_hv_nmos w=2u l=10u
+xm7h  OUT nb  VSS VSS sg13_hv_nmos w=2u l=10u
+
+* compensation: Cc with nulling resistor, o1 to OUT
+* Cc 8.45 pF and Rz 229 kOhm at tt. Rz is above 1/gm6 (110 kOhm), so the zero is in the left half
+* plane at 159 kHz, below the 0.29 MHz unity-gain frequency and the output pole gm6/CL (0.72 MHz).
+* It sits that low on purpose because its lead is what holds the margin. With Rz at 137 kOhm the
+* zero lands near gm6/CL (0.69 MHz) and the margin falls from 74 to 47 deg at tt.
+xcc   o1  cz  cap_cmim w=75u l=75u
+xrz   cz  OUT VSS rppd w=0.5u l=450u
+
+* feedback, and the loop probe of the loop bench (a wire in layout)
 vtian OUT fb 0
 .ends amalf_buf

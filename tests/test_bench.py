@@ -17,7 +17,7 @@ def netlist(tmp_path, body):
     """A netlist file of amalf_core with the given body (extracted-style, flat) and its neighbours."""
     p = tmp_path / "cells.spice"
     p.write_text(f".subckt amalf_core {CORE_PORTS}\n{body}\n.ends\n"
-                 ".subckt amalf_buf VDD VSS INP OUT IB\nxm1 t1 INP s1 s1 sg13_hv_pmos w=1u l=1u\n.ends\n")
+                 ".subckt amalf_buf VDD VSS INP OUT IB\nxm1 o1 INP tl VSS sg13_hv_nmos w=1u l=1u\n.ends\n")
     return str(p)
 
 
@@ -35,7 +35,7 @@ def test_flat_core_names(tmp_path):
     assert terms == ["@n.xana.xcore.x1.nsg13_hv_pmos[ise]",
                      "@n.xana.xcore.x2.nsg13_hv_nmos[ide]", "@n.xana.xcore.x2.nsg13_hv_nmos[ise]",
                      "@n.xana.xcore.x3.nsg13_hv_pmos[ige]",
-                     "@n.xana.xbuf.xm1.nsg13_hv_pmos[ige]"]     # the buffer's input on Y
+                     "@n.xana.xbuf.xm1.nsg13_hv_nmos[ige]"]     # the buffer's input on Y
 
 
 def test_hierarchical_core_names(tmp_path):

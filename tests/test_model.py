@@ -260,7 +260,7 @@ X4 EO1 IB1 VDD VDD sg13_hv_pmos w=2u l=4u"""
 def core_netlist(tmp_path):
     p = tmp_path / "cells.spice"
     p.write_text(f".subckt amalf_core {CORE_PORTS}\n{CORE}\n.ends\n"
-                 ".subckt amalf_buf VDD VSS INP OUT IB\nxm1 t1 INP s1 s1 sg13_hv_pmos w=160u l=10u ng=16\n.ends\n")
+                 ".subckt amalf_buf VDD VSS INP OUT IB\nxm1 o1 INP tl VSS sg13_hv_nmos w=320u l=10u ng=32\n.ends\n")
     return str(p)
 
 
@@ -274,7 +274,7 @@ def test_held_devices_from_netlist(tmp_path):
     s3 = devs["xana.xcore.x2"]      # no geometry given: the kit's own, 0.3u x 0.34u
     assert s3["held"] == ["d", "s"] and s3["b"] == "0"
     assert s3["as"] == pytest.approx(0.102e-12) and s3["ps"] == pytest.approx(1.28e-6)
-    assert devs["xana.xbuf.xm1"]["held"] == ["g"] and devs["xana.xbuf.xm1"]["w"] == pytest.approx(160e-6)
+    assert devs["xana.xbuf.xm1"]["held"] == ["g"] and devs["xana.xbuf.xm1"]["w"] == pytest.approx(320e-6)
 
 
 def test_first_hold_without_marker_fails(tmp_path):

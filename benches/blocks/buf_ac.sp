@@ -20,8 +20,18 @@ cload out 0 2p
 iinj 0 out dc 0 ac 0
 .control
 op
-echo "buf_ac.op: out $&v(out) o1 $&v(xbuf.o1) tail $&v(xbuf.tl)"
-echo "buf_ac.gm: gm1 $&@n.xbuf.xm1.nsg13_hv_pmos[gm] gm6 $&@n.xbuf.xm6.nsg13_hv_nmos[gm] ib $&@n.xbias.xobba.nsg13_hv_nmos[ids]"
+echo "buf_ac.op: out $&v(out) o1 $&v(xbuf.o1) d2 $&v(xbuf.d2) tail $&v(xbuf.tl)"
+echo "buf_ac.gm: gm1 $&@n.xbuf.xm1.nsg13_hv_nmos[gm] gm6 $&@n.xbuf.xm6.nsg13_hv_pmos[gm] ib $&@n.xbias.xobba.nsg13_hv_nmos[ids]"
+
+* nulling zero 1/(2 pi Cc (Rz - 1/gm6)) and the output pole gm6/(2 pi CL), from this operating point
+let gm6 = @n.xbuf.xm6.nsg13_hv_pmos[gm]
+let cc = @c.xbuf.xcc.c1[capacitance]
+let rz = @n.xbuf.xrz.nr1[r_ac]
+let fz = 1/(2*pi*cc*(rz - 1/gm6))
+let fout = gm6/(2*pi*2p)
+let ginv = 1/gm6
+echo "buf_ac.comp: cc $&cc rz $&rz 1/gm6 $&ginv zero_hz $&fz out_pole_hz $&fout"
+echo "buf_ac.inp_cap: xm1 cgb $&@n.xbuf.xm1.nsg13_hv_nmos[cgb] cgs $&@n.xbuf.xm1.nsg13_hv_nmos[cgs]"
 alter @v.xbuf.vtian[acmag] = 1
 alter iinj acmag = 0
 ac dec 20 0.1 100meg

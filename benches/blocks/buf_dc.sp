@@ -1,5 +1,6 @@
-* amalf_buf DC: systematic offset plus finite-gain error |OUT - INP| at INP = 1.4, 1.5,
-* 1.6 V (no mismatch), supply current with its IB branch, DC current into INP.
+* amalf_buf DC: systematic offset plus finite-gain error OUT - INP from INP = 1.3 to 1.7 V (the
+* stored range of 1.4 to 1.6 V with the ECG's few mV on top, and margin), supply current with its IB
+* branch, DC current into INP. Run with MISMATCH=1 SEED=n for the offset of one draw.
 * IB from amalf_bias on its own supply; the buffer's supply current is I(vdd) alone.
 * cells: amalf_bias amalf_buf
 .option gmin=1e-16 abstol=1e-16
@@ -16,8 +17,7 @@ vinp inp 0 dc 1.5
 xbuf vdd 0 inp out ibuf amalf_buf
 cload out 0 2p
 .control
-set worst = 0
-foreach vin 1.4 1.5 1.6
+foreach vin 1.3 1.35 1.39 1.4 1.45 1.5 1.55 1.6 1.61 1.65 1.7
   alter vinp dc = $vin
   op
   let err = v(out) - v(inp)
@@ -29,7 +29,8 @@ end
 alter vinp dc = 1.5
 op
 let idd = -i(vdd)
-let ib = -i(vdd) + 0
+let ofs = 1000*(v(out) - v(inp))
+echo "buf_dc.offset_mv = $&ofs   (OUT - INP at INP = 1.5 V)"
 echo "buf_dc.idd_a = $&idd   (at INP = 1.5 V, with the IB branch)"
 echo "buf_dc.ib_a = $&@n.xbias.xobba.nsg13_hv_nmos[ids] x4 (the bias's four IB_BUF units)"
 .endc

@@ -96,13 +96,13 @@ cadc out 0 2p
 + v(xana.xcore.w1)={1.5+(vdd-1.5)*(1-(1-cal1)*(1-regdis))}
 + v(xana.xcore.w2)={1.5+(vdd-1.5)*(1-(1-cal2)*(1-regdis))}
 + v(xana.xcore.tp1)=0.8 v(xana.xcore.tp2)=0.8
-+ v(xana.xbuf.o1)=1.08 v(xana.xbuf.d2)=1.27 v(xana.xbuf.tl)=2.12 v(xana.xbuf.s3)=0.54
-+ v(xana.xbuf.s4)=0.54 v(xana.xbuf.fb)=1.5 v(out)=1.5
++ v(xana.xbuf.o1)={vdd-1.52} v(xana.xbuf.d2)={vdd-1.51} v(xana.xbuf.tl)=0.8 v(xana.xbuf.nb)=0.82
++ v(xana.xbuf.fb)=1.5 v(out)=1.5
 + v(xana.eo1)={1.5*(1-cal1)+vdd*cal1*hi1} v(xana.xcore.tn1)={0.75*(1-cal1)+cal1*(0.3*hi1+(vdd-1.3)*(1-hi1))}
 + v(xana.eo2)={1.5*(1-cal2)+vdd*cal2*hi2} v(xana.xcore.tn2)={0.75*(1-cal2)+cal2*(0.3*hi2+(vdd-1.3)*(1-hi2))}
 * The trim DACs' reference nodes (nA currents, so a poor guess swings them by kilovolts in the first
 * Newton steps), the buffer's and the bias's compensation nodes and the comparator shifters' inputs.
 * Nets inside the core's blocks get none: the extracted core names them otherwise (doc/failures.md).
 .nodeset v(xana.iref1)={vdd-0.6} v(xana.iref2)={vdd-0.6}
-+ v(xana.xbuf.cz)=1.5 v(xana.xbuf.xcc.1)=1.08 v(xana.xbias.xcc.1)={vdd-0.84}
++ v(xana.xbuf.cz)=1.5 v(xana.xbuf.xcc.1)={vdd-1.52} v(xana.xbias.xcc.1)={vdd-0.84}
 + v(xana.xlcmp1.n1)=0 v(xana.xlcmp2.n1)=0

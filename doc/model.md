@@ -60,7 +60,8 @@ model. Then
     drift = I_net (1 s - 10 ms) / C_hold,   C_hold = Im(1/Z_X) / (2 pi 10 Hz)
 
 C_hold is measured in hold with the loops closed, so it holds the MIM at the corner, the wiring,
-and the EA and buffer input gates as the followers bootstrap them. The architecture's allotments for
+the EA and buffer input gates as the followers bootstrap them, and the buffer pair's gate-to-substrate
+capacitance (about 2.5 pF), which no follower bootstraps. The architecture's allotments for
 what the kit does not model (EA and buffer gate leakage 1 fA, MIM leakage 1 fA) are labelled
 parameters; they enter `model_drift_allot_mv` only, not the comparison with the transistors, which
 have neither.

@@ -1,90 +1,113 @@
 # amalf_buf: notes
 
-The buffer was redesigned for offset after the review of the first cut (design review F3): the first
-cut's random offset, 1.07 mV sigma, sat outside the zeroing. The cell (`cells/amalf_buf.spice`) gives
-the sizes and their reasons; the figures of the redesign:
-
-| figure | run | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| phase margin with 2 pF | loop bench (sign-off) | 90.8 deg | 89.9 deg | 89.2 deg |
-| offset sigma, 16 seeds, buffer alone | scratch deck of the redesign (hv MOS mismatch) | 0.26 mV | | |
-| systematic offset, no mismatch | the same | -0.06 mV | -0.05 mV | -0.06 mV |
-| supply current, buffer alone | the same | 6.0 uA | 4.1 uA | 10.3 uA |
-| residual after zeroing over 40 draws, mean plus 3 sigma | bench residual_mc | 0.98 mV | | |
-
-The first cut's notes follow; its figures are of the NMOS-input design.
-
-# amalf_buf: notes (first cut, schematic)
-
 `cells/amalf_buf.spice`, `.subckt amalf_buf VDD VSS INP OUT IB`
 
-## What it does
+The buffer is a two-stage Miller unity-gain follower between the hold node Y and the ADC's 2 pF
+sampling capacitor, with an NMOS input pair as the specification asks. Its random offset adds
+directly to OUT - VREF after zeroing (design review F3), so the pair and the mirror are sized for
+offset, and the compensation is set around them.
 
-Two-stage Miller unity-gain buffer between the hold node Y and the ADC's 2 pF sampling capacitor.
+## How it works
 
-- IB (1 uA sunk by amalf_bias's IB_BUF) is taken by a diode of two PMOS units (xmba, xmbb); one
-  more unit (xmbc) feeds 0.5 uA into the NMOS reference diode xmnb.
-- First stage: NMOS pair xm1/xm2 (40u/4u, near weak inversion at 0.5 uA, gm1 about 13 uS at tt) on
-  a 1 uA tail (two NMOS sink units), PMOS mirror load xm3/xm4. INP drives xm1 only: the hold node
-  sees one gate and nothing else (DC current into INP at the numerical floor, 3.5e-18 A).
-- Second stage: PMOS common source xm6 (8 PMOS units, 4 uA) with an NMOS sink xm7 (8 units).
-- Every PMOS unit (8u/4u) and every NMOS sink unit (2u/4u) runs at 0.5 uA, so with equal inputs
-  xm6's gate sits at xm3's VSG: the systematic offset is near zero at every corner by construction.
-- Compensation: Cc 1.7 pF (MIM 34u x 34u) in series with Rz (rppd 0.5u x 100u, about 52 kOhm,
-  above 1/gm6 so the zero is in the left half plane near the output pole), from the first-stage
-  output to OUT.
-- OUT is fed back to xm2's gate inside the block through vtian, a 0 V source used as the loop
-  probe by buf_ac.sp. In layout it is a wire (LVS must short it).
+- IB (1 uA sunk by amalf_bias's IB_BUF) goes into a diode of two PMOS units 8u/4u. A third unit
+  feeds 0.5 uA into the NMOS reference diode xmnb (2u/10u), which sets the tail (two units, 1 uA)
+  and the output sink (eight units, 4 uA).
+- First stage: NMOS pair xm1/xm2, 320u/10u in 32 fingers, in weak inversion at 0.5 uA each. The
+  load is a PMOS mirror whose sides are stacks of four 2u/10u devices (a 2u/40u device), each
+  segment its own instance so that each gets its own mismatch draw.
+- Second stage: PMOS common source xm6 (4u/10u, the W/L of eight mirror stacks) into the eight NMOS
+  sink units. With equal inputs xm6 carries exactly its 4 uA at the mirror's VSG, so the first stage
+  balances and the systematic offset stays in the microvolts at every corner.
+- Compensation: Cc (MIM 75u x 75u, 8.45 pF at tt) in series with Rz (rppd 0.5u x 450u, 229 kOhm at
+  tt) from the first-stage output o1 to OUT.
+- OUT returns to xm2's gate through vtian, the 0 V probe of the loop benches. In layout it is a wire.
 
-Currents at tt: 1 (IB) + 0.5 (reference) + 1 (tail) + 4 (output) = 6.5 uA nominal; 6.82 uA measured.
+INP sees the gate of xm1 and nothing else. Because the pair's bulk is the substrate, its
+gate-to-bulk capacitance (2.5 pF at every corner, in weak inversion) loads Y and is not bootstrapped
+by the tail. In hold it adds to the held node's capacitance. The hold drift falls with it (0.386 mV
+at tt against 0.59 mV with the PMOS pair), while the ECG signal reaching Y through the 5 pF
+capacitor is divided down by the same extra capacitance.
 
-## Figures (2 pF load; IB from amalf_bias on its own supply, so the buffer's current is alone in I(vdd))
+## Offset
 
-| figure | deck | tt (3.3 V, 27 C) | ss_cold (3.0 V, 0 C) | ff_hot (3.6 V, 70 C) |
+Every figure comes from `benches/blocks/buf_dc.sp` with the kit's MOS mismatch, seeds 1 to 40:
+
+    for s in $(seq 1 40); do MISMATCH=1 SEED=$s benches/blocks/run benches/blocks/buf_dc.sp CORNER; done
+
+The offset of one draw is the line `buf_dc.offset_mv` (OUT - INP at INP = 1.5 V). The split between
+pair and mirror was found by giving every other device of the cell `mm_ok=0` in a scratch copy.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| offset sigma, 40 seeds, whole buffer | 0.204 mV | 0.203 mV | FF_SIGMA |
+| offset mean, 40 seeds | -0.050 mV | -0.051 mV | FF_MEAN |
+| pair alone, sigma | 0.187 mV | | |
+| mirror alone, sigma | 0.076 mV | | |
+| systematic offset, no mismatch | -6.6 uV | -5.7 uV | -9.1 uV |
+
+The pair's figure is close to what the kit's threshold mismatch alone gives for 3200 um2 a side
+(7 mV um over sqrt(3200 um2), times sqrt(2), 0.175 mV).
+
+## Figures with 2 pF
+
+IB comes from amalf_bias on its own supply, so the buffer's current is I(vdd) alone, IB branch
+included. Noise is from `.noise` with `option sparse` and the kit's flicker parameters, an estimate.
+
+| figure | deck | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| phase margin | buf_ac.sp | 68.8 deg | 72.4 deg | 62.8 deg |
-| unity-gain frequency | buf_ac.sp | 1.16 MHz | 0.80 MHz | 1.88 MHz |
-| gain margin | buf_ac.sp | 17.5 dB | 20.0 dB | 14.2 dB |
-| DC gain (loop gain at 1 Hz) | buf_ac.sp | 110.9 dB | 110.9 dB | 109.9 dB |
-| OUT - INP at INP = 1.4 / 1.5 / 1.6 V | buf_dc.sp | -7.5 / -7.5 / -7.6 uV | -6.9 / -6.9 / -7.0 uV | -9.4 / -9.3 / -9.3 uV |
-| supply current with the IB branch (INP 1.5 V) | buf_dc.sp | 6.82 uA | 4.64 uA | 11.64 uA |
-| IB received | buf_dc.sp | 1.001 uA | 0.681 uA | 1.711 uA |
-| settling of +10 mV / -10 mV to 0.1 mV | buf_step.sp | 0.34 / 0.32 us | 0.62 / 0.59 us | 0.41 / 0.41 us |
-| overshoot up / down | buf_step.sp | 0 / 0.004 mV | 0 / 0 mV | 0.46 / 0.52 mV |
-| input noise 1 Hz to 1 kHz, integrated (ESTIMATE) | buf_noise.sp | 8.70 uV rms | 8.71 uV rms | 8.92 uV rms |
-| input noise density at 1 / 10 / 100 / 1000 Hz (tt) | buf_noise.sp | 3.7 / 1.06 / 0.31 / 0.105 uV/rtHz | | |
+| phase margin | buf_ac.sp | 73.6 deg | 78.1 deg | 67.2 deg |
+| phase margin in the whole circuit | loop bench | 75.5 deg | | |
+| unity-gain frequency | buf_ac.sp | 287 kHz | 198 kHz | 458 kHz |
+| gain margin | buf_ac.sp | 26.9 dB | 29.4 dB | 23.4 dB |
+| loop gain at 1 Hz | buf_ac.sp | 107.8 dB | 105.0 dB | 110.2 dB |
+| gm1 / gm6 | buf_ac.sp | 14.4 / 9.1 uS | 10.8 / 7.8 uS | 21.1 / 11.0 uS |
+| Cc / Rz / 1/gm6 | buf_ac.sp | 8.45 pF / 229 k / 110 k | 9.29 pF / 250 k / 128 k | 7.61 pF / 207 k / 91 k |
+| nulling zero, 1/(2 pi Cc (Rz - 1/gm6)) | buf_ac.sp | 159 kHz | 140 kHz | 180 kHz |
+| gm6/(2 pi CL) | buf_ac.sp | 724 kHz | 620 kHz | 875 kHz |
+| xm1 gate-to-bulk capacitance (on Y) | buf_ac.sp | 2.52 pF | 2.53 pF | 2.48 pF |
+| OUT - INP, INP from 1.3 to 1.7 V | buf_dc.sp | -6.3 to -7.0 uV | -5.4 to -6.2 uV | -8.5 to -9.8 uV |
+| supply current with the IB branch, INP 1.5 V | buf_dc.sp | 6.56 uA | 4.46 uA | 11.23 uA |
+| settling of +10 mV / -10 mV to 0.1 mV | buf_step.sp | 3.80 / 3.78 us | 5.00 / 4.96 us | 2.78 / 2.76 us |
+| overshoot | buf_step.sp | 0 | 0 | 0 |
+| input noise, 1 Hz to 1 kHz (estimate) | buf_noise.sp | 2.43 uV rms | 2.48 uV rms | 2.45 uV rms |
+| input noise density at 1 / 10 / 100 / 1000 Hz | buf_noise.sp | 0.90 / 0.26 / 0.084 / 0.047 uV/rtHz | | |
 
-Phase margin by Tian's double injection with the loop closed (not broken): run u puts 1 V AC in
-vtian (+ at OUT), run v puts 1 A AC into OUT; with Vx = V(OUT) and Ix = I(vtian),
-T = -1/(1 - 1/(2*(Ix_u*Vx_v - Vx_u*Ix_v) + Vx_u + Ix_v)). The formula and the probe's polarity were
-checked on a toy loop with a known T (a transconductor into an RC node, loaded on both sides): the
-magnitude and phase agreed to print precision.
+The input range holds at the slow cold corner at 3.0 V: from 1.3 to 1.7 V, which covers the stored
+range of 1.4 to 1.6 V with the ECG's millivolts on top, the follower error moves by less than 1 uV.
+At INP = 1.5 V the tail sits 0.74 V above VSS (ss_cold) against a VDS,sat of 0.23 V, and o1 and d2 sit
+near 1.57 V, so the pair keeps 0.7 V of VDS at INP = 1.6 V.
 
-The noise figure is from `.noise` with `option sparse` (KLU breaks .noise), with the kit's flicker
-parameters and the bias block's noise included; the poly resistors do make noise in this ngspice
-(rhigh 341 kOhm and rppd 52 kOhm gave their 4kTR values in a scratch check). It is an estimate.
+The nulling zero is placed well below the unity-gain frequency on purpose. The mirror stacks are
+slow (large gates, low gm), and the zero's lead is what holds the margin. With Rz at 137 kOhm (rppd
+270u long) the zero lands near gm6/CL and the phase margin falls to 47 deg at tt. The price is a
+slow closed-loop doublet: a 10 mV step settles to 0.1 mV in 3.8 us at tt, against 2.7 us for the
+PMOS-pair buffer before it (same deck, tt).
 
-Budget: 6.82 uA of 8 uA at tt. At INP = 1.4 V and ss_cold the tail node sits at 0.63 V against a
-VDS,sat of 0.15 V for the tail devices (scratch print of the buf_dc deck).
+Supply current is 6.56 uA at tt against the architecture's 8 uA for the buffer.
+
+## History
+
+- First cut: NMOS pair 40u/4u, PMOS mirror 8u/4u, Cc 1.7 pF. It drew 6.82 uA and settled in
+  0.34 us, but its random offset was 1.07 mV sigma over 16 seeds (design review F3), with the pair
+  at 0.89 mV and the mirror at 0.49 mV.
+- Offset redesign with a PMOS pair 160u/10u in its own well over a degenerated NMOS mirror, Cc
+  4.5 pF: 0.26 mV sigma over 16 seeds from a scratch deck, phase margin near 90 deg. It put no
+  fixed capacitance on Y, but the specification names an NMOS pair.
+- This cell: the NMOS pair at twice that area with a stacked PMOS mirror, Cc 8.45 pF and Rz 229
+  kOhm.
 
 ## What failed on the way (cause, fix)
 
-- First cut (PMOS units 4u/2u, pair 20u/2u): 17 uV rms input noise over 1 Hz to 1 kHz, the pair and
-  the mirror load about equal -> pair 40u/4u and PMOS units 8u/4u (same L everywhere so the offset
-  stays balanced): 8.7 uV rms.
-- That bigger second stage put more capacitance on the first-stage output: phase margin fell to
-  44 / 49 / 37 deg -> Cc 1.2 to 1.7 pF and Rz 31 to 52 kOhm: 69 / 72 / 63 deg.
-- 10 output units (5 uA) gave 7.95 uA, too close to the 8 uA budget -> 8 units (4 uA), 6.82 uA.
-- `option sparse` written as a netlist line stopped ngspice ("Unable to find definition of
-  model") -> put in the .control section.
+- The draft of this cell quoted its zero "near the output pole" and gm1 "13 uS". Operating-point
+  prints in buf_ac.sp (gm1, gm6, Cc, Rz, the zero and gm6/CL) now give every number the cell quotes.
+- Moving the zero up to gm6/CL to speed the settling (Rz 137 kOhm) cost 27 deg of phase margin, to
+  47 deg at tt. Fix: Rz kept at 229 kOhm.
+- The whole-circuit benches start the buffer from nodesets in `benches/inc/ana_op.sp`, which named
+  the PMOS design's nodes (s3, s4 and a tail near VDD). Fix: nodesets for the new o1, d2, tail and
+  reference nodes.
 
 ## Open
 
-- Random offset (not asked, not in the plan's budget, which holds only systematic offset and finite
-  gain at 0.3 mV): 1.06 mV sigma over 20 mismatch seeds at tt (MISMATCH=1 SEED=1..20 on buf_dc.sp,
-  kit MOS mismatch only), mean 0.11 mV. It is not trimmed and adds directly to |OUT - VREF| at the
-  ADC. The lead should decide whether the residual-error row has to carry it; halving it costs about
-  four times the pair and mirror area and the phase margin that goes with it.
-- Noise is not specified; 8.7 uV rms (1 Hz to 1 kHz) is an estimate from the kit's flicker model.
-- vtian is a 0 V source in the cell (the loop probe).
-- Not run: large-signal input steps (only +/-10 mV), the buffer inside amalf_ana, any layout.
+- Settling is 3.8 us at tt (5.0 us at ss_cold) for a 10 mV step. The architecture gives no settling
+  budget for the ADC, so this stands as a reported figure.
+- Large-signal steps, the ADC's own kick-back and any layout have not been run.
