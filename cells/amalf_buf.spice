@@ -33,7 +33,7 @@ xm4d  o1  d2  p4c VDD sg13_hv_pmos w=2u l=10u
 
 * second stage: PMOS common source, 4 uA from eight NMOS units
 * xm6 has the W/L of eight mirror stacks (0.4), so it carries 8x the mirror current at the
-* mirror's VSG and the first stage balances. At tt o1 sits 16 mV below d2, a systematic offset of
+* mirror's VSG and the first stage balances. At tt o1 sits 16.5 mV below d2, a systematic offset of
 * -6.6 uV. A single 10u device keeps o1's capacitance low, gm6 9.1 uS at tt.
 xm6   OUT o1  VDD VDD sg13_hv_pmos w=4u l=10u
 xm7a  OUT nb  VSS VSS sg13_hv_nmos w=2u l=10u

@@ -24,9 +24,14 @@ offset, and the compensation is set around them.
 
 INP sees the gate of xm1 and nothing else. Because the pair's bulk is the substrate, its
 gate-to-bulk capacitance (2.5 pF at every corner, in weak inversion) loads Y and is not bootstrapped
-by the tail. In hold it adds to the held node's capacitance. The hold drift falls with it (0.386 mV
-at tt against 0.59 mV with the PMOS pair), while the ECG signal reaching Y through the 5 pF
-capacitor is divided down by the same extra capacitance.
+by the tail. In hold it adds to the held node's capacitance, which the model bench measures at
+8.04 pF at tt. The hold drift falls with it (0.386 mV at tt against 0.59 mV with the PMOS pair).
+Note that the ECG signal reaching Y through the 5 pF capacitor is divided down by the same
+capacitance, to about 5.0/8.04 = 0.62 of VIN's swing at tt.
+
+The trade is between offset and that capacitance, since both follow the pair's area. Halving the
+pair to 160u/10u (a scratch run) gives 1.18 pF of gate-to-bulk capacitance but 0.276 mV of offset
+sigma over the same 40 seeds at tt, too close to the 0.3 mV that the buffer is designed for.
 
 ## Offset
 
@@ -39,8 +44,8 @@ pair and mirror was found by giving every other device of the cell `mm_ok=0` in 
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| offset sigma, 40 seeds, whole buffer | 0.204 mV | 0.203 mV | FF_SIGMA |
-| offset mean, 40 seeds | -0.050 mV | -0.051 mV | FF_MEAN |
+| offset sigma, 40 seeds, whole buffer | 0.204 mV | 0.203 mV | 0.206 mV |
+| offset mean, 40 seeds | -0.050 mV | -0.051 mV | -0.051 mV |
 | pair alone, sigma | 0.187 mV | | |
 | mirror alone, sigma | 0.076 mV | | |
 | systematic offset, no mismatch | -6.6 uV | -5.7 uV | -9.1 uV |
@@ -56,7 +61,7 @@ included. Noise is from `.noise` with `option sparse` and the kit's flicker para
 | figure | deck | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | phase margin | buf_ac.sp | 73.6 deg | 78.1 deg | 67.2 deg |
-| phase margin in the whole circuit | loop bench | 75.5 deg | | |
+| phase margin in the whole circuit | loop bench | 75.5 deg | 79.5 deg | 69.8 deg |
 | unity-gain frequency | buf_ac.sp | 287 kHz | 198 kHz | 458 kHz |
 | gain margin | buf_ac.sp | 26.9 dB | 29.4 dB | 23.4 dB |
 | loop gain at 1 Hz | buf_ac.sp | 107.8 dB | 105.0 dB | 110.2 dB |
