@@ -16,7 +16,7 @@ offset, and the compensation is set around them.
   load is a PMOS mirror whose sides are stacks of four 2u/10u devices (a 2u/40u device), each
   segment its own instance so that each gets its own mismatch draw.
 - Second stage: PMOS common source xm6 (4u/10u, the W/L of eight mirror stacks) into the eight NMOS
-  sink units. With equal inputs xm6 carries exactly its 4 uA at the mirror's VSG, so the first stage
+  sink units. With equal inputs xm6 carries its 4 uA at the mirror's VSG, so the first stage
   balances and the systematic offset stays in the microvolts at every corner.
 - Compensation: Cc (MIM 75u x 75u, 8.45 pF at tt) in series with Rz (rppd 0.5u x 450u, 229 kOhm at
   tt) from the first-stage output o1 to OUT.
@@ -88,7 +88,17 @@ slow (large gates, low gm), and the zero's lead is what holds the margin. With R
 slow closed-loop doublet: a 10 mV step settles to 0.1 mV in 3.8 us at tt, against 2.7 us for the
 PMOS-pair buffer before it (same deck, tt).
 
-Supply current is 6.56 uA at tt against the architecture's 8 uA for the buffer.
+Supply current is 6.56 uA at tt against the architecture's 8 uA for the buffer. The whole
+circuit's VDD current in hold (supply bench, tt) is 14.73 uA, against 14.19 uA with the PMOS-pair
+buffer.
+
+The crossings outside the sign-off corners hold too:
+
+| crossing | phase margin (buf_ac.sp) | OUT - INP at 1.3 / 1.5 / 1.7 V (buf_dc.sp) |
+|---|---|---|
+| ff_3v0 (ff, 3.0 V, 70 C) | 67.4 deg | -11.1 / -13.2 / -22.0 uV |
+| ff_wcs (ff devices, wcs passives) | 77.5 deg | |
+| ss_bcs (ss devices, bcs passives) | 68.0 deg | -8.2 / -9.0 / -10.2 uV |
 
 ## History
 
@@ -103,13 +113,12 @@ Supply current is 6.56 uA at tt against the architecture's 8 uA for the buffer.
 
 ## What failed on the way (cause, fix)
 
-- The draft of this cell quoted its zero "near the output pole" and gm1 "13 uS". Operating-point
-  prints in buf_ac.sp (gm1, gm6, Cc, Rz, the zero and gm6/CL) now give every number the cell quotes.
+- The PMOS-pair cell's comments put its nulling zero near the output pole and gm1 at 13 uS. Its own
+  operating point (buf_ac.sp at tt on that cell) gives gm1 10.3 uS and a zero at 369 kHz, below its
+  443 kHz unity-gain frequency and far from gm6/CL (1.38 MHz). Fix: buf_ac.sp prints gm1, gm6, Cc,
+  Rz, the zero and gm6/CL, and the cell quotes only what those prints show.
 - Moving the zero up to gm6/CL to speed the settling (Rz 137 kOhm) cost 27 deg of phase margin, to
   47 deg at tt. Fix: Rz kept at 229 kOhm.
-- The whole-circuit benches start the buffer from nodesets in `benches/inc/ana_op.sp`, which named
-  the PMOS design's nodes (s3, s4 and a tail near VDD). Fix: nodesets for the new o1, d2, tail and
-  reference nodes.
 
 ## Open
 
