@@ -3,10 +3,11 @@
 * NMOS second stage with a PMOS load. In use a unity follower (INN tied to OUT outside, INP on the
 * hold node near 1.5 V). TRP (mirror diode node) and TRN (first-stage output) take the trim DAC's
 * currents: into TRP raises OUT, into TRN lowers it. CAL high: Cc cut from the first stage and its
-* inner node grounded, an uncompensated comparator read at OUT. IB sinks I_B (0.5 uA at tt).
+* inner node grounded, an uncompensated comparator read at OUT. IB sinks I_B (0.5 uA at tt, 0.34 uA
+* at ss_cold, 0.86 uA at ff_hot from amalf_bias).
 .subckt amalf_ea VDD VSS INP INN OUT IB TRP TRN CAL CALB
 * bias: one 2u/4u PMOS unit per I_B (m= copies are not a matched pair, one mismatch draw is fine)
-xmb  IB   IB  VDD  VDD sg13_hv_pmos w=2u l=4u m=1   $ IB diode: L=4u for output resistance of the mirrors; VSG 0.86-0.96 V over the corners is the pin's compliance
+xmb  IB   IB  VDD  VDD sg13_hv_pmos w=2u l=4u m=1   $ IB diode: L=4u for output resistance of the mirrors; VSG 0.91-0.94 V over the corners is the pin's compliance
 xm5  TAIL IB  VDD  VDD sg13_hv_pmos w=2u l=4u m=2   $ tail 2*I_B; vdsat 0.2 V, needs VDD - (INP + VSG1) > 0.3 V at 3.0 V, 1.6 V in
 xm7  OUT  IB  VDD  VDD sg13_hv_pmos w=2u l=4u m=4   $ second-stage load 4*I_B = 2 uA: sets gm2 and slew; pulls OUT to VDD in trim
 * input pair: own instances, bulk on the common source (no body effect, well at TAIL)
@@ -21,5 +22,5 @@ xm6  OUT  TRN VSS  VSS  sg13_hv_nmos w=2u l=1u       $ gm2 25 uS at 2 uA, VGS ne
 xmsw TRN  CALB CCA VSS  sg13_hv_nmos w=1u l=0.45u    $ Cc switch, on in normal mode: about 2 kOhm at VGS 2.3 V, small beside Rz; 1u wide keeps its junction on TRN small
 xmpd CCA  CAL  VSS VSS  sg13_hv_nmos w=0.3u l=0.45u  $ trim mode: grounds the inner node so it cannot be pushed below VSS by OUT's swing
 xrz  CCA  CCB  VSS rhigh w=0.5u l=26u                $ nulling resistor 85 kOhm at tt (57k ff_hot, 112k ss_cold): Rz > 1/gm2 (40k) puts a LHP zero near 4 MHz, above GBW; it restores the phase the output pole takes at 500 fF
-xcc  CCB  OUT  cap_cmim w=25.8u l=25.8u              $ Cc 1.0 pF: GBW = gm1/Cc about 1.9 MHz, below the output pole at 500 fF and the mirror pole; PM 66 deg at ff_hot, 500 fF
+xcc  CCB  OUT  cap_cmim w=25.8u l=25.8u              $ Cc 1.0 pF: GBW = gm1/Cc about 1.9 MHz at tt (1.4 ss_cold, 2.9 ff_hot), below the output pole at 500 fF and the mirror pole; PM 70 deg at ff_hot, 500 fF
 .ends amalf_ea

@@ -1,21 +1,33 @@
 * amalf_ea: follower loop gain, A0, GBW, phase margin at 50 fF and 500 fF on OUT; supply current.
-* cells: amalf_ea
+* cells: amalf_bias amalf_ea
 * Normal mode (CAL low). INP at 1.5 V; OUT returns to INN through a 30 kOhm switch. The loop is broken
 * at the INN gate: DC through 1 TH, AC injected through 1 F, the INN gate load (0.18 pF, measured as the AC current into INN) kept as a
 * replica on the feedback side. T = -V(fb)/V(inn).
-* I_B follows the bias law I_B(T) = 0.5u*(T/300.15)/R(T), R(T) of rhigh (R(300.15) = 1).
-* TRP and TRN each get the DAC's mid-code current 15.5*I_DREF/42 from a separate supply, so that
-* VDD's current is the EA's own (with its IB branch).
+* I_B comes from amalf_bias (IB_EA1 to EA 1, IB_EA2 to EA 2), which runs on its own supply with VREF
+* at 1.5 V through 10 kOhm. IDAC1 feeds a copy of the DAC's 42-unit reference diode through a probe,
+* and TRP and TRN each get the DAC's mid-code current 15.5*I_DREF/42 mirrored from that probe on a
+* separate supply, so that VDD's current is the EA's own (with its IB branch).
+.option nodedamping
+.include $ROOT/benches/inc/bias_op.sp
 vdd  vdd  0 {vdd}
 vdac vdac 0 {vdd}
+vddb vddb 0 {vdd}
 vinp inp  0 1.5
 vcal cal  0 0
 vcalb calb 0 {vdd}
+
+* bias and its other loads
+vrs  vrs  0 1.5
+rvref vrs vref 10k
+xbias vddb 0 vref ib1 ib2 ibuf id1 id2 amalf_bias
+xlbb ibuf ibuf vddb vddb sg13_hv_pmos w=4u l=4u
+vpd1 pd1 id1 0
+xld1 pd1 pd1 vddb vddb sg13_hv_pmos w=2u l=10u m=42
+xld2 id2 id2 vddb vddb sg13_hv_pmos w=2u l=10u m=42
 * EA 1: 50 fF
 x1   vdd 0 inp inn1 out1 ib1 trp1 trn1 cal calb amalf_ea
-bib1 ib1 0 i = 0.5u*(temper+273.15)/300.15/(1 - 2300e-6*(temper-27) + 2.1e-6*(temper-27)*(temper-27))
-btp1 vdac trp1 i = 15.5*120n/42/(1 - 2300e-6*(temper-27) + 2.1e-6*(temper-27)*(temper-27))
-btn1 vdac trn1 i = 15.5*120n/42/(1 - 2300e-6*(temper-27) + 2.1e-6*(temper-27)*(temper-27))
+ftp1 vdac trp1 vpd1 {15.5/42}
+ftn1 vdac trn1 vpd1 {15.5/42}
 cl1  out1 0 50f
 rsw1 out1 fb1 30k
 cg1  fb1 0 180f
@@ -25,9 +37,8 @@ vac1 ac1 0 dc 0 ac 1
 * EA 2: 500 fF
 x2   vdd2 0 inp inn2 out2 ib2 trp2 trn2 cal calb amalf_ea
 vdd2 vdd2 0 {vdd}
-bib2 ib2 0 i = 0.5u*(temper+273.15)/300.15/(1 - 2300e-6*(temper-27) + 2.1e-6*(temper-27)*(temper-27))
-btp2 vdac trp2 i = 15.5*120n/42/(1 - 2300e-6*(temper-27) + 2.1e-6*(temper-27)*(temper-27))
-btn2 vdac trn2 i = 15.5*120n/42/(1 - 2300e-6*(temper-27) + 2.1e-6*(temper-27)*(temper-27))
+ftp2 vdac trp2 vpd1 {15.5/42}
+ftn2 vdac trn2 vpd1 {15.5/42}
 cl2  out2 0 500f
 rsw2 out2 fb2 30k
 cg2  fb2 0 180f
@@ -37,7 +48,10 @@ vac2 ac2 0 dc 0 ac 1
 .control
 op
 let idd = -i(vdd)*1e6
-let ib = @bib1[i]*1e6
+let ib = abs(@n.x1.xmb.nsg13_hv_pmos[ids])*1e6
+let ib2 = abs(@n.x2.xmb.nsg13_hv_pmos[ids])*1e6
+let idref = i(vpd1)*1e9
+let vsgb = v(vdd) - v(ib1)
 let gm1 = @n.x1.xm1.nsg13_hv_pmos[gm]
 let id1 = abs(@n.x1.xm1.nsg13_hv_pmos[ids])
 let gmid1 = gm1/id1
@@ -46,7 +60,7 @@ let err = (v(out1)-v(inp))*1e3
 let vtrn = v(trn1)
 let vtrp = v(trp1)
 let vtail = v(x1.tail)
-echo "ea_ac.ib_ua = $&ib"
+echo "ea_ac.ib_ua = $&ib (EA 1) $&ib2 (EA 2)  I_DREF = $&idref nA  IB diode VSG = $&vsgb V"
 echo "ea_ac.idd_ua = $&idd"
 echo "ea_ac.gm1_us = $&gm1 gm/id $&gmid1  gm2 = $&gm2"
 echo "ea_ac.op: trp $&vtrp trn $&vtrn tail $&vtail  follower error (mV) $&err"

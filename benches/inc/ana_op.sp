@@ -55,6 +55,28 @@ cadc out 0 2p
 .nodeset v(xana.xbias.pg)={vdd-0.5} v(xana.xbias.sb)={vdd-0.09} v(xana.xbias.ng)=0.95
 + v(xana.xbias.su)=0.01 v(xana.xbias.og)={vdd-0.84} v(xana.xbias.d1)={vdd-0.68}
 + v(xana.xbias.a)=1.5 v(xana.xbias.nd)=0.81 v(xana.xbias.tl)=0.64
+* The nodes inside the bias's long-device stacks: the bleed's at its typical share of VDD, the NMOS
+* stacks' at their typical levels above VSS.
+.nodeset v(xana.xbias.s1)={2*vdd/3} v(xana.xbias.s2)={vdd/3} v(xana.xbias.s1_1)={vdd-0.18}
++ v(xana.xbias.s1_2)={vdd-0.12} v(xana.xbias.s1_3)={vdd-0.07} v(xana.xbias.s1_4)={vdd-0.03}
++ v(xana.xbias.s2_1)={2*vdd/3-0.18} v(xana.xbias.s2_2)={2*vdd/3-0.12}
++ v(xana.xbias.s2_3)={2*vdd/3-0.07} v(xana.xbias.s2_4)={2*vdd/3-0.03}
++ v(xana.xbias.s3_1)={vdd/3-0.18} v(xana.xbias.s3_2)={vdd/3-0.12} v(xana.xbias.s3_3)={vdd/3-0.07}
++ v(xana.xbias.s3_4)={vdd/3-0.03}
+.nodeset v(xana.xbias.m3n_1)=0.08 v(xana.xbias.m4n_1)=0.08 v(xana.xbias.ob1a_1)=0.08
++ v(xana.xbias.ob1b_1)=0.08 v(xana.xbias.ob2a_1)=0.08 v(xana.xbias.ob2b_1)=0.08
++ v(xana.xbias.obba_1)=0.08 v(xana.xbias.obbb_1)=0.08 v(xana.xbias.obbc_1)=0.08
++ v(xana.xbias.obbd_1)=0.08 v(xana.xbias.su3_1)=0.005 v(xana.xbias.ct_1)=0.22
++ v(xana.xbias.ct_2)=0.17 v(xana.xbias.ct_3)=0.14 v(xana.xbias.ct_4)=0.12 v(xana.xbias.ct_5)=0.1
++ v(xana.xbias.ct_6)=0.08 v(xana.xbias.ct_7)=0.065 v(xana.xbias.ct_8)=0.05 v(xana.xbias.ct_9)=0.036
++ v(xana.xbias.ct_10)=0.023 v(xana.xbias.ct_11)=0.011 v(xana.xbias.ca1_1)=0.7
++ v(xana.xbias.ca1_2)=0.67 v(xana.xbias.ca1_3)=0.645 v(xana.xbias.ca2_1)=0.7
++ v(xana.xbias.ca2_2)=0.67 v(xana.xbias.ca2_3)=0.645 v(xana.xbias.cnd_1)=0.11
++ v(xana.xbias.cnd_2)=0.061 v(xana.xbias.cnd_3)=0.027 v(xana.xbias.od1a_1)=0.11
++ v(xana.xbias.od1a_2)=0.061 v(xana.xbias.od1a_3)=0.027 v(xana.xbias.od1b_1)=0.11
++ v(xana.xbias.od1b_2)=0.061 v(xana.xbias.od1b_3)=0.027 v(xana.xbias.od2a_1)=0.11
++ v(xana.xbias.od2a_2)=0.061 v(xana.xbias.od2a_3)=0.027 v(xana.xbias.od2b_1)=0.11
++ v(xana.xbias.od2b_2)=0.061 v(xana.xbias.od2b_3)=0.027
 * Starting guesses that follow the state (the parameters above): each level shifter's latch
 * (OUT, OUTB, and its low-side INB) and the phase block's nodes at their logic levels. The level
 * shifters' cross-coupled latches are what stops the whole top level's operating point when Newton
