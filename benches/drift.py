@@ -1,4 +1,4 @@
-"""Held-baseline drift from a hold transient.
+"""Held-baseline drift: the largest excursion from the 10 ms level over 10 ms to 1 s of hold.
 
 The hold starts at the last falling edge of SMP (vector smp, 1.2 V logic). The drift is the largest
 absolute change of the held signal from its value 10 ms into the hold up to 1 s into the hold:
@@ -86,8 +86,10 @@ def main(argv=None):
     ap.add_argument("--smp", default="v(smp)")
     ap.add_argument("--name", default="drift_mv")
     ap.add_argument("--slope-name", default="drift_slope_mv_s")
-    ap.add_argument("--start", type=float, default=10e-3)
-    ap.add_argument("--stop", type=float, default=1.0)
+    ap.add_argument("--start", type=float, default=10e-3,
+                    help="start of the window after SMP falls, in s (the level here is the reference)")
+    ap.add_argument("--stop", type=float, default=1.0,
+                    help="end of the window after SMP falls, in s")
     ap.add_argument("--compare", action="append", default=[], metavar="TAG=RAW")
     ap.add_argument("--null")
     ap.add_argument("--log")

@@ -39,6 +39,14 @@ def test_drift_ramp_of_known_slope(case, slope):
     assert f["drift_slope_mv_s"] == pytest.approx(slope * 1e3, rel=1e-6)
 
 
+def test_drift_takes_the_largest_excursion():
+    # the held level rises 0.49 mV above its 10 ms value and comes back to within 0.01 mV of it by 1 s:
+    # the drift is the peak, not the change between the window's ends
+    r = run("drift.py", os.path.join(CASES, "hold_bump.raw"))
+    assert r.returncode == 0, r.stderr
+    assert figures(r.stdout)["drift_mv"] == pytest.approx(0.49, rel=1e-6)
+
+
 def test_drift_truncated_raw_fails():
     r = run("drift.py", os.path.join(CASES, "truncated.raw"))
     assert r.returncode != 0
@@ -137,6 +145,15 @@ def test_leakage_third_setting_sets_the_floor():
     assert f["leak_en_hi_fa"] == pytest.approx(-2.0)
 
 
+def test_leakage_floor_from_every_setting():
+    # LO moves the enabled figure by 0.1 fA, the third setting by 0.15 fA: the floor is the larger
+    r = run("leakage.py", *leak_cases("en", "dis", "en_lo", "dis_lo"), "--hi", *leak_cases("en_hi", "dis"))
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert f["floor_fa"] == pytest.approx(0.15)
+    assert f["reduction"] == pytest.approx(150 / 2.15)
+
+
 def test_leakage_without_terminal_currents_fails():
     r = run("leakage.py", *[os.path.join(CASES, "ramp_up.raw")] * 4)
     assert r.returncode != 0
@@ -187,15 +204,20 @@ def test_pm_sign_flipped_fails():
         pm.margin(freq, -t)
 
 
-def test_pm_two_crossings_judges_the_worst():
-    # T starts at -20 deg, |T| falls through 1 at 1 kHz with -90 deg, comes back above 1 from 10 to
-    # 20 kHz with -170 deg, and falls again: the margin is the worse one, 10 deg, not the first's 90
+@pytest.mark.parametrize("first, second, pm_worst, f_low, f_high", [
+    (-90.0, -170.0, 10.0, 1e4, 2e4),
+    (-170.0, -90.0, 10.0, 0.98e3, 1.02e3),
+])
+def test_pm_two_crossings_judges_the_worst(first, second, pm_worst, f_low, f_high):
+    # T starts at -20 deg, |T| falls through 1 at 1 kHz with phase `first`, comes back above 1 from 10
+    # to 20 kHz with phase `second`, and falls again: the margin is the worse crossing's, wherever it
+    # lies. With the worse one first, a script that takes the last crossing reads 90 deg at 20 kHz.
     freq = np.logspace(0, 7, 7001)
     mag = 1e3 / freq
     bump = (freq > 1e4) & (freq < 2e4)
     mag[bump] = 2.0
-    phase = np.where(freq < 100, -20.0, np.where(freq < 5e3, -90.0, -170.0))
+    phase = np.where(freq < 100, -20.0, np.where(freq < 5e3, first, second))
     t = mag * np.exp(1j * np.radians(phase))
     pm_deg, fu, _ = pm.margin(freq, t)
-    assert pm_deg == pytest.approx(10.0)
-    assert 1e4 <= fu <= 2e4
+    assert pm_deg == pytest.approx(pm_worst)
+    assert f_low <= fu <= f_high
