@@ -205,13 +205,15 @@ def test_pm_sign_flipped_fails():
 
 
 @pytest.mark.parametrize("first, second, pm_worst, f_low, f_high", [
-    (-90.0, -170.0, 10.0, 1e4, 2e4),
+    (-90.0, -170.0, 10.0, 1e4, 2.05e4),
     (-170.0, -90.0, 10.0, 0.98e3, 1.02e3),
 ])
 def test_pm_two_crossings_judges_the_worst(first, second, pm_worst, f_low, f_high):
     # T starts at -20 deg, |T| falls through 1 at 1 kHz with phase `first`, comes back above 1 from 10
     # to 20 kHz with phase `second`, and falls again: the margin is the worse crossing's, wherever it
     # lies. With the worse one first, a script that takes the last crossing reads 90 deg at 20 kHz.
+    # The two crossings of the bump tie at 10 deg, and its falling one interpolates to 20.008 kHz on
+    # this grid, so the first case's bound is 20.5 kHz whichever of the tied crossings is reported.
     freq = np.logspace(0, 7, 7001)
     mag = 1e3 / freq
     bump = (freq > 1e4) & (freq < 2e4)
