@@ -1,8 +1,7 @@
 * AMALF residual over mismatch: |OUT - VREF| after zeroing, one mismatch draw a run (design review F3)
 * The buffer's own offset is outside the zeroing, so this is the figure that mismatch moves most. A
-* short transient without the controller: power-up in 4 us (inside the pacing source's 5 us: with
-* the 10 us ramp 3 of 40 draws stopped with 'timestep too small' just after it) in the sample phase
-* (codes at mid-scale), the electrode at VREF + 100 mV through its network, SMP falls at 0.5 ms,
+* short transient without the controller: power-up in the sample phase (VDDD in 2 us, VDD in 10 us,
+* codes at mid-scale), the electrode at VREF + 100 mV through its network, SMP falls at 0.5 ms,
 * and the residual is OUT - VREF averaged over 0.6 to 0.8 ms of the run. Steps at most 1 us: at 5 us
 * one draw in 40 stopped with 'timestep too small' at the sample-to-hold edge (doc/failures.md).
 * X is set by S1 and S2 in the sample phase, so the untrimmed EA offsets enter only through the
@@ -11,7 +10,7 @@
 .include cells/amalf_core.spice
 .include cells/amalf_ana.spice
 .include benches/inc/ana_dc.sp
-.param smp=1 smp2=0 tsmp=0.5m vin=1.6 tramp=4u
+.param smp=1 smp2=0 tsmp=0.5m vin=1.6
 .option gmin=1e-15
 .control
 save v(out) v(vref)
