@@ -7,15 +7,19 @@
 * 2. hold at the bench temperature: the 27 C codes go in through the controller's code_load (code_in =
 *    the found codes), CLK stops after eight cycles, SMP = AZ (the controller's OR of AZ and trim-busy)
 *    falls at 1.22 ms, then 1.02 s of hold; gmin = abstol = 1e-16 (every hold bench): the figure;
-* 3. the same hold with gmin a decade lower (1e-17), the floor of every junction's leakage;
+* 3. the same hold with trtol a decade lower (0.7), so that each step's truncation error is held ten
+*    times tighter. A rerun with gmin a decade lower cannot move the figure, because the kit's PSP103
+*    model has its own fixed GMIN (1e-15 S, drain to source) and only its r3_cmc resistors read the
+*    simulator's gmin. reltol a decade tighter (1e-5) cannot be run: the power-up stops at the
+*    controller's first clock edge (15.26 us, 'timestep too small', with itl4 = 100 too);
 * 4. the same hold with abstol a decade higher (1e-15): abstol cannot go a decade lower, since the
 *    kit's r3_cmc resistors carry their current as an unknown that Newton's test holds to abstol, and
 *    the nulling resistors of the EAs and the buffer carry none, so at 1e-17 the steps stall (a hold
 *    did not pass 3 ms in 7 minutes; doc/failures.md); a figure that does not move a decade up in
 *    abstol is not set by it either (R5: the figure must not move by 10 % in either run).
 * A null node XN (the same 5 pF from VIN, charged to 1.5 V through 10 kOhm while SMP is high, then an
-* ideal open) runs in the same transients as the numerical floor. Drift of OUT from 10 ms to 1 s of
-* hold, the lower-tolerance drift and the null drift: benches/drift.py.
+* ideal open) runs in the same transients as the numerical floor. Drift of OUT over 10 ms to 1 s of
+* hold, the drift of each rerun and the null drift: benches/drift.py.
 * The kit's cap_cmim is a capacitor behind a 55 mOhm resistor: on a floating node its 18 S against the
 * capacitor's C/h of about 1e-9 S leaves round-off that integrates to 0.4 to 0.5 mV in a second (a null
 * node built of it drifted 0.36 mV, more than the figure; with the resistor at 10 Ohm, 2.6 uV;
@@ -89,23 +93,23 @@ echo "hold_code2 = $&l2"
 echo "hold_points = $&np"
 write hold.raw v(smp) v(out) v(xn) v(xana.xcore.x) v(xana.xcore.a) v(xana.xcore.en1) v(xana.xcore.w1) v(xana.y) v(xana.xcore.b) v(xana.xcore.en2) v(xana.xcore.w2)
 * first hold ends (benches/bench.py --first-hold leaves out the two reruns below)
-* 3. the same hold, gmin a decade lower
+* 3. the same hold, trtol a decade lower
 reset
 option temp=$hold_temp
-option gmin=1e-17 abstol=1e-16
+option gmin=1e-16 abstol=1e-16 trtol=0.7
 alter @r.{$holdcap}.r1[resistance]=10
 alter @r.xcn.r1[resistance]=10
 tran 1u 1.0222 0 5m uic
 let n = length(time) - 1
 let th = v(tread)[n]
 let np = n + 1
-echo "hold_gmin_lo_temp_c = $&th"
-echo "hold_gmin_lo_points = $&np"
-write hold_gmin_lo.raw v(smp) v(out) v(xn)
+echo "hold_trtol_lo_temp_c = $&th"
+echo "hold_trtol_lo_points = $&np"
+write hold_trtol_lo.raw v(smp) v(out) v(xn)
 * 4. the same hold, abstol a decade higher
 reset
 option temp=$hold_temp
-option gmin=1e-16 abstol=1e-15
+option gmin=1e-16 abstol=1e-15 trtol=7
 alter @r.{$holdcap}.r1[resistance]=10
 alter @r.xcn.r1[resistance]=10
 tran 1u 1.0222 0 5m uic

@@ -14,8 +14,8 @@ between X and Y, cancels in the sum). Net currents keep their signs: p+ junction
 current into X, S3's n+ junctions take it out to the substrate.
 
 The deck writes operating points of regulation enabled and disabled, each at the bench's tolerances
-(gmin = abstol = G), at a second setting (LO: gmin a decade lower) and, with --hi, a third (abstol a
-decade higher). R5 of the design review: each mode's figure may move at most 10 % between the base
+(gmin = abstol = G), at a second setting (LO: reltol a decade tighter) and, with --hi, a third (abstol
+a decade higher). R5 of the design review: each mode's figure may move at most 10 % between the base
 and every other setting, or the run fails; so does a log whose operating point fell back to a
 transient one (its state need not be the hold's). The numerical floor is the enabled figure's largest
 move, and the reduction is a lower bound, the floor added to the enabled magnitude:
@@ -64,8 +64,8 @@ def reduction(i_en, i_dis, *i_en_other):
 
 def check_tolerance(name, i, i_lo, tol):
     if abs(i - i_lo) > tol * abs(i):
-        raise rawfile.RawError(f"{name}: {i * 1e15:.4g} fA moves to {i_lo * 1e15:.4g} fA a decade "
-                               f"lower, more than {tol:.0%} (R5)")
+        raise rawfile.RawError(f"{name}: {i * 1e15:.4g} fA moves to {i_lo * 1e15:.4g} fA at another "
+                               f"tolerance setting, more than {tol:.0%} (R5)")
 
 
 def main(argv=None):

@@ -45,8 +45,10 @@ beside the probe's KCL reading:
 | tt, 70 C | -3.06 fA | +83.6 fA | 27.3 | |
 | tt, 27 C | -0.49 fA | +0.64 fA | 1.3 | |
 
-At ff_hot the figures at gmin 1e-17 and at abstol 1e-15 equal the base ones; the floor (the largest
-move of the enabled figure) is 7.5e-10 fA. At ff_hot and 27 C the operating point did not solve
+At ff_hot the figures with reltol a decade tighter (1e-7) and at abstol 1e-15 equal the base ones to
+six digits, and the floor (the largest move of the enabled figure) is 7.5e-10 fA. gmin is not
+varied, because the kit's PSP103 model has its own fixed GMIN (1e-15 S, drain to source) and only
+its r3_cmc resistors read the simulator's value. At ff_hot and 27 C the operating point did not solve
 (Design failures, Datasheet runs).
 
 The enabled figure is the estimate above: S3's two n+ junctions, 1.4 fA each, out of the node. Against
