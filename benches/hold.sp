@@ -7,11 +7,12 @@
 * 2. hold at the bench temperature: the 27 C codes go in through the controller's code_load (code_in =
 *    the found codes), CLK stops after eight cycles, SMP = AZ (the controller's OR of AZ and trim-busy)
 *    falls at 1.22 ms, then 1.02 s of hold; gmin = abstol = 1e-16 (every hold bench): the figure;
-* 3. the same hold with trtol a decade lower (0.7), so that each step's truncation error is held ten
-*    times tighter. A rerun with gmin a decade lower cannot move the figure, because the kit's PSP103
-*    model has its own fixed GMIN (1e-15 S, drain to source) and only its r3_cmc resistors read the
-*    simulator's gmin. reltol a decade tighter (1e-5) cannot be run: the power-up stops at the
-*    controller's first clock edge (15.26 us, 'timestep too small', with itl4 = 100 too);
+* 3. the same hold with trtol at 0.7, each step's truncation error held 1.4 times tighter. ngspice
+*    lowers trtol from 7 to 1 in a circuit with XSPICE devices (the controller's d_cosim), so 1 is
+*    the base and runs 2 and 4 use it. Neither trtol 0.1 or 0.3 nor reltol 1e-5 (with itl4 = 100 too)
+*    gets through the controller's first clock edge at 15.26 us ('timestep too small'). A rerun with
+*    gmin a decade lower cannot move the figure, because the kit's PSP103 model has its own fixed
+*    GMIN (1e-15 S, drain to source) and only its r3_cmc resistors read the simulator's gmin;
 * 4. the same hold with abstol a decade higher (1e-15): abstol cannot go a decade lower, since the
 *    kit's r3_cmc resistors carry their current as an unknown that Newton's test holds to abstol, and
 *    the nulling resistors of the EAs and the buffer carry none, so at 1e-17 the steps stall (a hold
@@ -93,7 +94,7 @@ echo "hold_code2 = $&l2"
 echo "hold_points = $&np"
 write hold.raw v(smp) v(out) v(xn) v(xana.xcore.x) v(xana.xcore.a) v(xana.xcore.en1) v(xana.xcore.w1) v(xana.y) v(xana.xcore.b) v(xana.xcore.en2) v(xana.xcore.w2)
 * first hold ends (benches/bench.py --first-hold leaves out the two reruns below)
-* 3. the same hold, trtol a decade lower
+* 3. the same hold, trtol 0.7
 reset
 option temp=$hold_temp
 option gmin=1e-16 abstol=1e-16 trtol=0.7
@@ -109,7 +110,7 @@ write hold_trtol_lo.raw v(smp) v(out) v(xn)
 * 4. the same hold, abstol a decade higher
 reset
 option temp=$hold_temp
-option gmin=1e-16 abstol=1e-15 trtol=7
+option gmin=1e-16 abstol=1e-15 trtol=1
 alter @r.{$holdcap}.r1[resistance]=10
 alter @r.xcn.r1[resistance]=10
 tran 1u 1.0222 0 5m uic
