@@ -4,6 +4,7 @@
 * codes at mid-scale), the electrode at VREF + 100 mV through its network, SMP falls at 0.5 ms,
 * and the residual is OUT - VREF averaged over 0.6 to 0.8 ms of the run. Steps at most 1 us: at 5 us
 * one draw in 40 stopped with 'timestep too small' at the sample-to-hold edge (doc/failures.md).
+* gmin and abstol are 1e-16, as in every hold bench.
 * X is set by S1 and S2 in the sample phase, so the untrimmed EA offsets enter only through the
 * wells' and far terminals' levels.
 * cells: amalf_core (drawn, extracted) amalf_phase amalf_buf amalf_bias amalf_lsup amalf_lsdn
@@ -11,7 +12,7 @@
 .include cells/amalf_ana.spice
 .include benches/inc/ana_dc.sp
 .param smp=1 smp2=0 tsmp=0.5m vin=1.6
-.option gmin=1e-15
+.option gmin=1e-16 abstol=1e-16
 .control
 save v(out) v(vref)
 tran 1u 0.8m 0 1u uic

@@ -3,9 +3,9 @@
 * trim found ($code1, $code2, loaded through code_load, no trim), REG_DIS requested from the start,
 * 1.22 ms of sample, then 12 ms of hold at the bench temperature ($hold_temp); set by model/bench.py.
 * The model reads every terminal net of the held node's devices ($saved) at 10 ms of hold: a state
-* solved from power-up, with no nodeset, so a slip in the phase logic shows in it. abstol 1e-14 as the
-* hold bench's trim: this run gives levels, not a leakage. The hold capacitor's series resistor at
-* 10 Ohm as in the hold bench (a numerical aid on a floating node).
+* solved from power-up, with no nodeset, so a slip in the phase logic shows in it. gmin and abstol at
+* 1e-16 as in every hold bench. The hold capacitor's series resistor at 10 Ohm as in the hold bench (a
+* numerical aid on a floating node).
 .include cells/amalf_core.spice
 .include cells/amalf_ana.spice
 .include benches/inc/ctrl.sp
@@ -13,7 +13,7 @@
 * the circuit temperature of each transient, as a node (1 V a degree)
 btemp 0 tread i=temper
 rtemp tread 0 1
-.option gmin=1e-16 abstol=1e-14 reltol=1e-4 vntol=1e-7
+.option gmin=1e-16 abstol=1e-16 reltol=1e-4 vntol=1e-7
 .control
 set filetype=binary
 alterparam trim=0

@@ -14,7 +14,7 @@ schematics), each run in its own folder under `$SIGNOFF_DIR`:
 |---|---|---|
 | single devices | `benches/model/devices.sp` | junction current of sg13_hv_nmos and _pmos against reverse bias, 0 to 3.6 V, at 27, 50 and 85 C, four geometries a type; subthreshold I_D(V_GS) at V_DS = 1 V; gate capacitance on and off (1 MHz) |
 | hold | `benches/hold.sp --first-hold` | the trim at 27 C (codes), the first 1 s hold at the bench temperature: the transistors' drift, the step of X at the sample-to-hold edge, and the levels of the wells at 10 ms of hold |
-| hold, REG_DIS | `benches/model/hold_dis.sp` | the found codes, regulation disabled, 12 ms of hold: the terminal voltages in that mode at 10 ms of hold (a transient from power-up, no starting guesses; abstol 1e-14, gmin 1e-16: levels, not a leakage) |
+| hold, REG_DIS | `benches/model/hold_dis.sp` | the found codes, regulation disabled, 12 ms of hold: the terminal voltages in that mode at 10 ms of hold (a transient from power-up, no starting guesses, at gmin = abstol = 1e-16 as every hold bench) |
 | operating points | `benches/model/op.sp` | amalf_ana at the found codes: sample-phase follower errors at codes k and k+1, at 27 C and hot; the hold with regulation enabled, its wells started from the transient's levels: the voltage of every terminal of every device on X and Y; the held node's capacitance (AC, 10 Hz); at 27 C, the hold and each EA's gain (its loop's gain at 1 mHz, Tian's double injection at the probe vloop k); `.noise` at OUT |
 | read-back threshold | `benches/model/lsdn.sp` | amalf_lsdn alone at 27 C: the input at which its output crosses half VDDD |
 
