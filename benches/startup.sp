@@ -7,8 +7,9 @@
 *      before the first point); released, the core leaves that state only through its start-up
 *      circuit. VDD is not stepped to 3.0 V at t = 0: from its Norton source and uic the first
 *      timepoint does not solve ('trouble with node vddd').
-* error_pct = 100*|I(100 us)/I(1 ms) - 1|, the worse of the two. Each writes startup_RUN.raw (the
-* datasheet's curve).
+* error_pct = 100*|I(100 us)/I(1 ms) - 1|, the worse of the two. A run whose current at 1 ms is below
+* 100 nA never started (I_B is 0.34 to 0.86 uA over the corners, a stuck core carries femtoamps) and
+* counts 100 %. Each writes startup_RUN.raw (the datasheet's curve).
 .include cells/amalf_core.spice
 .include cells/amalf_ana.spice
 .include benches/inc/ana_dc.sp
@@ -30,12 +31,14 @@ foreach run 0 1
   alterparam zc=$run
   reset
   save @n.xana.xbias.xob1a.nsg13_hv_nmos[ids] @n.xana.xbias.xob1b.nsg13_hv_nmos[ids] v(vdd)
-  tran 0.5u 1m 0 2u uic
+  * steps of at most 0.2 us: with 2 us the zero-current run at ss_cold stopped as the start-up
+  * circuit released the core (timestep too small at 18.3 us, node vddd)
+  tran 0.5u 1m 0 0.2u uic
   let ib = @n.xana.xbias.xob1a.nsg13_hv_nmos[ids] + @n.xana.xbias.xob1b.nsg13_hv_nmos[ids]
   meas tran i100 find ib at=100u
   meas tran ifinal find ib at=1m
   meas tran i12us find ib at=11.99u
-  let err = 100*abs(i100/ifinal - 1)
+  let err = 100*abs(i100/ifinal - 1)*(ifinal ge 100n) + 100*(ifinal lt 100n)
   let ifin_na = ifinal*1e9
   let i12us_na = i12us*1e9
   echo "ib_12us_na_$run = $&i12us_na"

@@ -57,9 +57,9 @@ Design review of the plan
      - the leakage row sat on the solver's floor
      - high
      - leakage from the devices' own terminal currents (F5), both modes, loops closed, at three
-       tolerance settings; the hold and leakage benches move gmin a decade lower and abstol a decade
-       higher (the kit's resistor model stops both at abstol 1e-17, pending); the reduction with the
-       floor added (a lower bound)
+       tolerance settings; the hold reruns at trtol 0.7 and the leakage at reltol 1e-7, both at
+       abstol a decade higher (the kit's resistor model stops both at abstol 1e-17, pending; gmin
+       is not varied, since PSP103 keeps its own); the reduction with the floor added (a lower bound)
      - leakage bench: ``benches/leakage.py`` fails when a figure moves more than 10 % a decade
        lower (tested); hold bench prints the drift at both settings and the null node's drift
      - met at ff_hot on the extracted core, reduction 80.9

@@ -108,21 +108,26 @@ row, view and fault not yet met or not yet built, each with its reason.
 - `amalf_core` has loop-break pins EO1R and EO2R beside EO1 and EO2; `amalf_ana` joins them through
   0 V probes (vloop1, vloop2), as `amalf_buf` and `amalf_bias` join their loops through vtian, where
   the loop bench injects: wires in layout.
-- The buffer's offset stays outside the zeroing; the buffer is sized for it instead (PMOS pair
-  1600 um2 in its own well, degenerated mirror, design review F3), at 4.5 pF of Miller capacitance.
+- The buffer's offset stays outside the zeroing; the buffer is sized for it instead (NMOS pair
+  3200 um2 a side, stacked PMOS mirror, design review F3), at 8.45 pF of Miller capacitance.
 - The controller forces REG_DIS (wells at VDD) from the edge at which cal1 falls through half the
   tail after EA2's trim, so no well follows an amplifier that is still leaving a rail.
 - The transient benches drive the circuit from Norton sources (current sources across their source
   resistance), so that no near-zero branch current must converge to the hold's abstol of 1e-16 A.
   The hold bench raises the kit MIM model's 55 mOhm series resistor to 10 Ohm on the hold and null
   capacitors (a numerical aid: on a floating node it left round-off that drifted the null node by
-  0.5 mV a second), and checks its figure with gmin a decade lower but abstol a decade higher
-  (pending). The short benches without the controller keep a pacing source over the first 5 us.
+  0.5 mV a second), and reruns its hold at a tighter time-step control (trtol 0.7) and at abstol a
+  decade higher, beside a null node. gmin is not varied: the kit's PSP103 keeps its own GMIN and
+  only its r3_cmc resistor reads the simulator's. The benches without the controller (startup,
+  supply, residual_mc) take the same Norton sources and 3 kOhm logic drives.
 - The hold and leakage decks name the hold capacitor and every device terminal on the held nodes,
   which the extracted core numbers anew; they run as command benches through `benches/bench.py`,
   which finds those names in the netlist that signoff configured and runs the deck on it.
-- The leakage, like the hold, shows its figure with gmin a decade lower and abstol a decade higher:
-  on the extracted core the operating points do not solve at abstol 1e-17 (pending).
+- The leakage shows its figure again at reltol 1e-7 and at abstol a decade higher: on the extracted
+  core the operating points do not solve at abstol 1e-17 (pending).
+- `amalf_ana` carries estimated wire loads from a floorplan (0.12 fF/um of Metal2) on the phase,
+  code, bias and EA output lines, Y and OUT. The bias devices longer than the kit model's 10 um are
+  stacks of 10 um segments.
 - The operating-point benches (leakage, loop, regulation) solve the whole top level from starting
   guesses that follow its state (`benches/inc/ana_op.sp`); the regulation bench holds REG_DIS high
   through EA1's trim too and feeds X through a resistor, both so that its operating points solve.

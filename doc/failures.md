@@ -52,6 +52,24 @@ the block decks under `benches/blocks/` (named with each); system entries by the
 - The redesigned buffer at Cc 3 pF with a 52 kOhm nulling resistor: 20 deg phase margin; 3.75 pF:
   53 deg at ff_hot. Fix: 4.5 pF and 156 kOhm (89 to 91 deg in the loop bench).
 
+- Ten 10 um segments for each start-up bleed diode (the long devices made stacks, none beyond the
+  kit model's 10 um): bias_dc at ss_cold fell back to a transient operating point, with node A at
+  1.9 V and I_DREF at 158 nA. About 60 new nodes carrying nanoamps swing far in the first Newton
+  steps. Fix: five segments a diode (0.3u/50u), nodesets on every stack node
+  (`benches/inc/bias_op.sp` for block decks, `benches/inc/ana_op.sp` for the top level) and node
+  damping in the EA decks.
+- ea_ac.sp and ea_cmp.sp on the real bias failed the same way at tt. Fix: `bias_op.sp` and
+  `.option nodedamping`.
+- The regulation bench gave up after five attempts at tt on its first hold state with the stacked
+  bias. Fix: the stack nodes' nodesets in `ana_op.sp`.
+- bias_startup.sp stopped ('timestep too small') at ss_bcs with the default integration and at
+  ss_cold with gear at reltol 1e-4. Fix: the deck keeps the default integration, which runs at tt,
+  ss_cold, ff_hot and ss_bcs.
+- The trim range was short: with a 0.495 mV step, code 0 reached -7.8 mV and a -8 mV offset trimmed
+  to -0.41 mV at tt (`ea_range.sp`). To cover +-8 mV with 32 codes the step must be at least
+  16/31 mV. Fix: R_D at 35.5 units (I_DREF about 125 nA), a step of 0.51 to 0.53 mV; -8 and +8 mV
+  trim within a quarter of a millivolt at tt, ss_cold and ff_hot.
+
 ## Controller (logic/amalf_ctrl.sv)
 - Icarus refused constant part-selects inside `always_comb`. Fix: continuous assigns.
 - A cocotb timeline test stopped recording in the step of the last edge (a test bug). Fix: wait
@@ -345,6 +363,36 @@ the block decks under `benches/blocks/` (named with each); system entries by the
 - One draw at ss_cold was rejected for an echo line split in two: ngspice's stdout (block-buffered
   into the log) and its notes on stderr interleaved mid-line. Fix: ngspice runs under `stdbuf -oL`,
   so each line reaches the log whole and in order.
+
+## Benches without the controller, and the tolerances of the hold benches
+- startup, supply and residual_mc drove the logic pins from ideal PWL sources and carried a pacing
+  source: about 23,000 points a transient (residual_mc 115 CPU-minutes over 40 draws). Fix: the
+  scheme of `benches/inc/ctrl.sp` (Norton sources, 3 kOhm drives, VDDD before VDD), no pacing
+  source: 800 to 1,400 points a run at the same figures.
+- With VDD stepped to 3.0 V at t = 0 from its Norton source, the zero-current start-up's first time
+  point did not solve ('trouble with node vddd'). Fix: the normal 10 us ramp, with the clamps
+  holding the bias core until 12 us.
+- With the logic inputs ramped with VDDD, the zero-current run on the kick-removed copy stopped at
+  1.79 us at ss_cold. Fix: the inputs sit at their levels from t = 0, as the controller's outputs do.
+- With the stacked bias, the zero-current run at ss_cold stopped as the start-up circuit released
+  the core ('timestep too small' at 18.3 us, node vddd); a 100 pF decoupling capacitor on VDDD did
+  not help. Fix: steps of at most 0.2 us in that deck.
+- The start-up measure passed a core that never started: with the kick removed, both runs at
+  ss_cold carried 68 fA at 100 us and at 1 ms, an error of 1.7 %. Fix: a run whose current at 1 ms
+  is below 100 nA counts 100 %; the fault now reads 100 % at every corner.
+- The hold and leakage reruns with gmin a decade lower could not move their figures: PSP103 fixes
+  its own GMIN (1e-15 S, drain to source) and only the kit's r3_cmc reads the simulator's gmin.
+  A hold rerun a decade tighter does not get through power-up: reltol 1e-5 (also with itl4 = 100
+  or vntol 1e-6) and trtol 0.1 or 0.3 stop at the controller's first clock edge at 15.26 us. Fix
+  taken: trtol 0.7 for the hold (open, signoff/pending), reltol 1e-7 for the leakage.
+- ngspice holds trtol at 1 whenever XSPICE devices are present, an explicit trtol = 7 included, so
+  0.7 is 1.4 times tighter than the base. The abstol rerun sets trtol = 1 itself.
+- Options changed at a `stop` are ignored on `resume` (reltol 1e-2 and trtol 50 gave the same 35
+  points), so a tighter rerun of the hold needs its own transient.
+- The zeroing bench at gmin = abstol = 1e-16 in one transient stopped ('timestep too small') at
+  3.3 ms (the buffer's test probe) and at 7.69 ms (the sample-to-hold edge). Fix: it trims in its
+  own transient at abstol 1e-14, as the hold bench does, then loads the found codes and runs the
+  sample and the hold at 1e-16; the residual moved by at most 3 uV, all of it from the split.
 
 ## Tolerance a decade lower (the open item abstol_lower)
 R5 of the design review asks for each leakage-set figure at a second, tighter tolerance. gmin a
