@@ -268,3 +268,150 @@ model against the transistors, the controller through place and route, and the p
      - planted fault ``w1_well_inverted`` against row ``drift``
      - caught in signoff's fault run of the clean-clone CI run: drift 7.6 to 26.6 mV over the
        three corners (limit 3 mV); 10.5 mV at tt
+
+Review of the landed design before sign-off
+-------------------------------------------
+
+Findings read in the landed netlists and logs, a quoted number rerun on a copy. States name the
+run that shows them; "clean-clone CI run" is the run recorded in the run log (``doc/runs.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 26 26 14
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - guarded by
+     - state
+   * - G1
+     - the regulation rows were left open as a fault of the sign-off tool, but the tool voids a run
+       whose log holds an error line by design: the deck's own retries of a failed operating point
+       wrote such lines, so draws gave no value
+     - high
+     - the regulation deck is a command bench (``benches/bench.py --retries``): each state's
+       attempts are one control script sourced from the deck, the log of a run that needed a retry
+       carries no error line and the run exits non-zero when a state does not solve;
+       ``benches/regulation.py`` judges each state by its last attempt, refuses a failed, aborted or
+       transient operating point, a state solved only from the other rail (AID below 0) and a
+       comparator state whose sign contradicts the follower error larger than a quarter step
+     - locked rows ``switch_voltage_yield`` and ``pretrim_sigma`` (40 draws at ss_cold and ff_hot);
+       ``tests/test_regulation.py``: ``test_retried_states_accepted``, ``test_unsolved_states_rejected``,
+       ``test_comparator_against_follower_error``, ``test_other_rail_rejected``
+     - @G1
+   * - G2
+     - the buffer had a PMOS input pair where the specification asks for an NMOS pair
+     - high
+     - NMOS pair 320u/10u (32 fingers) in weak inversion, stacked PMOS mirror (four 2u/10u a side),
+       PMOS second stage 4u/10u, Cc 8.45 pF with Rz 229 kOhm; comments give the nulling zero (159 kHz,
+       below the 287 kHz unity-gain frequency) and gm1 (14.4 uS) at tt
+     - block decks ``buf_dc.sp`` (offset over 40 seeds, input range 1.3 to 1.7 V), ``buf_ac.sp``
+       (margin with 2 pF); the loop bench's buffer row ``buffer_phase_margin``; ``residual_mc``
+     - offset sigma 0.204, 0.203, 0.206 mV (tt, ss_cold, ff_hot; 40 seeds); margin 73.6, 78.1,
+       67.2 deg; OUT - INP within 10 uV from 1.3 to 1.7 V at ss_cold (3.0 V, 0 C); @G2
+   * - G3
+     - the model had no gate-induced drain leakage: with regulation disabled it gave 100 fA against
+       the transistors' 224 fA at ff_hot, and a REG_DIS drift of 21.4 against 45.3 mV
+     - high
+     - a GIDL term of the hv PMOS fitted to its own sweep (gate and well at VDD, drain swept from
+       1.2 V, 27, 50 and 85 C) on the device that the netlist holds; the transistors' REG_DIS leakage
+       summed from the REG_DIS transient's terminal currents at 10 ms of hold, beside the model's
+     - own row ``model_reg_dis_leakage`` (model over transistors within 0.75 to 1.33, every corner
+       at 70 C); ``tests/test_model.py`` (GIDL law and fit)
+     - @G3
+   * - G4
+     - the model bench printed no figure on the W1-slip copy: its 27 C sample-phase operating point
+       at code 5 had no solution, so the planted fault moved no figure of the model
+     - medium
+     - the 27 C follower errors come from the last sample-phase levels of the trim transient the
+       bench already runs; no sample-phase operating point at 27 C
+     - own row ``model_predicted_drift`` (at most 3 mV at 70 C, every corner) and the planted fault
+       ``w1_well_inverted_model`` against it
+     - @G4
+   * - G5
+     - the benches without the controller drove their logic pins from ideal PWL sources and carried
+       a pacing source: about 23,000 points a transient (residual_mc 115 CPU-minutes)
+     - medium
+     - ``benches/inc/ana_dc.sp`` on the scheme of ``benches/inc/ctrl.sp`` (Norton sources, 3 kOhm
+       drives, VDDD up before VDD), no pacing source
+     - run times in the run log (clean-clone CI run)
+     - 800 to 1,400 points a run at the same figures; @G5
+   * - G6
+     - the hold and leakage reruns at gmin a decade lower could not move their figures: PSP103 keeps
+       its own GMIN and only the kit's r3_cmc reads the simulator's gmin
+     - medium
+     - the leakage reruns at reltol 1e-7; the hold reruns at trtol 0.7 (reltol 1e-5, trtol 0.1 and
+       0.3 stop at the controller's first clock edge); abstol rerun and null node kept; the comment
+       on gmin corrected
+     - the hold bench (``drift.py --compare``) and the leakage bench (``leakage.py``, a figure that
+       moves more than 10 % fails)
+     - open in part: the hold's tighter rerun is 1.4 times tighter, not a decade (own pending item
+       ``hold_reltol_decade``); @G6
+   * - G7
+     - three script bugs passed every test: drift from the end points only, B - Y ignored, the
+       leakage floor from the first tolerance setting only; the phase-margin test did not catch a
+       "last crossing" bug
+     - medium
+     - none in the scripts (they were right); tests added that each planted bug fails
+     - ``tests/test_scripts.py`` (a rise-then-fall hold, a third leakage setting that moves more,
+       the worse crossing first), ``tests/test_regulation.py`` (``test_switch_s4_over_alone``)
+     - each test fails on its planted bug (drift 0.01 for 0.49 mV, floor 0.1 for 0.15 fA, margin 90
+       for 10 deg); pass on the scripts
+   * - G8
+     - no wire load outside the drawn core
+     - medium
+     - estimated wire loads in ``cells/amalf_ana.spice`` from a floorplan (length times 0.12 fF/um
+       of Metal2, fringe included) on the phase lines, Y to the buffer, EO1 and EO2 to amalf_lsdn,
+       the bias and code lines and OUT
+     - the residual (zeroing, residual_mc) and loop benches on the loaded netlist
+     - @G8
+   * - G9
+     - 21 bias devices were 20 to 120 um long, beyond the kit model's 10 um
+     - medium
+     - each a series stack of segments of at most 10 um; start-up bleed diodes of five 0.3u/10u
+       segments; nodesets on the stack nodes (``benches/inc/bias_op.sp``, ``ana_op.sp``)
+     - ``bias_dc.sp``, ``bias_startup.sp``; the startup bench
+     - I_B 501, 341, 857 nA (tt, ss_cold, ff_hot); @G9
+   * - G10
+     - codes 0 and 31 reached -7.8 and +7.6 mV, so a -8 mV offset ended 0.4 to 0.6 mV off
+     - high
+     - R_D at 35.5 units: a step of 0.51 to 0.53 mV, so 31 half-steps either side of the middle
+       cover +-8 mV (the step must be at least 16/31 mV)
+     - block deck ``benches/blocks/ea_range.sp`` (pre-trim offset -8 and +8 mV set by a shifted
+       threshold of one input device, each corner)
+     - residual -0.092 / -0.099 mV (tt), -0.175 / +0.021 mV (ss_cold), +0.115 / +0.158 mV (ff_hot)
+       at -8 / +8 mV; step 0.516, 0.510, 0.532 mV
+   * - G11
+     - ``ea_ac.sp`` and ``ea_cmp.sp`` took an ideal I_B law (0.43 to 0.63 uA) where the bias gives
+       0.34 to 0.86 uA
+     - medium
+     - both decks on ``amalf_bias``; the figures quoted in ``cells/amalf_ea.spice`` from those runs
+     - ``ea_ac.sp``, ``ea_cmp.sp`` at each corner; the loop bench's converter row
+     - done; the other block decks on the ideal DAC law stand in the own pending item
+       ``trim_law_block_decks``
+   * - G12
+     - a reset during EA2's trim with AZ low started a hold while EA2 could sit at a rail, with W2
+       following it
+     - high
+     - both wells stay forced to VDD after a reset through the hold and the first 20 edges of the
+       next sample phase, until a code load or a trim start
+     - cocotb ``test_reset_in_sar2_keeps_wells`` (bench ``ctrl_sim``, RTL and the flow's netlist)
+     - @G12
+   * - G13
+     - ``make demo``, the README's first command, stopped at once: the deck's cells line carried a
+       remark that the block runner read as cell names
+     - medium
+     - the cells line names cells only; the runner fails on a name with no netlist; ``make check``
+       runs ``make demo`` beside the sign-off and fails unless its residual is within 1 mV and its
+       drift is printed
+     - ``make check`` (``build/demo.log``)
+     - @G13
+   * - G14
+     - the zeroing bench (gmin 1e-15, abstol 1e-12), residual_mc (defaults) and the model's REG_DIS
+       hold (abstol 1e-14) held the node at wider tolerances than every hold bench
+     - medium
+     - each at gmin = abstol = 1e-16; the zeroing bench trims in its own transient at abstol 1e-14
+       (as the hold bench) and loads the found codes for the sample and hold
+     - the zeroing, residual_mc and model benches
+     - residual moved by at most 3 uV at zeroing (all of it from the split); @G14
