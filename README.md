@@ -110,6 +110,9 @@ row, view and fault not yet met or not yet built, each with its reason.
   the loop bench injects: wires in layout.
 - The buffer's offset stays outside the zeroing; the buffer is sized for it instead (NMOS pair
   3200 um2 a side, stacked PMOS mirror, design review F3), at 8.45 pF of Miller capacitance.
+  The pair's bulk is the substrate, so its gate-to-bulk capacitance (about 2.5 pF) loads Y with no
+  follower to bootstrap it: the held node is about 8 pF in all, and the ECG signal reaches OUT
+  at about 5/8 of its swing at VIN (`doc/notes/buf.md`).
 - The controller forces REG_DIS (wells at VDD) from the edge at which cal1 falls through half the
   tail after EA2's trim, so no well follows an amplifier that is still leaving a rail.
 - The transient benches drive the circuit from Norton sources (current sources across their source

@@ -12,10 +12,10 @@ schematics), each run in its own folder under `$SIGNOFF_DIR`:
 
 | run | deck | what the model takes from it |
 |---|---|---|
-| single devices | `benches/model/devices.sp` | junction current of sg13_hv_nmos and _pmos against reverse bias, 0 to 3.6 V, at 27, 50 and 85 C, four geometries a type; subthreshold I_D(V_GS) at V_DS = 1 V; gate capacitance on and off (1 MHz) |
+| single devices | `benches/model/devices.sp` | junction current of sg13_hv_nmos and _pmos against reverse bias, 0 to 3.6 V, at 27, 50 and 85 C, four geometries a type; subthreshold I_D(V_GS) at V_DS = 1 V; gate capacitance on and off (1 MHz); the hv PMOS's gate-induced drain leakage, gate and well together at V above drain and source, 1.2 to 3.6 V, at the same three temperatures, on the drawn device or the extracted one as the netlist's held PMOS are |
 | hold | `benches/hold.sp --first-hold` | the trim at 27 C (codes), the first 1 s hold at the bench temperature: the transistors' drift, the step of X at the sample-to-hold edge, and the levels of the wells at 10 ms of hold |
-| hold, REG_DIS | `benches/model/hold_dis.sp` | the found codes, regulation disabled, 12 ms of hold: the terminal voltages in that mode at 10 ms of hold (a transient from power-up, no starting guesses, at gmin = abstol = 1e-16 as every hold bench) |
-| operating points | `benches/model/op.sp` | amalf_ana at the found codes: sample-phase follower errors at codes k and k+1, at 27 C and hot; the hold with regulation enabled, its wells started from the transient's levels: the voltage of every terminal of every device on X and Y; the held node's capacitance (AC, 10 Hz); at 27 C, the hold and each EA's gain (its loop's gain at 1 mHz, Tian's double injection at the probe vloop k); `.noise` at OUT |
+| hold, REG_DIS | `benches/model/hold_dis.sp` | the found codes, regulation disabled, 12 ms of hold (a transient from power-up, no starting guesses, at gmin = abstol = 1e-16 as every hold bench): the terminal voltages in that mode at 10 ms of hold, and, for comparison only, the transistors' own terminal currents into X and Y at that time (the leakage bench's definition) |
+| operating points | `benches/model/op.sp` | amalf_ana at the found codes: sample-phase follower errors at codes k and k+1 at the hold's temperature; the hold with regulation enabled, its wells started from the transient's levels: the voltage of every terminal of every device on X and Y; the held node's capacitance (AC, 10 Hz); at 27 C, the hold and each EA's gain (its loop's gain at 1 mHz, Tian's double injection at the probe vloop k); `.noise` at OUT. The 27 C follower errors come from the hold run's trim transient instead: the last sample-phase levels (EO k - X) before the trim ends, at the found code, and one step from the hot operating points |
 | read-back threshold | `benches/model/lsdn.sp` | amalf_lsdn alone at 27 C: the input at which its output crosses half VDDD |
 
 The hold bench's trim and hold run first; the codes it found go into the other two. The devices on
@@ -44,6 +44,18 @@ type are fitted in the log of the current to the four geometries at the three te
 The law against the kit's sweep at 70 C (tt), which the fit did not see: one junction of the held
 node's switches (`model/plot_junction.py` on the tt run's folder).
 
+Gate-induced drain leakage of the hv PMOS (the kit switches it on for that device only), each p+
+edge whose gate and well sit above it, from the well into the edge:
+
+    I = A W V_db V_gd^2 exp(-B(T) / V_gd),   B(T) = B0 (1 + s (T - T0))
+
+A, B0 and s are fitted in the log to the sweep with gate and well together at V above drain and
+source, less the same device's junction current (gate tied to the diffusions), for V of 1.2 V and
+up (below it the GIDL is under the junction's own resolution): `fit_gidl`. The sweep moves V_gd and
+V_db together, so their split is PSP's form, not a fit. With regulation on, the wells sit on the
+held node and V_db is near zero; with REG_DIS the gates and wells of S1 and S4 sit at VDD and the
+term carries most of the off switches' leakage.
+
 Channel leakage, bulk-referred weak inversion (EKV), drain to source of an NMOS, a PMOS mirrored:
 
     I = I0 (W/L)/(W0/L0) exp(V_GB/(n V_T)) [exp(-V_SB/V_T) - exp(-V_DB/V_T)]
@@ -68,9 +80,13 @@ have neither.
 
 Residual offset after trim, each EA, from follower errors e(k) (EO - X in the sample phase):
 
-    step(T) = e(k+1, T) - e(k, T)
-    k_trim = clip(k - round((e(k, 27 C) + shift) / step(27 C)), 0, 31)
-    residual(T) = e(k, T) + (k_trim - k) step(T)
+    step = e(k+1, T) - e(k, T)     at the hold's temperature T
+    k_trim = clip(k - round((e(k, 27 C) + shift) / step), 0, 31)
+    residual(T) = e(k, T) + (k_trim - k) step
+
+e(k, 27 C) is the trim transient's last sample-phase point at the found code. One step serves the
+trim at 27 C and the hold: the DAC's step moves by about 1 % from 27 to 70 C with the real bias
+(bias_dc.sp), a hundredth of a step's worth of error in k_trim.
 
 The SAR's half-step shift under CAL makes the comparator's trip the follower's nearest code. The
 comparator decides where its output crosses the read-back threshold V_trip (amalf_lsdn, about 0.6 V),
