@@ -124,12 +124,20 @@ def names(netlist):
 
 
 def inline_script(path, indent):
-    """The lines of an ngspice control script (its first line '*ng_script'), indented."""
+    """The lines of an ngspice control script (its first line '*ng_script'), indented, with the
+    scripts that it sources in place."""
     with open(path) as f:
         text = f.read().splitlines()
     if not text or text[0].strip() != "*ng_script":
         raise BenchError(f"{path}: not an ngspice script (no '*ng_script' first line)")
-    return [f"{indent}{ln}\n" if ln.strip() else "\n" for ln in text[1:]]
+    out = []
+    for ln in text[1:]:
+        m = re.match(r"(\s*)source\s+(\S+)\s*$", ln.replace("$ROOT", ROOT))
+        if m:
+            out += inline_script(m.group(2), indent + m.group(1))
+        else:
+            out.append(f"{indent}{ln}\n" if ln.strip() else "\n")
+    return out
 
 
 def run_deck(deck, netlist, header, rundir, first_hold=False, sets=None, writes=None, check_log=True):

@@ -30,8 +30,9 @@ Newton solution at the full gmin and sources. It is also rejected if a line is m
 lines do not add up to the found codes, if an attempt holds other than one analysis, if an analysis
 ran at another temperature than planned (27 C for the trim and follower steps and the first hold,
 --temp for the last one), or if a comparator decision contradicts the follower error at its trial
-code: the comparator sees E(T) - s/2 (s = E(16) - E(15), the trim shift of half a step), and where
-that is larger than s/4 its sign must be the read-back's (high: clear the bit). E(T) is the
+code: the comparator sees E(T) - s/2 (s the mean step over the measured codes, so s/2 is the one
+unit of the trim shift), and where that is larger than s/4 its sign must be the read-back's (high:
+clear the bit). E(T) is the
 follower error measured at code T where the log has one, else the line through codes 15 and 16.
 A retry that lands in another solution of a comparator state fails the run there.
 
@@ -147,12 +148,20 @@ def follower_error(follow, k, code):
     return e15 + (code - 15) * (e16 - e15)
 
 
+def mean_step(follow, k):
+    """EA k's mean step (mV a code) over the widest span of measured codes. The shift under CAL is
+    one unit, half a mean step: the step from 15 to 16 alone moves with the MSB's mismatch."""
+    err = {f[2 * k - 2]: f[2 * k - 1] for f in follow}
+    lo, hi = min(err), max(err)
+    return (err[hi] - err[lo]) / (hi - lo)
+
+
 def check_comparator(sar, follow):
     """Raise if a SAR decision contradicts the follower error at its trial code (see the top)."""
     for k in (1, 2):
-        step = follow[1][2 * k - 1] - follow[0][2 * k - 1]
+        step = mean_step(follow, k)
         if not step > 0:
-            raise ValueError(f"EA{k}: step E(16) - E(15) = {step:.4f} mV, not positive")
+            raise ValueError(f"EA{k}: mean step {step:.4f} mV, not positive")
         code = 0
         for s in (x for x in sar if x[0] == k):
             trial = code + s[1]

@@ -2,7 +2,8 @@
 * Successive operating points of amalf_ana, each state set by alterparam and reset (the draw stays):
 * follower errors at codes 15 and 16, the two SARs, the nearest code, then the hold at 27 C and at the
 * bench temperature. Every state is solved by benches/inc/solve_state.sp, an attempt an aid until one
-* solves; benches/regulation.py reads the log and judges each state by its last attempt.
+* solves (a follower state once, through benches/inc/follow_state.sp); benches/regulation.py reads the
+* log and judges each state by its last attempt.
 * cells: amalf_core amalf_phase amalf_buf amalf_bias amalf_lsup amalf_lsdn
 .include cells/amalf_core.spice
 .include cells/amalf_ana.spice
@@ -46,15 +47,13 @@ set vh = $&@vddd[dc]
 echo "trim at 27 C, hold at $tbench C"
 * ---- 0. pre-trim follower errors at 27 C, codes 15 and 16 on both EAs: the offset (their mean)
 * and the step sK = E(16) - E(15), from which each trial's comparator side is predicted ----
+set fkeys = ( -1 )
+set fe1 = ( 0 )
+set fe2 = ( 0 )
 foreach t 15 16
-  alterparam code1 = $t
-  alterparam code2 = $t
-  set aids = ( 3 10 5 2 0 )
-  set tstate = 27
-  source $ROOT/benches/inc/solve_state.sp
-  let e1 = (v(xana.eo1) - v(xana.xcore.x))*1e3
-  let e2 = (v(xana.eo2) - v(xana.y))*1e3
-  echo "follow $t $&e1 $t $&e2"
+  set t1 = $t
+  set t2 = $t
+  source $ROOT/benches/inc/follow_state.sp
   set e1_$t = "$&e1"
   set e2_$t = "$&e2"
 end
@@ -78,13 +77,9 @@ foreach w 16 8 4 2 1
   if abs(pr) lt 0.5*$s1
     alterparam cal1 = 0
     alterparam regdis = 0
-    alterparam code1 = $t
-    set aids = ( 3 10 5 2 0 )
-    set tstate = 27
-    source $ROOT/benches/inc/solve_state.sp
-    let e1 = (v(xana.eo1) - v(xana.xcore.x))*1e3
-    let e2 = (v(xana.eo2) - v(xana.y))*1e3
-    echo "follow $t $&e1 16 $&e2"
+    set t1 = $t
+    set t2 = 16
+    source $ROOT/benches/inc/follow_state.sp
     let pr = e1 - 0.5*$s1
     alterparam cal1 = 1
     alterparam regdis = 1
@@ -120,13 +115,9 @@ foreach w 16 8 4 2 1
   if abs(pr) lt 0.5*$s2
     alterparam cal2 = 0
     alterparam regdis = 0
-    alterparam code2 = $t
-    set aids = ( 3 10 5 2 0 )
-    set tstate = 27
-    source $ROOT/benches/inc/solve_state.sp
-    let e1 = (v(xana.eo1) - v(xana.xcore.x))*1e3
-    let e2 = (v(xana.eo2) - v(xana.y))*1e3
-    echo "follow $c1 $&e1 $t $&e2"
+    set t1 = $c1
+    set t2 = $t
+    source $ROOT/benches/inc/follow_state.sp
     let pr = e2 - 0.5*$s2
     alterparam cal2 = 1
     alterparam regdis = 1
@@ -164,14 +155,7 @@ foreach t 0 1 2
     set t1 = $t
     set t2 = $t
   end
-  alterparam code1 = $t1
-  alterparam code2 = $t2
-  set aids = ( 3 10 5 2 0 )
-  set tstate = 27
-  source $ROOT/benches/inc/solve_state.sp
-  let e1 = (v(xana.eo1) - v(xana.xcore.x))*1e3
-  let e2 = (v(xana.eo2) - v(xana.y))*1e3
-  echo "follow $t1 $&e1 $t2 $&e2"
+  source $ROOT/benches/inc/follow_state.sp
   set e1_$t = "$&e1"
   set e2_$t = "$&e2"
   if ($t eq 1) and ($t1 eq $c1)
@@ -247,14 +231,7 @@ repeat 30
   if ($go1 eq 0) and ($go2 eq 0)
     break
   end
-  alterparam code1 = $t1
-  alterparam code2 = $t2
-  set aids = ( 3 10 5 2 0 )
-  set tstate = 27
-  source $ROOT/benches/inc/solve_state.sp
-  let e1 = (v(xana.eo1) - v(xana.xcore.x))*1e3
-  let e2 = (v(xana.eo2) - v(xana.y))*1e3
-  echo "follow $t1 $&e1 $t2 $&e2"
+  source $ROOT/benches/inc/follow_state.sp
   if $go1 eq 1
     if abs(e1) lt abs($en1)
       set n1 = $t1

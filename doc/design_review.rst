@@ -295,10 +295,12 @@ run that shows them; "clean-clone CI run" is the run recorded in the run log (``
        carries no error line and the run exits non-zero when a state does not solve;
        ``benches/regulation.py`` judges each state by its last attempt, refuses a failed, aborted or
        transient operating point, a state solved only from the other rail (AID below 0) and a
-       comparator state whose sign contradicts the follower error larger than a quarter step
+       comparator state whose sign contradicts the follower error larger than a quarter step (the
+       comparator's shift being one DAC unit, half the mean step over the measured codes)
      - locked rows ``switch_voltage_yield`` and ``pretrim_sigma`` (40 draws at ss_cold and ff_hot);
        ``tests/test_regulation.py``: ``test_retried_states_accepted``, ``test_unsolved_states_rejected``,
-       ``test_comparator_against_follower_error``, ``test_other_rail_rejected``
+       ``test_comparator_against_follower_error``, ``test_other_rail_rejected``,
+       ``test_comparator_shift_from_the_mean_step`` (a bench log with the MSB's mismatch)
      - @G1
    * - G2
      - the buffer had a PMOS input pair where the specification asks for an NMOS pair
@@ -325,7 +327,8 @@ run that shows them; "clean-clone CI run" is the run recorded in the run log (``
        at code 5 had no solution, so the planted fault moved no figure of the model
      - medium
      - the 27 C follower errors come from the last sample-phase levels of the trim transient the
-       bench already runs; no sample-phase operating point at 27 C
+       bench already runs; no sample-phase operating point at 27 C; the sample-phase operating
+       points at the bench temperature start from that transient's last well levels
      - own row ``model_predicted_drift`` (at most 3 mV at 70 C, every corner) and the planted fault
        ``w1_well_inverted_model`` against it
      - @G4

@@ -318,6 +318,12 @@ def trim_end(path):
     return errors, (last("v(xana.eo1)"), last("v(xana.eo2)"))
 
 
+def trim_end_levels(path, nets):
+    """Net voltages at the last point of the trim transient (27 C, sample phase, the found codes)."""
+    p = rawfile.read(path)[-1]
+    return {n: float(np.real(rawfile.vector(p, f"v({n})"))[-1]) for n in nets}
+
+
 def read_back_threshold(path):
     """amalf_lsdn's threshold: the input at which its output crosses half of VDDD, rising input."""
     p = rawfile.read(path)[-1]
@@ -377,7 +383,8 @@ def main():
     holddir = os.path.join(rundir, "hold")
     hf = run("benches/hold.sp", holddir, env, first_hold=True,
              writes={"hold.raw": [f"v({n})" for n in sorted(set(nets) | set(WELL_NETS.values()))],
-                     "trim.raw": ["v(xana.eo1)", "v(xana.eo2)"]})
+                     "trim.raw": ["v(xana.eo1)", "v(xana.eo2)", "v(xana.ws1)", "v(xana.ws1b)",
+                                  "v(xana.ws2)", "v(xana.ws2b)"]})
     for k in ("trim_code1", "trim_code2", "trim_done", "hold_temp_c"):
         if k not in hf:
             raise BenchError(f"hold run: no {k} in its log")
@@ -401,6 +408,7 @@ def main():
     v_dis = levels_at(dis_raw, nets, 10e-3)
     t_leak_dis = leakage.held_node_current(terminal_currents_at(dis_raw, 10e-3), dis_raw)
     fol_27, eo_27 = trim_end(os.path.join(holddir, "trim.raw"))
+    wells_sample = trim_end_levels(os.path.join(holddir, "trim.raw"), WELL_NETS.values())
     pd = rawfile.read(dis_raw)[-1]
     if abs(float(np.real(rawfile.vector(pd, "v(tread)"))[-1]) - temp) > 0.01:
         raise BenchError("REG_DIS hold: not at the bench temperature")
@@ -412,6 +420,7 @@ def main():
     kp = lambda k: k + 1 if k < 31 else k - 1  # noqa: E731
     sets = dict(codes_sets, code1p=kp(k1), code2p=kp(k2))
     sets.update({f"h{k}": f"{wells_hold[n]:.6g}" for k, n in WELL_NETS.items()})
+    sets.update({f"s{k}": f"{wells_sample[n]:.6g}" for k, n in WELL_NETS.items()})
 
     run("benches/model/op.sp", opdir, env, sets=sets)
     op_en = op_plot(os.path.join(opdir, "op_en.raw"))

@@ -70,6 +70,14 @@ def test_sourced_script_inlined(tmp_path):
                                                       "    op\n", "  end\n"]
 
 
+def test_script_sourced_by_a_script_inlined(tmp_path):
+    inner = tmp_path / "solve.sp"
+    inner.write_text("*ng_script\nop\n")
+    outer = tmp_path / "follow.sp"
+    outer.write_text(f"*ng_script\nif $hit eq 0\n  source {inner}\nend\n")
+    assert bench.inline_script(str(outer), "  ") == ["  if $hit eq 0\n", "    op\n", "  end\n"]
+
+
 def test_sourced_file_not_a_script_fails(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text("* a netlist, not a script\nr1 a 0 1k\n")

@@ -93,6 +93,16 @@ def test_comparator_against_follower_error():
     assert "EA1: comparator kept code 18" in r.stderr
 
 
+def test_comparator_shift_from_the_mean_step():
+    # A log of the bench itself (ff_hot, mismatch seed 38): EA2's step from 15 to 16 is 0.33 mV where
+    # its mean over codes 14 to 17 is 0.46 mV. Keeping 16 agrees with the one-unit shift (E - s/2 =
+    # +0.024 mV), and contradicts half of the 15-to-16 step alone (+0.089 mV, over its quarter).
+    r = run("regulation_msb_mismatch.log", "--temp", "70")
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert f["within_1mv"] == [1] and f["code_error"] == [0, 1]
+
+
 def test_comparator_within_a_quarter_step_not_judged():
     # the same decision flipped at trial 17, where E - s/2 is +0.06 mV, under a quarter step (0.11)
     res = list(mk.RESULTS)

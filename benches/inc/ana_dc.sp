@@ -7,9 +7,10 @@
 
 * Every source is a Norton equivalent (a current source across its source resistance), as in
 * benches/inc/ctrl.sp: a voltage source's current is an unknown that Newton's test holds to abstol,
-* and at the hold benches' 1e-16 that stalls the steps (doc/failures.md). A transient that includes
-* this file starts with uic from 0 V. VDDD comes up in 2 us, ahead of VDD, so the level shifters'
-* pull-downs are on before VDD rises.
+* and at the hold benches' 1e-16 that stalls the steps (doc/failures.md). Every source starts at 0 at
+* t = 0 but the logic pins; the start-up and supply benches start with uic from 0 V, the residual
+* bench from the operating point at t = 0. VDDD comes up in 2 us, ahead of VDD, so the level
+* shifters' pull-downs are on before VDD rises.
 
 * supplies
 * The supply bench sets probe = 1, which puts a 0 V probe between each Norton source and its pins,

@@ -7,7 +7,8 @@
 * the whole top level, nodesets from a transient of the same netlist, so that a slip in the well
 * logic (W1 on VDD in hold) does not stop the solve.
 * 1. sample phase (the EAs as followers of X and Y), codes (code1, code2) and (code1+1, code2+1), at
-*    the bench temperature: follower errors and the trim step. The 27 C errors at the found codes
+*    the bench temperature, the wells and selects starting from the trim transient's last levels
+*    (parameters sw1 ... sws2b): follower errors and the trim step. The 27 C errors at the found codes
 *    come from the end of the hold deck's trim transient. No sample-phase operating point is solved
 *    at 27 C: on a slip of the well logic (W1 on VDD) it has no solution from any start tried;
 * 2. hold, regulation enabled: every node of every device terminal on X and Y ($saved), beside the
@@ -46,11 +47,17 @@ iinj2 0 xana.eo2 dc 0 ac 0
 .option gmin=1e-16 abstol=1e-16 reltol=1e-6 klu itl1=500 gminfactor=3
 .control
 set filetype=binary
-* 1. sample phase, followers (the wells from ana_op.sp's levels)
+* 1. sample phase, followers (the wells from the trim transient's last levels)
 alterparam code1=$code1
 alterparam code2=$code2
 alterparam regdis=0
 alterparam smp=1
+alterparam nw1=$sw1
+alterparam nw2=$sw2
+alterparam nws1=$sws1
+alterparam nws1b=$sws1b
+alterparam nws2=$sws2
+alterparam nws2b=$sws2b
 reset
 option temp=$hold_temp
 op

@@ -363,6 +363,15 @@ the block decks under `benches/blocks/` (named with each); system entries by the
 - One draw at ss_cold was rejected for an echo line split in two: ngspice's stdout (block-buffered
   into the log) and its notes on stderr interleaved mid-line. Fix: ngspice runs under `stdbuf -oL`,
   so each line reaches the log whole and in order.
+- The comparator check of `benches/regulation.py` took the trim shift as half the step from code 15
+  to 16. On a draw with the MSB's mismatch (ff_hot, seed 38 of a clean-clone run: EA2's step from 15
+  to 16 was 0.33 mV, its mean over codes 14 to 17 0.46 mV), keeping code 16 at E(16) = +0.25 mV read
+  as a contradiction (+0.089 mV against a quarter step of 0.082 mV), and the run gave no value. The
+  shift under CAL is one DAC unit, half a mean step, whatever the MSB's mismatch. Fix: the check takes
+  the mean step over the measured codes (+0.024 mV there); that run's log is a test case.
+- The follower state at codes (16, 16) was solved up to four times in one run (the pre-trim errors,
+  each SAR's first trial, the nearest-code check). Fix: `benches/inc/follow_state.sp` keeps the
+  solved follower states, and each is solved once: about 6 follower ops a draw instead of 7.
 
 ## Benches without the controller, and the tolerances of the hold benches
 - startup, supply and residual_mc drove the logic pins from ideal PWL sources and carried a pacing
@@ -394,6 +403,16 @@ the block decks under `benches/blocks/` (named with each); system entries by the
   own transient at abstol 1e-14, as the hold bench does, then loads the found codes and runs the
   sample and the hold at 1e-16; the residual moved by at most 3 uV, all of it from the split.
 
+- On the W1-slip copy (the planted fault against the drift row) the hold bench's trtol 0.7 rerun
+  stopped at the code-load clock edge at ss_cold ('timestep too small' at 137.335 us, node VDDD);
+  the base run and the abstol rerun get through, and the slip fails the row at tt and ff_hot.
+  Attempts on that copy at ss_cold, each stopped at the same instant: trtol 0.6 and 0.8; first
+  steps of 0.5 and 2 us; maximum steps of 200 and 500 us (ngspice's smallest step and breakpoint
+  spacing scale with it); 10 ns controller output edges; 100 pF on VDDD (then node CAL1). CLK edges
+  of 20 ns let it through but stopped the product's hold at tt and ff_hot (run time, attempt 3).
+  Options changed at a `stop` take no effect on `resume` (above), so the rerun cannot start tighter
+  after the code load. Open: the fault stands in signoff/pending at ss_cold.
+
 ## Tolerance a decade lower (the open item abstol_lower)
 R5 of the design review asks for each leakage-set figure at a second, tighter tolerance. gmin a
 decade lower (1e-17) runs in the hold and the leakage benches alike and moves nothing; abstol a
@@ -415,6 +434,16 @@ the leakage). The item stays open in signoff/pending with that figure.
   the maximum step 1 us instead of 5 us: runs, 0.112 mV; reltol 1e-5: runs, 0.113 mV. Fix: the
   bench's maximum step is 1 us; all 40 draws run (mean plus 3 sigma 0.94 mV, largest 0.98 mV), at
   about the same time a draw (3 to 3.5 min, 8 at once).
+- With the Norton sources of the benches without the controller (the step of at most 1 us kept),
+  one draw of 40 stopped at 1.2 to 1.3 us of the power-up with 'timestep too small' on VDDD (VDDD
+  near 0.75 V, VDD near 0.4 V): draw 37 in a clean-clone run. Attempts, each on the 40 draws at tt:
+  a step of at most 5 us (draw 28 stopped), a first step of 10 ns as well (draw 7), the transient
+  from its operating point at t = 0 instead of uic (draw 39). On single draws, 100 pF of decoupling
+  on VDDD let draw 37 run and moved draw 28's stop to the sample-to-hold edge (with 1 nF). No node
+  moves fast there in a run that gets through (at most 1.5 V/us, the phase block's REG_DIS
+  inverter at VDD = 0.43 V). Kept: the operating point at t = 0 and 5 us steps (22 CPU-minutes for
+  the 40 draws, from 33); the stretch row reads 'not measured' while a draw stops (signoff/pending,
+  residual_mc_powerup).
 
 ## Controller flow and gate-level tests (logic/flow/, logic/ctrl_sim)
 - The first flow run stopped at its own constraint gate: cmp1 and cmp2, asynchronous, carried only a
@@ -514,3 +543,33 @@ the leakage). The item stays open in signoff/pending with that figure.
   from the 70 C solution. Fix: no sample-phase operating point at 27 C. The follower errors at the
   found codes come from the trim transient's last point, and one trim step (from the two codes at
   the hold temperature) serves the trim and the hold; it moves by under 1 % from 27 C to 70 C.
+- In the first clean-clone run with the planted W1 slip against the model's row, the model bench
+  gave no figure at two corners: at ss_cold the sample-phase operating point at 70 C and code 6 did
+  not solve from ana_op.sp's starting levels (W1 at 1.5 V, where the slip holds it at VDD), and at
+  ff_hot the run was stopped at its 12 minutes. Fix: the sample-phase operating points start from the
+  trim transient's last levels of the wells and their selects, as the hold's start from the hold
+  transient's. On the slipped copy the bench then runs at all three corners (model drift 6.63, 4.91,
+  16.68 mV against the transistors' 6.70, 5.01, 16.47 mV at tt, ss_cold, ff_hot; 265 to 325 s a
+  corner).
+
+## Run time of the sign-off (the specification's aim of 30 minutes)
+- A clean-clone run of `.ci/run` took 44 minutes on 8 cores: 4 before the AMALF sign-off, 33 in
+  its rows (257 CPU-minutes: regulation 129, zeroing 47, residual_mc 33, hold 20, model 16,
+  startup 5, the rest 7) and 9.6 in its faults (the W1 slip's hold and model benches, 5 to 7
+  minutes a corner). Every bench with the controller runs a trim transient of about 12,500 points,
+  40 a clock cycle, most of them at CLK's two 5 ns edges: 15 such transients a run, about 60 % of
+  those benches' time.
+- Attempt 1: CLK from a digital source (d_source) gated by an enable, no analog edge. The trim
+  transient fell to about 900 points before it stopped: the d_cosim controller ran ahead of XSPICE
+  ('XSPICE time is behind vtime') when a step was rejected, and the first trim-start edge stopped
+  ('timestep too small' at 137.33 us, on VDDD and, with 100 pF on VDDD, on the REG_DIS pin). Not
+  kept.
+- Attempt 2: CLK's edges 1 us long. The trim transient fell from 12,490 to 9,030 points at the same
+  residual (zeroing, tt: 0.102 and 0.106 mV, as before), but on the W1-slip copy the hold bench
+  stopped at the first clock edge (ff_hot, 16 us, REG_DIS pin) and at the code-load edge (tt,
+  138 us, CAL1 pin), where the controller's outputs switch in a step of 0.1 us. Not kept.
+- Attempt 3: CLK's edges 20 ns long (the W1-slip copy's hold at ss_cold then ran, 11,670 trim
+  points): the product's hold stopped at tt (137.35 us) and ff_hot (15.27 us). Not kept.
+- Kept: each follower state of the regulation bench solved once (about 6 % fewer ops), and the
+  residual bench with 5 us steps from its operating point (about a third less time). The run time
+  stays above the aim (signoff/pending, ci_minutes).

@@ -15,7 +15,7 @@ schematics), each run in its own folder under `$SIGNOFF_DIR`:
 | single devices | `benches/model/devices.sp` | junction current of sg13_hv_nmos and _pmos against reverse bias, 0 to 3.6 V, at 27, 50 and 85 C, four geometries a type; subthreshold I_D(V_GS) at V_DS = 1 V; gate capacitance on and off (1 MHz); the hv PMOS's gate-induced drain leakage, gate and well together at V above drain and source, 1.2 to 3.6 V, at the same three temperatures, on the drawn device or the extracted one as the netlist's held PMOS are |
 | hold | `benches/hold.sp --first-hold` | the trim at 27 C (codes), the first 1 s hold at the bench temperature: the transistors' drift, the step of X at the sample-to-hold edge, and the levels of the wells at 10 ms of hold |
 | hold, REG_DIS | `benches/model/hold_dis.sp` | the found codes, regulation disabled, 12 ms of hold (a transient from power-up, no starting guesses, at gmin = abstol = 1e-16 as every hold bench): the terminal voltages in that mode at 10 ms of hold, and, for comparison only, the transistors' own terminal currents into X and Y at that time (the leakage bench's definition) |
-| operating points | `benches/model/op.sp` | amalf_ana at the found codes: sample-phase follower errors at codes k and k+1 at the hold's temperature; the hold with regulation enabled, its wells started from the transient's levels: the voltage of every terminal of every device on X and Y; the held node's capacitance (AC, 10 Hz); at 27 C, the hold and each EA's gain (its loop's gain at 1 mHz, Tian's double injection at the probe vloop k); `.noise` at OUT. The 27 C follower errors come from the hold run's trim transient instead: the last sample-phase levels (EO k - X) before the trim ends, at the found code, and one step from the hot operating points |
+| operating points | `benches/model/op.sp` | amalf_ana at the found codes: sample-phase follower errors at codes k and k+1 at the hold's temperature, the wells started from the trim transient's last levels; the hold with regulation enabled, its wells started from the transient's levels: the voltage of every terminal of every device on X and Y; the held node's capacitance (AC, 10 Hz); at 27 C, the hold and each EA's gain (its loop's gain at 1 mHz, Tian's double injection at the probe vloop k); `.noise` at OUT. The 27 C follower errors come from the hold run's trim transient instead: the last sample-phase levels (EO k - X) before the trim ends, at the found code, and one step from the hot operating points |
 | read-back threshold | `benches/model/lsdn.sp` | amalf_lsdn alone at 27 C: the input at which its output crosses half VDDD |
 
 The hold bench's trim and hold run first; the codes it found go into the other two. The devices on
