@@ -71,8 +71,12 @@ layout-drc: $(CORE_GDS)
 	python3 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=$(CORE_GDS) \
 	  --topcell=amalf_core --run_dir=build/drc --mp=1 --density_thr=1 --no_density > build/drc/run.log 2>&1; \
 	  rc=$$?; tail -n 3 build/drc/run.log; grep -q 'No DRC violations' build/drc/run.log && exit $$rc || exit 1
+# The core draws no TopMetal2, so TM2.bR is not asked for. The script refuses a rule whose layer
+# the cell lacks rather than report zero violations on it.
+CORE_RULES := LU.b M1.e M1.f M2.e M2.f M3.e M3.f M4.e M4.f M5.e M5.f
 layout-rules: $(CORE_GDS)
-	$${PYTHON_EXE:?PYTHON_EXE: a python with the klayout module} layout/rules.py $(CORE_GDS)
+	$${PYTHON_EXE:?PYTHON_EXE: a python with the klayout module} layout/rules.py $(CORE_GDS) \
+	  $(foreach rule,$(CORE_RULES),--rule $(rule))
 layout-coupling: $(CORE_GDS) layout/amalf_core_lvs.spice
 	signoff extract signoff/amalf_core.toml amalf_core
 	python3 layout/coupling.py build/extracted/amalf_core.spice

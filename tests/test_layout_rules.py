@@ -1,6 +1,8 @@
 """Tests of the project's layout rules script (layout/rules.py) on small GDS cases built on the fly,
 and of the drawn core against it."""
+import json
 import os
+import re
 import subprocess
 import sys
 
@@ -31,43 +33,105 @@ def cases(tmp_path_factory):
     return out
 
 
-def run(gds):
-    r = subprocess.run([klayout_python(), RULES, str(gds)], capture_output=True, text=True)
+def run(gds, rules):
+    args = [klayout_python(), RULES, str(gds)] + [a for r in rules for a in ("--rule", r)]
+    r = subprocess.run(args, capture_output=True, text=True)
     figs = {}
     for line in r.stdout.splitlines():
         k, sep, v = line.partition(" = ")
         if sep:
             figs[k.strip()] = int(v)
     assert "rules_violations" in figs, r.stdout + r.stderr
-    return r.returncode, figs
+    return r.returncode, figs, r.stdout
 
 
-PASS = ["lu_pass", "lu_pass_in_nwell", "m1e_pass", "m1e_pass_narrow", "m1e_pass_short_run",
-        "mne_pass", "mne_pass_narrow", "mnf_pass", "mnf_pass_short_run", "tm2_pass", "tm2_pass_short_run"]
-FAIL = {"lu_fail": "LU_b", "lu_fail_diagonal": "LU_b", "lu_fail_untied": "LU_b", "m1e_fail": "M1_e",
-        "mne_fail": "M3_e", "mnf_fail": "M2_f", "m1f_fail": "M1_f", "tm2_fail": "TM2_bR"}
+LU, M1, M2, M3, TM2 = ["LU.b"], ["M1.e", "M1.f"], ["M2.e", "M2.f"], ["M3.e", "M3.f"], ["TM2.bR"]
+
+# case: the rules run on it, the rule it breaks (None if it passes)
+CASES = {
+    "lu_pass": (LU, None), "lu_pass_in_nwell": (LU, None), "lu_fail": (LU, "LU_b"),
+    "lu_fail_diagonal": (LU, "LU_b"), "lu_fail_untied": (LU, "LU_b"),
+    "m1e_pass": (M1, None), "m1e_fail": (M1, "M1_e"), "m1e_pass_narrow": (M1, None),
+    "m1e_pass_short_run": (M1, None), "m1e_pass_run_1u0": (M1, None), "m1e_fail_run_1u2": (M1, "M1_e"),
+    "m1e_pass_width_0u30": (M1, None), "m1e_fail_width_0u31": (M1, "M1_e"),
+    "m1e_fail_wide_end": (M1, "M1_e"), "m1e_pass_wide_middle": (M1, None), "m1e_pass_wide_end_apart": (M1, None),
+    "mne_pass": (M3, None), "mne_fail": (M3, "M3_e"), "mne_pass_narrow": (M3, None),
+    "mne_fail_width_0u40": (M3, "M3_e"),
+    "mnf_pass": (M2, None), "mnf_fail": (M2, "M2_f"), "mnf_pass_short_run": (M2, None),
+    "mnf_pass_run_10u0": (M2, None), "mnf_fail_run_10u5": (M2, "M2_f"), "mnf_pass_width_8u": (M2, None),
+    "m1f_fail": (M1, "M1_f"), "m1f_pass_width_8u": (M1, None),
+    "tm2_pass": (TM2, None), "tm2_fail": (TM2, "TM2_bR"), "tm2_pass_short_run": (TM2, None),
+    "tm2_pass_width_3u": (TM2, None), "tm2_pass_in_ind": (TM2, None),
+}
 
 
-@pytest.mark.parametrize("name", PASS)
-def test_passes(cases, name):
-    rc, figs = run(cases / (name + ".gds"))
-    assert rc == 0 and figs["rules_violations"] == 0, figs
+@pytest.mark.parametrize("name", sorted(CASES))
+def test_case(cases, name):
+    rules, broken = CASES[name]
+    rc, figs, out = run(cases / (name + ".gds"), rules)
+    for rule in rules:
+        assert rule.replace(".", "_") + "_violations" in figs, out
+    if broken is None:
+        assert rc == 0 and figs["rules_violations"] == 0, out
+    else:
+        assert rc == 1 and figs[broken + "_violations"] >= 1, out
+        assert figs["rules_violations"] == figs[broken + "_violations"], out
 
 
-@pytest.mark.parametrize("name", sorted(FAIL))
-def test_fails(cases, name):
-    rc, figs = run(cases / (name + ".gds"))
-    assert rc == 1
-    assert figs[FAIL[name] + "_violations"] >= 1, figs
-    assert figs["rules_violations"] == figs[FAIL[name] + "_violations"], figs
+def test_wide_end_is_placed_on_its_wide_part(cases):
+    """The off-centre case: the marker sits over the 2 um wide part at x = 0..2 um, give or take
+    the Euclidean reach at its end (0.092 um at 0.20 um)."""
+    rc, figs, out = run(cases / "m1e_fail_wide_end.gds", M1)
+    places = [line for line in out.splitlines() if line.strip().startswith("M1.e at ")]
+    assert rc == 1 and len(places) == 1, out
+    x1, y1, x2, y2 = (float(v) for v in re.findall(r"-?[\d.]+", places[0].split(" at ")[1]))
+    assert x1 >= -0.1 and x2 <= 2.1 and abs(y1 - 0.2) < 1e-6 and abs(y2 - 0.4) < 1e-6, out
+
+
+@pytest.mark.parametrize("name, rules, message", [
+    ("empty", [], "contains no cell"),
+    ("blank", [], "has no Activ"),
+    ("metal2_only", M1, "has no Metal1"),
+    ("metal2_only", [], "has no Activ"),
+])
+def test_refuses(cases, name, rules, message):
+    args = [klayout_python(), RULES, str(cases / (name + ".gds"))] + [a for r in rules for a in ("--rule", r)]
+    r = subprocess.run(args, capture_output=True, text=True)
+    assert r.returncode != 0 and message in r.stderr, r.stdout + r.stderr
+    assert "rules_violations" not in r.stdout, r.stdout
+
+
+def test_refuses_a_missing_file(tmp_path):
+    r = subprocess.run([klayout_python(), RULES, str(tmp_path / "none.gds")], capture_output=True, text=True)
+    assert r.returncode != 0 and "cannot read" in r.stderr, r.stdout + r.stderr
+
+
+def test_values_are_the_kits():
+    """The script's wide-metal values against the kit deck's own table."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        pytest.fail("PDK_ROOT is not set")
+    table = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "rule_decks",
+                         "sg13g2_tech_default.json")
+    kit = json.load(open(table))["drc_rules"]
+    r = subprocess.run([klayout_python(), "-c", "import json, sys; sys.path.insert(0, sys.argv[1]); import rules; "
+                        "print(json.dumps([rules.SPACING, rules.LU_B]))", os.path.join(ROOT, "layout")],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    spacing, lu_b = json.loads(r.stdout)
+    assert lu_b == kit["LU_b"]
+    assert len(spacing) == 11
+    for rule, layer, wide, space, run_, keep_out in spacing:
+        key = {"M1": "M1", "TM2": "TM2"}.get(rule.split(".")[0], "Mn") + "_" + rule.split(".")[1]
+        assert (space, wide, run_) == (kit[key], kit[key + "_w"], kit[key + "_cr"]), rule
 
 
 def test_core_passes():
-    """The drawn core, built by make layout (KLayout and the kit's PCells)."""
-    r = subprocess.run(["make", "-s", "layout"], cwd=ROOT, capture_output=True, text=True)
-    assert r.returncode == 0, r.stdout + r.stderr
-    rc, figs = run(os.path.join(ROOT, "build", "gds", "amalf_core.gds"))
-    assert rc == 0 and figs["rules_violations"] == 0, figs
+    """The drawn core, built by make layout (KLayout and the kit's PCells), through make layout-rules."""
+    env = dict(os.environ, PYTHON_EXE=klayout_python())
+    r = subprocess.run(["make", "-s", "layout-rules"], cwd=ROOT, env=env, capture_output=True, text=True)
+    figs = {k.strip(): int(v) for k, sep, v in (line.partition(" = ") for line in r.stdout.splitlines()) if sep}
+    assert r.returncode == 0 and figs.get("rules_violations") == 0, r.stdout + r.stderr
 
 
 def test_core_pairs_in_common_centroid():

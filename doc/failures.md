@@ -267,6 +267,13 @@ the block decks under `benches/blocks/` (named with each); system entries by the
   middle of the mirror row (ABBA kept symmetric).
 - The planted fault `pair_side_by_side.patch` no longer applied (its context moved), so the faults
   check stopped with an error. Fix: the patch made again on the new script.
+- The wide-metal spacings of `layout/rules.py` judged a line wide or narrow at the midpoint of the
+  violating edge. A 0.2 um Metal1 line with a 0.5 um stretch over 2 um at its end passed M1.e at
+  0.20 um from a neighbour, and a 0.6 um stretch in the middle of a line was flagged although its run
+  was under 1 um. A cell without the layer also passed, and TM2.bR had passed on a core without
+  TopMetal2. Fix: the kit deck's own measurement (spacing to the opened wide part, projected run
+  above the rule's length), an error for a missing cell or layer, and test cases at the
+  thresholds. The drawn core still reads 0 violations.
 
 ## Regulation bench (benches/regulation.sp, benches/inc/ana_op.sp)
 - The whole top level at DC logic levels solved in some states and not in others, changing with

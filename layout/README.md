@@ -58,6 +58,21 @@ TP1, TN1, TP2, TN2 carry text labels too, for probes of the extracted core.
 The cells carry no wire-load estimates: the sampler's eight ideal capacitors went when the core was
 drawn, and the system benches simulate the extracted core with its wiring capacitance.
 
+## Own rule checks
+
+`layout/rules.py` checks LU.b and the kit's wide-metal spacings (M1.e/f, Mn.e/f, TM2.bR) on the
+GDS. We measure the wide-metal rules as the kit's deck does. The wide part of a layer is what an
+opening by half the width limit leaves (0.15 um for M1.e), and the whole layer is checked against
+that part alone, with the parallel run taken as the projection of one edge onto the other. For
+example, a Metal1 line 0.2 um wide with a 0.5 um stretch over 2 um at one end breaks M1.e where a
+neighbour runs 0.20 um from the stretch, while a 0.6 um stretch in the middle of the same line does
+not (its run is under 1 um). The values are those of the deck's table (`sg13g2_tech_default.json`
+in the kit's `rule_decks`), and a test compares them.
+
+The script stops with an error, not a count, on a file without a cell and on a rule whose layer the
+cell does not contain. Because the core has no TopMetal2, `make layout-rules` asks for every rule
+except TM2.bR.
+
 ## Results (first cut)
 
 | item | value | run |
@@ -65,7 +80,7 @@ drawn, and the system benches simulate the extracted core with its wiring capaci
 | size | 215.8 x 234.6 um, 50,640 um2 (bounding box; limit 60,000) | `signoff run signoff/amalf_core.toml` |
 | DRC (kit KLayout deck, no density) | clean | same, and `make layout-drc` |
 | LVS (Magic, netgen) | match | same, and `signoff extract signoff/amalf_core.toml amalf_core` |
-| own rules (LU.b, M1.e/f, Mn.e/f, TM2.bR) | 0 violations | `make layout-rules` |
+| own rules (LU.b, M1.e/f, M2.e/f to M5.e/f) | 0 violations | `make layout-rules` |
 | input pairs' centroid distance | 0.0000 um (EA1, EA2) | `make layout-centroid` |
 | EA output to held node coupling, EO1-X EO1-Y EO2-X EO2-Y | 0 aF each (none extracted; limit 3 aF) | `python3 layout/coupling.py` after `signoff extract signoff/amalf_core.toml amalf_core` |
 | EA follower error at code 16, extracted core | 0.13 mV (tt), 0.12 to 0.15 mV over the three corners | `signoff sim signoff/amalf_core.toml core_op --corner tt` |
