@@ -50,7 +50,8 @@ pending:
 	@cat signoff/pending
 
 # --- The drawn core (layout/): KLayout on the kit's PCells, one thread.
-#   make layout        build/gds/amalf_core.gds (never committed) and the LVS source netlist
+#   make layout        build/gds/amalf_core.gds (never committed), its LEF and the LVS source netlist
+#   make lef           build/lef/amalf_core.lef, the core's abstract for place and route
 #   make layout-drc    the kit's KLayout DRC deck on it (build/drc/)
 #   make layout-rules  the project's own rules script (latch-up ties, wide-metal spacing) on it
 #   make layout-centroid  the EAs' input pairs in common centroid, measured on the GDS
@@ -58,12 +59,16 @@ pending:
 #   make layout-png    doc/amalf_core_layout.png
 KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
 CORE_GDS  := build/gds/amalf_core.gds
+CORE_LEF  := build/lef/amalf_core.lef
 CORE_SRC  := layout/amalf_core.py layout/place.py layout/geom.py layout/spice.py \
              cells/amalf_core.spice cells/amalf_sampler.spice cells/amalf_ea.spice cells/amalf_trimdac.spice
-.PHONY: layout layout-drc layout-rules layout-centroid layout-coupling layout-png
-layout: $(CORE_GDS) layout/amalf_core_lvs.spice
+.PHONY: layout lef layout-drc layout-rules layout-centroid layout-coupling layout-png
+layout: $(CORE_GDS) $(CORE_LEF) layout/amalf_core_lvs.spice
 $(CORE_GDS): $(CORE_SRC)
 	$(KLAYOUT) -r layout/amalf_core.py -rd out=$@
+lef: $(CORE_LEF)
+$(CORE_LEF): $(CORE_GDS) layout/lef.py
+	$(KLAYOUT) -r layout/lef.py -rd gds=$(CORE_GDS) -rd out=$@
 layout/amalf_core_lvs.spice: layout/lvs_netlist.py cells/amalf_core.spice cells/amalf_sampler.spice cells/amalf_ea.spice cells/amalf_trimdac.spice
 	python3 layout/lvs_netlist.py $@
 layout-drc: $(CORE_GDS)

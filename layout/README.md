@@ -13,6 +13,7 @@ and its three blocks; a device of ng fingers or m copies is drawn as that many o
 | `geom.py` | layers, boxes, vias, taps, labels |
 | `spice.py` | a small SPICE reader |
 | `lvs_netlist.py` | writes `amalf_core_lvs.spice`, the LVS source (committed, generated) |
+| `lef.py` | writes `build/lef/amalf_core.lef`, the core's abstract for place and route, from the GDS |
 | `rules.py` | the project's own rule checks: LU.b tie distance, wide-metal spacings |
 | `centroid.py` | the input pairs' common centroid, traced on the GDS |
 | `coupling.py` | coupling from the EA outputs (EO1, EO2) to the held nodes (X, Y) in the extracted core |
@@ -53,6 +54,42 @@ TP1, TN1, TP2, TN2 carry text labels too, for probes of the extracted core.
   unit added to the DAC (for instance under CAL) joins the array by itself. Switches and the half
   unit's lower device sit in one row under the array.
 
+## LEF
+
+`make lef`, which `make layout` runs too, writes `build/lef/amalf_core.lef` from the GDS with
+`layout/lef.py` (a build product, never committed). The macro is CLASS BLOCK and its SIZE is the
+GDS cell's bounding box. Its shapes keep the GDS coordinates, so the box starts at (-3.15, 0.81) um,
+where the corridor's leftmost line begins, and ORIGIN 3.15 -0.81 puts that corner on the placement
+point. OpenROAD reads it so.
+
+Each pin is the labelled piece of metal on the label's own layer: the whole corridor line with its
+via pads, or the whole spine for EO1 and EO2. Pins are written in the order of the `.subckt` line.
+
+| pins | metal | USE | DIRECTION |
+|---|---|---|---|
+| VDD, VSS | Metal4 | POWER, GROUND | INOUT |
+| VIN, VREF, EO1R, EO2R | Metal4 | ANALOG | INPUT |
+| Y | Metal4 | ANALOG | OUTPUT |
+| EO1, EO2 | Metal3, the spine at the right of their EA | ANALOG | OUTPUT |
+| IB1, IB2, IREF1, IREF2 | Metal4 | ANALOG | INOUT |
+| phases and codes (P1 to CAL2B, D1_0 to D2B_4) | Metal4 | SIGNAL | INPUT |
+
+Every metal that the core uses (Metal1 to TopMetal1) is obstructed over the whole outline, except
+for the pins and a channel to them on the metals above, 1 um wider than the pin on each side, in
+which only drawn metal is obstructed. A corridor line's channel runs along the corridor across the
+core, and the channels of EO1 and EO2 run up to the top edge. With the macro placed alone in a
+scratch design, OpenROAD's pin access finds access points for all 49 pins. The core uses no
+TopMetal2, and the LEF leaves it free.
+
+Note that the corridor's channel leaves Metal5 and TopMetal1 open above Y, which is a held node in
+hold. The level above should route only the core's own nets along the corridor, because any other
+wire there couples into the held level.
+
+signoff's lef check (`signoff run signoff/amalf_core.toml`) judges the size, each pin against its
+own net's metal, and that no metal lies outside every PIN and OBS. `tests/test_lef.py` compares the
+size, the origin and the pins with the GDS's labels and the schematic's ports, and it checks that a
+changed size or origin, a dropped or renamed pin and a pin on the wrong layer are all caught.
+
 ## Wire loads
 
 The cells carry no wire-load estimates: the sampler's eight ideal capacitors went when the core was
@@ -66,6 +103,7 @@ drawn, and the system benches simulate the extracted core with its wiring capaci
 | DRC (kit KLayout deck, no density) | clean | same, and `make layout-drc` |
 | LVS (Magic, netgen) | match | same, and `signoff extract signoff/amalf_core.toml amalf_core` |
 | own rules (LU.b, M1.e/f, Mn.e/f, TM2.bR) | 0 violations | `make layout-rules` |
+| LEF: size, pins on their own nets, all metal under a PIN or OBS | passed | `signoff run signoff/amalf_core.toml` |
 | input pairs' centroid distance | 0.0000 um (EA1, EA2) | `make layout-centroid` |
 | EA output to held node coupling, EO1-X EO1-Y EO2-X EO2-Y | 0 aF each (none extracted; limit 3 aF) | `python3 layout/coupling.py` after `signoff extract signoff/amalf_core.toml amalf_core` |
 | EA follower error at code 16, extracted core | 0.13 mV (tt), 0.12 to 0.15 mV over the three corners | `signoff sim signoff/amalf_core.toml core_op --corner tt` |
