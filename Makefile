@@ -23,6 +23,7 @@ demo: $(VENV_OK) $(COSIM)
 	PATH=$(CURDIR)/build/venv/bin:$$PATH benches/demo
 
 test: $(VENV_OK) $(COSIM)
+	$(MAKE) -C logic beh
 	$(PY) -m pytest -q tests
 
 # The demo runs beside the sign-off (one core) and is judged at the end: its log is build/demo.log.

@@ -6,12 +6,21 @@ RTL  := $(ROOT)/logic/amalf_ctrl.sv
 CYCLES_PER_BIT ?= 16
 SETTLE_CYCLES  ?= 40
 
-.PHONY: all test flow flow-png cosim cosim_so cosim_demo lint
-all: test cosim
+.PHONY: all test beh flow flow-png cosim cosim_so cosim_demo lint
+all: test beh cosim
 
 # cocotb tests on the RTL and on the flow's synthesised netlist; prints failures = N
 test:
 	$(ROOT)/logic/ctrl_sim
+
+# the RTL against the behavioural amalf_ana in Icarus, which exits 1 on a failed check
+BEH := $(ROOT)/logic/tb_amalf_beh.sv $(ROOT)/logic/amalf_ana_beh.sv $(RTL)
+beh: $(OUT)/tb_amalf_beh.vvp
+	vvp -n $<
+
+$(OUT)/tb_amalf_beh.vvp: $(BEH) $(ROOT)/logic/Makefile
+	mkdir -p $(OUT)
+	iverilog -g2012 -Wall -s tb_amalf_beh -o $@ $(BEH)
 
 # ORFS place and route (ihp-sg13g2) and the kit's DRC; prints setup and hold slack, DRC violations.
 # Works in build/logic/flow/

@@ -54,7 +54,7 @@ signoff/amalf_core.toml`. Nothing here is signed off: see "Sign-off" below.
 | controller DRC (the kit's KLayout deck; density rules left to the chip's fill) | 0 | 0 | none | routed | ctrl_flow |
 | Python model against the extracted transistors' 1 s drift, 70 C (drift_error_ratio) | at most 1 | 0.028, 0.058, 0.156 (model -0.586, -0.602, -0.590 mV; transistors -0.595, -0.620, -0.543 mV) | tt, ss_cold, ff_hot | model, extracted core | model |
 | planted faults: bias kick removed; W1's well select inverted; SAR keep and clear swapped | each caught | caught: start-up error up to 99.95 %; drift 7.6 to 26.6 mV; 28 controller tests failing | every corner (the tests: none) | schematic (bias), extracted core, RTL and netlist | signoff run, faults |
-| drawn core: DRC, LVS, area; EA outputs to the held nodes | clean; at most 3 aF | clean, 50,640 um2; 0 aF | | layout | signoff run signoff/amalf_core.toml; make layout-coupling |
+| drawn core: DRC, LVS, LEF, area; EA outputs to the held nodes | clean; at most 3 aF | clean, 50,640 um2; 0 aF | | layout | signoff run signoff/amalf_core.toml; make layout-coupling |
 
 The datasheet, `doc/datasheet.md`, sets these figures out as min, typical and max with the main
 curves (`make datasheet`).
@@ -74,15 +74,17 @@ above VREF, the controller trims both amplifiers, and after the sample OUT sits 
 - `make demo` runs the whole circuit at the typical corner: the controller trims both amplifiers,
   the electrode sits 100 mV above VREF for a 1 ms sample, AMALF holds for 50 ms; it prints the
   residual and the drift from 10 to 50 ms and writes `build/blocks/demo.tt/amalf_demo.png`.
-- `make check` runs every test (pytest on the bench, layout and rule scripts; the controller's
-  cocotb tests run as the `ctrl_sim` bench), draws the core (`make layout`), runs
+- `make check` runs every test (`make test`), draws the core and its LEF (`make layout`), runs
   `signoff run signoff/amalf_core.toml` and `signoff run signoff/amalf.toml`, and prints
   `signoff/pending`. The run takes about 55 minutes on 8 cores (the clean-clone run of this session).
+  `make test` runs the controller's RTL against the behavioural model of amalf_ana
+  (`make -C logic beh`), then pytest on the bench, layout, LEF and rule scripts. The controller's
+  cocotb tests run as the `ctrl_sim` bench.
 - `make datasheet` runs the datasheet's curves (about 15 minutes): `signoff sim` of the hold, loop,
   start-up, hold_dis and leakage benches into `build/datasheet/`, the block deck ea_trim, then
   `benches/plots.py`, which writes the PNGs in `doc/`.
-- `make layout`, `layout-drc`, `layout-rules`, `layout-centroid`, `layout-png`: the drawn core
-  (`layout/README.md`).
+- `make layout`, `lef`, `layout-drc`, `layout-rules`, `layout-centroid`, `layout-png`: the drawn
+  core and its LEF (`layout/README.md`).
 - `make -C logic flow` places and routes the controller alone (`logic/flow/run`, as the bench
   `ctrl_flow` does).
 
@@ -139,8 +141,9 @@ row, view and fault not yet met or not yet built, each with its reason.
 
 `cells/` one block a file (SPICE), `benches/` sign-off decks and their scripts (`benches/blocks/` the
 block decks and their runner, `benches/model/` the model bench's decks), `layout/` the core's KLayout
-script and rule checks, `logic/` the controller, its cocotb tests, `ctrl_sim`, the d_cosim wrapper
-and its OpenROAD flow (`logic/flow/`), `model/` the Python model (`amalf_model.py`) and its bench,
+script, LEF writer and rule checks, `logic/` the controller, its cocotb tests, `ctrl_sim`, the
+d_cosim wrapper, its OpenROAD flow (`logic/flow/`) and the behavioural model of amalf_ana for SoC
+verification with its testbench (`doc/controller.md`), `model/` the Python model (`amalf_model.py`) and its bench,
 `signoff/` configuration, locked copy and pending list, `tests/` pytest (`tests/cases/` the
 project's own inputs, `tests/faults/` planted faults), `doc/` datasheet (`doc/datasheet.md`), model
 notes (`doc/model.md`), failures, review table (`doc/design_review.rst`), leakage table, run log,

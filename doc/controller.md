@@ -48,3 +48,39 @@ the kit's cell models (`VIEW=netlist`). Every test runs on both. `test_reset_no_
 or Z at an output from the reset on (reset without a clock, release, idle, a trim, a code load, a
 hold with the clock stopped). The planted fault `tests/faults/sar_keep_flip.patch` swaps the SAR's
 keep and clear: ctrl_sim then prints `failures = 28` (14 of 22 tests on each view).
+
+## Behavioural model of amalf_ana (`logic/amalf_ana_beh.sv`)
+
+For SoC verification we give amalf_ana a SystemVerilog view with the same pins, in which VDD,
+VDDD, VSS, VIN, VREF and OUT are `real` (volts) and the rest are logic. It takes the typical figures
+named in its header and parameters, so it shows how the block is driven and what the SoC sees, not
+how well the block performs. No figure of the datasheet or of a specification row comes from it.
+
+| pin | in the model |
+|---|---|
+| SMP | OUT sits at VREF while SMP is high. A fall after a sample phase starts a hold from VIN's level at that edge |
+| REG_DIS | chooses the hold's drift slope, regulated or disabled |
+| D1_0 to D1_4, D2_0 to D2_4 | each EA's follower error, its offset parameter plus (code - 15.5) trim steps |
+| CAL1, CAL2 | turn the EA into a comparator, which trips when its error is more than half a step above zero |
+| CMP1, CMP2 | the comparator, DECIDE_NS after a change of code or CAL. High outside trim, X with a supply out of range |
+| OUT | in hold, VREF plus the residual, the drift since the hold began and SIGNAL_GAIN times VIN's swing. NaN before the first sample phase, 0 V with a supply out of range |
+
+With its offset parameters at the nominal follower error the SAR ends on code 16, as the regulation
+bench does. Other offsets move the found code to the nearest one, so a test can choose its codes.
+The model warns and counts in `violations` each use that the block does not support: a code, CAL or
+REG_DIS that changes in hold, CAL1 and CAL2 high together, an electrode level beyond +-100 mV at the
+start of a hold, and a regulated hold with an EA more than one trim step from zero error. The last
+is what a missing code load after power-up gives.
+
+`make -C logic beh`, which `make test` runs, simulates `logic/tb_amalf_beh.sv` in Icarus. The
+controller's RTL trims the model with EA offsets of +1.3 and -2.1 mV, then a reset and a code load
+in a sample phase restore the found codes, and two holds follow with the clock stopped, one
+regulated for 1 s and one with REG_DIS for 100 ms. The testbench checks the found codes against the
+nearest codes, trim_done, SMP high for exactly the trim's 213 cycles and low in hold, the CAL rules,
+OUT at VREF in sample, the held level at 10 ms, its drift to 1 s, the signal gain and the model's
+violation count. It prints one line and exits 1 on any failed check:
+
+    tb_amalf_beh: trim found D1 13, D2 20 (nearest 13, 20), 21 checks, 0 failures
+
+With the planted fault `tests/faults/sar_keep_flip.patch` the trim ends on codes 31 and 0, and the
+testbench fails.
