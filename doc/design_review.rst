@@ -236,11 +236,10 @@ model against the transistors, the controller through place and route, and the p
      - the model takes every device's terminal voltages from the operating point that its bench
        simulates, and only its parameters from single-device runs
      - locked row ``model_drift`` (bench ``model``, every corner at 70 C); the planted fault
-       ``w1_well_inverted`` run once through the model bench on a patched copy (run log)
-     - open in part: the model follows the transistors at the three corners, but on the patched
-       copy the bench stops (the sample-phase operating point at 27 C and EA1's code 5 does not
-       solve) and prints no figure; the model evaluated on that run's files with the bench's own
-       functions gives +10.32 mV against the transistors' +10.50 mV (the model notes)
+       ``w1_well_inverted_model``
+     - done: the planted fault ``w1_well_inverted_model`` runs the model bench on the patched copy
+       at every corner (6.63, 4.91, 16.68 mV against the transistors' 6.70, 5.01, 16.47 mV) and
+       fails the own row ``model_predicted_drift`` (G4)
    * - L1
      - an output left unknown (X or Z) after reset reaches the level shifters
      - high
@@ -301,7 +300,7 @@ run that shows them; "clean-clone CI run" is the run recorded in the run log (``
        ``tests/test_regulation.py``: ``test_retried_states_accepted``, ``test_unsolved_states_rejected``,
        ``test_comparator_against_follower_error``, ``test_other_rail_rejected``,
        ``test_comparator_shift_from_the_mean_step`` (a bench log with the MSB's mismatch)
-     - @G1
+     - done: 40 of 40 draws within 1 mV at ss_cold and ff_hot (largest 0.43 and 0.32 mV), pre-trim sigma 1.15 and 1.05 mV, judged by signoff (clean-clone run, doc/runs.md); one draw of the run before (ff_hot, seed 38) was refused by the comparator check until the check took the mean step (doc/failures.md)
    * - G2
      - the buffer had a PMOS input pair where the specification asks for an NMOS pair
      - high
@@ -311,7 +310,7 @@ run that shows them; "clean-clone CI run" is the run recorded in the run log (``
      - block decks ``buf_dc.sp`` (offset over 40 seeds, input range 1.3 to 1.7 V), ``buf_ac.sp``
        (margin with 2 pF); the loop bench's buffer row ``buffer_phase_margin``; ``residual_mc``
      - offset sigma 0.204, 0.203, 0.206 mV (tt, ss_cold, ff_hot; 40 seeds); margin 73.6, 78.1,
-       67.2 deg; OUT - INP within 10 uV from 1.3 to 1.7 V at ss_cold (3.0 V, 0 C); @G2
+       67.2 deg; OUT - INP within 10 uV from 1.3 to 1.7 V at ss_cold (3.0 V, 0 C); the loop bench's buffer row 75.4, 79.3, 69.7 deg (clean-clone run)
    * - G3
      - the model had no gate-induced drain leakage: with regulation disabled it gave 100 fA against
        the transistors' 224 fA at ff_hot, and a REG_DIS drift of 21.4 against 45.3 mV
@@ -321,7 +320,7 @@ run that shows them; "clean-clone CI run" is the run recorded in the run log (``
        summed from the REG_DIS transient's terminal currents at 10 ms of hold, beside the model's
      - own row ``model_reg_dis_leakage`` (model over transistors within 0.75 to 1.33, every corner
        at 70 C); ``tests/test_model.py`` (GIDL law and fit)
-     - @G3
+     - done: model over transistors 0.988, 0.978, 0.998 at 70 C (model 82.5, 65.2, 223.1 fA; transistors 83.6, 66.7, 223.5 fA; tt, ss_cold, ff_hot); the model's REG_DIS drift 10.2, 7.6, 29.2 mV (clean-clone run)
    * - G4
      - the model bench printed no figure on the W1-slip copy: its 27 C sample-phase operating point
        at code 5 had no solution, so the planted fault moved no figure of the model
@@ -331,7 +330,7 @@ run that shows them; "clean-clone CI run" is the run recorded in the run log (``
        points at the bench temperature start from that transient's last well levels
      - own row ``model_predicted_drift`` (at most 3 mV at 70 C, every corner) and the planted fault
        ``w1_well_inverted_model`` against it
-     - @G4
+     - done: the model's drift 0.37, 0.40, 0.36 mV; on the W1-slip copy (the fault ``w1_well_inverted_model``) 6.63, 4.91, 16.68 mV against the transistors' 6.70, 5.01, 16.47 mV, caught at every corner (clean-clone run)
    * - G5
      - the benches without the controller drove their logic pins from ideal PWL sources and carried
        a pacing source: about 23,000 points a transient (residual_mc 115 CPU-minutes)
@@ -339,7 +338,7 @@ run that shows them; "clean-clone CI run" is the run recorded in the run log (``
      - ``benches/inc/ana_dc.sp`` on the scheme of ``benches/inc/ctrl.sp`` (Norton sources, 3 kOhm
        drives, VDDD up before VDD), no pacing source
      - run times in the run log (clean-clone CI run)
-     - 800 to 1,400 points a run at the same figures; @G5
+     - 800 to 1,400 points a run at the same figures; residual_mc about 760 points a draw, 22 CPU-minutes for 40 draws from 33 (5 us steps from the operating point); the run time of the whole check stays above 30 minutes (own pending item ``ci_minutes``)
    * - G6
      - the hold and leakage reruns at gmin a decade lower could not move their figures: PSP103 keeps
        its own GMIN and only the kit's r3_cmc reads the simulator's gmin
@@ -350,7 +349,7 @@ run that shows them; "clean-clone CI run" is the run recorded in the run log (``
      - the hold bench (``drift.py --compare``) and the leakage bench (``leakage.py``, a figure that
        moves more than 10 % fails)
      - open in part: the hold's tighter rerun is 1.4 times tighter, not a decade (own pending item
-       ``hold_reltol_decade``); @G6
+       ``hold_reltol_decade``); the drift moved 0.09, 0.001, 0.13 % at trtol 0.7 and 0.28, 0.07, 0.26 % at abstol 1e-15 (tt, ss_cold, ff_hot); the leakage by 0 fA at reltol 1e-7
    * - G7
      - three script bugs passed every test: drift from the end points only, B - Y ignored, the
        leakage floor from the first tolerance setting only; the phase-margin test did not catch a
@@ -368,14 +367,14 @@ run that shows them; "clean-clone CI run" is the run recorded in the run log (``
        of Metal2, fringe included) on the phase lines, Y to the buffer, EO1 and EO2 to amalf_lsdn,
        the bias and code lines and OUT
      - the residual (zeroing, residual_mc) and loop benches on the loaded netlist
-     - @G8
+     - residual 0.068 to 0.143 mV, regulation-loop margins 77.6, 84.1, 68.0 deg on the loaded netlist (clean-clone run)
    * - G9
      - 21 bias devices were 20 to 120 um long, beyond the kit model's 10 um
      - medium
      - each a series stack of segments of at most 10 um; start-up bleed diodes of five 0.3u/10u
        segments; nodesets on the stack nodes (``benches/inc/bias_op.sp``, ``ana_op.sp``)
      - ``bias_dc.sp``, ``bias_startup.sp``; the startup bench
-     - I_B 501, 341, 857 nA (tt, ss_cold, ff_hot); @G9
+     - I_B 501, 341, 857 nA (tt, ss_cold, ff_hot); start-up error 0 % at every corner (startup bench; I_B 499, 341, 849 nA)
    * - G10
      - codes 0 and 31 reached -7.8 and +7.6 mV, so a -8 mV offset ended 0.4 to 0.6 mV off
      - high
@@ -400,7 +399,7 @@ run that shows them; "clean-clone CI run" is the run recorded in the run log (``
      - both wells stay forced to VDD after a reset through the hold and the first 20 edges of the
        next sample phase, until a code load or a trim start
      - cocotb ``test_reset_in_sar2_keeps_wells`` (bench ``ctrl_sim``, RTL and the flow's netlist)
-     - @G12
+     - done: 0 of 23 tests failing on the RTL and on the flow's netlist (clean-clone run)
    * - G13
      - ``make demo``, the README's first command, stopped at once: the deck's cells line carried a
        remark that the block runner read as cell names
@@ -409,7 +408,7 @@ run that shows them; "clean-clone CI run" is the run recorded in the run log (``
        runs ``make demo`` beside the sign-off and fails unless its residual is within 1 mV and its
        drift is printed
      - ``make check`` (``build/demo.log``)
-     - @G13
+     - done: ``make demo`` in the clean-clone run printed a residual of 0.141 mV and the drift (build/demo.log)
    * - G14
      - the zeroing bench (gmin 1e-15, abstol 1e-12), residual_mc (defaults) and the model's REG_DIS
        hold (abstol 1e-14) held the node at wider tolerances than every hold bench
@@ -417,4 +416,4 @@ run that shows them; "clean-clone CI run" is the run recorded in the run log (``
      - each at gmin = abstol = 1e-16; the zeroing bench trims in its own transient at abstol 1e-14
        (as the hold bench) and loads the found codes for the sample and hold
      - the zeroing, residual_mc and model benches
-     - residual moved by at most 3 uV at zeroing (all of it from the split); @G14
+     - residual moved by at most 3 uV at zeroing (all of it from the split); zeroing residual 0.068 to 0.143 mV at gmin = abstol = 1e-16 (clean-clone run)

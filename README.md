@@ -5,8 +5,9 @@ stores the electrode's DC level (up to +-100 mV from the 1.5 V reference) on a 5
 then it holds that level for a one-second re-zero interval, so that only the AC signal, centred on
 VREF, reaches the ADC through a unity-gain buffer. During the hold two error amplifiers drive the far
 terminals of the off switches and the n-wells of the hold-side PMOS switches to the held voltage
-(leakage-attenuated feedback), so that no switch channel or junction on the held node sees more than
-the amplifiers' trimmed offset. A SystemVerilog controller trims each amplifier's offset with a 5-bit
+(leakage-attenuated feedback, the technique of "A Leakage-Attenuated Auto-Zeroing High-Pass Filter
+Using Switch Voltage Regulation", section II), so that no switch channel or junction on the held
+node sees more than the amplifiers' trimmed offset. A SystemVerilog controller trims each amplifier's offset with a 5-bit
 current DAC by successive approximation. Supply 3.0 to 3.6 V (sg13_hv devices), logic 1.2 V
 (sg13g2_stdcell), 0 to 70 C.
 
@@ -36,25 +37,30 @@ signoff/amalf_core.toml`. Nothing here is signed off: see "Sign-off" below.
 
 | figure (specification row) | limit | value | corner | view | run |
 |---|---|---|---|---|---|
-| held baseline drift, 10 ms to 1 s, 70 C | at most 3 mV (stretch 1) | 0.59, 0.62, 0.54 mV | tt, ss_cold, ff_hot | extracted core | hold |
-| residual error after zeroing, vos -100 and +100 mV | at most 1 mV | 0.11, 0.06, 0.18 mV (both signs alike) | tt, ss_cold, ff_hot | extracted core | zeroing |
-| residual over 40 mismatch draws, mean plus 3 sigma | reported (F3) | 0.94 mV over all 40 draws (largest 0.98 mV), after the bench's step limit of 1 us (in the clean-clone run, before it: 0.95 mV over 39) | tt | extracted core | residual_mc |
+| held baseline drift, 10 ms to 1 s, 70 C | at most 3 mV (stretch 1) | 0.36, 0.38, 0.35 mV | tt, ss_cold, ff_hot | extracted core | hold |
+| residual error after zeroing, vos -100 and +100 mV | at most 1 mV | 0.102 / 0.106, 0.068 / 0.073, 0.140 / 0.143 mV | tt, ss_cold, ff_hot | extracted core | zeroing |
+| residual over 40 mismatch draws, mean plus 3 sigma | reported (F3) | 0.70 mV over 39 draws (largest 0.55 mV); one draw stops at 1.3 us of the power-up (pending) | tt | extracted core | residual_mc |
 | leakage reduction, regulation disabled over enabled (lower bound) | at least 3 (stretch 10) | 80.9 | ff_hot | extracted core | leakage |
-| hold-node leakage, regulation on / disabled | budget 13.5 fA | -2.77 / +224 fA (floor 7e-10 fA) | ff_hot | extracted core | leakage |
-| regulation-loop phase margin, EA1 and EA2 | at least 55 deg | 78.2, 84.7, 68.8 deg (the worse loop) | tt, ss_cold, ff_hot | extracted core | loop |
-| buffer phase margin with 2 pF | at least 55 deg (own row) | 90.9, 89.9, 89.2 deg | tt, ss_cold, ff_hot | schematic (buffer) | loop |
-| DAC reference converter phase margin | at least 55 deg (own row) | 71.7, 73.8, 68.7 deg | tt, ss_cold, ff_hot | schematic (bias) | loop |
-| bias start-up error at 100 us, ramp and zero-current start | at most 5 % | 0 % both ways at each corner; the planted fault (kick removed) is caught | tt, ss_cold, ff_hot | schematic (bias), extracted core | startup |
-| supply current in hold, VDD | at most 25 uA (plan 19 uA) | 14.19 uA | tt | extracted core | supply |
-| largest p+-to-well forward voltage after power-up (R2, F10) | below 0.1 V (own row) | 0.039, 0.039, 0.041 V | tt, ss_cold, ff_hot | extracted core | zeroing |
+| hold-node leakage, regulation on / disabled | budget 13.5 fA | -2.77 / +224 fA (floor 5e-11 fA) | ff_hot | extracted core | leakage |
+| residual switch-terminal voltage after a 27 C trim, 40 draws | at least 38 of 40 within 1 mV | 40 of 40 (largest 0.43, 0.32 mV) | ss_cold, ff_hot | extracted core | regulation |
+| pre-trim switch-terminal voltage sigma | reported | 1.15, 1.05 mV | ss_cold, ff_hot | extracted core | regulation |
+| regulation-loop phase margin, EA1 and EA2 | at least 55 deg | 77.6, 84.1, 68.0 deg (the worse loop) | tt, ss_cold, ff_hot | extracted core | loop |
+| buffer phase margin with 2 pF | at least 55 deg (own row) | 75.4, 79.3, 69.7 deg | tt, ss_cold, ff_hot | schematic (buffer) | loop |
+| DAC reference converter phase margin | at least 55 deg (own row) | 71.4, 73.4, 68.4 deg | tt, ss_cold, ff_hot | schematic (bias) | loop |
+| bias start-up error at 100 us, ramp and zero-current start | at most 5 % | 0 % both ways (I_B 499, 341, 849 nA); the planted fault (kick removed) is caught | tt, ss_cold, ff_hot | schematic (bias), extracted core | startup |
+| supply current in hold, VDD | at most 25 uA | 14.80 uA | tt | extracted core | supply |
+| largest p+-to-well forward voltage after power-up (R2, F10) | below 0.1 V (own row) | 0.033, 0.029, 0.033 V | tt, ss_cold, ff_hot | extracted core | zeroing |
 | found trim code against the nearest code, no mismatch (F2) | equal (own row) | 16 = 16, both EAs | tt | extracted core | regulation |
-| residual switch-terminal voltage, 38 of 40 draws | at most 1 mV | 40 of 40 within 1 mV at each (largest 0.32, 0.36 mV) by the bench's own script; signoff voids the 3 and 10 draws whose log shows a retried operating point (pending, 'tool:') | ss_cold, ff_hot | extracted core | regulation |
-| controller tests (cocotb on Icarus, with a reset test that fails on any X or Z) | 0 failures | 0 of 22 on the RTL, 0 of 22 on the flow's synthesised netlist | none | RTL, netlist | ctrl_sim |
-| controller setup and hold slack, routed, slow and fast corners, 5 % derate | at least 0 ns | 1.70 ns, 0.119 ns | none | routed | ctrl_flow |
+| controller tests (cocotb on Icarus, with a reset test that fails on any X or Z) | 0 failures | 0 of 23 on the RTL, 0 of 23 on the flow's synthesised netlist | none | RTL, netlist | ctrl_sim |
+| controller setup and hold slack, routed, slow and fast corners, 5 % derate | at least 0 ns | 1.72 ns, 0.092 ns | none | routed | ctrl_flow |
 | controller DRC (the kit's KLayout deck; density rules left to the chip's fill) | 0 | 0 | none | routed | ctrl_flow |
-| Python model against the extracted transistors' 1 s drift, 70 C (drift_error_ratio) | at most 1 | 0.028, 0.058, 0.156 (model -0.586, -0.602, -0.590 mV; transistors -0.595, -0.620, -0.543 mV) | tt, ss_cold, ff_hot | model, extracted core | model |
-| planted faults: bias kick removed; W1's well select inverted; SAR keep and clear swapped | each caught | caught: start-up error up to 99.95 %; drift 7.6 to 26.6 mV; 28 controller tests failing | every corner (the tests: none) | schematic (bias), extracted core, RTL and netlist | signoff run, faults |
-| drawn core: DRC, LVS, LEF, area; EA outputs to the held nodes | clean; at most 3 aF | clean, 50,640 um2; 0 aF | | layout | signoff run signoff/amalf_core.toml; make layout-coupling |
+| Python model against the extracted transistors' 1 s drift, 70 C (drift_error_ratio) | at most 1 | 0.032, 0.040, 0.040 (model 0.373, 0.397, 0.360 mV; transistors 0.363, 0.385, 0.348 mV) | tt, ss_cold, ff_hot | model, extracted core | model |
+| the model's own 1 s drift at 70 C | at most 3 mV (own row) | 0.37, 0.40, 0.36 mV | tt, ss_cold, ff_hot | model | model |
+| the model's REG_DIS leakage over the transistors' (GIDL included) | 0.75 to 1.33 (own row) | 0.988, 0.978, 0.998 (model 82.5, 65.2, 223.1 fA) | tt, ss_cold, ff_hot | model, extracted core | model |
+| planted faults: bias kick removed; W1's well select inverted (against the drift and against the model); SAR keep and clear swapped | each caught | caught: start-up error 100, 100, 99.97 %; the model's drift 6.63, 4.91, 16.68 mV; 14 of 23 controller tests failing; the slip against the drift row fails it at tt and ff_hot (6.70, 16.47 mV) but its ss_cold run stops (pending) | every corner (the tests: none) | schematic (bias), extracted core, model, RTL and netlist | signoff run, faults |
+| drawn core: DRC, LVS, LEF, own wide-metal rules, area; EA outputs to the held nodes | clean; at most 3 aF | clean, 50,640 um2; 0 aF | | layout | signoff run signoff/amalf_core.toml; make layout-rules; make layout-coupling |
+
+All figures are from one clean-clone run of `make check` (`doc/runs.md`, commit 4039f6e).
 
 The datasheet, `doc/datasheet.md`, sets these figures out as min, typical and max with the main
 curves (`make datasheet`).
@@ -76,7 +82,8 @@ above VREF, the controller trims both amplifiers, and after the sample OUT sits 
   residual and the drift from 10 to 50 ms and writes `build/blocks/demo.tt/amalf_demo.png`.
 - `make check` runs every test (`make test`), draws the core and its LEF (`make layout`), runs
   `signoff run signoff/amalf_core.toml` and `signoff run signoff/amalf.toml`, and prints
-  `signoff/pending`. The run takes about 55 minutes on 8 cores (the clean-clone run of this session).
+  `signoff/pending`. The run takes 44 to 52 minutes on 8 cores (`doc/runs.md`), above the specification's aim of 30
+  (signoff/pending, ci_minutes).
   `make test` runs the controller's RTL against the behavioural model of amalf_ana
   (`make -C logic beh`), then pytest on the bench, layout, LEF and rule scripts. The controller's
   cocotb tests run as the `ctrl_sim` bench.
@@ -100,6 +107,12 @@ configuration `signoff/amalf.toml`, and the drawn core alone (DRC, LVS, extracti
 `signoff/amalf_core.toml`. Its last line is the verdict, and only **SIGNOFF PASS** is signed
 off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every
 row, view and fault not yet met or not yet built, each with its reason.
+
+In the last clean-clone run (`doc/runs.md`) the drawn core ends SIGNOFF PASS and AMALF ends SIGNOFF
+OPEN: all 19 rows pass, and three of the four planted faults are caught. The fourth, W1's inverted
+well select against the drift row, fails that row at tt and ff_hot, but its run at ss_cold stops in
+the hold bench's trtol rerun, so signoff cannot count it as caught there (pending, with the
+attempts in `doc/failures.md`). AMALF is therefore not signed off.
 
 ## Where this departs from the architecture, and why
 

@@ -2,7 +2,7 @@
 
 A Python model (numpy, scipy) of the held node and the trim, `model/amalf_model.py`, with its
 parameters fitted at each corner by the `model` bench (`model/bench.py`, a command bench of
-`signoff/amalf.toml`). The specification (Views) asks it to match the extracted transistors' 1 s drift
+`signoff/amalf.toml`). The specification ("The specification as written") asks it to match the extracted transistors' 1 s drift
 within 25 % or 0.3 mV, whichever is larger (row model_drift, at 70 C at every corner).
 
 ## What the bench runs
@@ -129,43 +129,42 @@ analysis, so the hold's sampling is not in it; the resistor that gives X its DC 
 
 ## Model against transistors
 
-`signoff sim signoff/amalf.toml model --corner C` (70 C at every corner; extracted core, the other
-blocks schematic; the three corners at once, 2026-12-25). Changes are V(1 s) - V(10 ms) of hold; the
-ratio is the locked row's figure. No mismatch draw here, so EA1 and EA2 give the same figures.
+The model bench in the clean-clone run of `make check` (`doc/runs.md`, commit 4039f6e; 70 C at
+every corner; extracted core, the other blocks schematic). Changes are V(1 s) - V(10 ms) of hold;
+the ratio is the locked row's figure. No mismatch draw here, so EA1 and EA2 give the same figures.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| drift_error_ratio (at most 1) | 0.028 | 0.058 | 0.156 |
-| model change, 10 ms to 1 s (mV) | -0.586 | -0.602 | -0.590 |
-| transistors' change (drift) (mV) | -0.595 (0.595) | -0.620 (0.620) | -0.543 (0.543) |
-| model net leakage, regulation on / REG_DIS (fA) | -3.03 / +81.7 | -3.42 / +65.2 | -2.75 / +100.1 |
-| model drift with REG_DIS (mV) | 15.8 | 11.5 | 21.4 |
-| model reduction, REG_DIS over regulation on | 27.0 | 19.1 | 36.4 |
-| model drift with the allotments (2 fA unmodelled) (mV) | 0.97 | 0.95 | 1.02 |
-| C_hold (pF) | 5.120 | 5.619 | 4.622 |
+| drift_error_ratio (at most 1) | 0.032 | 0.040 | 0.040 |
+| model change, 10 ms to 1 s (mV) | -0.373 | -0.397 | -0.360 |
+| transistors' change (mV) | -0.363 | -0.385 | -0.348 |
+| model net leakage, regulation on / REG_DIS (fA) | -3.03 / +82.5 | -3.42 / +65.2 | -2.75 / +223.1 |
+| transistors' REG_DIS leakage, sum of terminal currents at 10 ms (fA) | +83.6 | +66.7 | +223.5 |
+| model over transistors, REG_DIS leakage (0.75 to 1.33) | 0.988 | 0.978 | 0.998 |
+| model drift with REG_DIS (mV) | 10.2 | 7.6 | 29.2 |
+| model reduction, REG_DIS over regulation on | 27.2 | 19.1 | 81.2 |
+| model drift with the allotments (2 fA unmodelled) (mV) | 0.62 | 0.63 | 0.62 |
+| C_hold (pF) | 8.04 | 8.53 | 7.55 |
 | trim code, model / transistors (EA1, EA2) | 16, 16 / 16, 16 | 16, 16 / 16, 16 | 16, 16 / 16, 16 |
-| trim step at 27 C (mV); its change to 70 C | 0.495; +0.8 % | 0.490; +0.6 % | 0.504; +1.1 % |
-| residual offset after trim at 70 C, EA1 and EA2 (mV) | 0.111 | 0.123 | 0.097 |
+| trim step (mV) | 0.519 | 0.513 | 0.531 |
+| residual offset after trim at 70 C (mV) | 0.121 | 0.132 | 0.106 |
 | read-back threshold of amalf_lsdn at 27 C (V) | 0.624 | 0.578 | 0.671 |
-| EA gain at the held level, 27 C (dB), both EAs | 100.7 | 100.9 | 100.3 |
-| comparator-to-follower shift, both EAs (uV) | 8.1 | 8.3 | 8.0 |
-| trim quantisation, largest / rms (mV) | 0.247 / 0.143 | 0.245 / 0.141 | 0.252 / 0.146 |
-| step of X at the sample-to-hold edge, model / transistors (mV) | 0.200 / 0.175 | 0.134 / 0.118 | 0.290 / 0.248 |
-| kT/C at 70 C (uV rms) | 30.4 | 29.0 | 32.0 |
-| amplifier noise at OUT, 0.5 to 150 Hz, **estimate** (uV rms) | 2.10 | 2.16 | 2.06 |
-| junction fit rms error, NMOS / PMOS (%) | 15.9 / 3.7 | 17.6 / 3.8 | 13.9 / 3.6 |
-| junction law at 70 C against the kit, held-node device at 1.5 V (n+) / 1.8 V (p+) (%) | -0.8 / -1.2 | -1.5 / -1.3 | -0.3 / -1.1 |
-| bench wall time (s) | 287 | 309 | 248 |
+| EA gain at the held level, 27 C (dB) | 100.6 | 100.9 | 100.3 |
+| comparator-to-follower shift (uV) | 8.1 | 8.3 | 8.0 |
+| trim quantisation, largest / rms (mV) | 0.260 / 0.150 | 0.257 / 0.148 | 0.265 / 0.153 |
+| step of X at the sample-to-hold edge, model / transistors (mV) | 0.127 / 0.112 | 0.088 / 0.079 | 0.178 / 0.153 |
+| kT/C at 70 C (uV rms) | 24.3 | 23.6 | 25.0 |
+| amplifier noise at OUT, 0.5 to 150 Hz, **estimate** (uV rms) | 2.21 | 2.32 | 2.11 |
+| junction fit rms error, NMOS / PMOS (%); GIDL fit (%) | 15.9 / 3.7; 0.17 | 17.6 / 3.8; 0.26 | 13.9 / 3.6; 0.13 |
+| junction law at 70 C against the kit, held-node device (n+ / p+) (%) | -0.8 / -1.2 | -1.5 / -1.3 | -0.3 / -1.1 |
+| bench wall time (s) | 393 | 354 | 346 |
 
-In each mode the net current is S3's two n+ junctions to the substrate (1.52 fA each at tt); the
-six p+ junctions in W1 and W2 see the EAs' residual offset and carry 0.002 fA each. The 9 % gap at
-ff_hot is the transistors' slope, which reads 2.50 fA on the measured C_hold where the leakage
-bench's own sum of the PSP terminal currents (regulation on, ff_hot) is -2.77 fA and the model's
--2.75 fA; it was not traced further.
+With regulation on, the net current is mostly S3's two n+ junctions to the substrate; the p+
+junctions in W1 and W2 see only the EAs' residual offset. With REG_DIS the off switches' gates and
+wells sit at VDD, and their gate-induced drain leakage adds to the junctions' (48 fA against 17 fA
+of junction current for one off switch at ff, 3.6 V, 70 C, a single-device operating point).
 
 On the planted slip (tests/faults/w1_well_inverted.patch, W1 on VDD in sample and hold, applied to
-a copy, tt): the transistors' hold drifts +10.50 mV, and the trim finds code 5 for EA1 (16 without
-the slip). The bench itself stops there: amalf_ana's sample-phase operating point at 27 C and code 5
-does not solve (doc/failures.md), so it prints no figure. The model evaluated by hand on the same
-run's files (its parameters, the hold operating point with W1 at 3.30 V, C_hold 5.130 pF, with the
-bench's own functions) predicts +53.5 fA and +10.32 mV: a ratio of 0.068 against the transistors.
+a copy: the fault `w1_well_inverted_model`), the model predicts 6.63, 4.91 and 16.68 mV of drift
+against the transistors' 6.70, 5.01 and 16.47 mV (tt, ss_cold, ff_hot), and its own row
+`model_predicted_drift` fails at every corner.
