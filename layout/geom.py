@@ -17,7 +17,7 @@ LAYERS = {
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 
-# sizes used by the helpers (um)
+# sizes used by the drawing functions (um)
 CONT = 0.16        # Cnt.a
 VIA = 0.19         # V1.a .. V4.a
 PAD = 0.38         # via landing, both metals: 0.19 + 2 x 0.095 (>= endcap 0.05), area 0.144 (M2.d)

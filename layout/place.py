@@ -1,4 +1,4 @@
-"""Drawing helpers of the core: rows of devices with their Metal1 stubs, channels of Metal2 tracks,
+"""Drawing functions of the core: rows of devices with their Metal1 stubs, channels of Metal2 tracks,
 unit arrays with dummies, MIM capacitors, and Metal3 spines that join a block's tracks.
 Every device is an IHP PCell (SG13_dev) with one finger; a device of ng fingers or m copies is
 drawn as that many one-finger instances, which LVS merges back in parallel."""

@@ -3,13 +3,13 @@
 `make layout` draws `amalf_core` on IHP SG13G2 with KLayout and the kit's PCells (SG13_dev:
 nmosHV, pmosHV, cmim, rhigh) into `build/gds/amalf_core.gds`, one GDS cell with the PCells as its
 only subcells. The GDS is never committed. Devices and sizes are read from `cells/amalf_core.spice`
-and its three blocks; a device of ng fingers or m copies is drawn as that many one-finger instances
-(LVS merges them back).
+and its three blocks. A device of ng fingers or m copies is drawn as that many one-finger instances,
+which LVS merges back.
 
 | file | what it is |
 |---|---|
 | `amalf_core.py` | the floorplan: rows of each block, the order of the devices in them, the corridor |
-| `place.py` | drawing helpers: device rows, unit arrays with dummies, MIM capacitors, tracks, spines |
+| `place.py` | drawing functions: device rows, unit arrays with dummies, MIM capacitors, tracks, spines |
 | `geom.py` | layers, boxes, vias, taps, labels |
 | `spice.py` | a small SPICE reader |
 | `lvs_netlist.py` | writes `amalf_core_lvs.spice`, the LVS source (committed, generated) |
@@ -21,96 +21,105 @@ and its three blocks; a device of ng fingers or m copies is drawn as that many o
 
 ## Floorplan
 
-Upper strip: the sampler (its 5 pF MIM above its NMOS and PMOS switch rows), EA1, EA2. Lower strip:
-DAC1, DAC2. Between them a corridor of Metal4 lines, one per net shared by blocks or leaving the
-core, each port labelled on its line (Metal4 pin text), but EO1 and EO2, which no other block uses:
-they are labelled on their own Metal3 spines (pin text) at the top of their EA and never reach the
-corridor; the inner nets X, A, B, EN1, EN2, W1, W2,
-TP1, TN1, TP2, TN2 carry text labels too, for probes of the extracted core.
+The upper strip holds the sampler (its 5 pF MIM above its NMOS and PMOS switch rows), EA1 and EA2,
+and the lower strip DAC1 and DAC2. Between them runs a corridor of Metal4 lines, one for each net
+that blocks share or that leaves the core. Each port is labelled on its line (Metal4 pin text),
+except EO1 and EO2, which no other block uses. These are labelled on their own Metal3 spines (pin
+text) at the top of their EA and never reach the corridor. The inner nets X, A, B, EN1, EN2, W1, W2,
+TP1, TN1, TP2 and TN2 carry text labels too, for probes of the extracted core.
 
-- Wiring: each device row has a channel above (sources, drains, taps) and below (gates), one
-  Metal2 track a net, reached by Metal1 stubs; Metal3 spines on each block's right join its tracks
-  and go on into the corridor. No router: the track and spine order follow from the netlist.
-- Wells: the sampler's PMOS sit in the wells their bulks name: S1, S3's PMOS half and trim selector
-  1 in W1; S4 and selector 2 in W2; the rest in a VDD well. Each EA's pair sits in two wells on its
-  TAIL; the bias PMOS and the DACs in VDD wells. Every well has its own n+ ties; every NMOS row has
-  substrate ties within 20 um of every n+ area (LU.b).
-- EA: rows from the bottom: the mirror M3/M4 split in two fingers each, ABBA, with a substrate tie
-  at each end and in the middle; the input pair as 16 fingers of 10u/2u in two rows, ABBAABBA over
-  BAABBAAB (common centroid, checked by `centroid.py`); the second stage, Cc switches and Rz (a
-  straight rhigh); the bias mirror M7 M5 M7 MB M7 M5 M7; Cc, a 1 pF cmim, above the rows at their
-  right. So OUT (second stage, M7, Cc's Metal5 plate) lies wholly above the pair.
+- Wiring. Each device row has a channel above (sources, drains, taps) and one below (gates), with one
+  Metal2 track a net, reached by Metal1 stubs. Metal3 spines on each block's right join its tracks
+  and go on into the corridor. There is no router, and the order of tracks and spines follows from
+  the netlist.
+- Wells. The sampler's PMOS sit in the wells their bulks name. S1, S3's PMOS half and trim selector 1
+  are in W1, S4 and selector 2 in W2, and the rest in a VDD well. Each EA's pair sits in two wells on
+  its TAIL, and each EA's bias PMOS and the DACs sit in VDD wells. Every well has its own n+ ties,
+  and every NMOS row has substrate ties within 20 um of every n+ area (LU.b).
+- EA, rows from the bottom. The mirror M3/M4 is split in two fingers each (ABBA), with a substrate
+  tie at each end and in the middle. The input pair is 16 fingers of 10u/2u in two rows, ABBAABBA
+  over BAABBAAB (common centroid, checked by `centroid.py`). Then come the second stage, the Cc
+  switches and Rz (a straight rhigh), and the bias mirror M7 M5 M7 MB M7 M5 M7. Cc, a 1 pF cmim,
+  sits above the rows at their right. OUT (second stage, M7, Cc's Metal5 plate) thus lies wholly
+  above the pair.
 - EA spines, left to right: INN, TRN, TRP, TAIL, VSS, INP, a second VSS spine (a shield, joined to
   the mirror row's VSS track), VDD, CAL, CALB, IB, OUT, CCB. INP's tracks cross only the pair's own
-  spines; INP's spine runs between two VSS spines down to its corridor line; OUT's spine spans only
-  the rows above the pair. Magic couples wires up to 8 um apart (its side halo) unless a conductor
-  lies between, so spacing alone was not enough (see "Coupling" below).
-- DAC: every unit (PMOS of the diode's size, gate on IREF, source on VDD: the 42 reference, 31 output
-  and the half unit's upper device) sits in one array, 16 columns, with a dummy column at each end
-  and a dummy row above and below (dummies have all terminals on VDD). Each bit's units, and the
-  reference, are point-symmetric pairs about the array's centre, dealt from the centre outwards in
-  proportion to their counts; the single units (bit 0, the half unit) share the innermost pair. A
-  unit added to the DAC (for instance under CAL) joins the array by itself. Switches and the half
-  unit's lower device sit in one row under the array.
+  spines, INP's spine runs between the two VSS spines down to its corridor line, and OUT's spine
+  spans only the rows above the pair. Magic couples wires up to 8 um apart (its side halo) unless a
+  conductor lies between, so spacing alone does not keep the EA outputs off the held nodes (see
+  "Coupling from the EA outputs to the held nodes" below).
+- DAC. Every unit of the diode's size (gate on IREF, source on VDD), that is the 42 reference units,
+  the 31 output units and the shift unit used under CAL, sits in one array of 16 columns, with a dummy
+  column at each end and a dummy row above and below (dummies have all terminals on VDD). Each bit's
+  units, and the reference, are point-symmetric pairs about the array's centre, dealt from the centre
+  outwards in proportion to their counts. The single units (bit 0 and the shift unit) share the
+  innermost pair. A unit of that size added to the DAC joins the array by itself. The steering and
+  shift switches sit in one row under the array.
 
 ## Wire loads
 
-The cells carry no wire-load estimates: the sampler's eight ideal capacitors went when the core was
-drawn, and the system benches simulate the extracted core with its wiring capacitance.
+The wiring inside the core comes from its extraction, so the cells it draws carry no wire-load
+estimates. Outside the core, `cells/amalf_ana.spice` carries estimated wire loads from a floorplan of
+the level above.
 
-## Results (first cut)
+## Results
 
 | item | value | run |
 |---|---|---|
-| size | 215.8 x 234.6 um, 50,640 um2 (bounding box; limit 60,000) | `signoff run signoff/amalf_core.toml` |
+| size | 215.8 x 234.6 um, 50,640 um2 (bounding box, limit 60,000) | `signoff run signoff/amalf_core.toml` |
 | DRC (kit KLayout deck, no density) | clean | same, and `make layout-drc` |
 | LVS (Magic, netgen) | match | same, and `signoff extract signoff/amalf_core.toml amalf_core` |
 | own rules (LU.b, M1.e/f, Mn.e/f, TM2.bR) | 0 violations | `make layout-rules` |
 | input pairs' centroid distance | 0.0000 um (EA1, EA2) | `make layout-centroid` |
-| EA output to held node coupling, EO1-X EO1-Y EO2-X EO2-Y | 0 aF each (none extracted; limit 3 aF) | `python3 layout/coupling.py` after `signoff extract signoff/amalf_core.toml amalf_core` |
+| EA output to held node coupling, EO1-X EO1-Y EO2-X EO2-Y | 0 aF each (none extracted, limit 3 aF) | `python3 layout/coupling.py` after `signoff extract signoff/amalf_core.toml amalf_core` |
 | EA follower error at code 16, extracted core | 0.13 mV (tt), 0.12 to 0.15 mV over the three corners | `signoff sim signoff/amalf_core.toml core_op --corner tt` |
 
 Planted faults (`tests/faults/`): `track_pitch.patch` (tracks at 0.5 um, caught by the DRC) and
 `pair_side_by_side.patch` (pairs AAAABBBB, DRC and LVS clean, caught by `make layout-centroid`).
 
-## The drawn core in the AMALF benches (a trial, not wired in)
+## The drawn core in the system benches
 
-A scratch copy of `signoff/amalf.toml` with `amalf_core` listed in place of its three blocks
-(layout `build/gds/amalf_core.gds`, schematic `layout/amalf_core_lvs.spice`), run with `signoff sim
-... --corner C` (not committed; the lead wires the drawn core in). The loop deck ran as a scratch copy
-whose `ana_op.sp` names the extracted nodes (`xea1_tail` for `xea1.tail`, and so on; the nodesets on
-the cap_cmim's inner nodes left out), since ngspice stops on a nodeset of a missing node:
+The core is the sign-off view of every system bench. `signoff/amalf.toml` lists `amalf_core` with
+its layout (`build/gds/amalf_core.gds`) and its schematic (`layout/amalf_core_lvs.spice`), so
+signoff extracts it with Magic, wiring and coupling capacitance included, and simulates the extracted
+netlist beside the other blocks as schematic transistors. `signoff/amalf_core.toml` signs off the
+core alone (DRC, LVS, extraction and the bench `core_op`).
 
-| bench | corner | drawn core | schematic (doc/runs.md) | wall time |
+The flat extracted netlist names the blocks' inner nodes differently (`xea1_tail` for `xea1.tail`),
+and ngspice stops on a nodeset of a node that does not exist. The shared operating-point include
+(`benches/inc/ana_op.sp`) therefore sets starting guesses only on the core's own nets (X, A, B, EN1,
+EN2, W1, W2, TP1, TN1, TP2, TN2), which carry text labels in the layout.
+
+| bench | corner | extracted core | schematic core | run |
 |---|---|---|---|---|
-| loop, pm_deg EA1 / EA2 | tt | 78.2 / 78.5 deg (DC gain 91.9 / 92.6 dB) | 95.8 / 95.4 | 14 s |
-| loop, pm_deg EA1 / EA2 | ff_hot | 68.7 / 68.9 deg | 86.6 / 86.1 | 10 s |
-| loop, pm_deg EA1 / EA2 | ss_cold | 84.7 / 84.9 deg | 101.6 / 101.2 | 49 s |
-| leakage | ff_hot | no figure, on an earlier layout (not run again): the regulation-disabled operating point fails (gmin and source stepping, then the transient op) | reduction 44.2, 65 s | stopped by hand after 20 min |
+| loop, phase margin EA1 / EA2 | tt | 78.2 / 78.5 deg (DC gain 91.9 / 92.6 dB) | 95.8 / 95.4 deg | loop bench, run log |
+| loop, phase margin EA1 / EA2 | ss_cold | 84.7 / 84.9 deg | 101.6 / 101.2 deg | the same |
+| loop, phase margin EA1 / EA2 | ff_hot | 68.8 / 68.9 deg | 86.6 / 86.1 deg | the same |
+| leakage, regulation on / REG_DIS, reduction | ff_hot | -2.77 / +223.7 fA, 80.9 | | leakage bench, run log |
 
-Before the coupling fix (below) the same loop deck at tt read loop 1 as positive feedback: phase
--175.5 deg at 1 Hz, which pm.py refuses. The wiring costs the loops about 17 degrees (still above 55
-at every corner). The leakage bench's failure is open: the enabled-mode point converged on the
-extracted core, the disabled one did not, with or without the array's shorted dummies in the
-netlist (tried on a copy).
+The wiring costs the regulation loops about 17 degrees, and every margin stays above 55 deg. The
+figures of the extracted core are those of the clean-clone runs in the run log ("The whole sign-off
+of the drawn-core session" and "of the last-parts session"). The schematic figures are from the run
+log's "The whole sign-off, `make check` on a clean clone".
 
 ## Coupling from the EA outputs to the held nodes
 
-In hold each EA is a follower whose + input is a held node (EA1: X; EA2: Y, joined to X by S3). The
-loop bench breaks each loop between EOk and EOkR; a capacitance from EOk straight to X or Y bypasses
-that break, and with a DC loop gain near 3e5 on 5 pF, anything above about 17 aF closes a local
-positive loop (and in the circuit it is feedback around the break that no bench sees). The target is
-at most 3 aF for each of EO1-X, EO1-Y, EO2-X, EO2-Y in Magic's extraction; `layout/coupling.py`
-prints the four sums and fails above 3 aF (pytest runs it on the drawn core after `signoff extract`).
+In hold each EA is a follower whose + input is a held node, X for EA1 and Y (joined to X by S3) for
+EA2. The loop bench breaks each loop between EOk and EOkR. A capacitance from EOk straight to X or Y
+bypasses that break, and with a DC loop gain near 3e5 on 5 pF anything above about 17 aF closes a
+local positive loop. In the circuit such a path is feedback around the break that no bench sees. The
+target is at most 3 aF for each of EO1-X, EO1-Y, EO2-X and EO2-Y in Magic's extraction.
+`layout/coupling.py` prints the four sums and fails above 3 aF. pytest runs it on the drawn core after
+`signoff extract`, and `make layout-coupling` runs it by hand. All four are 0 aF.
 
-| layout | EO1-X | EO1-Y | EO2-X | EO2-Y | loop 1 at tt |
-|---|---|---|---|---|---|
-| first cut (spines by name, OUT's spine to the corridor, second stage under the pair) | 156.8 aF | 27.5 aF | 0 | 118.2 aF | -175.5 deg at 1 Hz (refused) |
-| second stage above the pair | 144.7 | 27.5 | 0 | 106.0 | not run |
-| and EO1, EO2 off the corridor, labelled on their spines | 49.9 | 0 | 0 | 0 | not run |
-| and Cc at the rows' right, away from the sampler's X spine | 0 | 0 | 0 | 0 | not run |
-| and the spines in a set order, X between VSS spines; tie in the mirror row (now) | 0 | 0 | 0 | 0 | 78.2 deg PM |
+The layout keeps them there in four ways:
 
-The other couplings to X and Y (A, B, EN, W, EOkR, TAIL, TN, TP, the controls) changed by at most
-21 aF up, besides VSS (+3.4 fF, the shield); several fell (VDD -0.76 fF, IB1 -0.27 fF, and
-CCB, the Cc's inner node, from 2.0 fF to 1 aF).
+- Each EA's second stage, M7 and Cc lie above the input pair, so OUT never crosses the pair's rows.
+- EO1 and EO2 are labelled on their own Metal3 spines and never reach the corridor, where the held
+  nodes' lines run.
+- Each EA's Cc sits at the right of its rows, away from the sampler's X spine.
+- The EA's spines are in a set order, with INP's spine between two VSS spines (a shield) for its
+  whole length. The second VSS spine joins the mirror row's VSS track.
+
+The history of these measures, with the couplings each one removed, is in Design failures ("Drawn
+core").

@@ -1,201 +1,187 @@
-# Trim controller (logic/amalf_ctrl.sv): notes and report
+# Trim controller (amalf_ctrl)
 
-## What it does
+The controller trims the offset of EA1 and then EA2 by successive approximation, loads a stored
+pair of codes, and gates the sample phase. It is synthesisable SystemVerilog
+(`logic/amalf_ctrl.sv`) for sg13g2_stdcell at 1.2 V, clocked at 32.768 kHz. The system stops the
+clock in hold, so nothing that must hold or follow a phase may depend on it. `smp` is the OR of `az`
+and the trim's busy register, and every other output comes straight from a register, so no decoded
+state can glitch a switch.
 
-`amalf_ctrl #(CYCLES_PER_BIT = 16, SETTLE_CYCLES = 40)`, synthesisable SystemVerilog for
-sg13g2_stdcell at 1.2 V. It runs the SAR offset trim of EA1 then EA2, loads a stored trim code,
-and gates the sample phase. clk is 32.768 kHz and the system stops it in hold; nothing that must
-hold or follow a phase needs it: `smp = az | trim_busy` (an OR of the input and a register); every
-other output is a flop output, so no decoded state glitches a switch.
+## Ports and parameters
 
-Ports: `clk, rst_n (async, active low), az, reg_dis, trim_start, code_load, code_in[9:0], cmp1, cmp2`
-in; `smp, reg_dis_q, cal1, cal2, d1[4:0], d2[4:0], trim_done, code_out[9:0] (= {d2, d1})` out.
+| port | direction | width | function |
+|---|---|---|---|
+| clk | in | 1 | 32.768 kHz, stopped by the system in hold |
+| rst_n | in | 1 | asynchronous reset, active low |
+| az | in | 1 | sample phase requested by the system |
+| reg_dis | in | 1 | regulation disable request (the conventional circuit) |
+| trim_start | in | 1 | starts a trim on its rising edge |
+| code_load | in | 1 | loads `code_in` on its rising edge |
+| code_in | in | 10 | codes to load, {d2, d1} |
+| cmp1, cmp2 | in | 1 each | EA read-back through amalf_lsdn, asynchronous, high when the EA output is high |
+| smp | out | 1 | sample phase (SMP), `az` OR trim busy |
+| reg_dis_q | out | 1 | REG_DIS to amalf_ana, wells at VDD when high |
+| cal1, cal2 | out | 1 each | EA1 or EA2 under trim (CAL1, CAL2) |
+| d1, d2 | out | 5 each | trim codes of EA1 and EA2 |
+| trim_done | out | 1 | high from the end of a trim to the next trim start |
+| code_out | out | 10 | {d2, d1}, for the system to store |
 
-Trim, in clock edges (trim_start's rising edge as sampled on clk, while no trim runs):
+| parameter | value | reason |
+|---|---|---|
+| CYCLES_PER_BIT | 16 | EA settling time for each trial bit (488 us). The EA read as a comparator crosses the read-back threshold 5 to 15 us after a 0.1 mV step from the far rail (`benches/blocks/ea_cmp.sp`), so the bit has a wide margin. A bit of one cycle would be far too short for the Miller EA (review table, R1). |
+| SETTLE_CYCLES | 40 | sample phase held after EA2's trim (1.22 ms). It must be at least 1 ms, which is 33 cycles at 32.768 kHz. The RTL does not check this, but `test_trim_timeline` does. |
+
+The synchronous inputs (`az`, `reg_dis`, `trim_start`, `code_load`, `code_in`) come from the SoC's
+register bank on the same clock. The benches change them at falling clock edges. `cmp1` and `cmp2`
+are asynchronous and pass one synchroniser register, which gives them a full 30 us period to
+resolve, before the SAR uses them. The SAR assumes that `cmp = 1` means "EA output high" (amalf_lsdn
+does not invert) and that a higher code drives the EA output up.
+
+## Trim
+
+A rising edge of `trim_start`, sampled on `clk` while no trim runs, starts a trim. Edges are counted
+from that edge (S).
 
 | edge | event |
 |---|---|
-| S | trim_busy rises (smp high whatever az does), trim_done falls, a pending load is dropped |
-| S+1 | cal1 rises, d1 = 10000 (MSB trial) |
-| each bit | trial bit set at T; cmp sampled into a synchroniser flop at T+CYCLES_PER_BIT (16 cycles of EA settling, 488 us); at T+CYCLES_PER_BIT+1 the bit is kept (cmp = 0) or cleared (cmp = 1, code too high) and the next trial bit set. A bit is 17 cycles, 0.52 ms |
-| S+1+85 | EA1's LSB decided, cal1 falls and reg_dis_q is forced high from this edge (wells at VDD while EA1 leaves its rail; a change the lead made after this report); one cycle with neither cal high |
-| S+2+85 | cal2 rises, d2 = 10000; same SAR on cmp2 |
-| S+2+170 | EA2's LSB decided; reg_dis_q still forced high (wells at VDD before cal2 lets W2 go) |
-| S+3+170 | cal2 falls; trim_busy stays high SETTLE_CYCLES = 40 more cycles (1.22 ms), reg_dis_q forced high for the first 20 of them, then back to reg_dis |
-| S+213 | trim_busy falls, trim_done rises and stays until the next trim_start |
+| S | trim busy rises (`smp` high whatever `az` does), `trim_done` falls, a pending code load is dropped |
+| S+1 | `cal1` rises, `d1` = 10000 (the MSB trial) |
+| each bit | the trial bit is set at edge T. `cmp1` is sampled into the synchroniser at T+16 and the bit is decided at T+17, where it is kept (`cmp1` = 0) or cleared (`cmp1` = 1, code too high), and the next trial bit is set. A bit takes 17 cycles (0.52 ms). |
+| S+86 | EA1's LSB is decided and `cal1` falls. `reg_dis_q` is forced high from this edge. |
+| S+87 | `cal2` rises, `d2` = 10000, and the same SAR runs on `cmp2` |
+| S+172 | EA2's LSB is decided |
+| S+173 | `cal2` falls. `reg_dis_q` stays forced for 20 edges (0.61 ms) from here, then follows `reg_dis` again. |
+| S+213 | trim busy falls, `trim_done` rises and stays high until the next `trim_start` |
 
-A trim takes 213 cycles, 6.50 ms. trim_start is edge-detected: held high it trims once; a
-trim_start during a trim is ignored (neither restarts nor queues one). If clk stops during a trim,
-trim_busy (and so smp) stays high: no hold can start on a half-trimmed EA.
+A trim takes 213 cycles (6.50 ms). There is one cycle with neither `cal` high between the two SARs.
+`trim_start` is edge-detected, so holding it high trims once, and a `trim_start` during a trim is
+ignored (it neither restarts nor queues a trim). If the clock stops during a trim, the busy register
+and so `smp` stay high, and no hold can begin on a half-trimmed EA.
 
-code_load (rising edge as sampled) takes code_in with the request and loads d1 = code_in[4:0],
-d2 = code_in[9:5] at the first edge where smp is high and no trim runs: at once in a sample phase,
-in hold it waits for the next sample phase (also across a stopped clock), during a trim it waits for
-the trim's end and a sample phase. A trim_start cancels a load still pending. reg_dis_q takes
-reg_dis only at edges where smp is high. Reset: d1 = d2 = 16, cal1 = cal2 = 0, trim_busy = 0,
-trim_done = 0, reg_dis_q = 0.
+The SAR ends on the highest code whose comparator reading is 0. The trim DAC shifts the EA's trip
+point by half a step while `cal` is high, so this is the code nearest zero follower error (trim DAC
+notes, "Operation").
 
-Assumptions: az, reg_dis, trim_start, code_load and code_in are synchronous to clk (the SoC's
-register bank; benches change them at falling clock edges). cmp1 and cmp2 are asynchronous and pass
-one synchroniser flop (a full 30 us period to resolve) before the SAR uses them. cmp = 1 must mean
-"EA output high" (amalf_lsdn is non-inverting) and a higher code must drive the EA output up.
+## Code load
 
-Generic Yosys synthesis mapped to the sg13g2_stdcell typical 1.2 V library (a check, not the flow):
-48 flops, 220 cells, about 4020 um2.
+A rising edge of `code_load` takes `code_in` with the request. The code is loaded (`d1` =
+`code_in[4:0]`, `d2` = `code_in[9:5]`) at the first edge where `az` is high and no trim runs. In a
+sample phase that is the next edge. In hold the request waits for the next sample phase, across a
+stopped clock too. During a trim it waits for the trim's end and a sample phase. A `trim_start`
+cancels a load still pending.
 
-## Files and commands (from the project root)
+## REG_DIS and the wells
 
-| file / command | what |
+`reg_dis_q` moves only at edges where `smp` is high, so the wells never change in hold. Outside the
+forced windows below it follows `reg_dis`.
+
+Each EA leaves its trim at a rail, and its well must not follow it there, or the p+ junctions held at
+VREF would be forward biased (review table, R2). We therefore force `reg_dis_q` high from the edge
+at which `cal1` falls, through EA2's trim and the first 20 edges after `cal2` falls. The second half
+of the tail gives `reg_dis` back while `smp` is still high.
+
+A reset can leave an EA at a rail (a reset during EA2's trim with `az` low clears `cal2`, the busy
+register and `smp` at once, and a hold begins). `reg_dis_q` therefore resets high and stays high
+through that hold and the first 21 edges of the next sample phase (SETTLE_CYCLES/2 + 1), then follows
+`reg_dis` from the 22nd. A code-load request or a trim start ends this force, and `reg_dis_q` then
+follows `reg_dis` from the next edge in a sample phase. The wells are not
+released at a sample phase's last edge, because the well's step would couple onto X as S1 opens and
+the clock may stop in hold.
+
+| register | reset value |
 |---|---|
-| `logic/amalf_ctrl.sv` | the controller |
-| `logic/tests/test_amalf_ctrl.py`, `logic/tests/Makefile` | cocotb tests on Icarus (21 tests) |
-| `logic/ctrl_sim` | runs them; prints one line `failures = N` |
-| `logic/amalf_ctrl_cosim.v` | d_cosim wrapper: one input vector, one output vector |
-| `make -C logic cosim` | build/logic/amalf_ctrl_cosim.vvp (Icarus, for `simulation="ivlng"`) |
-| `make -C logic cosim_so` | build/logic/amalf_ctrl_cosim.so (Verilator through ngspice's vlnggen; see open point 3) |
-| `make -C logic cosim_demo [CORNER=tt\|ss_cold\|ff_hot]` | logic/cosim_demo.sp in build/logic/cosim_demo.CORNER/ |
-| `make -C logic lint` | Verilator -Wall lint of both files, Yosys synth + check |
+| d1, d2 | 16 |
+| cal1, cal2, trim busy, trim_done | 0 |
+| reg_dis_q | 1 |
 
-`logic/ctrl_sim` needs only `make venv`, iverilog and vvp; it works with an empty HOME and from any
-checkout. It writes everything to build/logic/ctrl_sim/ (log: run.log). It exits 0 once the whole
-suite has run, whatever N is. It prints no figure and exits 2 when the run is not valid: a missing
-tool or venv, a failed compile, a simulator crash, no result file, no test in it, fewer results
-than the regression announced, or the simulator stopping during the tests.
+## d_cosim model for ngspice
 
-The tests model each EA under trim as a comparator `cmp_k = vos_k + (code_k - 15.5)*0.5 mV > 0`,
-seen `delay` cycles after its code (or cal_k) last changed (CYCLES_PER_BIT - 4 by default), before
-that a random bit ("transport") or the wrong answer ("far_rail"); with cal_k low a random bit, which
-the controller must ignore. A monitor in every test checks at every change: cal1 and cal2 never
-together, no cal with smp low, smp = az | trim_busy, reg_dis_q changes only with smp high.
+The wrapper `logic/amalf_ctrl_cosim.v` presents the controller with one input and one output vector,
+because ngspice maps the instance's nodes onto the top module's ports in order, each vector MSB first.
+The first node listed in each SPICE vector is therefore the MSB:
+
+- inputs: clk, rst_n, az, reg_dis, trim_start, code_load, code_in[9:0], cmp1, cmp2
+- outputs: smp, reg_dis_q, cal1, cal2, d1[4:0], d2[4:0], trim_done, code_out[9:0]
+
+There are two builds of the same wrapper:
+
+| build | command | simulation= | use |
+|---|---|---|---|
+| Icarus, `build/logic/amalf_ctrl_cosim.vvp` | `make -C logic cosim` | `"ivlng"` with `sim_args=["amalf_ctrl_cosim.vvp"]` | `logic/cosim_demo.sp` |
+| Verilator, `build/logic/amalf_ctrl_cosim.so` | `make -C logic cosim_so` | the path of the .so | every system bench (`benches/inc/ctrl.sp`) |
+
+The Icarus model runs once in an ngspice process. A second analysis prints "This VVP simulation has
+already run and can not be reused" and the instance has no ports. The Verilator model starts afresh
+at every analysis, so a deck can trim in one transient and hold in the next. Note that it starts with
+every register at 0, not at its reset value, so every analysis must begin with `rst_n` low for a
+cycle or two (with `rst_n` high from time 0 it gives `d1` = `d2` = 0). A relative `sim_args` or .so
+path is read from ngspice's working folder.
+
+The working instances are `benches/inc/ctrl.sp` (Verilator, current-source bridges across 3 kOhm)
+and `logic/cosim_demo.sp` (Icarus, voltage bridges). A few rules apply to any new instance:
+
+- The adc_bridge has one threshold (`in_low` = `in_high` = VDDD/2). A band between them gives x, and
+  an x on `clk` makes two rising edges of one.
+- `clk` and every input pass the same bridge delay, and inputs change at falling clock edges.
+- The `reg_dis` input (`reg_dis_req` in the benches) changes at least one clock edge before `az`
+  falls, because `reg_dis_q` takes it only in a sample phase.
+- amalf_ana takes the codes LSB first (`d1_0` ... `d1_4`), the bridge vectors MSB first.
+
+## Verification
+
+The cocotb module `logic/tests/test_amalf_ctrl.py` models each EA under trim as a comparator,
+`cmp_k = vos_k + (code_k - 15.5) * 0.5 mV > 0`, seen only a number of cycles after its code (or
+`cal_k`) last changed, 12 by default. Before that it reads a random bit or, in the slow EA tests, the
+wrong rail. With `cal_k` low it reads a random bit, which the controller must ignore. A monitor in
+every test checks at every change that `cal1` and `cal2` are never high together, that no `cal` is
+high with `smp` low, that `smp` = `az` OR busy, and that `reg_dis_q` changes only with `smp` high.
 
 | test | checks |
 |---|---|
-| test_reset_state | reset values without a clock; async reset in the middle of a trim |
-| test_trim_offsets (10) | (0, 0), (0.3, -0.3), (2.2, -3.3), (-1.1, 4.9), (5.6, -6.9), (+-7.6), (-+7.6), (+-7.9), (+-9), (-12, 20) mV: within one code of the ideal code, 0 or 31 beyond +-7.75 mV, and equal to a perfect SAR |
-| test_trim_random_offsets | 12 seeded pairs in +-10 mV, back to back |
-| test_wait_count_slow_ea | EA that turns only CYCLES_PER_BIT-1 cycles after a change, on the wrong rail until then: right codes |
-| test_wait_count_control | the same EA one cycle slower: codes must be wrong (the test above would catch a one-cycle-early sample) |
-| test_trim_timeline | busy, cal1 one cycle later, 17-cycle bits, one-cycle gap, cal2 length, 40 cycles of busy after cal2 falls, >= 1 ms |
-| test_smp_gating | smp follows az with the clock stopped; with az low (and with az toggling every cycle) smp high through the trim; smp falls >= 1 ms after cal2 |
-| test_code_load_in_sample | load at the next edge with az high; a held code_load loads once |
-| test_code_load_deferred_in_hold | load in hold kept across 20 cycles and a 2 ms stopped clock, lands at the first sample edge |
-| test_code_load_and_trim | a pending load is cancelled by trim_start; a load during a trim waits for its end and az |
-| test_reg_dis | reg_dis_q frozen in hold; follows in sample; forced high from the edge at which cal1 falls through EA2's trim and the first half of the tail, back to reg_dis in the second half, not forced during EA1's SAR (updated by the lead with the RTL) |
-| test_trim_done_and_start | 213-cycle trim; held trim_start trims once; a trim_start during a trim is ignored; done/busy handshake |
+| test_reset_state | reset values without a clock, and an asynchronous reset in the middle of a trim |
+| test_reset_no_unknown | no X or Z on any output from the reset on: reset without a clock, release, idle, a trim, a code load, a hold with the clock stopped |
+| test_trim_offsets (10 cases) | offset pairs from (0, 0) to (-12, +20) mV: within one code of the ideal code, 0 or 31 beyond 7.75 mV, equal to a perfect SAR |
+| test_trim_random_offsets | 12 seeded pairs within 10 mV, trimmed back to back |
+| test_wait_count_slow_ea | an EA that turns only CYCLES_PER_BIT - 1 cycles after a change, on the wrong rail until then, gives the right codes |
+| test_wait_count_control | the same EA one cycle slower gives wrong codes, so the test above catches a sample one cycle early |
+| test_trim_timeline | busy, `cal1` one cycle later, 17-cycle bits, the one-cycle gap, the length of `cal2`, 40 cycles from `cal2`'s fall to busy's fall, at least 1 ms |
+| test_smp_gating | `smp` follows `az` with the clock stopped, stays high through a trim with `az` low or toggling, and falls at least 1 ms after `cal2` |
+| test_code_load_in_sample | load at the next edge with `az` high, a held `code_load` loads once |
+| test_code_load_deferred_in_hold | a load requested in hold survives 20 cycles and a 2 ms stopped clock and lands at the first sample edge |
+| test_code_load_and_trim | a pending load is cancelled by `trim_start`, and a load during a trim waits for its end and `az` |
+| test_reg_dis | `reg_dis_q` frozen in hold and following in sample, forced from `cal1`'s fall through the first half of the tail and not during EA1's SAR |
+| test_reset_in_sar2_keeps_wells | a reset during EA2's trim with `az` low keeps `reg_dis_q` high through the hold and the first 20 edges of the next sample phase, and releases it before that phase ends |
+| test_trim_done_and_start | 213-cycle trim, a held `trim_start` trims once, a `trim_start` during a trim is ignored, the done and busy handshake |
 
-## d_cosim instance lines for the benches
+That makes 22 tests. `logic/ctrl_sim` runs them on the RTL and on the netlist from the flow's own
+synthesis step with the kit's cell models, and prints `failures = N` over both. It prints no figure
+and exits 2 when a run is not valid (a missing tool or venv, a failed synthesis or compile, a
+simulator crash, no result file, or fewer results than the regression announced). Place and route
+and the gate-level runs are described in the note "Trim controller: place and route, gate-level
+tests" (`doc/controller.md`).
 
-ivlng maps the instance's nodes onto the top module's ports in declaration order, and within a
-vector MSB first (so the wrapper has one input and one output vector; the first node listed is the
-MSB). `sim_args` is relative to ngspice's working folder: copy build/logic/amalf_ctrl_cosim.vvp into
-the run folder or give the path from it. The adc_bridge has one threshold (in_low = in_high): a
-band between them would give x, and an x on clk makes two rising edges of one. Bridge delays stay
-at their 1 ns defaults; clk and every input pass the same bridge delay. `{vddd}` in the .model
-lines works (checked at 1.08, 1.2 and 1.32 V).
+| figure | value | run |
+|---|---|---|
+| controller tests, RTL / synthesised netlist | 0 of 22 failing / 0 of 22 failing | bench `ctrl_sim` in the clean-clone run (run log, "The whole sign-off of the last-parts session") |
+| planted fault `tests/faults/sar_keep_flip.patch` (keep and clear swapped) | 28 failing, 14 of 22 on each view | `ctrl_sim` on a patched copy (run log, "Controller flow and tests"), and the clean-clone run's faults |
+| demo codes, stand-in offsets of +2.1 and -3.4 mV (ideal codes 11 and 22) | 11 and 22 at VDDD 1.2, 1.08 and 1.32 V | `make -C logic cosim_demo CORNER=tt`, `ss_cold`, `ff_hot` |
+| trim length, `smp` rise to `trim_done` | 6.500 ms at each VDDD | the same |
+| `smp` after `cal2` falls, `az` low | 1.221 ms at each VDDD | the same |
+| `cal1` with `cal2`, or a `cal` with `smp` low | never | the same |
+| `smp` in hold with the clock stopped | 0 V | the same |
 
-```
-* ---- AMALF trim controller: d_cosim on Icarus (make -C logic cosim) ----------------------
-* Inputs, VDDD logic from sources: clk rst_n az reg_dis_req trim_start code_load ci9..ci0;
-* cmp1 cmp2 from amalf_ana (amalf_lsdn outputs). Outputs, 0..VDDD: smp regd cal1 cal2
-* d1_4..d1_0 d2_4..d2_0 trim_done (regd is the controller's reg_dis_q, amalf_ana's REG_DIS).
-* sim_args is relative to ngspice's working folder: copy build/logic/amalf_ctrl_cosim.vvp
-* there, or give the path from it.
-.model ctrl_a2d adc_bridge(in_low={vddd/2} in_high={vddd/2})
-.model ctrl_d2a dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2})
-.model ctrl_vvp d_cosim simulation="ivlng" sim_args=["amalf_ctrl_cosim.vvp"]
-actrl_in [clk rst_n az reg_dis_req trim_start code_load ci9 ci8 ci7 ci6 ci5 ci4 ci3 ci2 ci1 ci0 cmp1 cmp2]
-+  [clk_q rst_n_q az_q reg_dis_req_q trim_start_q code_load_q ci9_q ci8_q ci7_q ci6_q ci5_q
-+   ci4_q ci3_q ci2_q ci1_q ci0_q cmp1_q cmp2_q] ctrl_a2d
-actrl [clk_q rst_n_q az_q reg_dis_req_q trim_start_q code_load_q ci9_q ci8_q ci7_q ci6_q ci5_q
-+   ci4_q ci3_q ci2_q ci1_q ci0_q cmp1_q cmp2_q]
-+  [smp_q regd_q cal1_q cal2_q d1_4_q d1_3_q d1_2_q d1_1_q d1_0_q d2_4_q d2_3_q d2_2_q d2_1_q d2_0_q
-+   trim_done_q co9_q co8_q co7_q co6_q co5_q co4_q co3_q co2_q co1_q co0_q] ctrl_vvp
-actrl_out [smp_q regd_q cal1_q cal2_q d1_4_q d1_3_q d1_2_q d1_1_q d1_0_q d2_4_q d2_3_q d2_2_q d2_1_q
-+   d2_0_q trim_done_q]
-+  [smp regd cal1 cal2 d1_4 d1_3 d1_2 d1_1 d1_0 d2_4 d2_3 d2_2 d2_1 d2_0 trim_done] ctrl_d2a
-* amalf_ana takes the codes LSB first:
-* xana vdd vddd 0 vin vref out smp regd cal1 cal2 d1_0 d1_1 d1_2 d1_3 d1_4
-* +    d2_0 d2_1 d2_2 d2_3 d2_4 cmp1 cmp2 amalf_ana
-```
+The demo has no kit device, so its corner sets only the logic level. Its stand-in comparators are
+B-sources behind a 100 us RC, not amalf_ana. The system benches run the controller with amalf_ana.
 
-These lines were run verbatim (with the demo's stimulus and stand-in comparators) and found
-d1 = 11, d2 = 22 as the demo; a code_load of ci9, ci3, ci1 high gave d2 = 16, d1 = 10 (bit order
-of code_in checked). Hold rst_n low for the first clock cycle or two in every analysis: ivlng starts every
-input at 0, so the Icarus model sees a reset at time 0 anyway, but the Verilator model does not
-(checked: with rst_n high from time 0 its registers start at 0, d1 = d2 = 0). Drive az, trim_start, code_load, reg_dis_req and ci at
-falling clock edges, and change reg_dis_req at least one clock edge before az falls.
-With the Verilator build the .model line is
-`.model ctrl_vvp d_cosim simulation="./amalf_ctrl_cosim.so"` (path from the run folder); the
-instance lines are the same.
+## Files and commands
 
-## Figures
-
-| what | how | tt (VDDD 1.2) | ss_cold (1.08) | ff_hot (1.32) |
-|---|---|---|---|---|
-| ctrl_sim | `logic/ctrl_sim` | failures = 0 (21 tests), 7 s | corner-free | corner-free |
-| demo codes, vos1 = 2.1 mV, vos2 = -3.4 mV (ideal 11, 22) | `make -C logic cosim_demo CORNER=..` | d1_code = 11, d2_code = 22 | 11, 22 | 11, 22 |
-| trim length (smp rise to trim_done) | same deck | 6.500 ms | 6.500 ms | 6.500 ms |
-| smp after cal2 falls, AZ low | same deck | 1.221 ms | 1.221 ms | 1.221 ms |
-| reg_dis_q forced after cal2 falls | same deck | 0.610 ms | 0.610 ms | 0.610 ms |
-| cal1 and cal2 together / cal without smp | same deck | 0 / 0 | 0 / 0 | 0 / 0 |
-| smp in hold (clock stopped, AZ low) | same deck | 0 V | 0 V | 0 V |
-| demo run time | same deck | 1.1 s | 0.9 s | 1.0 s |
-
-The demo has no kit device: the corner sets only the logic level (VDDD). The deck was also run by
-hand with offsets (0.3, 7.1), (-7.9, 9), (-40, 40), (5.2, -0.6) mV: codes (14, 1), (31, 0), (31, 0),
-(5, 16) against ideal (15, 1), (31, 0), (31, 0), (5, 17), every one within one code and equal to
-the SAR answer; with EA1's stand-in slowed to a 1.2 ms RC (slower than a bit) d1 ended at 16, wrong,
-as it should.
-
-Mutations of the RTL, each run through the whole suite (scratch copies, not in the tree): sample one
-cycle early (caught by test_wait_count_slow_ea, test_trim_timeline, test_trim_done_and_start), no
-tail (17 tests fail), reg_dis_q not gated by smp (2), load applied in hold (2), comparator polarity
-inverted (14), EA2 decided on cmp1 (14), no reg_dis_q force (1), smp registered instead of
-combinational (20), cal1 left high with cal2 (18), level- instead of edge-started trim (1). With
-CYCLES_PER_BIT = 8 and SETTLE_CYCLES = 34 (iverilog -P) all 21 tests pass, so the tests follow the
-parameters.
-
-## What failed on the way (cause, fix)
-
-- Icarus "sorry: constant selects in always_* processes" on slices inside always_comb: moved the slices to continuous assigns.
-- test_trim_timeline failed with an empty list: its watchers were cancelled in the same time step as the last edge, before recording it; wait 1 us before cancelling (a test bug, not the RTL).
-- ctrl_sim printed a stale log when a tool was missing: the run folder is now cleared before the tool checks.
-- The demo's printed ideal code went to -2 at +9 mV: clamped to 0..31.
-- A second `tran` in one ngspice session with the Icarus d_cosim model prints "This VVP simulation has already run and can not be reused" and the instance has 0 ports: libvvp runs once a process. Fix for decks that need two analyses: the Verilator build (`make -C logic cosim_so`), which starts afresh at each analysis; checked: trim in the first tran, rst_n pulse and code_load of a code in the second.
-
-## Open points for the lead
-
-1. Quantisation. With the comparator threshold at zero follower error (the model the brief gives),
-   a SAR ends on the highest code with err <= 0, so the follower's error is in (-0.5, 0] mV: within
-   one code of the ideal, but up to a full step, one-sided, not the 0.25 mV the architecture's
-   residual budget carries (0.76 mV would become 1.01 mV of 1 mV). No logic can fix it with one
-   binary comparator. Either shift the comparator threshold by +LSB/2 during trim in the analog
-   (e.g. a half-unit DAC current on the trim side, on only with CAL; then the SAR ends within
-   +-0.25 mV), or carry 0.5 mV in the budget.
-2. The architecture says "0.5 ms a bit and 10 ms for both EAs": 10 bits of 0.5 ms are 5 ms. This
-   RTL's trim is 6.50 ms (17-cycle bits: 16 of settling and one synchroniser cycle, plus the 1.22 ms
-   tail). A bench that waits for trim_done, or a fixed 10 ms, is fine.
-3. One analysis per ngspice process with the Icarus model (above). The production flow "found at
-   27 C and loaded for a hold at another temperature, in the same deck" needs either the Verilator
-   build (two trans in one parse; the model starts afresh in the second with every register at 0,
-   not at its reset value, and keeps nothing of the first: the bench pulses rst_n low, then
-   code_load with the found code, which is the production sequence anyway), or the found code
-   applied by sources in the second analysis.
-4. When cal1 falls, W1 returns from VDD (CAL1) to EO1 while EA1 may still sit near a rail, for the
-   microseconds EA1 needs to settle as a follower, inside the sample phase (EA2's trim). No held
-   charge is exposed, but p+ junctions on X see the forward bias of design-review R2 briefly. The
-   brief forces reg_dis_q only in EA2's tail; if the phase logic wants it, forcing reg_dis_q from
-   cal1's fall too would cover EA1 (W2 is at VDD through CAL2 during that time anyway). Not done:
-   the brief and the phase table say the other EA's well follows its output during a trim.
-5. SETTLE_CYCLES >= 33 (1 ms) holds only at 32.768 kHz; the parameter is not checked in the RTL.
-
-## What was run, and what was not
-
-Run: logic/ctrl_sim (21 of 21 pass), also with an empty HOME, a minimal PATH, and from a copy of
-the tree in another folder (with the existing venv linked; `make venv` itself was not rerun from a
-fresh clone); its error paths: iverilog missing, vvp killed with SIGSEGV mid-run, $finish mid-run,
-an RTL syntax error, an import error in the test module, one failing test (failures = 1, exit 0).
-The RTL mutations above. make -C logic cosim, cosim_so, lint, cosim_demo at tt, ss_cold and ff_hot.
-The bench instance lines above, verbatim, in a scratch deck (trim and code_load).
-Not run: the OpenROAD flow, STA, a gate-level simulation, and any bench with amalf_ana (the demo
-uses B-source stand-ins for the EAs).
+| file or command | content |
+|---|---|
+| `logic/amalf_ctrl.sv` | the controller |
+| `logic/tests/test_amalf_ctrl.py`, `logic/tests/Makefile` | cocotb tests on Icarus |
+| `logic/ctrl_sim` | both test runs, one line `failures = N`, logs in `build/logic/ctrl_sim/` |
+| `logic/amalf_ctrl_cosim.v` | d_cosim wrapper |
+| `make -C logic cosim`, `cosim_so` | the Icarus and Verilator models |
+| `make -C logic cosim_demo [CORNER=tt\|ss_cold\|ff_hot]` | `logic/cosim_demo.sp` in `build/logic/cosim_demo.CORNER/` |
+| `make -C logic lint` | Verilator lint of both files, Yosys synthesis and check |
+| `make -C logic flow` | place and route (`logic/flow/run`) |
