@@ -42,7 +42,7 @@ DS := build/datasheet
 datasheet: $(VENV_OK) $(COSIM) layout
 	signoff sim signoff/amalf.toml hold loop startup --corner tt,ss_cold,ff_hot -j 3 --out $(DS)/on
 	signoff sim signoff/amalf.toml hold_dis --corner tt,ss_cold,ff_hot --at temp=70 -j 3 --out $(DS)/off
-	-signoff sim signoff/amalf.toml leakage --corner tt,ff_hot --at temp=0,27,50,70 -j 3 --out $(DS)/leak
+	signoff sim signoff/amalf.toml leakage --corner tt,ff_hot --at temp=0,27,50,70 -j 3 --out $(DS)/leak
 	for c in tt ss_cold ff_hot; do benches/blocks/run benches/blocks/ea_trim.sp $$c > /dev/null || exit 1; done
 	$(PY) benches/plots.py $(DS) doc
 

@@ -1,10 +1,10 @@
 * amalf_bias: weak-inversion beta multiplier with start-up, mirrored sink outputs,
 * and a gate-input V-to-I converter for the trim DAC references.
-*   I_B    = n*VT*ln(K)/R_B (K = 8, R_B rhigh): IB_EA1, IB_EA2 = I_B, IB_BUF = 2*I_B
+*   I_B    = 2*n*VT*ln(K)/R_B (K = 8, R_B rhigh; a core branch carries half): IB_EA1, IB_EA2 = I_B, IB_BUF = 2*I_B
 *   I_DREF = VREF/R_D (R_D = 35.5 units of R_B's rhigh segment, beside it): IDAC1, IDAC2
 * Every output pin SINKS its current (NMOS drain); the consumer takes it in a diode PMOS.
 * The core runs at I_B/2 a branch; the outputs mirror it x2 and x4.
-* VREF is on two gates only (the converter's input pair): no DC current.
+* VREF is on gates only (the converter input xca2, four 10u segments): no DC current.
 * The hv models are fitted up to L = 10u, so every longer device is a series stack of 10u
 * segments on one gate (the top segment keeps the device's name, the others add _2, _3, ...).
 .subckt amalf_bias VDD VSS VREF IB_EA1 IB_EA2 IB_BUF IDAC1 IDAC2

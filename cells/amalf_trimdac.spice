@@ -1,5 +1,5 @@
 * amalf_trimdac: 5-bit current DAC, offset trim of one amalf_ea.
-* 42 diode units set I_unit = I_DREF/42 (2.86 nA at tt); 31 output units in bits of 1, 2, 4, 8 and 16,
+* 42 diode units set I_unit = I_DREF/42 (2.97 nA at tt from the bias block); 31 output units in bits of 1, 2, 4, 8 and 16,
 * each bit steered to IOP (bit high) or ION (bit low). IOP goes to the EA's TRP, ION to TRN: a higher
 * code raises the EA's output; error = Vos + (k - 15.5)*2*I_unit/gm1, about 0.5 mV a step.
 * Under CAL one more unit goes to ION, half a step, so that the SAR ends on the nearest code (design

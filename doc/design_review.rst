@@ -27,7 +27,7 @@ Design review of the plan
        on a stale output and the code ends 1 to 2 mV off
      - high
      - CYCLES_PER_BIT = 16 (a bit is 17 cycles, 0.52 ms); Cc switched out under CAL; crossing time
-       for 0.1 mV 7 to 12 us against a 50 us budget (``benches/blocks/ea_cmp.sp``)
+       for 0.1 mV 5.1 to 14.8 us on the bias block against a 50 us budget (``benches/blocks/ea_cmp.sp``)
      - regulation bench: found code against the nearest code, own row ``typical_trim_code``;
        cocotb ``test_wait_count_slow_ea``, ``test_wait_count_control``
      - met at tt; found = nearest in 41 of 42 trims of the draws that solved at ff_hot
@@ -309,8 +309,8 @@ run that shows them; "clean-clone CI run" is the run recorded in the run log (``
        below the 287 kHz unity-gain frequency) and gm1 (14.4 uS) at tt
      - block decks ``buf_dc.sp`` (offset over 40 seeds, input range 1.3 to 1.7 V), ``buf_ac.sp``
        (margin with 2 pF); the loop bench's buffer row ``buffer_phase_margin``; ``residual_mc``
-     - offset sigma 0.204, 0.203, 0.206 mV (tt, ss_cold, ff_hot; 40 seeds); margin 73.6, 78.1,
-       67.2 deg; OUT - INP within 10 uV from 1.3 to 1.7 V at ss_cold (3.0 V, 0 C); the loop bench's buffer row 75.4, 79.3, 69.7 deg (clean-clone run)
+     - offset sigma 0.168, 0.170, 0.167 mV (tt, ss_cold, ff_hot; 40 seeds; 0.204 mV at tt before the
+       bias block's segments changed the deck's draw order); margin 73.6, 78.1, 67.2 deg; OUT - INP within 10 uV from 1.3 to 1.7 V at ss_cold (3.0 V, 0 C); the loop bench's buffer row 75.4, 79.3, 69.7 deg (clean-clone run)
    * - G3
      - the model had no gate-induced drain leakage: with regulation disabled it gave 100 fA against
        the transistors' 224 fA at ff_hot, and a REG_DIS drift of 21.4 against 45.3 mV
@@ -380,8 +380,8 @@ run that shows them; "clean-clone CI run" is the run recorded in the run log (``
      - high
      - R_D at 35.5 units: a step of 0.51 to 0.53 mV, so 31 half-steps either side of the middle
        cover +-8 mV (the step must be at least 16/31 mV)
-     - block deck ``benches/blocks/ea_range.sp`` (pre-trim offset -8 and +8 mV set by a shifted
-       threshold of one input device, each corner)
+     - block deck ``benches/blocks/ea_range.sp`` (pre-trim offset -8 and +8 mV set by a source in
+       series with the EA's non-inverting input, each corner)
      - residual -0.092 / -0.099 mV (tt), -0.175 / +0.021 mV (ss_cold), +0.115 / +0.158 mV (ff_hot)
        at -8 / +8 mV; step 0.516, 0.510, 0.532 mV
    * - G11
@@ -396,7 +396,7 @@ run that shows them; "clean-clone CI run" is the run recorded in the run log (``
      - a reset during EA2's trim with AZ low started a hold while EA2 could sit at a rail, with W2
        following it
      - high
-     - both wells stay forced to VDD after a reset through the hold and the first 20 edges of the
+     - both wells stay forced to VDD after a reset through the hold and the first 21 edges of the
        next sample phase, until a code load or a trim start
      - cocotb ``test_reset_in_sar2_keeps_wells`` (bench ``ctrl_sim``, RTL and the flow's netlist)
      - done: 0 of 23 tests failing on the RTL and on the flow's netlist (clean-clone run)
@@ -417,3 +417,107 @@ run that shows them; "clean-clone CI run" is the run recorded in the run log (``
        (as the hold bench) and loads the found codes for the sample and hold
      - the zeroing, residual_mc and model benches
      - residual moved by at most 3 uV at zeroing (all of it from the split); zeroing residual 0.068 to 0.143 mV at gmin = abstol = 1e-16 (clean-clone run)
+
+Review of the documents and views
+---------------------------------
+
+Findings read in the notes, the datasheet, the drawn core and its scripts. A state names the run or
+the commit that shows it; "open" rows are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 26 26 14
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - guarded by
+     - state
+   * - H1
+     - notes read as a diary (names of people and documents outside the project, open points that
+       are fixed, figures from before the buffer, DAC and bias changes)
+     - medium
+     - each block note, the layout notes and the leakage table rewritten as the design stands, with
+       each figure's run; the run log is the table of the last clean-clone run
+     - reading; a grep of the project for those names before each landing
+     - done for the block notes, the layout notes, the leakage table, the run log and the failures
+       file; the review table's older states and the datasheet not yet
+   * - H2
+     - the datasheet's timing diagram has SMP fall before CAL2 and REG_DIS forced during EA1's trim
+     - high
+     - redraw from the RTL and the controller's cocotb waveforms, with the code-load sequence
+     - open
+     - open
+   * - H3
+     - the trim step's temperature figures come from a deck with ideal bias sinks
+     - medium
+     - take them from the real-bias runs, or label the row
+     - open
+     - open
+   * - H4
+     - the model and the transistors differed by two in the REG_DIS rows with no word
+     - medium
+     - the GIDL term (G3); the datasheet to say why where they still differ
+     - own row ``model_reg_dis_leakage``
+     - the model now agrees within 2.2 % (G3); the datasheet's rows not yet updated
+   * - H5
+     - curves without their view and corner in words; the README figure predates the buffer and
+       the DAC shift
+     - medium
+     - every curve names its view, corner and run; ``make datasheet`` redraws them all
+     - ``make datasheet``
+     - open
+   * - H6
+     - no citation of the technique's source; documents send the reader outside the repository;
+       the model notes cite a section the specification does not have
+     - low
+     - the README cites "A Leakage-Attenuated Auto-Zeroing High-Pass Filter Using Switch Voltage
+       Regulation", section II; the model notes cite "The specification as written"
+     - reading
+     - in part: the electrode network still names its standard by number only (its clause was not
+       found on this machine) and some comments still cite the architecture's sections
+   * - H7
+     - long file headers and few bare-label comments against the house style
+     - low
+     - one short line a file; reasons to the notes and the failures file; the regulation deck's
+       figures the same before and after
+     - the regulation deck's figures compared
+     - open
+   * - H8
+     - no LEF of the drawn core and no behavioural model for SoC verification
+     - high
+     - ``layout/lef.py`` writes the core's LEF from the layout script's geometry (``make layout``),
+       listed in ``signoff/amalf_core.toml``; ``logic/amalf_ana_beh.sv`` with a self-checking
+       Icarus testbench running the controller's RTL through a trim, a code load, a sample and a hold
+     - signoff's lef check (``signoff run signoff/amalf_core.toml``); ``tests/test_lef.py`` (five
+       planted mismatches); ``make -C logic beh`` in ``make test`` (fails on the SAR fault's patch)
+     - done: lef 3 of 3, SIGNOFF PASS for the core; the testbench 21 checks, 0 failures
+   * - H9
+     - the kit's antenna deck finds Ant.b over its limit at 34 gates on 27 nets of the drawn core
+     - high
+     - the kit's antenna diode on each such net or shorter spines; the antenna deck in ``make
+       layout-drc`` and ``make check``
+     - the kit's antenna deck, held at zero
+     - open
+   * - H10
+     - ``layout/rules.py`` judged "wide" at the midpoint of the violating edge
+     - medium
+     - the kit deck's own measurement (spacing to the opened wide part, projected run above the
+       rule's length); an error for a file without the cell or the layer
+     - ``tests/test_layout_rules.py`` (the thresholds, the off-centre case, empty and layer-less
+       files; the values against the kit's rule table)
+     - done: the drawn core reads 0 violations
+   * - H11
+     - the end fingers of the EA pair rows face an n-tap
+     - medium
+     - one dummy finger at each end of the pair rows
+     - DRC, LVS and the benches that the core moves
+     - open
+   * - H12
+     - ``make datasheet`` went on past a failed run (its leakage sweep at ff, 3.6 V, 27 C)
+     - medium
+     - a failed run stops the target; the leakage bench to solve at every temperature of the sweep
+     - ``make datasheet``
+     - in part: the Makefile no longer ignores the leakage sweep's failure, so the target stops
+       there until the bench solves at ff, 3.6 V, 27 C (not rerun since)

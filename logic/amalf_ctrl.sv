@@ -9,7 +9,7 @@
 // smp is the OR of az and trim_busy, so the clock may stop in hold; every other output is a
 // register, and reset (asynchronous, low) gives codes 16, no cal, no trim and reg_dis_q high: an EA
 // reset out of its trim may sit at a rail, so both wells stay at VDD through the hold that may
-// follow and into the next sample phase, until a code load, a trim start or SETTLE_CYCLES / 2
+// follow and into the next sample phase, until a code load, a trim start or SETTLE_CYCLES / 2 + 1
 // edges of sample.
 
 `timescale 1ns / 1ps

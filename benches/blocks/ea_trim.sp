@@ -7,7 +7,7 @@
 *   I_B(T) = 0.5u*(T/300.15)*R(300.15)/R(T),  I_DREF(T) = 120n*R(300.15)/R(T).
 * The code is a DC voltage turned into the bits D4..D0 (and complements) by B-sources, swept 0..31 at
 * 0, 27 and 70 C (the corner's process and supply). step = (e(31) - e(0))/31, the mean of the error
-* per code; the contract's nominal is 0.5 mV.
+* per code; the nominal step is 0.5 mV.
 vdd  vdd  0 {vdd}
 vdda vdda 0 {vdd}
 vinp inp  0 1.5

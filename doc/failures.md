@@ -27,6 +27,10 @@ the block decks under `benches/blocks/` (named with each); system entries by the
   0.5 I_unit. At tt the SAR kept 15 where 16 was nearest. Fix: one whole unit (the output units'
   2u/10u device) to ION under CAL, half a step. The regulation bench at tt with no mismatch now finds
   16 for both EAs, the nearest code (follower errors -0.341 / +0.153 mV at 15 / 16).
+- In an ngspice control loop a `$var` inside an `@device[param]` vector name is not substituted, so
+  the EA decks' operating-point vectors read nothing. Fix: the names are written out in full.
+- `dac_dc.sp` took its DNL and INL with `max()` and `min()`, which do not take vectors in ngspice.
+  Fix: `vecmax` and `vecmin`.
 
 ## Bias (amalf_bias) and buffer (amalf_buf)
 - Start-up bleed as one long PMOS with its gate on VSS drew 1.1 uA at 0.3u/50u, and a nonsensical
@@ -69,6 +73,23 @@ the block decks under `benches/blocks/` (named with each); system entries by the
   to -0.41 mV at tt (`ea_range.sp`). To cover +-8 mV with 32 codes the step must be at least
   16/31 mV. Fix: R_D at 35.5 units (I_DREF about 125 nA), a step of 0.51 to 0.53 mV; -8 and +8 mV
   trim within a quarter of a millivolt at tt, ss_cold and ff_hot.
+- The PMOS-pair buffer's comments put its nulling zero near the output pole and gm1 at 13 uS. Its
+  own operating point (`buf_ac.sp` at tt) gave gm1 10.3 uS and a zero at 369 kHz, below its 443 kHz
+  unity-gain frequency and far from gm6/CL (1.38 MHz). Fix: `buf_ac.sp` prints gm1, gm6, Cc, Rz, the
+  zero and gm6/CL, and the cell quotes only what those prints show.
+- The buffer had a PMOS input pair where the specification names an NMOS pair (review table, G2).
+  Fix: NMOS pair 320u/10u (32 fingers) in weak inversion, a PMOS mirror of four 2u/10u in series a
+  side, a PMOS second stage 4u/10u, Cc 8.45 pF with Rz 229 kOhm: 0.204 mV offset sigma over 40
+  seeds at tt (`buf_dc.sp`) and 67.2 to 78.1 deg with 2 pF on that netlist. The pair's bulk is the
+  substrate, so it hangs 2.5 pF on Y that no follower bootstraps; a 160u/10u pair would give
+  1.18 pF but 0.276 mV.
+- Moving the buffer's nulling zero up to gm6/CL to speed its settling (Rz 137 kOhm) cost 27 deg of
+  phase margin, leaving 47 deg at tt. Fix: Rz kept at 229 kOhm; a 10 mV step settles to 0.1 mV in
+  3.8 us at tt.
+- `buf_dc.sp` draws the bias block's mismatch before the buffer's, so splitting the bias's long
+  devices into segments changed every seed's draw: seeds 1 to 40 at tt give 0.204 mV sigma (mean
+  -0.050 mV) on the buffer's own commit and 0.168 mV (mean -0.009 mV) on the present netlist, with
+  the buffer unchanged. The buffer notes quote the present figures.
 
 ## Controller (logic/amalf_ctrl.sv)
 - Icarus refused constant part-selects inside `always_comb`. Fix: continuous assigns.
@@ -84,10 +105,12 @@ the block decks under `benches/blocks/` (named with each); system entries by the
   trim and half the tail.
 - A reset during EA2's trim with AZ low cleared cal2, reg_dis_q and trim_busy at once, so SMP fell
   and a hold began while EA2 could still sit at a rail with W2 following it. Fix: reg_dis_q resets
-  high and stays high through the hold after a reset and the first 20 sample-phase edges of the
+  high and stays high through the hold after a reset and the first 21 sample-phase edges of the
   next sample phase (half the settling count), or until a code load or a trim start. The wells are
   not released at the sample phase's last edge, because their step would couple onto X as S1
   opens and the clock may stop in hold (cocotb `test_reset_in_sar2_keeps_wells`).
+- The cosim demo's printed ideal code went to -2 at +9 mV of stand-in offset. Fix: the ideal code
+  is clamped to 0..31.
 
 ## Sampler, phase logic and the top level
 - Break-before-make gap only 11 ns with L = 4 um delay inverters (`phase_tran.sp`). Fix: L = 10 um,
@@ -218,8 +241,8 @@ the block decks under `benches/blocks/` (named with each); system entries by the
   nulling resistors of both EAs and of the buffer, in series with their Miller capacitors, carry none
   once settled. With those three as plain resistors (a copy of the cells) the run took 21 s; gmin
   alone at 1e-17 costs nothing. Fix (bench): the second and third hold runs move gmin a decade down
-  and abstol a decade up (1e-15); abstol cannot go a decade down on this resistor model (reported
-  to the lead). The same unknowns slowed the clocked trim at abstol = 1e-16: at ff_hot it took 14
+  and abstol a decade up (1e-15); abstol cannot go a decade down on this resistor model (signoff/pending,
+  abstol_lower). The same unknowns slowed the clocked trim at abstol = 1e-16: at ff_hot it took 14
   Newton iterations a step and had not finished in 15 minutes (1.5 ms of it: 198 s; 42 s at
   abstol = 1e-14, 36 s at 1e-12). Fix: the trim, which yields codes and no leakage, runs at
   abstol = 1e-14 (gmin still 1e-16); the holds stay at 1e-16.
@@ -329,7 +352,7 @@ the block decks under `benches/blocks/` (named with each); system entries by the
   'not measured' (58 of 80 runs gave a value). Retrying inside one ngspice run cannot serve
   signoff's check, and hiding the lines would defeat it. What is left: an op that solves at its
   first attempt more often (for instance gmin factor 3 first in the comparator states: it solved 17
-  of the 22 retried comparator states; not run), or the lead's decision on the rows (run log).
+  of the 22 retried comparator states; not run), or a decision on the rows.
 - Attempts at an op that solves at its first attempt (branch i7-reg; 12 draws at ss_cold unless
   said; the old deck lost draws 9 and 10 and the nominal run, 3 states, all EA1 comparator states).
   1. Newton's iteration from the nodesets stopped at ngspice's default 100 iterations in every op,
@@ -436,8 +459,8 @@ the leakage). The item stays open in signoff/pending with that figure.
 
 ## Residual bench (benches/residual.sp)
 - On the extracted core one draw of 40 stopped with 'timestep too small' at the sample-to-hold edge
-  (0.5 ms, node vref): draw 1 in the clean-clone run, though it had run in the lead's run of the
-  same deck before (draws 2 and 14 stopped on the schematic core). Attempts on draw 1's run deck:
+  (0.5 ms, node vref): draw 1 in the clean-clone run, though it had run in an earlier run of the
+  same deck (draws 2 and 14 stopped on the schematic core). Attempts on draw 1's run deck:
   the maximum step 1 us instead of 5 us: runs, 0.112 mV; reltol 1e-5: runs, 0.113 mV. Fix: the
   bench's maximum step is 1 us; all 40 draws run (mean plus 3 sigma 0.94 mV, largest 0.98 mV), at
   about the same time a draw (3 to 3.5 min, 8 at once).
