@@ -9,7 +9,7 @@ a magnitude, so a baseline that falls fails its bound as one that rises does. Th
 least-squares line over the same window, printed with its sign. A run that ends before t_h + 1 s is
 an error, never a shorter window.
 
-The numerical floor (the design review, R5; the architecture, Budgets): the figure must move less
+The numerical floor (the design review, R5): the figure must move less
 than 10 % when the solver's tolerances change by a decade, and a null node (the same hold with every
 switch an ideal open) must drift less than a tenth of it. Each --compare TAG=RAW_TAG (the same hold
 at other tolerances) prints that run's drift as drift_TAG_mv, its slope and its change in per cent as

@@ -475,8 +475,9 @@ the commit that shows it; "open" rows are not built yet.
      - the README cites "A Leakage-Attenuated Auto-Zeroing High-Pass Filter Using Switch Voltage
        Regulation", section II; the model notes cite "The specification as written"
      - reading
-     - in part: the electrode network still names its standard by number only (its clause was not
-       found on this machine) and some comments still cite the architecture's sections
+     - in part: comments and notes state the budget figures instead of citing the architecture's
+       sections; the electrode network cites its standard by title, but not by clause (the clause
+       was not found on this machine)
    * - H7
      - long file headers and few bare-label comments against the house style
      - low

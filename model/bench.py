@@ -65,7 +65,7 @@ CAP_WL = (10e-6, 10e-6)
 AC_F = 1e6                      # gate capacitance frequency
 HOLD_AC_F = 10.0                # held-node capacitance frequency
 NOISE_BAND = (0.5, 150.0)       # Hz
-ALLOT = {"gate_a": 1e-15, "mim_a": 1e-15}   # architecture, Budgets: unmodelled in the kit
+ALLOT = {"gate_a": 1e-15, "mim_a": 1e-15}   # gate and MIM leakage budgets, unmodelled in the kit
 SAMPLE_TO_HOLD = {"p1b": +1, "p3": +1, "p3b": -1}   # gate nets that switch at the edge: sign of the swing
 # the wells and well selects, whose starting levels the operating points take from the hold transient
 WELL_NETS = {"w1": "xana.xcore.w1", "w2": "xana.xcore.w2", "ws1": "xana.ws1", "ws1b": "xana.ws1b",

@@ -34,7 +34,8 @@ rdd vdd 0 1
 irefs 0 vref pwl(0 0 10u {1.5/10k})
 rref vref 0 10k
 
-* electrode: the DC level behind the IEC 60601-2-27 electrode-imbalance network
+* electrode: the DC level behind the electrode-imbalance network (51 kOhm, 47 nF) of the ECG
+* monitoring standard named in benches/inc/ctrl.sp
 ivin 0 ve pwl(0 0 10u {vin})
 rvs ve 0 1
 relec ve vin 51k

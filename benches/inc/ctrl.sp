@@ -10,7 +10,9 @@
 *   with code_in = {code2, code1} held as DC levels
 *   inputs change at falling clock edges (multiples of tclk), as the controller expects
 * Analog side: VREF 1.5 V through 10 kOhm; the electrode: the DC level vin (VREF plus the offset under
-* test) through 51 kOhm in parallel with 47 nF (IEC 60601-2-27 electrode-imbalance network).
+* test) through 51 kOhm in parallel with 47 nF, the electrode-imbalance network of "Medical
+* electrical equipment, Part 2-27: Particular requirements for the basic safety and essential
+* performance of electrocardiographic monitoring equipment".
 * Controller to amalf_ana: each output of the d_cosim bridge is a standard cell's drive, 3 ns edges
 * and 3 kOhm into the pin's gate load; no multiplexer, nothing between them.
 * Every source is a Norton equivalent, a current source across its source resistance (the supplies

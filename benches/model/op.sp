@@ -3,8 +3,8 @@
 * deck's trim found ($code1, $code2, set by model/bench.py), at the bench temperature ($hold_temp).
 * In hold the wells and their selects start from the levels of the hold bench's transient at 10 ms
 * of hold (parameters nw1 ... nws2b, set by model/bench.py; their defaults are benches/inc/ana_op.sp's,
-* which the sample-phase operating points keep): the architecture's rule for an operating point of
-* the whole top level, nodesets from a transient of the same netlist, so that a slip in the well
+* which the sample-phase operating points keep). An operating point of the whole top level starts
+* from nodesets taken from a transient of the same netlist, so that a slip in the well
 * logic (W1 on VDD in hold) does not stop the solve.
 * 1. sample phase (the EAs as followers of X and Y), codes (code1, code2) and (code1+1, code2+1), at
 *    the bench temperature, the wells and selects starting from the trim transient's last levels

@@ -2,7 +2,7 @@
 
 The controller (`logic/amalf_ctrl.sv`) goes through the kit's stock ORFS flow on sg13g2_stdcell and
 is tested on its RTL and on the flow's synthesised netlist. Its behaviour is described in the file
-itself and in the architecture's Trim section.
+itself and in the controller notes (`doc/notes/ctrl.md`).
 
 ## Flow (`logic/flow/`, bench `ctrl_flow`)
 

@@ -541,8 +541,7 @@ the leakage). The item stays open in signoff/pending with that figure.
   well selects follow the design's intent (W1 on EO1 in hold), which the slip contradicts. Fix: the
   hold with regulation disabled is a short transient (benches/model/hold_dis.sp, no starting
   guesses), and the hold operating point starts its wells and well selects from the levels of the
-  hold bench's own transient (the architecture's rule: nodesets from a transient of the same
-  netlist); it then solves, with W1 at 3.30 V.
+  hold bench's own transient (nodesets from a transient of the same netlist); it then solves, with W1 at 3.30 V.
 - Still open on that copy: the slip also moves EA1's trim to code 5, and amalf_ana's sample-phase
   operating point at 27 C and code 5 does not solve (singular matrix at an EA device, then 'timestep
   too small' at VREF in the transient op), with ana_op.sp's starting levels or the transient's alike;

@@ -79,7 +79,7 @@ decade lower does not solve on the extracted core (pending item `abstol_lower`, 
 
 ## Budget
 
-Against 13.5 fA (architecture, "Budgets"): S1 and S4 1 fA each, S3 3 fA, the trim selectors 2 fA,
+Against the budget of 13.5 fA: S1 and S4 1 fA each, S3 3 fA, the trim selectors 2 fA,
 gate leakage 1 fA and MIM leakage 1 fA, and a margin of 4.5 fA. Gate and MIM leakage are not in the
 kit's models. The Python model (`model/amalf_model.py`, model notes) carries them as labelled
 parameters, apart from its comparison with the transistors. S3's n+ junctions take 2.8 of their

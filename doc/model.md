@@ -73,7 +73,7 @@ model. Then
 
 C_hold is measured in hold with the loops closed, so it holds the MIM at the corner, the wiring,
 the EA and buffer input gates as the followers bootstrap them, and the buffer pair's gate-to-substrate
-capacitance (about 2.5 pF), which no follower bootstraps. The architecture's allotments for
+capacitance (about 2.5 pF), which no follower bootstraps. The budget's allotments for
 what the kit does not model (EA and buffer gate leakage 1 fA, MIM leakage 1 fA) are labelled
 parameters; they enter `model_drift_allot_mv` only, not the comparison with the transistors, which
 have neither.

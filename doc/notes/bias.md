@@ -99,7 +99,7 @@ The spread of I_B and I_DREF over the corners comes from the rhigh sheet resista
 On the loop bench the converter's phase margin is 71.7, 73.8 and 68.7 deg at tt, ss_cold and ff_hot
 (README, "Results").
 
-Against the architecture's budgets at tt, the bias and start-up take 0.52 uA of 2 uA. The DAC group
+Against their supply budgets at tt, the bias and start-up take 0.52 uA of 2 uA. The DAC group
 takes 0.67 uA of 0.8 uA: the converter 0.23 uA, the two references 0.25 uA and the units of both
 DACs (2 x 32 x 2.97 nA) 0.19 uA.
 

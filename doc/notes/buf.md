@@ -108,7 +108,7 @@ range of 1.4 to 1.6 V with the ECG's millivolts on top, the follower error moves
 and stays within 10 uV. At INP = 1.5 V the tail sits 0.74 V above VSS (ss_cold) against a VDS,sat of
 0.23 V, and o1 and d2 sit near 1.57 V, so the pair keeps 0.7 V of VDS at INP = 1.6 V.
 
-The supply current is 6.57 uA at tt, against the architecture's 8 uA for the buffer.
+The supply current is 6.57 uA at tt, against the buffer's budget of 8 uA.
 
 The buffer holds at the crossings outside the sign-off corners too:
 
@@ -125,6 +125,6 @@ been repeated on the present one.
 
 ## Not covered
 
-- a settling budget: the architecture gives none for the ADC, so the 3.8 us at tt (5.0 us at
+- a settling budget: none is set for the ADC, so the 3.8 us at tt (5.0 us at
   ss_cold) stands as a reported figure
 - large-signal steps, the ADC's own kick-back, and the buffer's layout
