@@ -60,42 +60,44 @@ in `make check` (the clean-clone run in doc/runs.md) unless another run is named
 
 | parameter | conditions | min | typ | max | unit | view | run |
 |---|---|---|---|---|---|---|---|
-| held drift, 10 ms to 1 s of hold | 70 C, after a 27 C trim; limit 3 mV | 0.54 | 0.59 | 0.62 | mV | extracted | hold |
-| held drift, regulation disabled | 70 C; the conventional circuit, for comparison | 11.6 | 16.0 | 45.3 | mV | extracted | hold_dis (make datasheet) |
-| net hold-node leakage, regulation on | ff_hot (ff, 3.6 V, 70 C); numerical floor 7e-10 fA | | -2.77 | | fA | extracted | leakage |
-| net hold-node leakage, regulation disabled | ff_hot; numerical floor 7e-10 fA | | +224 | | fA | extracted | leakage |
-| leakage reduction, disabled over on (lower bound) | ff_hot; limit 3 | | 80.9 | | x | extracted | leakage |
-| residual error after zeroing, VIN - VREF = -100 and +100 mV | limit 1 mV | 0.06 | 0.11 | 0.18 | mV | extracted | zeroing |
-| residual error over 40 mismatch draws, mean plus 3 sigma | tt, +100 mV | | 0.94 | | mV | extracted | residual_mc |
-| residual switch-terminal voltage, 40 mismatch draws each | ss_cold, ff_hot; limit 1 mV in 38 of 40 | | | 0.36 | mV | extracted | regulation (40 of 40 within 1 mV by the bench's script; signoff's count is pending) |
-| EA1 offset before trim, sigma over 40 draws | ss_cold, ff_hot | 1.05 | | 1.15 | mV | extracted | regulation (bench's script) |
-| trim step | 0 to 70 C, each corner | 0.484 | 0.496 | 0.514 | mV | schematic | block deck ea_trim |
-| trim range | 32 codes | | +/-7.75 | | mV | schematic | block deck ea_trim |
+| held drift, 10 ms to 1 s of hold | 70 C, after a 27 C trim; limit 3 mV | 0.35 | 0.36 | 0.38 | mV | extracted | hold |
+| held drift, regulation disabled | 70 C; the conventional circuit, for comparison | 11.6 | 16.0 | 45.3 | mV | extracted | hold_dis (make datasheet, before the NMOS-pair buffer and the bias block's segments; not rerun since) |
+| net hold-node leakage, regulation on | ff, 3.6 V, 70 C; numerical floor 5e-11 fA | | -2.77 | | fA | extracted | leakage |
+| net hold-node leakage, regulation disabled | ff, 3.6 V, 70 C; numerical floor 5e-11 fA | | +224 | | fA | extracted | leakage |
+| leakage reduction, disabled over on (lower bound) | ff, 3.6 V, 70 C; limit 3 | | 80.9 | | x | extracted | leakage |
+| residual error after zeroing, VIN - VREF = -100 and +100 mV | limit 1 mV | 0.068 | 0.104 | 0.143 | mV | extracted | zeroing |
+| residual error over 40 mismatch draws, mean plus 3 sigma | tt, +100 mV; 39 draws (one stops at power-up) | | 0.70 | | mV | extracted | residual_mc |
+| residual switch-terminal voltage, 40 mismatch draws each | ss, 3.0 V, 0 C and ff, 3.6 V, 70 C; limit 1 mV in 38 of 40 | | | 0.43 | mV | extracted | regulation (40 of 40 within 1 mV) |
+| EA1 offset before trim, sigma over 40 draws | ss, 3.0 V, 0 C and ff, 3.6 V, 70 C | 1.05 | | 1.15 | mV | extracted | regulation |
+| trim step, 27 C | each corner, with the bias block | 0.510 | 0.516 | 0.532 | mV | schematic | block deck ea_range |
+| trim step, 70 C | each corner, with the bias block | 0.513 | 0.519 | 0.531 | mV | extracted | model |
+| trim range | 32 codes; offsets of -8 and +8 mV trim to within half a step | | +/-8.0 | | mV | schematic | block deck ea_range |
 | found code against the nearest code | tt, no mismatch | | 0 | | codes | extracted | regulation |
-| regulation loop phase margin, worse loop | limit 55 deg | 68.8 | 78.2 | 84.7 | deg | extracted | loop |
-| buffer phase margin, 2 pF | limit 55 deg | 89.2 | 90.9 | 90.9 | deg | schematic | loop |
-| bias converter phase margin | limit 55 deg | 68.7 | 71.7 | 73.8 | deg | schematic | loop |
+| regulation loop phase margin, worse loop | limit 55 deg | 68.0 | 77.6 | 84.1 | deg | extracted | loop |
+| buffer phase margin, 2 pF | limit 55 deg | 69.7 | 75.4 | 79.3 | deg | schematic | loop |
+| bias converter phase margin | limit 55 deg | 68.4 | 71.4 | 73.4 | deg | schematic | loop |
 | bias start-up error at 100 us, 10 us ramp to 3.0 V and zero-current start | limit 5 % | 0 | 0 | 0 | % | schematic bias | startup |
-| EA bias current | final value in the start-up run | 340 | 498 | 847 | nA | schematic | startup |
-| VDD supply current in hold | tt; limit 25 uA | | 14.19 | | uA | extracted | supply |
+| EA bias current | final value in the start-up run | 341 | 499 | 849 | nA | schematic | startup |
+| VDD supply current in hold | tt; limit 25 uA | | 14.80 | | uA | extracted | supply |
 | VDDD current in hold, analog side | tt | | 0.25 | | nA | extracted | supply |
-| largest p+-to-well forward voltage | trim, sample and hold | 0.039 | 0.039 | 0.041 | V | extracted | zeroing |
-| kT/C noise on the hold capacitor | 70 C, C_hold from the hold's AC run (4.62 to 5.62 pF) | 29.0 | 30.4 | 32.0 | uV rms | model | model |
+| largest p+-to-well forward voltage | trim, sample and hold | 0.029 | 0.033 | 0.033 | V | extracted | zeroing |
+| kT/C noise on the hold capacitor | 70 C, C_hold from the hold's AC run (7.55 to 8.53 pF) | 23.6 | 24.3 | 25.0 | uV rms | model | model |
 | trim time, both EAs | clk 32.768 kHz | | 6.5 | | ms | RTL | ctrl_sim |
-| controller setup / hold slack, routed | slow and fast corners, 5 % derate | | 1.70 / 0.119 | | ns | routed | ctrl_flow |
+| controller setup / hold slack, routed | slow and fast corners, 5 % derate | | 1.72 / 0.092 | | ns | routed | ctrl_flow |
 | controller DRC violations | kit KLayout deck, density rules left to the chip | | 0 | | | routed | ctrl_flow |
 | controller area | 154 x 154 um die, 48 registers | | 4,919 | | um2 of cells | routed | ctrl_flow |
 | drawn core area | | | 50,640 | | um2 | layout | signoff run signoff/amalf_core.toml |
-| model against the transistors' 1 s drift, drift_error_ratio | 70 C; limit 1 | 0.028 | 0.028 | 0.156 | | model and extracted | model |
-| held drift by the model, 10 ms to 1 s | 70 C | 0.586 | 0.586 | 0.602 | mV | model | model |
-| held drift by the model, regulation disabled | 70 C | 11.5 | 15.8 | 21.4 | mV | model | model |
-| leakage reduction by the model, disabled over on | 70 C | 19.1 | 27.0 | 36.4 | x | model | model |
-| held drift by the model with the unmodelled allotments (gate and MIM leakage, 2 fA) | 70 C | 0.95 | 0.97 | 1.02 | mV | model | model |
-| residual follower offset after trim at 70 C (27 C code) | | 0.097 | 0.111 | 0.123 | mV | model | model |
+| model against the transistors' 1 s drift, drift_error_ratio | 70 C; limit 1 | 0.032 | 0.032 | 0.040 | | model and extracted | model |
+| held drift by the model, 10 ms to 1 s | 70 C; own row, limit 3 mV | 0.360 | 0.373 | 0.397 | mV | model | model |
+| held drift by the model, regulation disabled | 70 C | 7.6 | 10.2 | 29.2 | mV | model | model |
+| REG_DIS leakage, model over transistors (GIDL included) | 70 C; own row, 0.75 to 1.33 | 0.978 | 0.988 | 0.998 | | model and extracted | model |
+| leakage reduction by the model, disabled over on | 70 C | 19.1 | 27.2 | 81.2 | x | model | model |
+| held drift by the model with the unmodelled allotments (gate and MIM leakage, 2 fA) | 70 C | 0.62 | 0.62 | 0.63 | mV | model | model |
+| residual follower offset after trim at 70 C (27 C code) | | 0.106 | 0.121 | 0.132 | mV | model | model |
 | comparator-to-follower shift (EA gain at the held level 100.3 to 100.9 dB) | 27 C | 8.0 | 8.1 | 8.3 | uV | model | model |
-| trim quantisation, largest / rms | | | 0.247 / 0.143 | | mV | model | model |
-| step of X at the sample-to-hold edge, model / transistors | 70 C | 0.134 / 0.118 | 0.200 / 0.175 | 0.290 / 0.248 | mV | model and extracted | model |
-| amplifier noise at OUT, 0.5 to 150 Hz, estimate (no periodic noise analysis in ngspice) | hold, 70 C | 2.06 | 2.10 | 2.16 | uV rms | model | model |
+| trim quantisation, largest / rms | | | 0.260 / 0.150 | | mV | model | model |
+| step of X at the sample-to-hold edge, model / transistors | 70 C | 0.088 / 0.079 | 0.127 / 0.112 | 0.178 / 0.153 | mV | model and extracted | model |
+| amplifier noise at OUT, 0.5 to 150 Hz, estimate (no periodic noise analysis in ngspice) | hold, 70 C | 2.11 | 2.21 | 2.32 | uV rms | model | model |
 
 ## Trim and code load
 
@@ -130,8 +132,8 @@ code_load  ________________________________________________________________|вЂѕв
   the far terminals' driven level, and no row covers it.
 - **Regulation disable.** reg_dis gives the conventional circuit (wells on VDD, far terminals on
   VREF); its drift is in the table and the curves, for comparison only.
-- **Trim temperature.** The code found at 27 C is used at 0 to 70 C; the DAC step drifts about
-  +/-2.5 % over that range (block deck ea_trim).
+- **Trim temperature.** The code found at 27 C is used at 0 to 70 C; with the bias block the DAC
+  step moves by under 1 % from 27 C to 70 C (block deck ea_range at 27 C, model bench at 70 C).
 
 ## Curves
 
