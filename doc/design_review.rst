@@ -447,14 +447,16 @@ the commit that shows it; "open" rows are not built yet.
      - the datasheet's timing diagram has SMP fall before CAL2 and REG_DIS forced during EA1's trim
      - high
      - redraw from the RTL and the controller's cocotb waveforms, with the code-load sequence
-     - open
-     - open
+     - reading against the RTL
+     - in part: the datasheet's diagrams are redrawn from the RTL's timeline (the controller notes'
+       edge table), with the code-load sequence; not from the cocotb waveforms
    * - H3
      - the trim step's temperature figures come from a deck with ideal bias sinks
      - medium
      - take them from the real-bias runs, or label the row
-     - open
-     - open
+     - reading
+     - done: the datasheet's step rows come from ``ea_range`` at 27 C and the model bench at 70 C,
+       both on the bias block (under 1 % apart)
    * - H4
      - the model and the transistors differed by two in the REG_DIS rows with no word
      - medium

@@ -109,15 +109,27 @@ waits for the next sample phase. Trim and code changes take effect only while sm
 change lands on a held charge.
 
 ```
-clk        _|‾|_|‾|_|‾|_ ... _|‾|_ ... _|‾|_|‾|_ ... _|‾|_ ... _|‾|_  (stops in hold)
-trim_start ___|‾‾‾‾‾|_________________________________________________
-smp        ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|__________  hold
-cal1       ______|‾‾‾‾‾‾ 5 bits x 17 ‾‾‾‾‾‾|__________________________
-cal2       ________________________________|‾‾‾ 5 bits x 17 ‾‾‾|_____
-reg_dis_q  ___________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____  (high from EA1's last bit to
-                                                                      20 cycles after cal2 falls)
-trim_done  ‾‾|______________________________________________________|‾‾  (after 40 settling cycles)
-code_load  ________________________________________________________________|‾‾|__ (field: stored code)
+edge           S   S+1                       S+86                      S+173   S+193   S+213
+trim_start __|‾‾‾|___________________________________________________________________________
+trim_done  ‾‾‾‾|_______________________________________________________________________|‾‾‾‾‾
+smp        ____|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____  (az low)
+cal1       ________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_______________________________________________
+cal2       ______________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____________________
+reg_dis_q  __________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____________  (then follows reg_dis)
+```
+
+cal1 holds for 5 bits of 17 cycles (S+1 to S+86), cal2 likewise (S+87 to S+172, falling at S+173);
+reg_dis_q is forced high from cal1's fall to 20 cycles after cal2 falls, and smp falls with
+trim_done 40 cycles after cal2 (1.22 ms). clk may stop in hold.
+
+Code load, at power-up or after a reset (reset gives codes 16 and both wells at VDD until a code
+load, a trim start or 21 sample-phase edges):
+
+```
+az         ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|________________  (no trim running: smp = az)
+code_load  ______|‾‾‾‾‾‾|___________________________________
+d1, d2     == 16 ===X====== code_in[4:0], code_in[9:5] =======  (loaded at the first clk edge with smp high)
+reg_dis_q  ‾‾‾‾‾‾‾‾‾|______________________________________  (follows reg_dis from the load)
 ```
 
 ## Integration notes
