@@ -1,46 +1,14 @@
-* AMALF hold: production trim at 27 C, then the 1 s hold at the bench temperature, on one mismatch draw
-* (R4: one parse of the deck). Four transients, each a power-up from 0 V (uic), gmin at 1e-16 or below:
-* 1. trim at 27 C: the controller runs both SARs; the found codes are read off its code pins. Its
-*    abstol is 1e-14: it yields codes, not a leakage, and at 1e-16 the currents of the kit resistors
-*    (below) held every step of the clocked trim to 14 Newton iterations, so that the ff_hot trim did
-*    not finish in 15 minutes (1.5 ms of it took 198 s, 42 s at 1e-14);
-* 2. hold at the bench temperature: the 27 C codes go in through the controller's code_load (code_in =
-*    the found codes), CLK stops after eight cycles, SMP = AZ (the controller's OR of AZ and trim-busy)
-*    falls at 1.22 ms, then 1.02 s of hold; gmin = abstol = 1e-16 (every hold bench): the figure;
-* 3. the same hold with trtol at 0.7, each step's truncation error held 1.4 times tighter. ngspice
-*    lowers trtol from 7 to 1 in a circuit with XSPICE devices (the controller's d_cosim), so 1 is
-*    the base and runs 2 and 4 use it. Neither trtol 0.1 or 0.3 nor reltol 1e-5 (with itl4 = 100 too)
-*    gets through the controller's first clock edge at 15.26 us ('timestep too small'). A rerun with
-*    gmin a decade lower cannot move the figure, because the kit's PSP103 model has its own fixed
-*    GMIN (1e-15 S, drain to source) and only its r3_cmc resistors read the simulator's gmin;
-* 4. the same hold with abstol a decade higher (1e-15): abstol cannot go a decade lower, since the
-*    kit's r3_cmc resistors carry their current as an unknown that Newton's test holds to abstol, and
-*    the nulling resistors of the EAs and the buffer carry none, so at 1e-17 the steps stall (a hold
-*    did not pass 3 ms in 7 minutes; doc/failures.md); a figure that does not move a decade up in
-*    abstol is not set by it either (R5: the figure must not move by 10 % in either run).
-* A null node XN (the same 5 pF from VIN, charged to 1.5 V through 10 kOhm while SMP is high, then an
-* ideal open) runs in the same transients as the numerical floor. Drift of OUT over 10 ms to 1 s of
-* hold, the drift of each rerun and the null drift: benches/drift.py.
-* The kit's cap_cmim is a capacitor behind a 55 mOhm resistor: on a floating node its 18 S against the
-* capacitor's C/h of about 1e-9 S leaves round-off that integrates to 0.4 to 0.5 mV in a second (a null
-* node built of it drifted 0.36 mV, more than the figure; with the resistor at 10 Ohm, 2.6 uV;
-* doc/failures.md). The bench sets that resistor to 10 Ohm on the two floating capacitors, the hold
-* capacitor ($holdcap, named from the netlist by benches/bench.py, which runs this deck) and the null
-* one, before each transient (a 50 ps time constant, beside the 50 ns of the 10 kOhm reference that
-* charges it): a numerical aid, not a change of the circuit.
-* No operating point is solved (every transient starts from uic), so the null node's near-open
-* switch (roff 1e18) never meets a DC solve. The bench temperature is kept in a set variable before
-* the trim moves it (F8: a let vector or a node of the same name is not a number for option), and the
-* hold prints the temperature it ran at, read from its own transient.
+* AMALF hold: trim at 27 C, then 1 s of hold at the bench temperature, on one mismatch draw
 .include cells/amalf_core.spice
 .include cells/amalf_ana.spice
 .include benches/inc/ctrl.sp
 .model ctrl_so d_cosim simulation="$ROOT/build/logic/amalf_ctrl_cosim.so"
-* null hold
+* null hold: the same 5 pF from VIN behind an ideal open, the bench's numerical floor
 xcn xn vin cap_cmim w=57.74u l=57.74u
 ixn 0 xnref pwl(0 0 10u {1.5/10k})
 rxn xnref 0 10k
 snull xn xnref smp 0 swnull
+* roff 1e18 meets no operating point: every transient starts from uic
 .model swnull sw(vt=0.6 vh=0.01 ron=1k roff=1e18)
 * the circuit temperature of each transient, as a node (1 V a degree)
 btemp 0 tread i=temper
@@ -48,11 +16,14 @@ rtemp tread 0 1
 .option gmin=1e-16 abstol=1e-16 reltol=1e-4 vntol=1e-7
 .control
 set filetype=binary
+* kept before option temp moves it (design review F8)
 set hold_temp = $temp
 echo "bench temperature: $hold_temp C"
 * 1. production trim at 27 C
 option temp=27
+* abstol 1e-14 for the trim: it yields codes, and at 1e-16 the kit resistors' currents stall it
 option gmin=1e-16 abstol=1e-14
+* the floating MIMs' 55 mOhm branch at 10 Ohm: its round-off drifts a floating node (doc/failures.md)
 alter @r.{$holdcap}.r1[resistance]=10
 alter @r.xcn.r1[resistance]=10
 tran 1u 6.9m 0 5u uic
@@ -94,7 +65,7 @@ echo "hold_code2 = $&l2"
 echo "hold_points = $&np"
 write hold.raw v(smp) v(out) v(xn) v(xana.xcore.x) v(xana.xcore.a) v(xana.xcore.en1) v(xana.xcore.w1) v(xana.y) v(xana.xcore.b) v(xana.xcore.en2) v(xana.xcore.w2)
 * first hold ends (benches/bench.py --first-hold leaves out the two reruns below)
-* 3. the same hold, trtol 0.7
+* 3. the same hold, trtol 0.7 (ngspice holds the base at 1 with XSPICE devices)
 reset
 option temp=$hold_temp
 option gmin=1e-16 abstol=1e-16 trtol=0.7
@@ -107,7 +78,7 @@ let np = n + 1
 echo "hold_trtol_lo_temp_c = $&th"
 echo "hold_trtol_lo_points = $&np"
 write hold_trtol_lo.raw v(smp) v(out) v(xn)
-* 4. the same hold, abstol a decade higher
+* 4. the same hold, abstol a decade higher (a decade lower stalls the r3_cmc resistors)
 reset
 option temp=$hold_temp
 option gmin=1e-16 abstol=1e-15 trtol=1

@@ -1,20 +1,10 @@
 * AMALF regulation: switch-terminal voltage after a 27 C trim, on one mismatch draw
-* Successive operating points of amalf_ana, each state set by alterparam and reset (the draw stays):
-* follower errors at codes 15 and 16, the two SARs, the nearest code, then the hold at 27 C and at the
-* bench temperature. Every state is solved by benches/inc/solve_state.sp, an attempt an aid until one
-* solves (a follower state once, through benches/inc/follow_state.sp); benches/regulation.py reads the
-* log and judges each state by its last attempt.
 * cells: amalf_core amalf_phase amalf_buf amalf_bias amalf_lsup amalf_lsdn
 .include cells/amalf_core.spice
 .include cells/amalf_ana.spice
 .include benches/inc/ana_op.sp
-* Starting guesses for the trim DACs' steering nodes NBk (the unit currents of bit k) and NH (the trim
-* shift unit). Without them those nodes start at 0 V, and the comparator states with the output low
-* (hik = 0) needed gmin stepping; with them 20 of 31 such states of 12 draws at ss_cold solved by
-* Newton's iteration (doc/failures.md). An on bit's node sits one VSG (about 1.25 V) above its
-* switch's grounded gate; an off bit's, steered into TRN, sits just above TRN, which is near
-* VDD - 0.95 V when a comparator's output is low, else below 1.25 V. The names are the extracted
-* core's (the sign-off view); with --schematic ngspice warns of them and ignores them.
+* trim DAC steering nodes: an on bit one VSG (1.25 V) up, an off bit near TRN (VDD - 0.95 V with the
+* comparator low); extracted-core names, ignored on the schematic (doc/failures.md)
 .param nbo1={cal1*(1-hi1)*(vdd-0.95) + (1-cal1*(1-hi1))*1.25}
 .param nbo2={cal2*(1-hi2)*(vdd-0.95) + (1-cal2*(1-hi2))*1.25}
 .nodeset v(xana.xcore.xdac1_nb0)={1.25 + (nbo1-1.25)*(1-(floor(code1/1)-2*floor(code1/2)))}
@@ -29,16 +19,11 @@
 + v(xana.xcore.xdac2_nb3)={1.25 + (nbo2-1.25)*(1-(floor(code2/8)-2*floor(code2/16)))}
 + v(xana.xcore.xdac2_nb4)={1.25 + (nbo2-1.25)*(1-(floor(code2/16)-2*floor(code2/32)))}
 + v(xana.xcore.xdac2_nh)={nbo2}
-* DC feed of the hold node (R8): in an operating point the loop bench's 1 GH inductor is a 0 V branch,
-* and a branch element on X stops the trim states' operating point (doc/failures.md); so the feed is a
-* resistor, 1 Ohm in the hold states (feed = 1: X at VREF within 1 Ohm times fA, as through the
-* inductor) and 1e15 Ohm (open) in the sample-phase states, where S1 and S2 tie X to VREF already
+* hold node's DC feed (R8): a resistor, since a branch element on X stops the trim states' ops;
+* 1 Ohm in hold (feed = 1), open in the sample phase
 .param feed=0
 rfx vrefs xana.xcore.x {1/(1e-15 + feed)}
-* KLU; node damping, since PSP (through OSDI) has no step limiting and a first Newton step swings the
-* nA nodes by kilovolts; 500 direct Newton iterations (itl1): from the nodesets most states solve in
-* 90 to 320, so the default 100 sent nearly every op to gmin stepping; the first attempt steps gmin
-* in factors of 3, which solved most of the states that factor 5 did not (doc/failures.md)
+* node damping: PSP has no step limiting; itl1 500: most states take 90 to 320 Newton iterations
 .option klu nodedamping gminfactor=3 itl1=500
 .control
 * the bench's temperature (the corner's .temp) and the logic high level, kept in set variables

@@ -1,14 +1,8 @@
-* amalf_bias: weak-inversion beta multiplier with start-up, mirrored sink outputs,
-* and a gate-input V-to-I converter for the trim DAC references.
-*   I_B    = 2*n*VT*ln(K)/R_B (K = 8, R_B rhigh; a core branch carries half): IB_EA1, IB_EA2 = I_B, IB_BUF = 2*I_B
-*   I_DREF = VREF/R_D (R_D = 35.5 units of R_B's rhigh segment, beside it): IDAC1, IDAC2
-* Every output pin SINKS its current (NMOS drain); the consumer takes it in a diode PMOS.
-* The core runs at I_B/2 a branch; the outputs mirror it x2 and x4.
-* VREF is on gates only (the converter input xca2, four 10u segments): no DC current.
-* The hv models are fitted up to L = 10u, so every longer device is a series stack of 10u
-* segments on one gate (the top segment keeps the device's name, the others add _2, _3, ...).
+* amalf_bias: weak-inversion beta multiplier with start-up, sink outputs and the DACs' V-to-I converter
 .subckt amalf_bias VDD VSS VREF IB_EA1 IB_EA2 IB_BUF IDAC1 IDAC2
 
+* The hv models are fitted up to L = 10u: a longer device is a series stack of 10u segments on one
+* gate (the top segment keeps its name, the others add _2, _3, ...).
 * ---- beta multiplier core (PMOS degenerated pair, each n-well on its own source) ----
 * PMOS unit 100u/1u (ten 10u fingers): deep enough in weak inversion at 0.25 uA that the
 * moderate-inversion excess of I*R_B stays near 6% and drifts little with T (wider gained

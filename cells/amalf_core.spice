@@ -1,9 +1,5 @@
 * amalf_core: the drawn core: sampler, EA1, EA2 and both trim DACs' current branches.
-* EA1 senses X and drives W1 and, through S6, A; EA2 senses Y and drives W2 and, through S7, B. Y goes
-* to the buffer, EO1 and EO2 to the read-back level shifters. Bias currents are sunk by amalf_bias
-* (IB1, IB2 for the EAs, IREF1, IREF2 for the DACs); phases and codes are 3.3 V logic.
-* Loop-break pins: EO1 (EA1's output) and EO1R (the sampler's side of the same net), likewise EO2 and
-* EO2R; the level above joins them, and the loop bench injects between them.
+* EO1R and EO2R are the sampler's side of EO1 and EO2: amalf_ana joins them, the loop bench breaks them
 .subckt amalf_core VDD VSS VIN VREF Y EO1 EO1R EO2 EO2R IB1 IB2 IREF1 IREF2
 + P1 P1B P2 P2B P3 P3B P6 P6B WS1 WS1B WS2 WS2B CAL1 CAL1B CAL2 CAL2B
 + D1_0 D1_1 D1_2 D1_3 D1_4 D1B_0 D1B_1 D1B_2 D1B_3 D1B_4

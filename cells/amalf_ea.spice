@@ -1,10 +1,4 @@
 * amalf_ea: error amplifier of a hold regulation loop (EA1, EA2).
-* Two-stage Miller with a nulling resistor: PMOS pair in weak inversion at I_B a device, NMOS mirror,
-* NMOS second stage with a PMOS load. In use a unity follower (INN tied to OUT outside, INP on the
-* hold node near 1.5 V). TRP (mirror diode node) and TRN (first-stage output) take the trim DAC's
-* currents: into TRP raises OUT, into TRN lowers it. CAL high: Cc cut from the first stage and its
-* inner node grounded, an uncompensated comparator read at OUT. IB sinks I_B (0.5 uA at tt, 0.34 uA
-* at ss_cold, 0.86 uA at ff_hot from amalf_bias).
 .subckt amalf_ea VDD VSS INP INN OUT IB TRP TRN CAL CALB
 * bias: one 2u/4u PMOS unit per I_B (m= copies are not a matched pair, one mismatch draw is fine)
 xmb  IB   IB  VDD  VDD sg13_hv_pmos w=2u l=4u m=1   $ IB diode: L=4u for output resistance of the mirrors; VSG 0.91-0.94 V over the corners is the pin's compliance

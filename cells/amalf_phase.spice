@@ -1,14 +1,4 @@
 * amalf_phase: non-overlapping phases and switch drives of the sampler.
-* 3.3 V CMOS of sg13_hv devices; inputs from amalf_lsup (full swing, no static current).
-*   S = sample, H = hold, never high together: S = NOR(SMPB, Hd), H = NOR(SMP, Sd), Sd and Hd being
-*   S and H through a slow delay line, so each phase starts only after the other has ended
-*   (break before make: S3, S6, S7 open before S1, S2, S4, S5 close, and the other way round).
-*   P2 = S or (H and REGD) or not HD: S2, S5 tie A, B to VREF in sample, in hold with REG_DIS, and
-*     through the sample-to-hold gap until the delayed H is up, so A and B are never left floating
-*     while S1, S4 open and S6, S7 close (make before break on A, B; design review F10)
-*   P6 = H and not REGD: S6, S7 connect the EAs in hold with regulation
-*   WS_k = CAL_k or REGD: well W_k to VDD (trim of EA k, or the conventional circuit)
-* The controller changes REGD and CAL only while SMP is high, so P2, P6 and WS never switch in hold.
 
 * minimum logic gates (sizes: PMOS 0.6/0.4 against NMOS 0.3/0.45 for a near-mid-rail threshold;
 * they drive only minimum switch gates, a few fF)

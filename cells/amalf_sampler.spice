@@ -1,12 +1,4 @@
 * amalf_sampler: the sampling network of AMALF.
-* C (5 pF cap_cmim, top plate on X) stores VIN - VREF in sample; in hold X floats and S3 joins it to Y,
-* the buffer's input. S1 (X-A) and S4 (Y-B) are PMOS in wells W1, W2 that the error amplifiers drive
-* to the held voltage; S2, S3, S5, S6, S7 and the selectors are transmission gates. Every p+ junction
-* on X or Y sits in W1 or W2; only S3's NMOS half (minimum diffusion) keeps a biased n+ junction.
-* Phases (3.3 V, from amalf_phase; xB the complement): P1 sample (S1, S4); P2 S2, S5 (sample, or hold
-* with REG_DIS); P3 hold (S3); P6 hold with regulation (S6, S7); WSk W_k to VDD, else on EO_k; CALk
-* trim of EA k (EN_k on the sensed node, else on EO_k). EA1's + input is X, EA2's is Y (amalf_core).
-* Switches carry no DC current: all at minimum W and L, least charge injected, least junction area.
 .subckt amalf_sampler VDD VSS VIN VREF X Y A B EO1 EO2 EN1 EN2 W1 W2
 + P1 P1B P2 P2B P3 P3B P6 P6B WS1 WS1B WS2 WS2B CAL1 CAL1B CAL2 CAL2B
 

@@ -1,10 +1,4 @@
 * amalf_trimdac: 5-bit current DAC, offset trim of one amalf_ea.
-* 42 diode units set I_unit = I_DREF/42 (2.97 nA at tt from the bias block); 31 output units in bits of 1, 2, 4, 8 and 16,
-* each bit steered to IOP (bit high) or ION (bit low). IOP goes to the EA's TRP, ION to TRN: a higher
-* code raises the EA's output; error = Vos + (k - 15.5)*2*I_unit/gm1, about 0.5 mV a step.
-* Under CAL one more unit goes to ION, half a step, so that the SAR ends on the nearest code (design
-* review F2); outside trim it is dumped to VSS. 42 units rather than 32: the kit's hv pair gives
-* gm1/I_B = 23/V, not 30/V. D, DB, CAL, CALB: 3.3 V logic. All PMOS, wells on VDD.
 .subckt amalf_trimdac VDD VSS IREF D0 D1 D2 D3 D4 D0B D1B D2B D3B D4B IOP ION CAL CALB
 * reference: 42 unit instances, diode-connected (their mismatch averages over 42: a gain error only)
 xr0  IREF IREF VDD VDD sg13_hv_pmos w=2u l=10u $ reference unit, same size as the output units so that I_unit = I_DREF/42

@@ -486,7 +486,9 @@ the commit that shows it; "open" rows are not built yet.
      - one short line a file; reasons to the notes and the failures file; the regulation deck's
        figures the same before and after
      - the regulation deck's figures compared
-     - open
+     - in part: the hold and regulation decks and the phase and sampler cells open with one line,
+       their reasons in short comments beside the lines, the failures file and a new sampler note;
+       the other cells and benches not yet
    * - H8
      - no LEF of the drawn core and no behavioural model for SoC verification
      - high
