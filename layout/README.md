@@ -1,7 +1,7 @@
 # The drawn core (amalf_core)
 
 `make layout` draws `amalf_core` on IHP SG13G2 with KLayout and the kit's PCells (SG13_dev:
-nmosHV, pmosHV, cmim, rhigh) into `build/gds/amalf_core.gds`, one GDS cell with the PCells as its
+nmosHV, pmosHV, cmim, rhigh, dantenna) into `build/gds/amalf_core.gds`, one GDS cell with the PCells as its
 only subcells. The GDS is never committed. Devices and sizes are read from `cells/amalf_core.spice`
 and its three blocks. A device of ng fingers or m copies is drawn as that many one-finger instances,
 which LVS merges back.
@@ -56,6 +56,13 @@ TP1, TN1, TP2 and TN2 carry text labels too, for probes of the extracted core.
   outwards in proportion to their counts. The single units (bit 0 and the shift unit) share the
   innermost pair. A unit of that size added to the DAC joins the array by itself. The steering and
   shift switches sit in one row under the array.
+- Antenna diodes. Every logic line (the phases, WS, CAL and the codes) ends on small gates at the
+  end of a long spine, where the kit's Ant.b (metal over gate area at most 200) is easily broken. The core's
+  schematic therefore carries a dantenna (0.48 x 0.48 um, cathode on the line, anode on VSS) for each
+  logic line in each block that it drives, and the script draws each one in that block's NMOS row
+  (the DAC's switch row gets a substrate tie beside them), taken down to the line's gate track. No
+  diode touches an analog net. Magic sees no diode under ThickGateOx, so the row's ThickGateOx stops
+  short of the diodes.
 
 ## LEF
 
@@ -118,8 +125,9 @@ except TM2.bR.
 
 | item | value | run |
 |---|---|---|
-| size | 215.8 x 234.6 um, 50,640 um2 (bounding box, limit 60,000) | `signoff run signoff/amalf_core.toml` |
+| size | 215.8 x 240.2 um, 51,849 um2 (bounding box, limit 60,000) | `signoff run signoff/amalf_core.toml` |
 | DRC (kit KLayout deck, no density) | clean | same, and `make layout-drc` |
+| antennas (kit deck, `--antenna_only`) | 0 (34 gates on 27 nets over Ant.b before the diodes) | `make layout-antenna`, also run by `make layout-drc` |
 | LVS (Magic, netgen) | match | same, and `signoff extract signoff/amalf_core.toml amalf_core` |
 | own rules (LU.b, M1.e/f, M2.e/f to M5.e/f) | 0 violations | `make layout-rules` |
 | LEF: size, pins on their own nets, all metal under a PIN or OBS | passed | `signoff run signoff/amalf_core.toml` |
