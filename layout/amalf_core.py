@@ -53,11 +53,13 @@ def ea(ly, name, devs, outside, diodes):
     vdd = "VDD"
     # mirror load, interdigitated ABBA; a tie in the middle too (LU.b: no tied row beside it)
     b.row([pt, u["xm3.0"], u["xm4.0"], pt, u["xm4.1"], u["xm3.1"], pt])
-    # input pair: two rows, cross-coupled common centroid (ABBAABBA over BAABBAAB)
+    # input pair: two rows, cross-coupled common centroid (ABBAABBA over BAABBAAB), a dummy at
+    # each end so that no pair finger faces a well tie
     a = ["xm1.%d" % i for i in range(8)]
     c = ["xm2.%d" % i for i in range(8)]
-    b.row([("ntap", tail)] + [u[n] for n in (a[0], c[0], c[1], a[1], a[2], c[2], c[3], a[3])] + [("ntap", tail)])
-    b.row([("ntap", tail)] + [u[n] for n in (c[4], a[4], a[5], c[5], c[6], a[6], a[7], c[7])] + [("ntap", tail)])
+    dm = [u["xmd.%d" % i] for i in range(4)]
+    b.row([("ntap", tail), dm[0]] + [u[n] for n in (a[0], c[0], c[1], a[1], a[2], c[2], c[3], a[3])] + [dm[1], ("ntap", tail)])
+    b.row([("ntap", tail), dm[2]] + [u[n] for n in (c[4], a[4], a[5], c[5], c[6], a[6], a[7], c[7])] + [dm[3], ("ntap", tail)])
     # second stage, Cc switches, nulling resistor: above the pair, so that OUT stays above INP
     rz = [d for d in devs if d.model == "rhigh"][0]
     b.row([pt, u["xm6"], u["xmsw"], u["xmpd"]] + diodes + [pt, ("res", rz)])

@@ -312,6 +312,10 @@ the block decks under `benches/blocks/` (named with each); system entries by the
   run of devices and taps between diodes, and a diode keeps 1.3 um from its neighbours.
 - The planted fault `pair_side_by_side.patch` applied only with fuzz, since its trailing context
   contains the second-stage row, which now takes the EA's diodes. Fix: the patch made again.
+- With dummy fingers at the ends of the pair rows (gate on VDD) and the EA's schematic unchanged,
+  LVS found a PMOS more in each EA (gate on VDD, the rest on TAIL), since LVS drops only a dummy
+  whose every terminal is shorted. Fix: xmd (4 fingers of 10u/2u) in the EA's schematic. The pair rows'
+  own lines changed, so `pair_side_by_side.patch` no longer applied. Fix: the patch made again.
 
 ## Regulation bench (benches/regulation.sp, benches/inc/ana_op.sp)
 - The whole top level at DC logic levels solved in some states and not in others, changing with

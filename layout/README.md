@@ -39,7 +39,9 @@ TP1, TN1, TP2 and TN2 carry text labels too, for probes of the extracted core.
   and every NMOS row has substrate ties within 20 um of every n+ area (LU.b).
 - EA, rows from the bottom. The mirror M3/M4 is split in two fingers each (ABBA), with a substrate
   tie at each end and in the middle. The input pair is 16 fingers of 10u/2u in two rows, ABBAABBA
-  over BAABBAAB (common centroid, checked by `centroid.py`). Then come the second stage, the Cc
+  over BAABBAAB (common centroid, checked by `centroid.py`). Each row has a dummy finger of the same
+  size at both ends (xmd in the EA's schematic, drain, source and bulk on TAIL, gate on VDD, so they
+  stay off), and no pair finger faces a well tie. Then come the second stage, the Cc
   switches and Rz (a straight rhigh), and the bias mirror M7 M5 M7 MB M7 M5 M7. Cc, a 1 pF cmim,
   sits above the rows at their right. OUT (second stage, M7, Cc's Metal5 plate) thus lies wholly
   above the pair.
@@ -158,7 +160,11 @@ EN2, W1, W2, TP1, TN1, TP2, TN2), which carry text labels in the layout.
 | loop, phase margin EA1 / EA2 | ff_hot | 68.8 / 68.9 deg | 86.6 / 86.1 deg | the same |
 | leakage, regulation on / REG_DIS, reduction | ff_hot | -2.77 / +223.7 fA, 80.9 | | leakage bench, run log |
 
-The wiring costs the regulation loops about 17 degrees, and every margin stays above 55 deg. The
+The wiring costs the regulation loops about 17 degrees, and every margin stays above 55 deg. These
+figures were taken before the antenna diodes and the pair's dummy fingers were added. Both change the
+extracted core, and the schematic core gains the dummies (on TAIL) and the diodes (on the logic
+lines), so every system bench (hold, hold_dis, loop, startup, leakage, regulation, residual, supply,
+zeroing and the demo) needs a rerun before these numbers stand. The
 figures of the extracted core are those of the clean-clone runs in the run log ("The whole sign-off
 of the drawn-core session" and "of the last-parts session"). The schematic figures are from the run
 log's "The whole sign-off, `make check` on a clean clone".
