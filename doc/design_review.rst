@@ -272,7 +272,9 @@ Review of the landed design before sign-off
 -------------------------------------------
 
 Findings read in the landed netlists and logs, a quoted number rerun on a copy. States name the
-run that shows them; "clean-clone CI run" is the run recorded in the run log (``doc/runs.md``).
+run that shows them; "clean-clone run" is the clean-clone run of the whole check on commit 4039f6e,
+before the drawn core gained its antenna diodes and dummy fingers (H9, H11); the run log
+(``doc/runs.md``) holds the latest run.
 
 .. list-table::
    :header-rows: 1
