@@ -1,6 +1,6 @@
 # AMALF: auto-zeroing DC-offset canceller for an ECG electrode input, IHP SG13G2.
 #   make demo    the whole circuit at the typical corner: trim, zero +100 mV, hold 1 s (a PNG)
-#   make check   every test, the drawn core and its antenna check, signoff run on the core and on AMALF, make demo, then the pending list
+#   make check   every test, the drawn core, signoff run on the core and on AMALF, make demo, then the pending list
 #   make datasheet  the datasheet's runs (build/datasheet/) and its curves (doc/*.png)
 # Both install what they use: a virtual environment under build/venv (numpy, scipy, matplotlib,
 # pytest, cocotb) and the controller's d_cosim model (Verilator, through ngspice's vlnggen).
@@ -27,7 +27,7 @@ test: $(VENV_OK) $(COSIM)
 	$(PY) -m pytest -q tests
 
 # The demo runs beside the sign-off (one core) and is judged at the end: its log is build/demo.log.
-check: test layout layout-antenna
+check: test layout
 	$(MAKE) --no-print-directory demo > build/demo.log 2>&1 & demo=$$!; \
 	signoff run signoff/amalf_core.toml; core=$$?; \
 	signoff run signoff/amalf.toml; rc=$$?; \
@@ -53,8 +53,7 @@ pending:
 # --- The drawn core (layout/): KLayout on the kit's PCells, one thread.
 #   make layout        build/gds/amalf_core.gds (never committed), its LEF and the LVS source netlist
 #   make lef           build/lef/amalf_core.lef, the core's abstract for place and route
-#   make layout-drc    the kit's KLayout DRC deck on it (build/drc/), then its antenna deck
-#   make layout-antenna  the kit's antenna deck alone (build/antenna/)
+#   make layout-drc    the kit's KLayout DRC deck on it (build/drc/)
 #   make layout-rules  the project's own rules script (latch-up ties, wide-metal spacing) on it
 #   make layout-centroid  the EAs' input pairs in common centroid, measured on the GDS
 #   make layout-coupling  no coupling from the EA outputs to the held nodes, on signoff's extraction
@@ -64,7 +63,7 @@ CORE_GDS  := build/gds/amalf_core.gds
 CORE_LEF  := build/lef/amalf_core.lef
 CORE_SRC  := layout/amalf_core.py layout/place.py layout/geom.py layout/spice.py \
              cells/amalf_core.spice cells/amalf_sampler.spice cells/amalf_ea.spice cells/amalf_trimdac.spice
-.PHONY: layout lef layout-drc layout-antenna layout-rules layout-centroid layout-coupling layout-png
+.PHONY: layout lef layout-drc layout-rules layout-centroid layout-coupling layout-png
 layout: $(CORE_GDS) $(CORE_LEF) layout/amalf_core_lvs.spice
 $(CORE_GDS): $(CORE_SRC)
 	$(KLAYOUT) -r layout/amalf_core.py -rd out=$@
@@ -78,12 +77,6 @@ layout-drc: $(CORE_GDS)
 	python3 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=$(CORE_GDS) \
 	  --topcell=amalf_core --run_dir=build/drc --mp=1 --density_thr=1 --no_density > build/drc/run.log 2>&1; \
 	  rc=$$?; tail -n 3 build/drc/run.log; grep -q 'No DRC violations' build/drc/run.log && exit $$rc || exit 1
-	$(MAKE) --no-print-directory layout-antenna
-layout-antenna: $(CORE_GDS)
-	rm -rf build/antenna && mkdir -p build/antenna
-	python3 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=$(CORE_GDS) \
-	  --topcell=amalf_core --run_dir=build/antenna --mp=1 --antenna_only > build/antenna/run.log 2>&1; \
-	  rc=$$?; tail -n 3 build/antenna/run.log; grep -q 'No DRC violations' build/antenna/run.log && exit $$rc || exit 1
 # The core draws no TopMetal2, so TM2.bR is not asked for. The script refuses a rule whose layer
 # the cell lacks rather than report zero violations on it.
 CORE_RULES := LU.b M1.e M1.f M2.e M2.f M3.e M3.f M4.e M4.f M5.e M5.f

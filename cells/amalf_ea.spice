@@ -7,7 +7,6 @@ xm7  OUT  IB  VDD  VDD sg13_hv_pmos w=2u l=4u m=4   $ second-stage load 4*I_B = 
 * input pair: own instances, bulk on the common source (no body effect, well at TAIL)
 xm1  TRN  INP TAIL TAIL sg13_hv_pmos w=80u l=2u ng=8 $ W/L = 40: gm/Id 23/V at 0.5 uA, near the kit's weak-inversion limit (26/V), so gm1*R(T) drifts only +1.3/-2.3 % over 0..70 C (step law); WL = 160 um2 -> 0.50 mV pair sigma; 8 fingers cut the drain cap on TRN
 xm2  TRP  INN TAIL TAIL sg13_hv_pmos w=80u l=2u ng=8 $ matched to xm1
-xmd  TAIL VDD TAIL TAIL sg13_hv_pmos w=10u l=2u m=4 $ dummy fingers at the ends of the pair's two rows, held off by a gate on VDD
 * mirror load: long and narrow, so its gm is low against gm1 (its mismatch enters as dVt*gm3/gm1)
 xm3  TRP  TRP VSS  VSS  sg13_hv_nmos w=2u l=10u      $ WL = 20 um2, gm/Id 7/V (gm3/gm1 = 0.34): 0.75 mV input-referred sigma; small gate area keeps the mirror pole (with the pair's drain) near 3.5 MHz, above GBW
 xm4  TRN  TRP VSS  VSS  sg13_hv_nmos w=2u l=10u      $ matched to xm3

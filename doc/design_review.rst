@@ -507,9 +507,10 @@ the commit that shows it; "open" rows are not built yet.
        layout-drc`` and ``make check``
      - the kit's antenna deck, held at zero (``make layout-antenna``, run by ``make layout-drc``
        and ``make check``; it fails when the deck finds anything or cannot run)
-     - done: 43 of the kit's dantenna diodes, one on every logic line in each block it drives (on
-       the 27 flagged nets alone, WS1B and P3 went over as the sampler grew), none on X, Y, A, B,
-       W1, W2, EN1 or EN2; the deck finds nothing (from 34 gates on 27 nets); DRC and LVS clean
+     - open: a layout with 43 of the kit's dantenna diodes (one on every logic line in each block it
+       drives, none on a held node) passed the antenna deck, DRC, LVS and the core's sign-off, but
+       stopped every transient bench at power-up ('timestep too small' inside a diode, 0.7 to
+       1.6 us); not landed (doc/failures.md)
    * - H10
      - ``layout/rules.py`` judged "wide" at the midpoint of the violating edge
      - medium
@@ -523,8 +524,8 @@ the commit that shows it; "open" rows are not built yet.
      - medium
      - one dummy finger at each end of the pair rows
      - DRC, LVS and the benches that the core moves
-     - done: ``xmd`` in ``cells/amalf_ea.spice`` (gate on VDD, drain, source and well on the tail);
-       LVS match, centroid distance 0.0000 um; the system benches rerun in the clean-clone run
+     - open: drawn with the antenna diodes (LVS match, centroid distance 0.0000 um) and taken out
+       with them
    * - H12
      - ``make datasheet`` went on past a failed run (its leakage sweep at ff, 3.6 V, 27 C)
      - medium

@@ -29,12 +29,12 @@ def units_of(devs, parts=None):
     return place.split(devs, parts)
 
 
-def sampler(ly, devs, outside, diodes):
+def sampler(ly, devs, outside):
     b = place.Block(ly, "smp")
     u = units_of(devs)
     P = lambda n: ("ptap", "VSS")
     b.row([P(0), u["xs2n"], u["xs3n"], u["xs5n"], u["xs6n"], u["xs7n"], P(0),
-           u["xw1n"], u["xw2n"], u["xf1n"], u["xf2n"]] + diodes + [P(0)])
+           u["xw1n"], u["xw2n"], u["xf1n"], u["xf2n"], P(0)])
     b.row([("ntap", "W1"), u["xs1"], u["xs3p"], u["xt1"],
            ("ntap", "W2"), u["xs4"], u["xt2"],
            ("ntap", "VDD"), u["xs2p"], u["xs5p"], u["xs6p"], u["xs7p"], u["xw1v"], u["xw1p"],
@@ -45,7 +45,7 @@ def sampler(ly, devs, outside, diodes):
     return b
 
 
-def ea(ly, name, devs, outside, diodes):
+def ea(ly, name, devs, outside):
     b = place.Block(ly, name)
     u = units_of(devs, {"xm3": 2, "xm4": 2})
     pt = ("ptap", "VSS")
@@ -53,16 +53,14 @@ def ea(ly, name, devs, outside, diodes):
     vdd = "VDD"
     # mirror load, interdigitated ABBA; a tie in the middle too (LU.b: no tied row beside it)
     b.row([pt, u["xm3.0"], u["xm4.0"], pt, u["xm4.1"], u["xm3.1"], pt])
-    # input pair: two rows, cross-coupled common centroid (ABBAABBA over BAABBAAB), a dummy at
-    # each end so that no pair finger faces a well tie
+    # input pair: two rows, cross-coupled common centroid (ABBAABBA over BAABBAAB)
     a = ["xm1.%d" % i for i in range(8)]
     c = ["xm2.%d" % i for i in range(8)]
-    dm = [u["xmd.%d" % i] for i in range(4)]
-    b.row([("ntap", tail), dm[0]] + [u[n] for n in (a[0], c[0], c[1], a[1], a[2], c[2], c[3], a[3])] + [dm[1], ("ntap", tail)])
-    b.row([("ntap", tail), dm[2]] + [u[n] for n in (c[4], a[4], a[5], c[5], c[6], a[6], a[7], c[7])] + [dm[3], ("ntap", tail)])
+    b.row([("ntap", tail)] + [u[n] for n in (a[0], c[0], c[1], a[1], a[2], c[2], c[3], a[3])] + [("ntap", tail)])
+    b.row([("ntap", tail)] + [u[n] for n in (c[4], a[4], a[5], c[5], c[6], a[6], a[7], c[7])] + [("ntap", tail)])
     # second stage, Cc switches, nulling resistor: above the pair, so that OUT stays above INP
     rz = [d for d in devs if d.model == "rhigh"][0]
-    b.row([pt, u["xm6"], u["xmsw"], u["xmpd"]] + diodes + [pt, ("res", rz)])
+    b.row([pt, u["xm6"], u["xmsw"], u["xmpd"], pt, ("res", rz)])
     # bias mirror: tail (x2) and second-stage load (x4) around the diode
     b.row([("ntap", vdd), u["xm7.0"], u["xm5.0"], u["xm7.1"], u["xmb"], u["xm7.2"], u["xm5.1"],
            u["xm7.3"], ("ntap", vdd)])
@@ -119,7 +117,7 @@ def centroid_order(groups, rows, cols):
     return [slot.get((r, c)) for r in range(rows) for c in range(cols)]
 
 
-def dac(ly, name, devs, outside, diodes):
+def dac(ly, name, devs, outside):
     b = place.Block(ly, name)
     u = units_of(devs)
     ref = [d for d in devs if d.nets["g"] == d.nets["d"]][0]      # a diode unit sets the unit size
@@ -127,9 +125,8 @@ def dac(ly, name, devs, outside, diodes):
     unit = [x for x in u.values() if x.nets["g"] == iref and x.nets["s"] == vdd
             and abs(x.w - ref.um("w")) < 1e-6 and abs(x.l - ref.um("l")) < 1e-6]
     others = [x for x in u.values() if x not in unit]
-    # switches and anything else in one row under the array, in netlist order; antenna diodes
-    # outside the row's well, with a substrate tie (LU.b)
-    b.row([("ntap", vdd)] + others + [("ntap", vdd)] + diodes + ([("ptap", "VSS")] if diodes else []))
+    # switches and anything else in one row under the array, in netlist order
+    b.row([("ntap", vdd)] + others + [("ntap", vdd)])
     groups = {}
     for x in unit:
         groups.setdefault(x.nets["d"], []).append(x)
@@ -141,24 +138,6 @@ def dac(ly, name, devs, outside, diodes):
     b.finish(outside)
     b.order = order
     return b
-
-
-def antenna_diodes(core, blocks):
-    """The core's antenna diodes, one in each block whose gates the diode's net drives, in the
-    schematic's order, as row slots by block."""
-    found = {}
-    for d in core.leaves:
-        if d.model != "dantenna" or d.nets["a"] != "VSS":
-            raise RuntimeError("core device %s: only antenna diodes from VSS are drawn at the core level" % d.name)
-        found.setdefault(d.nets["c"], []).append(d)
-    slots = {k: [] for k in blocks}
-    for net, ds in found.items():
-        at = [k for k, devs in blocks.items() if any(x.nets.get("g") == net for x in devs)]
-        if len(at) != len(ds):
-            raise RuntimeError("net %s: %d antenna diodes for gates in %d blocks" % (net, len(ds), len(at)))
-        for k, d in zip(at, ds):
-            slots[k].append(("diode", d))
-    return slots
 
 
 def build():
@@ -178,15 +157,14 @@ def build():
         if use.get(n) is None or len(use[n]) != 1:
             raise RuntimeError("local port %s must belong to one block" % n)
     corridor_nets = shared - set(LOCAL)
-    diodes = antenna_diodes(core, blocks)
 
     top = ly.create_cell("amalf_core")
     made = {
-        "xsmp": sampler(ly, blocks["xsmp"], shared, diodes["xsmp"]),
-        "xea1": ea(ly, "ea1", blocks["xea1"], shared, diodes["xea1"]),
-        "xea2": ea(ly, "ea2", blocks["xea2"], shared, diodes["xea2"]),
-        "xdac1": dac(ly, "dac1", blocks["xdac1"], shared, diodes["xdac1"]),
-        "xdac2": dac(ly, "dac2", blocks["xdac2"], shared, diodes["xdac2"]),
+        "xsmp": sampler(ly, blocks["xsmp"], shared),
+        "xea1": ea(ly, "ea1", blocks["xea1"], shared),
+        "xea2": ea(ly, "ea2", blocks["xea2"], shared),
+        "xdac1": dac(ly, "dac1", blocks["xdac1"], shared),
+        "xdac2": dac(ly, "dac2", blocks["xdac2"], shared),
     }
     upper = ["xsmp", "xea1", "xea2"]
     lower = ["xdac1", "xdac2"]

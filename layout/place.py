@@ -108,9 +108,9 @@ class Block:
 
     # --- a row of one-finger devices, taps and resistors
     def row(self, slots, gap_above=0.0):
-        """slots: unit objects, ('ntap', net), ('ptap', net), ('res', device), ('diode', device) or
-        ('gap', um). Sources and drains (and taps, resistor ends) go up to the row's upper channel,
-        gates and antenna diodes down to its lower channel, each net on its own Metal2 track."""
+        """slots: unit objects, ('ntap', net), ('ptap', net), ('res', device) or ('gap', um).
+        Sources and drains (and taps, resistor ends) go up to the row's upper channel, gates down
+        to its lower channel, each net on its own Metal2 track."""
         items = []   # (kind, obj, x, width, height, well)
         x = 0.0
         prev = None
@@ -129,9 +129,6 @@ class Block:
             elif s[0] == "res":
                 kind, well = "r", None
                 w, h = s[1].um("l") + 1.22, 0.5
-            elif s[0] == "diode":
-                kind, well = "d", None
-                w, h = s[1].um("w"), s[1].um("l")
             else:
                 raise ValueError(s)
             if prev is not None:
@@ -152,9 +149,6 @@ class Block:
                         up.append(n)
                 if s.nets["g"] not in down:
                     down.append(s.nets["g"])
-            elif kind == "d":
-                if s[1].nets["c"] not in down:
-                    down.append(s[1].nets["c"])
             elif kind in ("nt", "pt"):
                 if s[1] not in up:
                     up.append(s[1])
@@ -190,12 +184,6 @@ class Block:
                 # R0 pads at y = -0.28 (terminal 1) and l + 0.28 (terminal 2); turned: x = l + 0.89, 0.33
                 self.stub(d.nets["1"], x + l + 0.89, y0 + 0.25, uy[d.nets["1"]])
                 self.stub(d.nets["2"], x + 0.33, y0 + 0.25, uy[d.nets["2"]])
-            elif kind == "d":
-                d = s[1]
-                self.put(self.pcell("dantenna", w=fmt(w), l=fmt(h)), db.DTrans(db.DVector(snap(x), snap(y0))))
-                self.placed.append((d.name, x, y0))
-                cv.box("Metal1", x + w / 2 - 0.13, y0 + h / 2 - 0.13, x + w / 2 + 0.13, y0 + h / 2 + 0.13)
-                self.stub(d.nets["c"], x + w / 2, y0 + h / 2, gy[d.nets["c"]])
         # wells, p+ implant, thick gate oxide
         groups = []
         for it in items:
@@ -216,16 +204,8 @@ class Block:
                 hm = max(i[4] for i in run)
                 cv.box("pSD", run[0][2] - 0.18, y0 - 0.40, run[-1][2] + run[-1][3] + 0.18, y0 + hm + 0.40)
             run = [it] if it is not None and it[0] == "p" else []
-        # thick oxide over each run of devices and taps between diodes: Magic takes no diode under it
-        runs = [[]]
-        for it in items:
-            if it[0] == "d":
-                runs.append([])
-            elif it[0] != "r":
-                runs[-1].append(it)
-        for run in runs:
-            if any(i[0] in "pn" for i in run):
-                cv.box("ThickGateOx", run[0][2] - 0.7, y0 - 0.7, run[-1][2] + run[-1][3] + 0.7, y0 + hmax + 0.7)
+        mos = [i for i in items if i[0] != "r"]
+        cv.box("ThickGateOx", mos[0][2] - 0.7, y0 - 0.7, mos[-1][2] + mos[-1][3] + 0.7, y0 + hmax + 0.7)
         self.xmax = max(self.xmax, x + 0.7)
         top = max(uy.values()) if uy else y0 + hmax
         self.y = top + 0.5
@@ -236,8 +216,6 @@ class Block:
         (ka, wa), (kb, wb) = a, b
         if wa is not None and wb is not None:
             return 0.6 if wa == wb else 3.1
-        if (ka == "d") != (kb == "d"):
-            return 1.3
         if wa is not None or wb is not None:
             return 1.3 if "r" not in (ka, kb) else 1.6
         if "r" in (ka, kb):

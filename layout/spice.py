@@ -84,19 +84,15 @@ class Device:
 
 
 MODELS = {"sg13_hv_nmos": ("d", "g", "s", "b"), "sg13_hv_pmos": ("d", "g", "s", "b"),
-          "cap_cmim": ("plus", "minus"), "rhigh": ("1", "2", "b"), "dantenna": ("a", "c")}
+          "cap_cmim": ("plus", "minus"), "rhigh": ("1", "2", "b")}
 
 
 def flatten_core(subs, top="amalf_core"):
     """Leaf devices of `top` by block instance (one level of blocks below it). Ideal elements (none
-    today) are returned apart: they are not drawn. Devices of `top` itself go to core.leaves."""
+    today) are returned apart: they are not drawn."""
     core = subs[top]
     blocks, ideal = {}, []
-    core.leaves = []
     for inst in core.elements:
-        if inst.model in MODELS:
-            core.leaves.append(Device("", inst, dict(zip(MODELS[inst.model], inst.nodes))))
-            continue
         sub = subs[inst.model]
         amap = dict(zip(sub.ports, inst.nodes))
         devs = []

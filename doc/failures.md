@@ -297,25 +297,16 @@ the block decks under `benches/blocks/` (named with each); system entries by the
   TopMetal2. Fix: the kit deck's own measurement (spacing to the opened wide part, projected run
   above the rule's length), an error for a missing cell or layer, and test cases at the
   thresholds. The drawn core still reads 0 violations.
-- The kit's antenna deck (`run_drc.py --antenna_only`) found Ant.b over its limit of 200 at 34
-  gates on 27 nets. The code lines D1_k, D1B_k, D2_k, D2B_k read 270 to 290 (a Metal3 spine of about
-  117 um ends on one 0.5/0.4 switch gate), CAL1, CAL1B, CAL2 and CAL2B up to 354, and WS1, WS2 and
-  P3B 220 to 275. Most were over by Metal3, within their own block, so a diode on the corridor line
-  would come too late. Fix: a dantenna (0.48 x 0.48 um, n+ in the substrate) on every logic line in
-  each block that it drives, beside the line's gates in an NMOS row, and the diodes in the core's
-  schematic. With diodes on the 27 nets alone, WS1B read 203 because the new diodes had made the
-  sampler taller. P3 went over too, so every logic line now has one.
-- The first diodes broke M1.c1, because the PCell's Metal1 covers its one contact without the 0.05 um
-  end cap that our stub needs. Fix: a Metal1 pad over the diode's contact, as on the gate contacts.
-- LVS then found no diodes in the layout (35 in the schematic). Magic reads n+ Activ under
-  ThickGateOx as no diode, and each row was under a single ThickGateOx box. Fix: the box covers each
-  run of devices and taps between diodes, and a diode keeps 1.3 um from its neighbours.
-- The planted fault `pair_side_by_side.patch` applied only with fuzz, since its trailing context
-  contains the second-stage row, which now takes the EA's diodes. Fix: the patch made again.
-- With dummy fingers at the ends of the pair rows (gate on VDD) and the EA's schematic unchanged,
-  LVS found a PMOS more in each EA (gate on VDD, the rest on TAIL), since LVS drops only a dummy
-  whose every terminal is shorted. Fix: xmd (4 fingers of 10u/2u) in the EA's schematic. The pair rows'
-  own lines changed, so `pair_side_by_side.patch` no longer applied. Fix: the patch made again.
+
+- The kit's antenna deck found Ant.b over its limit at 34 gates on 27 nets of the drawn core (the
+  logic lines' Metal3 spines to single minimum gates). A layout with 43 of the kit's dantenna diodes
+  (one on every logic line in each block it drives: on the 27 flagged nets alone, WS1B and P3 went
+  over as the sampler grew) and a dummy finger at each end of the EA pair rows passed the antenna
+  deck, DRC, LVS and `signoff run signoff/amalf_core.toml`, but in the clean-clone run every
+  transient bench on it stopped at power-up: 'timestep too small' at 0.67 to 1.6 us, trouble with
+  the internal node of a diode (d.xana.xcore.x321.d1#internal and others) in the hold, zeroing,
+  supply, model and residual benches. The diodes' series resistance makes an internal node that the
+  power-up from 0 V cannot step across. Not landed; open (review rows H9, H11).
 
 ## Regulation bench (benches/regulation.sp, benches/inc/ana_op.sp)
 - The whole top level at DC logic levels solved in some states and not in others, changing with

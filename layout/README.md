@@ -1,7 +1,7 @@
 # The drawn core (amalf_core)
 
 `make layout` draws `amalf_core` on IHP SG13G2 with KLayout and the kit's PCells (SG13_dev:
-nmosHV, pmosHV, cmim, rhigh, dantenna) into `build/gds/amalf_core.gds`, one GDS cell with the PCells as its
+nmosHV, pmosHV, cmim, rhigh) into `build/gds/amalf_core.gds`, one GDS cell with the PCells as its
 only subcells. The GDS is never committed. Devices and sizes are read from `cells/amalf_core.spice`
 and its three blocks. A device of ng fingers or m copies is drawn as that many one-finger instances,
 which LVS merges back.
@@ -39,9 +39,7 @@ TP1, TN1, TP2 and TN2 carry text labels too, for probes of the extracted core.
   and every NMOS row has substrate ties within 20 um of every n+ area (LU.b).
 - EA, rows from the bottom. The mirror M3/M4 is split in two fingers each (ABBA), with a substrate
   tie at each end and in the middle. The input pair is 16 fingers of 10u/2u in two rows, ABBAABBA
-  over BAABBAAB (common centroid, checked by `centroid.py`). Each row has a dummy finger of the same
-  size at both ends (xmd in the EA's schematic, drain, source and bulk on TAIL, gate on VDD, so they
-  stay off), and no pair finger faces a well tie. Then come the second stage, the Cc
+  over BAABBAAB (common centroid, checked by `centroid.py`). Then come the second stage, the Cc
   switches and Rz (a straight rhigh), and the bias mirror M7 M5 M7 MB M7 M5 M7. Cc, a 1 pF cmim,
   sits above the rows at their right. OUT (second stage, M7, Cc's Metal5 plate) thus lies wholly
   above the pair.
@@ -58,13 +56,6 @@ TP1, TN1, TP2 and TN2 carry text labels too, for probes of the extracted core.
   outwards in proportion to their counts. The single units (bit 0 and the shift unit) share the
   innermost pair. A unit of that size added to the DAC joins the array by itself. The steering and
   shift switches sit in one row under the array.
-- Antenna diodes. Every logic line (the phases, WS, CAL and the codes) ends on small gates at the
-  end of a long spine, where the kit's Ant.b (metal over gate area at most 200) is easily broken. The core's
-  schematic therefore carries a dantenna (0.48 x 0.48 um, cathode on the line, anode on VSS) for each
-  logic line in each block that it drives, and the script draws each one in that block's NMOS row
-  (the DAC's switch row gets a substrate tie beside them), taken down to the line's gate track. No
-  diode touches an analog net. Magic sees no diode under ThickGateOx, so the row's ThickGateOx stops
-  short of the diodes.
 
 ## LEF
 
@@ -127,9 +118,8 @@ except TM2.bR.
 
 | item | value | run |
 |---|---|---|
-| size | 215.8 x 240.2 um, 51,849 um2 (bounding box, limit 60,000) | `signoff run signoff/amalf_core.toml` |
+| size | 215.8 x 234.6 um, 50,640 um2 (bounding box, limit 60,000) | `signoff run signoff/amalf_core.toml` |
 | DRC (kit KLayout deck, no density) | clean | same, and `make layout-drc` |
-| antennas (kit deck, `--antenna_only`) | 0 (34 gates on 27 nets over Ant.b before the diodes) | `make layout-antenna`, also run by `make layout-drc` |
 | LVS (Magic, netgen) | match | same, and `signoff extract signoff/amalf_core.toml amalf_core` |
 | own rules (LU.b, M1.e/f, M2.e/f to M5.e/f) | 0 violations | `make layout-rules` |
 | LEF: size, pins on their own nets, all metal under a PIN or OBS | passed | `signoff run signoff/amalf_core.toml` |
@@ -160,11 +150,7 @@ EN2, W1, W2, TP1, TN1, TP2, TN2), which carry text labels in the layout.
 | loop, phase margin EA1 / EA2 | ff_hot | 68.8 / 68.9 deg | 86.6 / 86.1 deg | the same |
 | leakage, regulation on / REG_DIS, reduction | ff_hot | -2.77 / +223.7 fA, 80.9 | | leakage bench, run log |
 
-The wiring costs the regulation loops about 17 degrees, and every margin stays above 55 deg. These
-figures were taken before the antenna diodes and the pair's dummy fingers were added. Both change the
-extracted core, and the schematic core gains the dummies (on TAIL) and the diodes (on the logic
-lines), so every system bench (hold, hold_dis, loop, startup, leakage, regulation, residual, supply,
-zeroing and the demo) needs a rerun before these numbers stand. The
+The wiring costs the regulation loops about 17 degrees, and every margin stays above 55 deg. The
 figures of the extracted core are those of the clean-clone runs in the run log ("The whole sign-off
 of the drawn-core session" and "of the last-parts session"). The schematic figures are from the run
 log's "The whole sign-off, `make check` on a clean clone".

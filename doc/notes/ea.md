@@ -47,7 +47,6 @@ and the controller keeps the wells at VDD while it lasts.
 | device | size | reason |
 |---|---|---|
 | xm1, xm2 (input pair) | PMOS 80u/2u, 8 fingers, well on the common source | W/L 40 at I_B keeps the pair near weak inversion (gm/Id 23/V at tt, the kit's limit is about 26/V), so the step follows the bias block's law. 160 um2 a side gives 0.50 mV of pair sigma. Eight fingers cut the drain capacitance on TRN. |
-| xmd (dummies) | PMOS 10u/2u, m = 4, gate on VDD, drain, source and well on the tail | one dummy finger at each end of the pair rows in the drawn core, so that no pair finger faces the n-tap; off, they add only junction capacitance to the tail |
 | xm3, xm4 (mirror) | NMOS 2u/10u | long and narrow, so gm3/gm1 is 0.34 and its mismatch adds 0.75 mV input-referred. The small gate keeps the mirror pole near 3.5 MHz, above the GBW. |
 | xm6 (second stage) | NMOS 2u/1u at 4 I_B | gm2 25 uS at 2 uA. Its VGS is near the mirror's, so the systematic offset is -0.1 mV. The short L keeps its gate load on TRN at 5 fF for comparator speed, with 41 dB of gain left. |
 | xmb, xm5, xm7 (bias) | PMOS 2u/4u, 1, 2 and 4 units | IB diode, tail 2 I_B, second-stage load 4 I_B. L = 4 um for output resistance. The diode's VSG (0.91 to 0.94 V) is the IB pin's compliance. |
