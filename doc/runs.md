@@ -44,3 +44,10 @@ The faults, each a patch on a copy of the project:
 The run before it (commit d8fc21b, nothing else running) took 44 minutes: 33 in the rows
 (257 CPU-minutes) and 9.6 in the faults. It ended SIGNOFF FAIL on the regulation row's comparator
 check and on two faults, which the commit above fixed or listed (`doc/failures.md`).
+
+Two later clean-clone runs did not finish. On bda7c3e (the core's LEF, the behavioural model, the
+rule checks and the notes) the run was stopped after `make test` (153 cases passed), the core's
+sign-off (SIGNOFF PASS, 7 checks with the LEF) and 68 of the 81 regulation runs, to free the
+machine. On 3a012e0 (the core with antenna diodes and dummy fingers) every transient bench stopped
+at power-up ('timestep too small' on a diode's internal node); that layout was taken out again
+(`doc/failures.md`), so the core and the benches are those of 4039f6e.
