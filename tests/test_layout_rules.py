@@ -7,22 +7,14 @@ import subprocess
 import sys
 
 import pytest
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit_python import klayout_python  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MAKE_CASES = os.path.join(ROOT, "tests", "cases", "make_rule_cases.py")
 RULES = os.path.join(ROOT, "layout", "rules.py")
 
 
-def klayout_python():
-    """This interpreter if it has the klayout module, else $PYTHON_EXE; neither is a failure."""
-    try:
-        import klayout.db  # noqa: F401
-        return sys.executable
-    except ImportError:
-        exe = os.environ.get("PYTHON_EXE")
-        if not exe:
-            pytest.fail("no python with the klayout module: set PYTHON_EXE")
-        return exe
 
 
 @pytest.fixture(scope="module")

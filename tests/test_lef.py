@@ -11,6 +11,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 import spice  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit_python import klayout_python  # noqa: E402
+
 GDS = os.path.join(ROOT, "build", "gds", "amalf_core.gds")
 LEF = os.path.join(ROOT, "build", "lef", "amalf_core.lef")
 
@@ -35,15 +38,6 @@ print(json.dumps({"bbox": [b.left, b.bottom, b.right, b.top], "labels": labels})
 """
 
 
-def klayout_python():
-    try:
-        import klayout.db  # noqa: F401
-        return sys.executable
-    except ImportError:
-        exe = os.environ.get("PYTHON_EXE")
-        if not exe:
-            pytest.fail("no python with the klayout module: set PYTHON_EXE")
-        return exe
 
 
 def parse(text):
