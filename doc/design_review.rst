@@ -531,5 +531,7 @@ the commit that shows it; "open" rows are not built yet.
      - medium
      - a failed run stops the target; the leakage bench to solve at every temperature of the sweep
      - ``make datasheet``
-     - in part: the Makefile no longer ignores the leakage sweep's failure, so the target stops
-       there until the bench solves at ff, 3.6 V, 27 C (not rerun since)
+     - in part: the Makefile no longer ignores the leakage sweep's failure; the sweep (``signoff
+       sim ... leakage --corner tt,ff_hot --at temp=0,27,50,70``) now solves at ff, 27 C and at
+       every tt point, but not at ff, 3.6 V, 50 C (gmin and source stepping fail, then the transient
+       operating point), so ``make datasheet`` stops there

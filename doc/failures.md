@@ -504,6 +504,11 @@ the leakage). The item stays open in signoff/pending with that figure.
   operating point all failed, and the bench stopped with no value. The other seven points solved.
   Not fixed: the row is judged at ff_hot and 70 C, where it solves; the datasheet's curve leaves the
   point out and names it.
+- The datasheet's leakage sweep ran behind a '-' in the Makefile, so a point that did not solve was
+  dropped from the curve without a word (ff, 3.6 V, 27 C in an earlier run). Fix: the '-' is gone and
+  a failed run stops `make datasheet`. On the present netlist the sweep solves at ff, 27 C and at
+  every tt point, but its operating point at ff, 3.6 V, 50 C does not (dynamic and true gmin
+  stepping and source stepping fail, then the transient operating point): open.
 
 ## Model bench (model/bench.py, benches/model/)
 - Single-device sweeps with every terminal on a voltage source, gmin = abstol = 1e-18: the DC sweep
