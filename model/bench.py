@@ -307,21 +307,16 @@ def terminal_currents_at(path, dt):
             if names[k].startswith("@") and names[k].endswith(leakage.TERMINALS)}
 
 
-def trim_end(path):
-    """Follower errors (EO1 - X, EO2 - Y) and the outputs EO1, EO2 at the last point of the trim
-    transient: 27 C, the found codes, SMP still high and both CAL low (the EAs followers)."""
+def trim_end(path, nets):
+    """Follower errors (EO1 - X, EO2 - Y), the outputs EO1, EO2 and the voltages of nets at the last
+    point of the trim transient: 27 C, the found codes, SMP still high and both CAL low (the EAs
+    followers)."""
     p = rawfile.read(path)[-1]
     last = lambda n: float(np.real(rawfile.vector(p, n))[-1])  # noqa: E731
     if not last("v(smp)") > 0.6:
         raise BenchError(f"{path}: the trim transient ends out of the sample phase")
     errors = (last("v(xana.eo1)") - last("v(xana.xcore.x)"), last("v(xana.eo2)") - last("v(xana.y)"))
-    return errors, (last("v(xana.eo1)"), last("v(xana.eo2)"))
-
-
-def trim_end_levels(path, nets):
-    """Net voltages at the last point of the trim transient (27 C, sample phase, the found codes)."""
-    p = rawfile.read(path)[-1]
-    return {n: float(np.real(rawfile.vector(p, f"v({n})"))[-1]) for n in nets}
+    return errors, (last("v(xana.eo1)"), last("v(xana.eo2)")), {n: last(f"v({n})") for n in nets}
 
 
 def read_back_threshold(path):
@@ -407,8 +402,7 @@ def main():
     dis_raw = os.path.join(disdir, "hold_dis.raw")
     v_dis = levels_at(dis_raw, nets, 10e-3)
     t_leak_dis = leakage.held_node_current(terminal_currents_at(dis_raw, 10e-3), dis_raw)
-    fol_27, eo_27 = trim_end(os.path.join(holddir, "trim.raw"))
-    wells_sample = trim_end_levels(os.path.join(holddir, "trim.raw"), WELL_NETS.values())
+    fol_27, eo_27, wells_sample = trim_end(os.path.join(holddir, "trim.raw"), WELL_NETS.values())
     pd = rawfile.read(dis_raw)[-1]
     if abs(float(np.real(rawfile.vector(pd, "v(tread)"))[-1]) - temp) > 0.01:
         raise BenchError("REG_DIS hold: not at the bench temperature")
