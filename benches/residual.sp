@@ -4,8 +4,8 @@
 * codes at mid-scale), the electrode at VREF + 100 mV through its network, SMP falls at 0.5 ms,
 * and the residual is OUT - VREF averaged over 0.6 to 0.8 ms of the run. Steps of at most 5 us. The
 * transient starts from its operating point at t = 0 (supplies at 0 V, the logic pins at their
-* levels), not from uic: from all nodes at 0 V, one draw in 40 stopped with 'timestep too small' on
-* VDDD at 1.2 us of the power-up (doc/failures.md).
+* levels). From there as from uic, one draw in 40 stops with 'timestep too small' on VDDD at 1.2 to
+* 1.3 us of the power-up (signoff/pending, residual_mc_powerup; doc/failures.md).
 * gmin and abstol are 1e-16, as in every hold bench.
 * X is set by S1 and S2 in the sample phase, so the untrimmed EA offsets enter only through the
 * wells' and far terminals' levels.
