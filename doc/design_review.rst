@@ -535,3 +535,10 @@ the commit that shows it; "open" rows are not built yet.
        sim ... leakage --corner tt,ff_hot --at temp=0,27,50,70``) now solves at ff, 27 C and at
        every tt point, but not at ff, 3.6 V, 50 C (gmin and source stepping fail, then the transient
        operating point), so ``make datasheet`` stops there
+   * - H13
+     - the datasheet's regulation-disabled drift row gave 11.6, 16.0, 45.3 mV from an earlier design
+     - low
+     - figures withdrawn, the model's row named in their place; the drift curve's caption says its
+       run predates this design
+     - reading
+     - done

@@ -61,7 +61,7 @@ in `make check` (the clean-clone run in doc/runs.md) unless another run is named
 | parameter | conditions | min | typ | max | unit | view | run |
 |---|---|---|---|---|---|---|---|
 | held drift, 10 ms to 1 s of hold | 70 C, after a 27 C trim; limit 3 mV | 0.35 | 0.36 | 0.38 | mV | extracted | hold |
-| held drift, regulation disabled | 70 C; the conventional circuit, for comparison | 11.6 | 16.0 | 45.3 | mV | extracted | hold_dis (make datasheet, before the NMOS-pair buffer and the bias block's segments; not rerun since) |
+| held drift, regulation disabled | 70 C; the conventional circuit, for comparison | | | | mV | | not measured on this design (bench hold_dis not run on it); the row "held drift by the model, regulation disabled" gives the disabled drift |
 | net hold-node leakage, regulation on | ff, 3.6 V, 70 C; numerical floor 5e-11 fA | | -2.77 | | fA | extracted | leakage |
 | net hold-node leakage, regulation disabled | ff, 3.6 V, 70 C; numerical floor 5e-11 fA | | +224 | | fA | extracted | leakage |
 | leakage reduction, disabled over on (lower bound) | ff, 3.6 V, 70 C; limit 3 | | 80.9 | | x | extracted | leakage |
@@ -143,7 +143,7 @@ reg_dis_q  ‾‾‾‾‾‾‾‾‾|______________________________________  (
   larger electrode offset is stored too, but the switches' terminals and wells then sit further from
   the far terminals' driven level, and no row covers it.
 - **Regulation disable.** reg_dis gives the conventional circuit (wells on VDD, far terminals on
-  VREF); its drift is in the table and the curves, for comparison only.
+  VREF), for comparison only; the table gives its leakage (bench leakage) and its drift by the model.
 - **Trim temperature.** The code found at 27 C is used at 0 to 70 C; with the bias block the DAC
   step moves by under 1 % from 27 C to 70 C (block deck ea_range at 27 C, model bench at 70 C).
 
@@ -154,7 +154,11 @@ Made by `make datasheet` (the runs under build/datasheet/, drawn by benches/plot
 ![drift against time](drift_vs_time.png)
 
 Held drift at 70 C at each corner, regulation on and disabled (benches hold and hold_dis, extracted
-core).
+core). Both panels come from one `make datasheet` run on an earlier design, before the NMOS-pair
+buffer and the bias block's segments, and are not redrawn on this one: the disabled traces end at
+about 12, 16 and 46 mV (ss_cold, tt, ff_hot), where the model gives 7.6, 10.2 and 29.2 mV for this
+design, and the regulated traces at about 0.6 mV, where the bench hold gives 0.35 to 0.38 mV
+(Electrical characteristics).
 
 ![leakage against temperature](leakage_vs_temp.png)
 
