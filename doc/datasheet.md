@@ -154,11 +154,10 @@ Made by `make datasheet` (the runs under build/datasheet/, drawn by benches/plot
 ![drift against time](drift_vs_time.png)
 
 Held drift at 70 C at each corner, regulation on and disabled (benches hold and hold_dis, extracted
-core). Both panels come from one `make datasheet` run on an earlier design, before the NMOS-pair
-buffer and the bias block's segments, and are not redrawn on this one: the disabled traces end at
-about 12, 16 and 46 mV (ss_cold, tt, ff_hot), where the model gives 7.6, 10.2 and 29.2 mV for this
-design, and the regulated traces at about 0.6 mV, where the bench hold gives 0.35 to 0.38 mV
-(Electrical characteristics).
+core). Both panels come from the `make datasheet` run on commit 429bfb7, an earlier design (before
+the NMOS-pair buffer and the bias block's segments), and are not redrawn on this one; the rows "held
+drift, 10 ms to 1 s of hold" and "held drift by the model, regulation disabled" of the Electrical
+characteristics give this design's figures.
 
 ![leakage against temperature](leakage_vs_temp.png)
 
