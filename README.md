@@ -82,7 +82,7 @@ above VREF, the controller trims both amplifiers, and after the sample OUT sits 
   residual and the drift from 10 to 50 ms and writes `build/blocks/demo.tt/amalf_demo.png`.
 - `make check` runs every test (`make test`), draws the core and its LEF (`make layout`), runs
   `signoff run signoff/amalf_core.toml` and `signoff run signoff/amalf.toml`, and prints
-  `signoff/pending`. The run takes 44 to 52 minutes on 8 cores (`doc/runs.md`), above the specification's aim of 30
+  `signoff/pending`. The run takes 44 to 55 minutes on 8 cores (`doc/runs.md`), above the specification's aim of 30
   (signoff/pending, ci_minutes).
   `make test` runs the controller's RTL against the behavioural model of amalf_ana
   (`make -C logic beh`), then pytest on the bench, layout, LEF and rule scripts. The controller's

@@ -6,6 +6,14 @@ other jobs ran beside it for most of its length (a load average of about 9), so 
 somewhat longer than the machine alone gives. The history of the runs before it, where it matters
 to the design, is in `doc/failures.md`.
 
+A later clean-clone run, on commit 1d5c771 (the LEF, the behavioural model, the rules script, notes
+and comments changed since 4039f6e), exited 0 in 55.1 minutes with no other job of the project
+beside it: `make test` 153 passed, amalf_core SIGNOFF PASS, the rows 19 of 19 in 39.1 minutes, the
+faults 3 of 4 in 14.3 minutes (`w1_well_inverted` open, as below), amalf SIGNOFF OPEN. The figures
+that its summary prints (drift 0.348 to 0.385 mV, leakage reduction 80.87, pre-trim sigma 1.05 to
+1.15 mV, residual_mc draw 39 stopping at 1.3 us) are those of the tables below; its per-bench CPU
+times were not tabled.
+
 | step | result | wall time |
 |---|---|---|
 | set-up (venv, d_cosim model), `make test` | 124 pytest cases passed | about 1.5 min |
